@@ -1,0 +1,168 @@
+#!/usr/bin/env python3
+"""Characterize sky130_iw_sc_hd (or validate the method on kit cells) with ngspice.
+
+    characterize.py [--jobs 2] [--out lib] [--report reports/characterization.md]
+        -> lib/sky130_iw_sc_hd__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib
+    characterize.py --kit [--jobs 2] [--report ...]
+        -> kit inv_1 / dfxtp_1 against the kit's Liberty (report section only)
+
+Progress lines: 'cell i/n NAME, CORNER, PART: STEP, ELAPSED'.  Results are cached
+under build/charlib/cache (see itemweave/charlib/flow.py); --no-cache empties it
+first, for an honest benchmark.
+"""
+from __future__ import annotations
+
+import argparse
+import os
+import re
+import shutil
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from itemweave.charlib import measure as M  # noqa: E402
+from itemweave.charlib.corners import CORNERS, corner  # noqa: E402
+from itemweave.charlib.flow import LIBRARY, characterize, library_cells, parts_of  # noqa: E402
+from itemweave.charlib.spice import BUILD  # noqa: E402
+
+
+def replace_section(path: Path, name: str, body: str) -> None:
+    begin, end = f"<!-- BEGIN {name} (scripts/characterize.py) -->", f"<!-- END {name} -->"
+    text = path.read_text() if path.is_file() else f"# Characterization of {LIBRARY}\n"
+    block = f"{begin}\n{body.rstrip()}\n{end}"
+    if begin in text and end in text:
+        text = re.sub(re.escape(begin) + r".*?" + re.escape(end), lambda m: block, text, flags=re.S)
+    else:
+        text = text.rstrip() + "\n\n" + block + "\n"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+
+
+def load_text() -> str:
+    try:
+        return "load average %.1f / %.1f / %.1f" % os.getloadavg()
+    except OSError:
+        return "load average unknown"
+
+
+def bench_section(r: dict, jobs: int, corners, cached: bool, load0: str, notes: list[str]) -> str:
+    res = r["results"]
+    lines = [f"Run: `scripts/characterize.py --jobs {jobs}`{' (cache emptied first)' if not cached else ''}, "
+             f"{len(r['setups'])} cells x {len(corners)} corners, {os.cpu_count()} CPUs on the host, "
+             f"{jobs} worker processes; host {load0} at the start, {load_text()} at the end "
+             "(the host is shared with other jobs).", "",
+             f"**Wall time {r['seconds']:.0f} s ({r['seconds'] / 60:.1f} min)**, of which build + Magic extraction "
+             f"{r['prepare_seconds']:.0f} s (cached builds are reused).", ""]
+    hits = sum(1 for v in res.values() if v.get("cached"))
+    if hits:
+        lines.append(f"{hits} of {len(res)} jobs came from the cache.\n")
+    lines += ["| cell | kind | area um^2 | " + " | ".join(f"{c.name} s" for c in corners) + " | total s |",
+              "|---|---|---|" + "---|" * len(corners) + "---|"]
+    total_all = 0.0
+    for s in r["setups"]:
+        row, tot = [], 0.0
+        for c in corners:
+            t = sum(res[(s.name, c.name, p)].get("seconds", 0.0) for p in parts_of(s))
+            tot += t
+            row.append(f"{t:.0f}")
+        total_all += tot
+        lines.append(f"| {s.name} | {s.kind} | {s.area:.3f} | " + " | ".join(row) + f" | {tot:.0f} |")
+    lines += ["", f"Sum of job times {total_all:.0f} s (simulation CPU time; single-threaded ngspice per job).", ""]
+    runs = {}
+    for (cell, cn, part), v in res.items():
+        for key in ("arcs", "ckq", "cons", "mpw", "pinpow"):
+            if isinstance(v.get(key), dict) and "runs" in v[key]:
+                runs[key] = runs.get(key, 0) + v[key]["runs"]
+    if runs:
+        lines.append("Transient analyses run: " + ", ".join(f"{k} {n}" for k, n in sorted(runs.items())) + ".")
+    notes_all = list(notes)
+    for (cell, cn, part), v in sorted(res.items()):
+        for key in ("cons", "mpw"):
+            for n in (v.get(key) or {}).get("notes", []) if isinstance(v.get(key), dict) else []:
+                notes_all.append(f"{cell} {cn}: {n}")
+    if notes_all:
+        lines += ["", "Notes:", ""] + [f"- {n}" for n in notes_all]
+    return "\n".join(lines)
+
+
+def fmt_pct(x: float) -> str:
+    return f"{100 * x:+.1f} %"
+
+
+def kit_section(out: dict, corners, modes, seconds: float) -> str:
+    from itemweave.charlib.corners import kit_liberty
+    from itemweave.charlib.liberty import read_cell
+    from itemweave.charlib.validate import compare
+    lines = [f"Run: `scripts/characterize.py --kit` ({seconds:.0f} s).  Difference = (ours - kit) / |kit|; "
+             "for kit values below a floor (10 ps, 1 fJ, 0.1 fF, 1 pW) the floor is the denominator.  "
+             "'mean' is signed (bias), 'mean abs diff' in ps / fJ / fF / pW, 'max' the largest magnitude with "
+             "(ours, kit) at that entry.  The kit's ss and ff libraries use other indices than its tt library; "
+             "their tables are interpolated at our (tt) index points.", ""]
+    for m in modes:
+        for c in corners:
+            for cell in sorted({k[2] for k in out if k[0] == m and k[1] == c.name}):
+                ours = out[(m, c.name, cell)]
+                kit = read_cell(kit_liberty(c), cell)
+                rows = compare(ours, kit)
+                lines += [f"#### {cell}, {c.name}, netlist: {'kit spice (schematic)' if m == 'spice' else 'Magic R+C extraction of the kit GDS'}",
+                          "", "| quantity | n | mean | mean abs | mean abs diff | max | at (ours, kit) |",
+                          "|---|---|---|---|---|---|---|"]
+                for r in rows:
+                    flag = " **>15 %**" if abs(r["mean"]) > 0.15 else ""
+                    q = r["quantity"]
+                    unit, scale = (("fF", 1e3) if "capacitance" in q else ("fJ", 1e3) if "power" in q and "leakage" not in q
+                                   else ("pW", 1e3) if "leakage" in q else ("ps", 1e3))
+                    lines.append(f"| {q} | {r['n']} | {fmt_pct(r['mean'])}{flag} | "
+                                 f"{100 * r['mean_abs']:.1f} % | {r['abs'] * scale:.3g} {unit} | {fmt_pct(r['max'])} | "
+                                 f"({r['at'][0]:.5g}, {r['at'][1]:.5g}) |")
+                lines.append("")
+    return "\n".join(lines)
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--jobs", "-j", type=int, default=2)
+    ap.add_argument("--out", default=str(ROOT / "lib"))
+    ap.add_argument("--report", default=str(ROOT / "reports" / "characterization.md"))
+    ap.add_argument("--corners", default=",".join(c.name for c in CORNERS))
+    ap.add_argument("--cells", default="", help="comma-separated cell names (default: every cells/*.sp with a header)")
+    ap.add_argument("--kit", action="store_true", help="validate on the kit's inv_1 and dfxtp_1")
+    ap.add_argument("--kit-modes", default="spice,pex")
+    ap.add_argument("--no-cache", action="store_true", help="empty build/charlib/cache first")
+    ap.add_argument("--no-report", action="store_true")
+    a = ap.parse_args(argv)
+    corners = [corner(x) for x in a.corners.split(",") if x]
+    load0 = load_text()
+    if a.kit:
+        from itemweave.charlib.validate import characterize_kit
+        modes = [m for m in a.kit_modes.split(",") if m]
+        if a.no_cache:
+            shutil.rmtree(BUILD / "cache_kit", ignore_errors=True)
+        t0 = time.monotonic()
+        out = characterize_kit(corners, a.jobs, modes)
+        if not a.no_report:
+            replace_section(Path(a.report), "validation", kit_section(out, corners, modes, time.monotonic() - t0))
+            print(f"wrote {a.report}")
+        return 0
+    paths, notes = library_cells(ROOT / "cells")
+    if a.cells:
+        want = set(a.cells.split(","))
+        paths = [p for p in paths if p.stem in want or p.stem.split("__")[-1] in want]
+    for n in notes:
+        print(n)
+    if a.no_cache:
+        shutil.rmtree(BUILD / "cache", ignore_errors=True)
+    r = characterize(paths, corners, Path(a.out), a.jobs, notes=notes)
+    print(f"characterized {len(r['setups'])} cells at {len(corners)} corners in {r['seconds']:.0f} s")
+    if not a.no_report:
+        replace_section(Path(a.report), "benchmark",
+                        bench_section(r, a.jobs, corners, not a.no_cache, load0, notes))
+        print(f"wrote {a.report}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
