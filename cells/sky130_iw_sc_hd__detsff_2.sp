@@ -46,9 +46,21 @@
 *       inverter makes the slave write ratioed (hvt P1 + pass gate against N7)
 *       and fails even with both passes as transmission gates (v3: fails all
 *       corners with N7 0.42/0.5; v3b with L=2: 440 ps clk-to-Q at tt, fails ss).
+*   C4  (detsff_2 only, issue 6) the master pull-ups P1, P2 0.64 -> 0.84 and the
+*       slave transmission-gate PMOS XT5P, XT6P 0.42 -> 0.64.  With detsff_1's sizes
+*       the 2x output inverter (P4/N8, 3.3 um of gate) on S made S rise (Q fall)
+*       too slow: RC-extracted, ss 100 C 1.6 V, 800 Mb/s, 5 fF, 3 of 5 sets
+*       "FAIL late" (falling CLK, Q fall 517 ps to 50 %, 585 ps to 20 % VDD against
+*       the read at 562 ps).  After: all 5 sets pass at tt, ss, ff; worst CLK-to-Q
+*       ss 517 -> 457 ps (now the falling-CLK Q rise, as detsff_1's 458), tt 301 ->
+*       286, ff 207 -> 208; worst Q to its 20/80 % level at ss 585 -> 517 ps.  Cell
+*       width unchanged (11.04 um).  Mean leakage ff 125 C 1.93 -> 2.32 nA, tt
+*       8.9 -> 8.0 pA; worst setup at ss 208 -> 220 ps, hold unchanged (<= 29 ps).
+*       P1/P2 only (0.84) also passed but with 17 ps margin at ss (546 ps).
 *   Result: 17 transistors including the clock inverter (paper: 15).
 *
-* Sizes: passes and transmission gates 0.42/0.42; master inverters 0.64/0.42;
+* Sizes: passes and transmission gates 0.42/0.42 except XT5P, XT6P 0.64 (C4);
+* master inverters P1, P2 0.84 / N3, N4 0.42 (C4);
 * P3 0.42 x L 1.0 (weak restorer; at L 0.5 it slowed the S fall enough that
 * detsff_2 with 20 fF at ss missed the half-period check);
 * output inverter P4/N8 inv_2 drive (2.0/1.3, 2 fingers).
@@ -60,14 +72,14 @@ XN1 X1 CLKB D VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XT1P X1 CLK D VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XN2 X2 CLK D VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XT2P X2 CLKB D VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XP1 Y1 X1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XP1 Y1 X1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
 XN4 Y1 X1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XP2 Y2 X2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XP2 Y2 X2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
 XN3 Y2 X2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XN6 S CLK Y1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XT6P S CLKB Y1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XT6P S CLKB Y1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 XN5 S CLKB Y2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XT5P S CLK Y2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XT5P S CLK Y2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 XP4 Q S VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=2.0 l=0.15 nf=2
 XN8 Q S VGND VNB sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=2
 XP3 S Q VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1.0
