@@ -226,6 +226,47 @@ def ps(x):
     return "–" if x is None else f"{x * 1e12:.0f}"
 
 
+# targets of issue 6 against dfxtp_1 (ratio = ours / dfxtp_1 must be at most the limit)
+TARGETS = {"area": 1.0, "leakage": 0.5, "energy": 0.6, "clkq": 1.2}
+
+
+def devices(netlist: Path, cell: str) -> dict:
+    """Instance name -> (nets, {parameter: value}) of the transistors in a subckt."""
+    text = Path(netlist).read_text().replace("\n+", " ")
+    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\b.*?^\.ends", text, re.M | re.S | re.I)
+    out = {}
+    for ln in m.group(0).splitlines():
+        t = ln.split()
+        if t and t[0][:1].upper() == "X" and "sky130_fd_pr__" in ln:
+            k = next(i for i, x in enumerate(t) if x.startswith("sky130_fd_pr__"))
+            par = dict(x.lower().split("=", 1) for x in t[k + 1:] if "=" in x)
+            par.setdefault("nf", "1")
+            out[t[0]] = (t[1:k], par)
+    return out
+
+
+def drive_diff(family: str) -> tuple[list[str], bool]:
+    """What drive 2 changes against drive 1, read from cells/*.sp: (phrases, only the output inverter)."""
+    a = devices(ROOT / "cells" / f"{PREFIX}{family}_1.sp", f"{PREFIX}{family}_1")
+    b = devices(ROOT / "cells" / f"{PREFIX}{family}_2.sp", f"{PREFIX}{family}_2")
+    groups: dict = {}
+    only_out = set(a) == set(b)
+    for name in a:
+        if name in b and a[name] != b[name]:
+            pa, pb = a[name][1], b[name][1]
+            ch = ", ".join(f"{k} {pa.get(k, '–')} → {pb.get(k, '–')}" for k in sorted(set(pa) | set(pb))
+                           if pa.get(k) != pb.get(k))
+            if a[name][0] != b[name][0]:
+                ch += (", " if ch else "") + "connections"
+            groups.setdefault(ch, []).append(name)
+            only_out &= a[name][0][0] == "Q" and b[name][0][0] == "Q"     # drain on Q: the output inverter
+    phrases = [f"{', '.join(names)} ({ch})" for ch, names in groups.items()]
+    extra = sorted(set(a) ^ set(b))
+    if extra:
+        phrases.append("only in one drive: " + ", ".join(extra))
+    return phrases, only_out
+
+
 def report(res: dict) -> str:
     J = res["jobs"]
     labels = CELLS + [KIT_NET, KIT_LAY]
@@ -294,6 +335,9 @@ def report(res: dict) -> str:
     L += ["", "The details and criteria are in the sections below. The kit's spice netlist of dfxtp_1 carries no "
           "ad/as/pd/ps, so it has no junction capacitance, and no wiring either. Only the **kit layout** row "
           "compares like with like against our extracted cells.", ""]
+
+    # -- targets
+    L += targets(res, get)
 
     # -- cells
     L += ["## Cells", "", "| cell | transistors | width × height (µm) | area (µm²) | LVS |", "|---|---|---|---|---|"]
@@ -504,8 +548,9 @@ def report(res: dict) -> str:
                                f"valid level (0.2 / 0.8 VDD). Compare the 50 % CLK-to-Q in the table above.")
     pr = res["prep"]
     if pr["tdetff_1"]["width"] > pr["tdetff_2"]["width"]:
+        differs = "only the output inverter differs" if drive_diff("tdetff")[1] else "drive 2 is the larger cell"
         obs.append(f"tdetff_1 ({pr['tdetff_1']['width']:.2f} µm) is wider than tdetff_2 "
-                   f"({pr['tdetff_2']['width']:.2f} µm), although only the output inverter differs. The generator's "
+                   f"({pr['tdetff_2']['width']:.2f} µm), although {differs}. The generator's "
                    f"placement/routing of drive 1 is worse. Its setup time is longer too, which is likely the longer wiring.")
     clk = {lab: sum(r["p_clk"] for r in get("capture", lab, "tt")["result"]) / 5
            for lab in labels if get("capture", lab, "tt") and "error" not in get("capture", lab, "tt")}
@@ -568,8 +613,129 @@ def report(res: dict) -> str:
           "- **T_DETFF** (`cells/sky130_iw_sc_hd__tdetff_*.sp`): the topology is as published (18 T, the paper's "
           "count only adds up with the clock inverter). The keepers are 0.42 × L 0.5. Figure 2.3(a) is missing, "
           "so assumptions A1–A3 apply.",
-          "- **Drive 2** differs only in the output inverter (2 fingers, inv_2 sizes).", ""]
+          "- **Drive 2** against drive 1, read from `cells/*.sp` (w and l in µm, nf fingers): " + "; ".join(
+              f"{fam}_2: " + ", ".join(ph) + (" (the output inverter only)" if only else "")
+              for fam, (ph, only) in ((f, drive_diff(f)) for f in ("detsff", "tdetff"))) +
+          ". The detsff_2 changes beyond the output inverter are CHANGES C4 in its netlist.", ""]
     return "\n".join(L)
+
+
+def targets(res: dict, get) -> list[str]:
+    """## Targets: issue 6's limits against dfxtp_1, computed from the results."""
+    lim = TARGETS
+
+    def area(lab):
+        p = res["prep"]["dfxtp_1" if lab.startswith("dfxtp_1") else lab]
+        return p["width"] * p["height"]
+
+    def cap(lab, c):
+        j = get("capture", lab, c)
+        return None if j is None or "error" in j else j["result"]
+
+    def clkq(lab, c):
+        r = cap(lab, c)
+        d = [x for s in r for _, _, x in s["delays"]] if r else []
+        return max(d) if d else None
+
+    def leak(lab, c):
+        j = get("leakage", lab, c)
+        if j is None or "error" in j:
+            return None
+        return {(s["CLK"], s["D"], s["Q"]): (s["I"][0], all(s["q_ok"])) for s in j["result"]["states"]}
+
+    def ebit(lab):
+        r = cap(lab, "tt")
+        return None if r is None else {s["bits"]: s["e_bit"] for s in r}
+
+    def rat(a, b):
+        return None if a is None or b is None or b <= 0 else a / b
+
+    def f(x, fmt="{:.2f}"):
+        return "–" if x is None else fmt.format(x)
+
+    rows, met = [], {c: {} for c in CELLS}
+    for c in CELLS:
+        # area
+        a, ra, rn = area(c), area(KIT_LAY), area(KIT_NET)
+        ok = a <= lim["area"] * ra
+        met[c]["area"] = ok
+        rows.append([c, f"area ≤ {lim['area']:g} ×", "", f"{a:.2f} µm²", f"{ra:.2f} µm²", f"{a / ra:.2f}",
+                     f"{a / rn:.2f}", ok])
+        # leakage, worst state per corner
+        okc = True
+        for cn in LEAK_CORNERS:
+            unit, sc = ("pA", 1e12) if cn == "tt" else ("nA", 1e9)
+            o, kl, kn = leak(c, cn), leak(KIT_LAY, cn), leak(KIT_NET, cn)
+            if o is None or kl is None:
+                okc = False
+                rows.append([c, f"leakage ≤ {lim['leakage']:g} × in every state", cn, "ERROR", "", "–", "–", False])
+                continue
+            st = max(o, key=lambda k: o[k][0] / kl[k][0])
+            r = o[st][0] / kl[st][0]
+            qlost = [k for k in o if not o[k][1]]
+            ok = r <= lim["leakage"] and not qlost
+            stn = max(o, key=lambda k: o[k][0] / kn[k][0]) if kn else None
+            okc &= ok
+            rows.append([c, f"leakage ≤ {lim['leakage']:g} × in every state", cn,
+                         f"{o[st][0] * sc:.3g} {unit} ({''.join(map(str, st))})",
+                         f"{kl[st][0] * sc:.3g} {unit}", f"{r:.2f}",
+                         "–" if stn is None else f"{o[stn][0] / kn[stn][0]:.2f} ({''.join(map(str, stn))})",
+                         ok, ("Q lost in " + ", ".join("".join(map(str, k)) for k in qlost)) if qlost else ""])
+        met[c]["leakage"] = okc
+        # energy per captured bit, same data set, worst ratio over the sets
+        o, kl, kn = ebit(c), ebit(KIT_LAY), ebit(KIT_NET)
+        if o is None or kl is None:
+            met[c]["energy"] = False
+            rows.append([c, f"energy/bit ≤ {lim['energy']:g} ×", "tt", "ERROR", "", "–", "–", False])
+        else:
+            s = max(o, key=lambda k: o[k] / kl[k])
+            r = o[s] / kl[s]
+            met[c]["energy"] = r <= lim["energy"]
+            sn = max(o, key=lambda k: o[k] / kn[k]) if kn else None
+            rows.append([c, f"energy/bit ≤ {lim['energy']:g} ×", f"tt, set {s}", f"{o[s] * 1e15:.1f} fJ",
+                         f"{kl[s] * 1e15:.1f} fJ", f"{r:.2f}",
+                         "–" if sn is None else f"{o[sn] / kn[sn]:.2f} ({sn})", r <= lim["energy"]])
+        # CLK-to-Q per corner
+        okc = True
+        for cn in TIMING_CORNERS:
+            o, kl, kn = clkq(c, cn), clkq(KIT_LAY, cn), clkq(KIT_NET, cn)
+            fails = cap(c, cn) is None or any(s["fails"] for s in cap(c, cn))
+            r = rat(o, kl)
+            ok = r is not None and r <= lim["clkq"] and not fails
+            okc &= ok
+            ref_note = ""
+            rl = cap(KIT_LAY, cn)
+            if rl and any(s["fails"] for s in rl):
+                ref_note = "dfxtp_1 (kit layout) fails acceptance here (late); its CLK-Q is still measured"
+            rows.append([c, f"CLK-Q ≤ {lim['clkq']:g} ×", cn, f"{ps(o)} ps", f"{ps(kl)} ps", f(r), f(rat(o, kn)),
+                         ok, ("; ".join(x for x in ["fails acceptance" if fails else "", ref_note] if x))])
+        met[c]["clkq"] = okc
+
+    name = {"area": "area", "leakage": "leakage", "energy": "energy per bit", "clkq": "CLK-to-Q"}
+    L = ["## Targets", "",
+         f"Issue 6's targets, each as a ratio ours / dfxtp_1 that must not exceed the limit. The verdict is against "
+         f"**{KIT_LAY}** (the kit GDS extracted the same way as our cells). The ratio against {KIT_NET} (no "
+         f"parasitics, so optimistic for dfxtp_1) is shown for reference only. **Area:** cell width × height. "
+         f"**Leakage:** I(VPWR + VPB) at gmin {B.GMIN_LEAK:g} in each static (CLK, D, Q) state, compared state "
+         f"by state; the row gives the state with the largest ratio (the kit-netlist column names its own worst "
+         f"state). **Energy per captured bit:** the fJ/bit of the power table, (cell + pins) × 1.25 ns at "
+         f"800 Mb/s, tt; compared data set by data set (dfxtp_1 at 800 MHz on the same set), the row gives the "
+         f"set with the largest ratio (the kit-netlist column names its own). **CLK-to-Q:** the worst over all edges and sets of the CLK-to-Q table, per "
+         f"corner. A corner where our cell fails acceptance does not meet the target.", "",
+         f"| cell | target | corner / case | ours | {KIT_LAY} | ratio | verdict | ratio vs {KIT_NET} | note |",
+         "|---|---|---|---|---|---|---|---|---|"]
+    for r in rows:
+        note = r[8] if len(r) > 8 else ""
+        L.append(f"| {r[0]} | {r[1]} | {r[2]} | {r[3]} | {r[4]} | {r[5]} | "
+                 f"{'MET' if r[7] else '**NOT MET**'} | {r[6]} | {note} |")
+    L.append("")
+    for c in CELLS:
+        yes = [name[k] for k in name if met[c][k]]
+        no = [name[k] for k in name if not met[c][k]]
+        L.append(f"- **{c}** meets {', '.join(yes) if yes else 'none of the targets'}; "
+                 f"does not meet {', '.join(no) if no else 'none'}.")
+    L.append("")
+    return L
 
 
 def fmt_t(x: float) -> str:
