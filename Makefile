@@ -23,6 +23,7 @@ deps: $(VENV)/.installed
 lib: deps
 	$(IW) build cells
 	$(IW) views
+	$(IW) liberty --jobs $(JOBS) --no-report
 
 # Random gates through the generator and sign-off (the fixed seed set runs in make test).
 fuzz: deps

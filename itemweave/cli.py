@@ -115,6 +115,11 @@ def cmd_signoff(a) -> int:
     return 1 if fails else 0
 
 
+def cmd_liberty(a) -> int:
+    from .charlib.main import main as liberty_main
+    return liberty_main([])
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="itemweave", description="SKY130 standard-cell generator (sky130_iw_sc_hd)")
     ap.add_argument("--version", action="version", version=f"itemweave {__version__}")
@@ -160,7 +165,15 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
     p.set_defaults(func=cmd_signoff)
 
-    a = ap.parse_args(argv)
+    p = sub.add_parser("liberty", add_help=False,
+                       help="characterize every cell with ngspice -> lib/*.lib (itemweave liberty --help)")
+    p.set_defaults(func=cmd_liberty)
+
+    args = sys.argv[1:] if argv is None else list(argv)
+    if args[:1] == ["liberty"]:          # its own options (itemweave/charlib/main.py)
+        from .charlib.main import main as liberty_main
+        return liberty_main(args[1:])
+    a = ap.parse_args(args)
     try:
         return a.func(a)
     except (GeometryError, RuleError, LayoutError, NetlistError, ViewsError) as exc:

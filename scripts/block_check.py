@@ -300,8 +300,7 @@ def report_md(out: dict, path: Path) -> None:
         f"- Our cells ({len(ours)}): " + ", ".join(f"{k.split('__')[1]}" for k in ours),
         f"- Skipped cells: " + (", ".join(f"{k.split('__')[1]} ({v})" for k, v in info["skipped"].items()) or "none"),
         "- Kit cells: " + ", ".join(f"{k.split('__')[1]} x{v}" for k, v in kit.items()),
-        f"- Liberty of our cells: {info['liberty_kind']} (`{Path(info['liberty']).name}`)"
-        + (" -- TEMPORARY: functions from cells/*.sp, constant placeholder timing" if info["liberty_kind"] == "stand-in" else ""),
+        f"- Liberty of our cells: {info['liberty_kind']} (`{Path(info['liberty']).name}`)",
         f"- LEF: `{os.path.relpath(info['lef_source'], ROOT)}`; GDS: `{os.path.relpath(info['gds'], ROOT)}`",
         f"- Die {m['die_um']} um, core {m['core_um']} um; design area {m['design_area_um2']} um^2, "
         f"utilization {m['utilization_pct']} %",

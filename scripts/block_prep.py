@@ -1,15 +1,13 @@
 """Prepare the inputs of the block flow (flow/block) under WORK/src.
 
 * cells used: every cells/*.sp whose cell has a LEF macro (lib/sky130_iw_sc_hd.lef),
-  a GDS (build/gds/<cell>.gds), a readable @function/@seq header and (when the
-  project Liberty is used) a Liberty cell;
+  a GDS (build/gds/<cell>.gds), a readable @function/@seq header and a Liberty cell;
   the others are listed as skipped (so new cells join as soon as `make lib`
   made their views);
 * merged GDS of those cells -> build/gds/sky130_iw_sc_hd.gds (klayout.db);
 * LEF copied to WORK/src (optionally damaged: --damage CELL:PIN:DX moves the
   first RECT of that pin by DX um, a negative control);
-* Liberty: lib/sky130_iw_sc_hd__tt_025C_1v80.lib when it exists, else a
-  TEMPORARY stand-in written by block_liberty.py into WORK/src;
+* Liberty: lib/sky130_iw_sc_hd__tt_025C_1v80.lib (our characterization; `make lib`);
 * Verilog of the block (block_gen.py) -> WORK/src/iw_block.v;
 * WORK/src/inputs.mk (read by flow/block/config.mk), WORK/src/cells.txt,
   WORK/src/inputs.json (what was used) and WORK/src/stamp (hash of all inputs).
@@ -31,7 +29,6 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import block_gen  # noqa: E402
-import block_liberty  # noqa: E402
 from itemweave.views.function import FunctionError, read_function  # noqa: E402
 
 LIB = "sky130_iw_sc_hd"
@@ -104,11 +101,10 @@ def prep(work: Path, lef: Path, lib: Path | None, gds_dir: Path, damage: str | N
         raise SystemExit(f"{lef}: missing (run `make lib`)")
     lef_text = lef.read_text()
     macros = set(lef_macros(lef_text))
-    if lib is None and TT_LIB.is_file():
-        lib = TT_LIB
-    lib_cells = None
-    if lib is not None:
-        lib_cells = set(re.findall(r'^\s*cell\s*\(\s*"?([\w]+)"?\s*\)', lib.read_text(), re.M))
+    lib = lib or TT_LIB
+    if not lib.is_file():
+        raise SystemExit(f"{lib}: missing (run `make lib`)")
+    lib_cells = set(re.findall(r'^\s*cell\s*\(\s*"?([\w]+)"?\s*\)', lib.read_text(), re.M))
     used, skipped = [], {}
     for sp in sorted(cells_dir.glob("*.sp")):
         name = sp.stem
@@ -116,7 +112,7 @@ def prep(work: Path, lef: Path, lib: Path | None, gds_dir: Path, damage: str | N
             skipped[name] = "no LEF macro"
         elif not (gds_dir / f"{name}.gds").is_file():
             skipped[name] = "no GDS"
-        elif lib_cells is not None and name not in lib_cells:
+        elif name not in lib_cells:
             skipped[name] = "not in the Liberty"
         else:
             try:
@@ -136,11 +132,7 @@ def prep(work: Path, lef: Path, lib: Path | None, gds_dir: Path, damage: str | N
     lef_out = src / f"{LIB}.lef"
     lef_out.write_text(text)
     # Liberty
-    if lib is not None:
-        lib_kind, lib_out = "project", lib
-    else:
-        lib_kind, lib_out = "stand-in", src / f"{LIB}__tt_025C_1v80.standin.lib"
-        lib_out.write_text(block_liberty.liberty_text(used, lef_out))
+    lib_kind, lib_out = "project", lib
     # GDS
     merged = merged or gds_dir / f"{LIB}.gds"
     gds_in = [gds_dir / f"{n}.gds" for n in names]
@@ -156,7 +148,7 @@ def prep(work: Path, lef: Path, lib: Path | None, gds_dir: Path, damage: str | N
         f"export VERILOG_FILES = {src / 'iw_block.v'}\n")
     flow = sorted((ROOT / "flow" / "block").glob("*"))
     stamp = sha([lef_out, lib_out, src / "iw_block.v", *gds_in, *flow,
-                 *(ROOT / "scripts" / f"block_{n}.py" for n in ("prep", "gen", "liberty", "flow"))],
+                 *(ROOT / "scripts" / f"block_{n}.py" for n in ("prep", "gen", "flow"))],
                 extra=damage or "")
     info = {"cells": names, "skipped": skipped, "lef": str(lef_out), "lef_source": str(lef),
             "liberty": str(lib_out), "liberty_kind": lib_kind, "gds": str(merged),
@@ -169,7 +161,7 @@ def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--work", default=str(ROOT / "build" / "block"))
     ap.add_argument("--lef", default=str(ROOT / "lib" / f"{LIB}.lef"))
-    ap.add_argument("--lib", default=None, help=f"default {TT_LIB} if present, else a stand-in")
+    ap.add_argument("--lib", default=None, help=f"default {TT_LIB}")
     ap.add_argument("--gds-dir", default=str(ROOT / "build" / "gds"))
     ap.add_argument("--damage", default=None, metavar="CELL:PIN:DX")
     a = ap.parse_args()

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# `make test`: build the cells, the leakage assertion, then the test suite; each stage timed,
+# `make test`: build the cells, the leakage assertion, the characterization, then the test suite; each stage timed,
 # the times printed at the end. Exit non-zero when any stage fails.
 set -u
 IW=${IW:-.venv/bin/itemweave}
@@ -18,6 +18,9 @@ stage() {
 rc=0
 stage "build cells" "$IW" build cells || rc=1
 stage "leakage (make leakage)" make --no-print-directory leakage || rc=1
+# the whole characterization, into build/: the suite's regeneration test then compares it
+# (through the result cache) with the committed lib/*.lib
+stage "liberty (itemweave liberty -j $JOBS)" "$IW" liberty --jobs "$JOBS" --out build/charlib/regen --no-report || rc=1
 stage "test suite (pytest -n $JOBS)" "$PY" -m pytest -n "$JOBS" -q tests || rc=1
 echo "== stage times"
 for i in "${!NAMES[@]}"; do

@@ -11,10 +11,10 @@ from pathlib import Path
 
 from . import measure as M
 from .corners import Corner
-from .liberty import Group, interpolate, read_cell, table
+from .liberty import Group, interpolate, parse, read_cell, table
 from .spice import CellSetup
 
-__all__ = ["offgrid_point", "first_arc", "check_cell", "damage"]
+__all__ = ["offgrid_point", "first_arc", "check_cell", "damage", "compare_libraries"]
 
 FRACTION = 0.7   # position between index k and k+1 (0.7: the upper grid point weighs 0.49)
 CELL_K = 2       # between the 3rd and 4th index values
@@ -95,3 +95,69 @@ def damage(text: str, cell: str, factor: float = 0.5, k: int = CELL_K + 1) -> st
     for old, new in zip(rows, new_rows):
         block = block.replace(f'"{old}"', f'"{new}"', 1)
     return text[:vals] + block + text[end:]
+
+
+# --------------------------------------------------------------------------
+# committed library == regenerated library
+
+REL_TOL = 1e-3        # every number: 0.1 % ...
+ABS_TOL = 1e-5        # ... or 1e-5 in the library's units (10 fs, 10 aF, 10 aJ, 10 fW)
+SEARCH_TOL = M.PS * 2 / M.NS + 1e-5   # constraint tables come from a search to 2 ps
+
+
+def _numbers(s: str) -> list[float] | None:
+    try:
+        return [float(x) for x in re.split(r"[\s,]+", s.strip()) if x]
+    except ValueError:
+        return None
+
+
+def compare_libraries(ours, ref, limit: int = 10) -> list[str]:
+    """Differences between two Liberty files ('' when none): the group tree, every name,
+    string and keyword must be equal; numbers within REL_TOL or ABS_TOL, and the setup /
+    hold / pulse-width tables (rise_constraint, fall_constraint) within the 2 ps of the
+    search that made them.  Bit-equality is not asked: the same ngspice on another CPU
+    (libm's FMA or non-FMA paths) moves a table in its 7th digit, which says nothing
+    about the library.  Returns at most `limit` lines."""
+    out: list[str] = []
+
+    def num_ok(a: float, b: float, tol_abs: float) -> bool:
+        return abs(a - b) <= max(REL_TOL * abs(b), tol_abs)
+
+    def values(x, y, where: str, tol_abs: float):
+        xs, ys = (x if isinstance(x, list) else [x]), (y if isinstance(y, list) else [y])
+        if len(xs) != len(ys):
+            out.append(f"{where}: {len(xs)} vs {len(ys)} values")
+            return
+        for i, (u, v) in enumerate(zip(xs, ys)):
+            nu, nv = _numbers(u), _numbers(v)
+            if nu is None or nv is None:
+                if u != v:
+                    out.append(f"{where}: {u!r} vs {v!r}")
+                continue
+            if len(nu) != len(nv):
+                out.append(f"{where}: {len(nu)} vs {len(nv)} numbers")
+                continue
+            for k, (a, b) in enumerate(zip(nu, nv)):
+                if not num_ok(a, b, tol_abs):
+                    out.append(f"{where}[{i}][{k}]: {a:g} vs {b:g}")
+                    return
+
+    def walk(g: Group, h: Group, where: str, tol_abs: float):
+        if len(out) >= limit:
+            return
+        if [k for k, _ in g.attrs] != [k for k, _ in h.attrs]:
+            out.append(f"{where}: attributes {[k for k, _ in g.attrs]} vs {[k for k, _ in h.attrs]}")
+            return
+        for (k, a), (_, b) in zip(g.attrs, h.attrs):
+            values(a, b, f"{where}.{k}", tol_abs)
+        if [(x.kind, x.args) for x in g.groups] != [(x.kind, x.args) for x in h.groups]:
+            out.append(f"{where}: groups {[(x.kind, x.args) for x in g.groups]} vs "
+                       f"{[(x.kind, x.args) for x in h.groups]}")
+            return
+        for n, (x, y) in enumerate(zip(g.groups, h.groups)):
+            t = SEARCH_TOL if x.kind in ("rise_constraint", "fall_constraint") else tol_abs
+            walk(x, y, f"{where}/{x.kind}({x.name or n})", t)
+
+    walk(parse(Path(ours).read_text()), parse(Path(ref).read_text()), Path(ref).name, ABS_TOL)
+    return out[:limit]

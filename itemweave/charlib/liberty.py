@@ -155,9 +155,13 @@ _CACHE: dict[str, str] = {}
 
 
 def _text(path) -> str:
-    key = str(Path(path).resolve())
+    """File text, cached while the file is unchanged (path, size, mtime)."""
+    p = Path(path).resolve()
+    st = p.stat()
+    key = f"{p}:{st.st_size}:{st.st_mtime_ns}"
     if key not in _CACHE:
-        _CACHE[key] = Path(path).read_text()
+        _CACHE.clear()
+        _CACHE[key] = p.read_text()
     return _CACHE[key]
 
 

@@ -1,9 +1,8 @@
-#!/usr/bin/env python3
 """Characterize sky130_iw_sc_hd (or validate the method on kit cells) with ngspice.
 
-    characterize.py [--jobs 2] [--out lib] [--report reports/characterization.md]
+    itemweave liberty [--jobs 2] [--out lib] [--report reports/characterization.md]
         -> lib/sky130_iw_sc_hd__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib
-    characterize.py --kit [--jobs 2] [--report ...]
+    itemweave liberty --kit [--jobs 2] [--report ...]
         -> kit inv_1 / dfxtp_1 against the kit's Liberty (report section only)
 
 Progress lines: 'cell i/n NAME, CORNER, PART: STEP, ELAPSED'.  Results are cached
@@ -20,17 +19,13 @@ import sys
 import time
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-
-from itemweave.charlib import measure as M  # noqa: E402
-from itemweave.charlib.corners import CORNERS, corner  # noqa: E402
-from itemweave.charlib.flow import LIBRARY, characterize, library_cells, parts_of  # noqa: E402
-from itemweave.charlib.spice import BUILD  # noqa: E402
+from .corners import CORNERS, corner
+from .flow import LIBRARY, characterize, library_cells, parts_of
+from .spice import BUILD, ROOT
 
 
 def replace_section(path: Path, name: str, body: str) -> None:
-    begin, end = f"<!-- BEGIN {name} (scripts/characterize.py) -->", f"<!-- END {name} -->"
+    begin, end = f"<!-- BEGIN {name} (itemweave liberty) -->", f"<!-- END {name} -->"
     text = path.read_text() if path.is_file() else f"# Characterization of {LIBRARY}\n"
     block = f"{begin}\n{body.rstrip()}\n{end}"
     if begin in text and end in text:
@@ -50,7 +45,7 @@ def load_text() -> str:
 
 def bench_section(r: dict, jobs: int, corners, cached: bool, load0: str, notes: list[str]) -> str:
     res = r["results"]
-    lines = [f"Run: `scripts/characterize.py --jobs {jobs}`{' (cache emptied first)' if not cached else ''}, "
+    lines = [f"Run: `itemweave liberty --jobs {jobs}`{' (cache emptied first)' if not cached else ''}, "
              f"{len(r['setups'])} cells x {len(corners)} corners, {os.cpu_count()} CPUs on the host, "
              f"{jobs} worker processes; host {load0} at the start, {load_text()} at the end "
              "(the host is shared with other jobs).", "",
@@ -96,7 +91,7 @@ def kit_section(out: dict, corners, modes, seconds: float) -> str:
     from itemweave.charlib.corners import kit_liberty
     from itemweave.charlib.liberty import read_cell
     from itemweave.charlib.validate import compare
-    lines = [f"Run: `scripts/characterize.py --kit` ({seconds:.0f} s).  Difference = (ours - kit) / |kit|; "
+    lines = [f"Run: `itemweave liberty --kit` ({seconds:.0f} s).  Difference = (ours - kit) / |kit|; "
              "for kit values below a floor (10 ps, 1 fJ, 0.1 fF, 1 pW) the floor is the denominator.  "
              "'mean' is signed (bias), 'mean abs diff' in ps / fJ / fF / pW, 'max' the largest magnitude with "
              "(ours, kit) at that entry.  The kit's ss and ff libraries use other indices than its tt library; "
@@ -123,7 +118,7 @@ def kit_section(out: dict, corners, modes, seconds: float) -> str:
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap = argparse.ArgumentParser(prog="itemweave liberty", description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--jobs", "-j", type=int, default=2)
     ap.add_argument("--out", default=str(ROOT / "lib"))
     ap.add_argument("--report", default=str(ROOT / "reports" / "characterization.md"))
@@ -162,7 +157,3 @@ def main(argv=None) -> int:
                         bench_section(r, a.jobs, corners, not a.no_cache, load0, notes))
         print(f"wrote {a.report}")
     return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -11,7 +11,10 @@ Conventions (as the kit's Liberty header states them):
   input-pin energy (sequential cells, no output change) = energy from VPWR;
 * pin capacitance = charge delivered by the input source while its ramp runs
   (slew index 3, 0.053 ns in the kit's indices) / Vdd, rise and fall separately;
-* leakage = Vdd * I(VPWR) in nW, one value per state.
+* leakage = power delivered by all sources (VPWR and the inputs held high) in
+  nW, one value per state, from a DC operating point; a value below zero (only
+  ever seen at ff -40 C, |value| < 1e-5 nW: the numerical floor of the solution)
+  is written as 0.
 
 Every table is measured on ``n`` instances of the cell in one deck (one load
 each, sharing the input sources), one transient per input slew, so a 7x7 table
@@ -93,6 +96,7 @@ class Bench:
         self.deck = self.work / f"{tag}.sp"
         self.deck.write_text("\n".join(lines) + "\n")
         self.s = Session(self.deck, self.work)
+        self.s.tran_options = tran_options or TRAN_OPTIONS
 
     def close(self):
         self.s.close()
@@ -154,6 +158,7 @@ def _settle_window(slew_max_ns: float, cmax_pf: float, c: Corner) -> float:
 
 TMAX = 100 * PS         # largest transient step
 TMAX_SEQ = TMAX
+DC_OPTIONS = "reltol=1e-3"   # leakage operating points: reltol 1e-4 does not converge at ff -40 C
 
 
 class Pacer:
@@ -306,7 +311,7 @@ def comb_leakage(setup: CellSetup, c: Corner, work: Path, gmin: float = GMIN, ta
     fn = setup.function
     states = list(itertools.product((0, 1), repeat=len(fn.inputs)))
     b = Bench(setup, c, Path(work), tag, [0.0] * len(states), own_sources=True, gmin=gmin, reduced=reduced,
-              options="abstol=1e-16")
+              options="abstol=1e-16", tran_options=DC_OPTIONS)
     try:
         cmds = [b.dc(p, v, k) for k, st in enumerate(states) for p, v in zip(fn.inputs, st)]
         # power delivered by all sources (supply and the inputs held high)
@@ -322,7 +327,7 @@ def comb_leakage(setup: CellSetup, c: Corner, work: Path, gmin: float = GMIN, ta
     for k, st in enumerate(states):
         if f"p{k}" not in r:
             raise SimError(f"{setup.name}: leakage state {st} not measured")
-        out.append({"when": _when(fn.inputs, st), "value": r[f"p{k}"] * 1e9})
+        out.append({"when": _when(fn.inputs, st), "value": max(r[f"p{k}"] * 1e9, 0.0)})
     return out
 
 
@@ -907,7 +912,7 @@ def seq_leakage(setup: CellSetup, c: Corner, work: Path, gmin: float = GMIN, tag
             lines += [f"vpin{k}_{m} {nd} 0 {vt[nd]:.9g}" for m, nd in enumerate(nds)]
         opts = "abstol=1e-16" + (f" rshunt={rshunt:g}" if use_rshunt else "")
         b2 = Bench(setup, c, work, f"{tag}_op", [0.0] * n, own_sources=True, gmin=gmin, reduced=reduced,
-                   options=opts, extra_lines=lines)
+                   options=opts, extra_lines=lines, tran_options=DC_OPTIONS)
         cmds = [b2.dc(p, lv, k) for k, (cl, dv, qv) in enumerate(states) for p, lv in ((ck, cl), (d, dv))]
         meas = []
         for k, (cl, dv, qv) in enumerate(states):
@@ -920,7 +925,7 @@ def seq_leakage(setup: CellSetup, c: Corner, work: Path, gmin: float = GMIN, tag
             r = b2.s.measure("op", meas, cmds)
             break
         except SimError as e:
-            if "gmin stepping" in str(e) and not use_rshunt:
+            if "no DC solution" in str(e) and not use_rshunt:
                 use_rshunt = True
                 continue
             raise
@@ -935,6 +940,6 @@ def seq_leakage(setup: CellSetup, c: Corner, work: Path, gmin: float = GMIN, tag
     for k, (cl, dv, qv) in enumerate(states):
         lv = {ck: cl, d: dv}
         when = _when(names, [lv[x] for x in names]) + "&" + (q if qv ^ int(inv) else f"!{q}")
-        out.append({"when": when, "value": r[f"p{k}"] * 1e9,
+        out.append({"when": when, "value": max(r[f"p{k}"] * 1e9, 0.0),
                     "pinned": [_cluster(x).split(".", 1)[1] for x in pins[k]], "rshunt": use_rshunt})
     return out

@@ -38,11 +38,18 @@ SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"   # one
 _MEAS = re.compile(r"^([a-z_][a-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)", re.I)
 _FATAL = ("timestep too small", "singular matrix", "could not find a valid modelname", "fatal error",
           "no such device", "unknown subckt", "no circuit loaded", "aren't any circuits",
-          "no such file", "simulation(s) aborted", "is invalid", "gmin stepping failed", "source stepping failed")
+          "no such file", "simulation(s) aborted", "is invalid")
 
 
 class SimError(RuntimeError):
     pass
+
+
+def _op_failed(low: str) -> bool:
+    """ngspice found no DC solution by gmin or source stepping (its pseudo-transient
+    fallback is not taken: it stops before the leakage currents settle)."""
+    tried = "gmin stepping failed" in low or "source stepping failed" in low
+    return tried and "gmin stepping completed" not in low and "source stepping completed" not in low
 
 
 class Session:
@@ -58,6 +65,7 @@ class Session:
                                      stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                                      text=True, bufsize=1)
         self.runs = 0
+        self.tran_options = TRAN_OPTIONS
         out = self.cmd([])
         bad = [l for l in out.splitlines() if any(f in l.lower() for f in _FATAL) or l.startswith("Error")]
         if bad:
@@ -91,14 +99,23 @@ class Session:
         self.runs += 1
         text = self.cmd(list(extra) + [analysis] + list(meas) + ["destroy all"])
         low = text.lower()
+        if analysis.startswith("tran") and _op_failed(low) and " uic" not in analysis:
+            # no DC solution at t=0 (a dynamic node floats at the small gmin): start from uic;
+            # every transient here writes its state with clock edges before it measures
+            self.uic_retries = getattr(self, "uic_retries", 0) + 1
+            analysis = analysis + " uic"
+            text = self.cmd(list(extra) + [analysis] + list(meas) + ["destroy all"])
+            low = text.lower()
         if "timestep too small" in low:
             self.retries = getattr(self, "retries", 0) + 1
             text = self.cmd(["option chgtol=1e-14 trtol=7 reltol=1e-3"] + list(extra) + [analysis] + list(meas)
-                            + ["destroy all", f"option {TRAN_OPTIONS}"])
+                            + ["destroy all", f"option {self.tran_options}"])
             low = text.lower()
         for f in _FATAL:
             if f in low:
                 raise SimError(f"{self.deck}: {analysis}: {f}")
+        if _op_failed(low):
+            raise SimError(f"{self.deck}: {analysis}: gmin stepping failed (no DC solution)")
         res = {}
         for line in text.splitlines():
             m = _MEAS.match(line.strip())
@@ -173,14 +190,39 @@ def _hash_files(paths) -> str:
     return h.hexdigest()
 
 
-def generator_files() -> list[Path]:
-    """Every source the GDS and the extracted netlist depend on (not charlib)."""
+def _import_closure(start: Path) -> list[Path]:
+    """The itemweave modules `start` imports, transitively (relative imports only)."""
+    import ast
     pkg = ROOT / "itemweave"
-    files = [p for p in pkg.rglob("*") if p.is_file() and p.suffix in (".py", ".tcl", ".json", ".yaml", ".txt")
-             and "charlib" not in p.parts and "__pycache__" not in p.parts]
+    seen: set[Path] = set()
+    todo = [start]
+    while todo:
+        f = todo.pop()
+        if f in seen or not f.is_file():
+            continue
+        seen.add(f)
+        for node in ast.walk(ast.parse(f.read_text())):
+            if isinstance(node, ast.ImportFrom) and node.level:
+                base = f.parent
+                for _ in range(node.level - 1):
+                    base = base.parent
+                parts = node.module.split(".") if node.module else []
+                target = base.joinpath(*parts)
+                cands = [target.with_suffix(".py"), target / "__init__.py"]
+                if not node.module:
+                    cands = [base / f"{a.name}.py" for a in node.names] + [base / a.name / "__init__.py" for a in node.names]
+                else:
+                    cands += [target / f"{a.name}.py" for a in node.names]
+                todo += [c for c in cands if c.is_file() and pkg in c.parents]
+    return sorted(seen)
+
+
+def generator_files() -> list[Path]:
+    """Every source the generated GDS depends on: build.py's import closure and the rule table."""
+    files = _import_closure(ROOT / "itemweave" / "build.py")
     rules = ROOT / "rules"
     if rules.is_dir():
-        files += [p for p in rules.rglob("*") if p.is_file()]
+        files += sorted(p for p in rules.rglob("*") if p.is_file())
     return files
 
 
@@ -207,17 +249,53 @@ def extraction_fingerprint() -> str:
     from ..verify.tools import pdk_root
     tech = pdk_root() / "sky130A" / "libs.tech" / "magic"
     files = [p for p in (tech / "sky130A.tech", tech / "sky130A.magicrc") if p.is_file()]
-    return tool_version("magic") + _hash_files(files)
+    verify = ROOT / "itemweave" / "verify"
+    files += [verify / "lvs.py", verify / "tools.py", verify / "tcl" / "ext_pex.tcl"]
+    return tool_version("magic") + _hash_files([f for f in files if f.is_file()])
+
+
+def canonical_netlist(src: Path, dst: Path, top: str) -> Path:
+    """The .subckt of `src` with its elements in a canonical order and renumbered.
+
+    Magic writes the same coupling capacitors in a different order (and numbering) from
+    run to run; ngspice then sums the same matrix in another order and the tables move
+    in the 7th digit.  Sorting the element lines (by their text without the element
+    name) makes the simulated netlist a function of the extracted circuit alone.
+    """
+    text = Path(src).read_text().replace("\n+", " ")
+    m = re.search(rf"^\.subckt\s+{re.escape(top)}\s.*?^\.ends", text, re.M | re.S | re.I)
+    if not m:
+        raise SimError(f"{src}: no .subckt {top}")
+    lines = m.group(0).splitlines()
+    head, body = lines[0], lines[1:-1]
+    elems: dict[str, list[str]] = {}
+    for l in body:
+        l = l.split("$", 1)[0].strip()
+        if not l or l.startswith("*"):
+            continue
+        kind, rest = l[0].upper(), l.split(None, 1)[1]
+        elems.setdefault(kind, []).append(rest)
+    out = [f"* canonical form of {Path(src).name} (elements sorted and renumbered)", head]
+    for kind in sorted(elems):
+        for n, rest in enumerate(sorted(elems[kind])):
+            out.append(f"{kind}{n} {rest}")
+    out.append(".ends")
+    Path(dst).write_text("\n".join(out) + "\n")
+    return Path(dst)
 
 
 # --------------------------------------------------------------------------
 # cell preparation
 
 def _kit_ref(name: str, fn: CellFunction, kit_cells: set[str]) -> str:
+    """The kit cell of the same kind: same name, or the kit's spelling of an and-or-invert
+    (aoi21 -> a21oi, oai21 -> o21ai); flops -> dfxtp, else the inverter of the same drive."""
     base = name.split("__", 1)[1]
-    cand = f"sky130_fd_sc_hd__{base}"
-    if cand in kit_cells:
-        return cand
+    spelled = re.sub(r"^aoi(\d+)_", r"a\1oi_", re.sub(r"^oai(\d+)_", r"o\1ai_", base))
+    for b in (base, spelled):
+        cand = f"sky130_fd_sc_hd__{b}"
+        if cand in kit_cells:
+            return cand
     drive = re.search(r"_(\d+)$", base)
     d = drive.group(1) if drive else "1"
     if fn.sequential:
@@ -249,15 +327,21 @@ def prepare_cell(cell_sp: Path, kit_cells: set[str], work: Path = BUILD, rc: boo
     from ..verify.lvs import extract_pex, subckt_ports
     fn = read_function(cell_sp)
     gds, w, h, key = build_cached(cell_sp, Path(work) / "gds")
-    xkey = hashlib.sha256((key + extraction_fingerprint()).encode()).hexdigest()[:16]
+    # the extraction is cached by the GDS itself (a generator change that leaves the GDS
+    # alone keeps the netlist) and by Magic, its tech file and the extraction scripts
+    xkey = hashlib.sha256(Path(gds).read_bytes() + extraction_fingerprint().encode()).hexdigest()[:16]
     xdir = Path(work) / "pex" / f"{fn.name}_{xkey}_{'rc' if rc else 'c'}"
-    net = xdir / f"{fn.name}.pex.spice"
+    net = xdir / f"{fn.name}.canon.spice"
     if not net.is_file():
         tmp = Path(work) / "pex" / f"tmp_{fn.name}_{os.getpid()}"
         shutil.rmtree(tmp, ignore_errors=True)
         p = extract_pex(gds, fn.name, tmp, rc=rc)
+        canonical_netlist(p, tmp / net.name, fn.name)
         shutil.rmtree(xdir, ignore_errors=True)
-        tmp.rename(xdir)
+        try:
+            tmp.rename(xdir)
+        except OSError:          # another process got there first
+            shutil.rmtree(tmp, ignore_errors=True)
     ports = subckt_ports(net, fn.name)
     if sorted(ports) != sorted(fn.ports):
         raise SimError(f"{net}: ports {ports} differ from the schematic's {fn.ports}")
@@ -289,9 +373,9 @@ def prepare_kit_cell(cell: str, header: str, area: float, work: Path = BUILD, mo
         from ..verify.lvs import extract_pex, subckt_ports
         from ..verify.tools import kit_gds
         xdir = d / "pex"
-        net = xdir / f"{cell}.pex.spice"
+        net = xdir / f"{cell}.canon.spice"
         if not net.is_file():
-            extract_pex(kit_gds(), cell, xdir, rc=True)
+            canonical_netlist(extract_pex(kit_gds(), cell, xdir, rc=True), net, cell)
         ports = subckt_ports(net, cell)
         src = "Magic extraction R+C of the kit GDS"
     return CellSetup(cell, cell, net, ports, fn, area, cell, devices_of(net), src)

@@ -12,7 +12,7 @@ from pathlib import Path
 
 from .corners import Corner, kit_liberty
 from .flow import Job, assemble, kit_indices, parts_of, run_jobs
-from .liberty import Group, read_cell, table
+from .liberty import Group, interpolate, read_cell, table
 from .spice import BUILD, CellSetup, prepare_kit_cell
 
 __all__ = ["KIT_CELLS", "kit_setups", "characterize_kit", "compare"]
@@ -75,11 +75,20 @@ def _stats(pairs, floor) -> dict:
     rel = [_rel(o, k, floor) for o, k in pairs]
     i = max(range(len(rel)), key=lambda n: abs(rel[n]))
     return {"n": len(rel), "mean": sum(rel) / len(rel), "mean_abs": sum(abs(r) for r in rel) / len(rel),
-            "max": rel[i], "at": pairs[i]}
+            "max": rel[i], "at": pairs[i], "abs": sum(abs(o - k) for o, k in pairs) / len(pairs)}
 
 
-def _pairs2(a, b):
-    return [(x, y) for ra, rb in zip(a, b) for x, y in zip(ra, rb)]
+def _pairs2(ours, i1, i2, kit_group):
+    """(ours, kit) at our index points; the kit's table is interpolated there (its ss and ff
+    libraries use other indices than the tt one ours come from)."""
+    k1, k2, rows = table(kit_group)
+    return [(ours[i][j], interpolate(k1, k2, rows, x, y)) for i, x in enumerate(i1) for j, y in enumerate(i2)]
+
+
+def _pairs1(ours, idx, kit_group):
+    k1, _, rows = table(kit_group)
+    flat = rows[0] if len(rows) == 1 else [r[0] for r in rows]
+    return [(o, interpolate(k1, [], [flat], x)) for o, x in zip(ours, idx)]
 
 
 def compare(ours: dict, kit: Group) -> list[dict]:
@@ -101,20 +110,20 @@ def compare(ours: dict, kit: Group) -> list[dict]:
                 if kt:
                     for d in ("rise", "fall"):
                         add(f"{p['name']} {ck['type']} {d}_constraint",
-                            _pairs2(ck[d], table(kt[0].one(f"{d}_constraint"))[2]), "time")
+                            _pairs2(ck[d], ck["index_1"], ck["index_2"], kt[0].one(f"{d}_constraint")), "time")
             if p.get("mpw"):
                 kt = [t for t in kp.all("timing") if t.attr("timing_type") == "min_pulse_width"]
                 if kt:
                     for lvl, grp in (("high", "rise_constraint"), ("low", "fall_constraint")):
                         if p["mpw"].get(lvl) and kt[0].all(grp):
                             add(f"{p['name']} min_pulse_width {lvl}",
-                                list(zip(p["mpw"][lvl], table(kt[0].one(grp))[2][0])), "time")
+                                _pairs1(p["mpw"][lvl], p["mpw"]["index"], kt[0].one(grp)), "time")
             if p.get("power"):
                 ip = kp.all("internal_power")
                 if ip:
                     for d in ("rise", "fall"):
-                        add(f"{p['name']} {d}_power (input)", list(zip(p["power"][d], table(ip[0].one(f"{d}_power"))[2][0])),
-                            "power")
+                        add(f"{p['name']} {d}_power (input)",
+                            _pairs1(p["power"][d], p["power"]["index"], ip[0].one(f"{d}_power")), "power")
         else:
             for t in p["timing"]:
                 kt = [x for x in kp.all("timing") if x.attr("related_pin") == t["related"]
@@ -122,13 +131,14 @@ def compare(ours: dict, kit: Group) -> list[dict]:
                 if not kt:
                     continue
                 for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-                    add(f"{t['related']}->{p['name']} {key}", _pairs2(t[key], table(kt[0].one(key))[2]), "time")
+                    add(f"{t['related']}->{p['name']} {key}",
+                        _pairs2(t[key], t["index_1"], t["index_2"], kt[0].one(key)), "time")
             for pw in p["power"]:
                 kip = [x for x in kp.all("internal_power") if x.attr("related_pin") == pw["related"]]
                 if kip:
                     for d in ("rise", "fall"):
-                        add(f"{pw['related']}->{p['name']} {d}_power", _pairs2(pw[d], table(kip[0].one(f"{d}_power"))[2]),
-                            "power")
+                        add(f"{pw['related']}->{p['name']} {d}_power",
+                            _pairs2(pw[d], pw["index_1"], pw["index_2"], kip[0].one(f"{d}_power")), "power")
     kleak = {_when_key(g.attr("when")): float(g.attr("value")) for g in kit.all("leakage_power")}
     pairs = [(x["value"], kleak[_when_key(x["when"])]) for x in ours["leakage"] if _when_key(x["when"]) in kleak]
     add("leakage_power (per state)", pairs, "leak")

@@ -1,0 +1,255 @@
+"""Liberty of sky130_iw_sc_hd (issue 5): OpenSTA reads it, it is what the
+characterization produces, and its tables agree with a re-simulation.
+
+Slow parts: test_regeneration re-runs the whole characterization through the
+result cache (warmed by the liberty stage of `make test`) of build/charlib/cache (keyed by every input, see
+itemweave/charlib/flow.py); with a cold cache it is a full characterization
+(~15-20 min on 2 cores).  The off-grid checks simulate one point per cell.
+"""
+from __future__ import annotations
+
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from conftest import ROOT, have_tools
+
+from itemweave.charlib import measure as M
+from itemweave.charlib import spice as S
+from itemweave.charlib.check import check_cell, compare_libraries, damage
+from itemweave.charlib.corners import CORNERS, kit_liberty
+from itemweave.charlib.flow import LIBRARY, characterize, kit_indices, lib_path, library_cells
+from itemweave.charlib.liberty import cell_names, format_library, interpolate, parse, read_cell, table
+from itemweave.charlib.spice import build_cached, prepare_cell
+
+LIBDIR = ROOT / "lib"
+LIBS = [lib_path(LIBDIR, c) for c in CORNERS]
+TT = CORNERS[0]
+
+pytestmark = pytest.mark.skipif(not have_tools("ngspice", "sta", "magic"), reason="ngspice, sta, magic and the kit needed")
+
+
+def cells_with_header() -> list[Path]:
+    return library_cells(ROOT / "cells")[0]
+
+
+def kit_cells() -> set[str]:
+    return set(cell_names(kit_liberty(TT)))
+
+
+def sta_problems(lib: Path, work: Path) -> list[str]:
+    """Error / Warning lines of OpenSTA reading `lib` and reporting every cell (empty: clean)."""
+    script = work / f"{lib.stem}.tcl"
+    cells = cell_names(lib)
+    lines = [f"if {{[catch {{read_liberty {lib}}} err]}} {{ puts \"LIBERTY_ERROR: $err\"; exit 1 }}"]
+    lines += [f"report_lib_cell {lib.stem}/{c}" for c in cells]
+    lines.append('puts "STA_DONE"')
+    script.write_text("\n".join(lines) + "\n")
+    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True,
+                       timeout=300)
+    out = p.stdout + p.stderr
+    bad = [l for l in out.splitlines() if re.match(r"^(Warning|Error)", l) or "LIBERTY_ERROR" in l]
+    if p.returncode != 0 or "STA_DONE" not in out:
+        bad.append(f"sta exit {p.returncode}, STA_DONE {'STA_DONE' in out}")
+    return bad
+
+
+# --------------------------------------------------------------------------
+# OpenSTA
+
+@pytest.mark.parametrize("lib", LIBS, ids=[c.name for c in CORNERS])
+def test_sta_reads_lib(lib, work):
+    assert lib.is_file(), f"{lib} missing: make liberty"
+    assert sta_problems(lib, work) == []
+
+
+def test_sta_check_can_fail(work):
+    """The same check flags a warning (a leakage 'when' naming an unknown pin) and a syntax error."""
+    text = LIBS[0].read_text()
+    bad = work / "bad_when.lib"
+    bad.write_text(re.sub(r'when : "([^"]*)";', r'when : "\1&NOPIN";', text, count=1))
+    assert any(l.startswith("Warning") for l in sta_problems(bad, work))
+    bad2 = work / "bad_syntax.lib"
+    bad2.write_text(text.replace("cell_leakage_power :", "cell_leakage_power", 1))
+    assert sta_problems(bad2, work)
+
+
+def test_sta_dual_edge(work):
+    """A dual-edge flop's falling-edge arcs and checks are used by OpenSTA: paths start and end on both edges."""
+    dual = [p.stem for p in cells_with_header() if "@seq dff_dual" in p.read_text()]
+    if not dual:
+        pytest.skip("no dual-edge cell in cells/")
+    cell = dual[0]
+    v = work / "dual.v"
+    v.write_text(f"module top(input clk, input d, output q);\n  wire n1, n2;\n"
+                 f"  {cell} f1 (.D(d), .CLK(clk), .Q(n1));\n"
+                 f"  {LIBRARY}__inv_1 i1 (.A(n1), .Y(n2));\n"
+                 f"  {cell} f2 (.D(n2), .CLK(clk), .Q(q));\nendmodule\n")
+    tcl = work / "dual.tcl"
+    tcl.write_text(f"read_liberty {LIBS[0]}\nread_verilog {v}\nlink_design top\n"
+                   "create_clock -name clk -period 4 [get_ports clk]\n"
+                   "report_checks -from [get_pins f1/CLK] -to [get_pins f2/D] -group_path_count 4 -endpoint_path_count 4\n"
+                   "report_checks -path_delay min -from [get_pins f1/CLK] -to [get_pins f2/D] -endpoint_path_count 4\n"
+                   "report_check_types -min_pulse_width -verbose\n")
+    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True, timeout=120)
+    out = p.stdout
+    assert p.returncode == 0, out + p.stderr
+    assert "falling edge-triggered" in out and "rising edge-triggered" in out
+    assert "library setup time" in out and "library hold time" in out
+    assert "clock clk (fall edge)" in out and "clock clk (rise edge)" in out
+
+
+# --------------------------------------------------------------------------
+# contents
+
+def test_libs_cover_cells_and_areas():
+    paths = cells_with_header()
+    assert paths
+    for lib in LIBS:
+        assert sorted(cell_names(lib)) == sorted(p.stem for p in paths), lib
+    for p in paths:
+        _, w, h, _ = build_cached(p, S.BUILD / "gds")
+        for lib in LIBS:
+            assert float(read_cell(lib, p.stem).attr("area")) == pytest.approx(w * h / 1e6, abs=1e-9)
+
+
+def test_indices_from_kit():
+    """7x7 delay tables use the kit's index values of the same kind of cell."""
+    for p in cells_with_header():
+        cell = read_cell(LIBS[0], p.stem)
+        out = [x for x in cell.all("pin") if x.attr("direction") == "output"][0]
+        i1, i2, rows = table(out.all("timing")[0].one("cell_rise"))
+        assert len(i1) == 7 and len(i2) == 7 and len(rows) == 7 and all(len(r) == 7 for r in rows)
+        ref = prepare_cell(p, kit_cells()).ref
+        idx = kit_indices(ref)
+        assert i1 == pytest.approx(idx["slews"]) and i2 == pytest.approx(idx["loads"])
+
+
+def test_regeneration_equals_committed(work):
+    """The committed libraries are what the characterization writes now (cached jobs reused:
+    `make test` runs the characterization as a stage before the suite), every group and name
+    equal, every number within the tolerance of compare_libraries."""
+    paths = cells_with_header()
+    _, notes = library_cells(ROOT / "cells")
+    characterize(paths, list(CORNERS), work, jobs=2, notes=notes, log=lambda s: None)
+    for c in CORNERS:
+        assert compare_libraries(lib_path(work, c), lib_path(LIBDIR, c)) == [], f"{c.name}: run make liberty"
+
+
+def test_library_comparison_can_fail(work):
+    """The equality check catches a halved delay, a changed leakage and a missing 'when' state."""
+    ref = LIBS[0]
+    text = ref.read_text()
+    assert compare_libraries(ref, ref) == []
+    cell = cells_with_header()[0].stem
+    bad = work / "halved.lib"
+    bad.write_text(damage(text, cell))
+    assert compare_libraries(bad, ref)
+    m = re.search(r"cell_leakage_power : ([0-9.]+);", text)
+    bad.write_text(text.replace(m.group(0), f"cell_leakage_power : {float(m.group(1)) * 1.01 + 1e-4:.10f};", 1))
+    assert compare_libraries(bad, ref)
+    m = re.search(r"\n\s*leakage_power \(\) \{[^}]*\}", text)
+    bad.write_text(text.replace(m.group(0), "", 1))
+    assert compare_libraries(bad, ref)
+
+
+# --------------------------------------------------------------------------
+# re-simulation off the grid
+
+@pytest.mark.parametrize("cell", [p.stem for p in cells_with_header()])
+def test_offgrid_resimulation(cell, work):
+    """One arc per cell at a point between index 3 and 4 of both axes: within 10 % of the table;
+    the same check on a copy with one delay halved fails."""
+    setup = prepare_cell(ROOT / "cells" / f"{cell}.sp", kit_cells())
+    res = check_cell(LIBS[0], setup, TT, work)
+    assert res["ok"], res
+    bad = work / "damaged.lib"
+    bad.write_text(damage(LIBS[0].read_text(), cell))
+    res2 = check_cell(bad, setup, TT, work, sim=res["sim"])
+    assert not res2["ok"], res2
+    assert res2["cell_rise"][2] > 0.10
+
+
+# --------------------------------------------------------------------------
+# numerics
+
+def _avg(xs):
+    return sum(x["value"] for x in xs) / len(xs)
+
+
+def _same_leakage(a, b, rel=0.01, floor=2e-5):
+    assert [x["when"] for x in a] == [x["when"] for x in b]
+    for x, y in zip(a, b):
+        assert abs(x["value"] - y["value"]) <= max(rel * abs(y["value"]), floor), (x, y)
+    assert _avg(a) == pytest.approx(_avg(b), rel=rel)
+
+
+def test_leakage_independent_of_gmin(work):
+    """Leakage (per state and the cell average) does not move when gmin drops tenfold;
+    with the ngspice default gmin (1e-12) it does, so the check can fail."""
+    kc = kit_cells()
+    inv = prepare_cell(ROOT / "cells" / f"{LIBRARY}__inv_1.sp", kc)
+    a = M.comb_leakage(inv, TT, work / "a", gmin=M.GMIN)
+    b = M.comb_leakage(inv, TT, work / "b", gmin=M.GMIN / 10)
+    _same_leakage(a, b)
+    c = M.comb_leakage(inv, TT, work / "c", gmin=1e-12)
+    assert abs(_avg(c) - _avg(a)) > 0.05 * _avg(a)
+    seq = [p for p in cells_with_header() if "@seq" in p.read_text()]
+    kinds = {}
+    for p in seq:        # one cell of each sequential kind (latch, dff, dff_dual)
+        kinds.setdefault(re.search(r"@seq\s+(\w+)", p.read_text()).group(1), p)
+    for p in kinds.values():
+        s = prepare_cell(p, kc)
+        a = M.seq_leakage(s, TT, work / f"{p.stem}_a", gmin=M.GMIN)
+        b = M.seq_leakage(s, TT, work / f"{p.stem}_b", gmin=M.GMIN / 10)
+        _same_leakage(a, b)
+
+
+def test_reduced_models_equal_full_lib(work):
+    """The reduced model file gives the same numbers as the kit's whole .lib section."""
+    s = prepare_cell(ROOT / "cells" / f"{LIBRARY}__nand2_1.sp", kit_cells())
+    a = M.comb_arcs(s, TT, work / "red", [0.05], [0.005], pins=["A"], reduced=True)
+    b = M.comb_arcs(s, TT, work / "full", [0.05], [0.005], pins=["A"], reduced=False)
+    for k in M._TABS:
+        assert a[("A", "Y")][k][0][0] == pytest.approx(b[("A", "Y")][k][0][0], rel=1e-6), k
+
+
+def test_timestep_control(work, monkeypatch):
+    """Delays and transitions with the characterization's step control agree within 1 % (or 0.5 ps)
+    with a run forced to 1 ps steps and ngspice's tight default-free tolerances."""
+    s = prepare_cell(ROOT / "cells" / f"{LIBRARY}__nand2_1.sp", kit_cells())
+    idx = kit_indices(s.ref)
+    slews, loads = [idx["slews"][0], idx["slews"][-1]], [idx["loads"][0], idx["loads"][-1]]
+    a = M.comb_arcs(s, TT, work / "a", slews, loads, pins=["B"])
+    monkeypatch.setattr(M, "TMAX", 1e-12)
+    monkeypatch.setattr(S, "TRAN_OPTIONS", "chgtol=1e-17 trtol=1 reltol=1e-5")
+    b = M.comb_arcs(s, TT, work / "b", slews, loads, pins=["B"])
+    for k in M._TABS[:4]:
+        for ra, rb in zip(a[("B", "Y")][k], b[("B", "Y")][k]):
+            for x, y in zip(ra, rb):
+                assert abs(x - y) <= max(0.01 * abs(y), 0.0005), (k, x, y)
+
+
+# --------------------------------------------------------------------------
+# reader / writer
+
+def test_interpolation_and_writer_roundtrip():
+    i1, i2 = [0.01, 0.1, 1.0], [0.001, 0.01, 0.1]
+    rows = [[1.0, 2.0, 3.0], [2.0, 3.0, 4.0], [5.0, 6.0, 7.0]]
+    assert interpolate(i1, i2, rows, 0.01, 0.001) == 1.0
+    assert interpolate(i1, i2, rows, 0.055, 0.0055) == pytest.approx(2.0)
+    assert interpolate(i1, i2, rows, 2.0, 0.1) == pytest.approx(7.0 + 1.0 / 0.9 * 3.0)   # extrapolated
+    cell = {"name": "x__inv_1", "area": 1.0, "footprint": "x__inv", "cell_leakage": 0.5,
+            "leakage": [{"when": "A", "value": 0.4}, {"when": "!A", "value": 0.6}],
+            "pins": [{"name": "A", "direction": "input", "rise_cap": 0.002, "fall_cap": 0.001},
+                     {"name": "Y", "direction": "output", "function": "(!A)", "max_cap": 0.1, "max_transition": 1.0,
+                      "power": [], "timing": [{"related": "A", "sense": "negative_unate", "type": "combinational",
+                                               "index_1": i1, "index_2": i2, "cell_rise": rows, "cell_fall": rows,
+                                               "rise_transition": rows, "fall_transition": rows}]}]}
+    g = parse(format_library("x", TT, [cell])).one("library")
+    c = g.one("cell", "x__inv_1")
+    a, b, r = table(c.one("pin", "Y").all("timing")[0].one("cell_fall"))
+    assert (a, b, r) == (i1, i2, rows)
+    assert float(c.one("pin", "A").attr("capacitance")) == pytest.approx(0.0015)

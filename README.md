@@ -11,7 +11,8 @@ pull-downs (`sky130_iw_sc_hdlp`).
 
 ```sh
 make lib    # installs what is missing (a venv in .venv), builds every cell and writes the views in lib/
-make test   # installs what is missing, builds the cells, runs every check (CI: .ci/run)
+            # (LEF, Verilog, and Liberty at tt/ss/ff from our own ngspice runs: ~15 min on 2 cores)
+make test   # installs what is missing, builds the cells, re-characterizes them, runs every check (CI: .ci/run)
 ```
 
 Tools are used where they lie on the machine (magic, netgen, klayout, ngspice, openroad, sta, yosys,
@@ -49,6 +50,15 @@ assumption made reconstructing the papers' circuits. Area and generation time be
    crossed column boundary is widened.
 5. **write** (`itemweave/writers/`): GDSII and Magic `.mag` from the same core objects (atomic writes).
 
+Views: `itemweave views` writes the LEF (from the drawn shapes) and the Verilog models (with specify
+blocks); `itemweave liberty` characterizes every cell with ngspice on its Magic R+C extraction at
+tt 25 C 1.80 V, ss 100 C 1.60 V and ff -40 C 1.95 V (7x7 NLDM on the kit's indices, internal power,
+setup/hold and min pulse width, leakage per state at gmin 1e-16) -> `lib/*.lib`. Method, benchmark, the
+validation on the kit's inv_1 / dfxtp_1 and the off-grid check: `reports/characterization.md`.
+`make test` re-characterizes and compares with the committed libraries: every group, name and `when`
+equal, every number within 0.1 % (or 1e-5 of the unit; setup/hold tables within the 2 ps of their
+search). Bit-equality is not asked: the same ngspice on another CPU moves tables in the 7th digit.
+
 ## Layout of the repository
 
 | where | what |
@@ -84,6 +94,9 @@ Build output goes to `build/` and is never committed.
 .venv/bin/itemweave views                               # lib/*.lef, lib/*.v
 .venv/bin/itemweave frame 1 2 4                         # empty frames (tests)
 .venv/bin/itemweave rules li.3 m1.2                     # look up rules
+make liberty      # characterization -> lib/*.lib and the benchmark in reports/characterization.md
+make characterize-kit   # the same code on the kit's inv_1 / dfxtp_1, against the kit's Liberty
+make datasheet    # the dual-edge flops' datasheet -> reports/datasheet_detff.md
 make bench        # generation time and area -> reports/area.md
 make fuzz         # random gates through generator and sign-off (SEEDS=100)
 make signoff      # all sign-off checks -> reports/signoff.md

@@ -1,0 +1,472 @@
+# Characterization of sky130_iw_sc_hd (issue 5)
+
+`make liberty` writes `lib/sky130_iw_sc_hd__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib`;
+`make characterize-kit` runs the same code on the kit's `inv_1` and `dfxtp_1` and compares with the
+kit's Liberty.  Code: `itemweave/charlib/` (corners, spice, measure, liberty, flow, check, validate),
+`itemweave/charlib/main.py` (`itemweave liberty`), tests `tests/test_liberty.py`.
+
+## What is simulated
+
+| | |
+|---|---|
+| netlist | Magic extraction **with R and C** (`extract_pex(gds, top, work, rc=True)`) of the generated GDS, in Magic's port order (read with `subckt_ports`).  The extraction is put in a canonical element order (`spice.canonical_netlist`): Magic writes the same coupling capacitors in a different order each run, which moved the tables in the 7th digit and made the libraries irreproducible. |
+| models | kit `libs.tech/combined/sky130.lib.spice`, sections tt / ss / ff.  ngspice needs ~4 s to load the whole section, so a reduced file is written under `build/charlib/` from the kit at run time: the section's `.param` lines and `continuous/parameters_*`, `models_global` includes plus, copied out of `continuous/models_fet.spice`, only the `.subckt` blocks of the devices the netlist uses (0.2 s).  `test_reduced_models_equal_full_lib`: identical numbers (1e-6) with the full section.  A netlist with another device (the kit dfxtp_1's `special_nfet_01v8`) gets the full `.lib`. |
+| corners | tt 25 C 1.80 V, ss 100 C 1.60 V, ff -40 C 1.95 V |
+| simulator | ngspice-45 in pipe mode (`ngspice -p`), one process per job, `set num_threads=1` (ngspice's default of 2 OpenMP threads oversubscribed the cores), models loaded once per deck, every measurement by `alter` + `tran`/`op` + `meas` |
+
+## Tables and conventions
+
+* **Indices** are read at run time from the kit's tt library for the same kind of cell (same name;
+  aoi21 -> a21oi_1; dual-edge flops -> dfxtp_1/dfxtp_2; `flow.kit_indices`): 7 input slews x 7 loads for
+  every delay/transition/power table, 3 x 3 (clock slew x data slew) for setup/hold, 3 clock slews for
+  the pulse width.  Templates and per-table `index_1/index_2` are written like the kit's.
+* Thresholds as in the kit header: delays 50 %-50 %, transitions 20 %-80 % (`slew_derate_from_library 1`).
+  An input of slew *s* is a linear ramp of 0-100 % time *s*/0.6, the kit's `normalized_driver_waveform`.
+* **cell_rise/cell_fall/rise_transition/fall_transition** with `timing_sense` from the `@function`
+  (`unateness`): for every input the first sensitizing side-input vector of each polarity is
+  simulated; a binate arc (mux2i S) gets `non_unate` and the worse of its vectors.
+* **Batching**: the 7 loads are 7 instances in one deck (two benches of 4+3, because a small load needs
+  fine steps over a short window and a large one a long window), sharing the input source, each with its
+  own supply source (for its energy); one transient per slew gives the input rise and fall.  The window is
+  taken from the delays at the previous slew and checked: an output not settled within 2 % is re-run with a
+  3x window.  Time step: ngspice's truncation-error control made tight (`chgtol=1e-16 trtol=1
+  reltol=1e-4`, largest step 100 ps); the default `chgtol` of 1e-14 C is larger than a cell's node
+  charges and gave 5-30 % transition errors.  `test_timestep_control`: within 1 % (or 0.5 ps) of a
+  1 ps-step run with tighter tolerances, 10x faster.
+* **Input capacitance** = charge from the input source during its ramp / Vdd, rise and fall separately
+  (slew index 3), sequential pins averaged over the states of the other input.
+* **internal_power** (pJ = pF.V^2): output tables = energy drawn from VPWR over the event's window minus
+  C_load.Vdd^2/2 (the kit's convention: its inv_1 `fall_power` goes to -C.Vdd^2/2 at large loads).
+  Sequential input pins: energy from VPWR for an input edge that does not change Q (clock with D held 0
+  and 1; D with the clock held 0 and 1 for flops, GATE=0 for the latch), averaged.  A dual-edge flop has
+  one CLK->Q internal_power group: the mean of its rising- and falling-edge tables.
+* **Leakage** for every `when` state (every input combination; sequential cells every input combination x
+  stored state, without the GATE=1, Q!=D states of the latch) = power delivered by all sources (VPWR and the
+  inputs held high) in a DC operating point; `cell_leakage_power` = the average.  Sequential states are
+  written by a transient (clock edges), whose last point is given to the operating point as `.nodeset`;
+  the DC solution then holds a static state and puts every stack node at its leakage equilibrium (a
+  transient reaches that only after microseconds: 40 ns after a write (transient started with uic) the kit's dfxtp_1 showed 15-90x its
+  DC leakage).  The dual-edge flops hold a low on a floating node: a switch-level look at the extracted
+  netlist finds the floating nets that drive a gate in the written state and pins them at their written
+  voltage with a DC source, whose power (the net leakage into the node) is counted.
+* **gmin** = 1e-16 S (`.option gmin`; leakage operating points with `abstol=1e-16`, `reltol=1e-3`:
+  1e-4 did not converge at ff -40 C).  The smallest leakage figures are ~1e-6 nW (1 fW) at ff -40 C,
+  ~2e-4 nW at tt; ngspice's default gmin of 1e-12 S adds ~2 pA per node and moved inv_1's tt average by
+  > 100 %.  `test_leakage_independent_of_gmin`: per state and cell average unchanged (1 %, or 2e-5 nW) at
+  gmin 1e-17 for inv_1, dlxtp_1, a dual-edge flop; and the same check fails at 1e-12.  A state below
+  zero (only at ff -40 C, |value| < 1e-5 nW, the numerical floor) is written as 0.
+* **Setup / hold** (3 x 3 like the kit): bisection on the data-to-clock offset, started from a
+  prediction from the neighbouring entries, to 2 ps.  Flops pass when Q reaches the captured value by
+  1.1 x the reference clock->Q delay (the kit's `violation_delay_degrade_pct : 10`) and keeps it; the latch
+  passes when it holds the value after closing (`setup_falling`/`hold_falling` on GATE).  These pass/fail
+  runs use looser tolerances (`chgtol=1e-16 trtol=3 reltol=1e-3`): within 4 ps of the tight ones, 4x faster.
+* **min_pulse_width** per clock slew: the cell is set to !v, D=v, then a clock pulse of width w (50 %-50 %);
+  the smallest w after which Q=v, worse of v=0/1.  As in the kit's tables the pulse reaches the rail, so
+  w >= slew/0.6 (the kit's 0.8333 / 2.5 at 0.5 / 1.5 ns).  High and low pulses for flops, high for the latch.
+* **removal/recovery**: none (no cell has an asynchronous set/reset pin).
+* **area** = `build(...).cell.width * height` (the areaid.standardc boundary) in um^2.
+
+## Dual-edge flip-flops in Liberty
+
+Liberty has no dual-edge storage element: `ff` has one `clocked_on` expression, and `clocked_on_also` is
+the second clock of a master-slave pair (readers treat it so), not "capture on both edges".  OpenSTA takes
+timing from the `timing` groups only; the `ff` group marks the cell as a register.  Chosen (and checked
+with OpenSTA):
+
+```
+ff ("IQ","IQ_N") { clocked_on : "CLK"; next_state : "D"; }
+pin (CLK) { clock : true; timing () { timing_type : min_pulse_width; rise_constraint (high), fall_constraint (low) } }
+pin (D)   { timing () { timing_type : setup_rising; ... }   timing () { timing_type : hold_rising; ... }
+            timing () { timing_type : setup_falling; ... }  timing () { timing_type : hold_falling; ... } }
+pin (Q)   { function : "IQ";
+            timing () { related_pin : "CLK"; timing_type : rising_edge;  timing_sense : non_unate; ... }
+            timing () { related_pin : "CLK"; timing_type : falling_edge; timing_sense : non_unate; ... } }
+```
+
+OpenSTA (`report_lib_cell`) lists two Reg Clk to Q arcs (^ and v) and setup/hold on both edges;
+on a two-flop netlist `report_checks` finds paths launched on the falling edge and captured on the rising
+edge and the reverse (half-cycle paths), with the falling-edge setup/hold values
+(`test_sta_dual_edge`).  The `ff` group's single `clocked_on` is the one approximation: a tool that
+simulates the Liberty function (not STA) would see a rising-edge flop.  The alternative, a pair of latches
+(`latch` groups) with a multiplexed output, is not expressible as one Liberty function either.
+
+<!-- BEGIN benchmark (itemweave liberty) -->
+Run: `itemweave liberty --jobs 2` (cache emptied first), 14 cells x 3 corners, 8 CPUs on the host, 2 worker processes; host load average 0.8 / 2.0 / 3.7 at the start, load average 2.0 / 2.4 / 3.7 at the end (the host is shared with other jobs).
+
+**Wall time 1466 s (24.4 min)**, of which build + Magic extraction 1 s (cached builds are reused).
+
+| cell | kind | area um^2 | tt_025C_1v80 s | ss_100C_1v60 s | ff_n40C_1v95 s | total s |
+|---|---|---|---|---|---|---|
+| sky130_iw_sc_hd__aoi21_1 | comb | 7.507 | 7 | 6 | 7 | 20 |
+| sky130_iw_sc_hd__buf_1 | comb | 6.256 | 2 | 2 | 2 | 5 |
+| sky130_iw_sc_hd__detsff_1 | dff_dual | 27.526 | 152 | 196 | 191 | 540 |
+| sky130_iw_sc_hd__detsff_2 | dff_dual | 30.029 | 188 | 231 | 164 | 582 |
+| sky130_iw_sc_hd__dlxtp_1 | latch | 20.019 | 71 | 71 | 92 | 234 |
+| sky130_iw_sc_hd__inv_1 | comb | 3.754 | 1 | 1 | 1 | 3 |
+| sky130_iw_sc_hd__inv_2 | comb | 6.256 | 2 | 1 | 2 | 5 |
+| sky130_iw_sc_hd__inv_4 | comb | 10.010 | 4 | 4 | 4 | 12 |
+| sky130_iw_sc_hd__mux2i_1 | comb | 13.763 | 20 | 14 | 19 | 53 |
+| sky130_iw_sc_hd__nand2_1 | comb | 6.256 | 3 | 3 | 2 | 8 |
+| sky130_iw_sc_hd__nand3_1 | comb | 7.507 | 5 | 6 | 6 | 17 |
+| sky130_iw_sc_hd__nor2_1 | comb | 6.256 | 3 | 3 | 2 | 9 |
+| sky130_iw_sc_hd__tdetff_1 | dff_dual | 35.034 | 240 | 240 | 247 | 726 |
+| sky130_iw_sc_hd__tdetff_2 | dff_dual | 30.029 | 210 | 254 | 242 | 706 |
+
+Sum of job times 2921 s (simulation CPU time; single-threaded ngspice per job).
+
+Transient analyses run: arcs 809, ckq 378, cons 10542, mpw 918, pinpow 399.
+<!-- END benchmark -->
+
+<!-- BEGIN validation (itemweave liberty) -->
+Run: `itemweave liberty --kit` (284 s).  Difference = (ours - kit) / |kit|; for kit values below a floor (10 ps, 1 fJ, 0.1 fF, 1 pW) the floor is the denominator.  'mean' is signed (bias), 'mean abs diff' in ps / fJ / fF / pW, 'max' the largest magnitude with (ours, kit) at that entry.  The kit's ss and ff libraries use other indices than its tt library; their tables are interpolated at our (tt) index points.
+
+#### sky130_fd_sc_hd__dfxtp_1, tt_025C_1v80, netlist: kit spice (schematic)
+
+| quantity | n | mean | mean abs | mean abs diff | max | at (ours, kit) |
+|---|---|---|---|---|---|---|
+| CLK rise_capacitance | 1 | -33.9 % **>15 %** | 33.9 % | 0.636 fF | -33.9 % | (0.0012409, 0.001877) |
+| CLK fall_capacitance | 1 | -33.8 % **>15 %** | 33.8 % | 0.579 fF | -33.8 % | (0.0011325, 0.001712) |
+| CLK min_pulse_width high | 3 | -15.0 % | 15.0 % | 25.3 ps | -45.0 % | (0.092839, 0.16869) |
+| CLK min_pulse_width low | 3 | -14.5 % | 14.5 % | 30.2 ps | -43.5 % | (0.11774, 0.20823) |
+| CLK rise_power (input) | 7 | -63.6 % **>15 %** | 63.6 % | 11.2 fJ | -65.5 % | (0.0060563, 0.017536) |
+| CLK fall_power (input) | 7 | -53.0 % **>15 %** | 53.0 % | 12.1 fJ | -54.1 % | (0.010396, 0.02263) |
+| D rise_capacitance | 1 | -36.6 % **>15 %** | 36.6 % | 0.613 fF | -36.6 % | (0.0010608, 0.001674) |
+| D fall_capacitance | 1 | -43.0 % **>15 %** | 43.0 % | 0.723 fF | -43.0 % | (0.00095759, 0.001681) |
+| D setup_rising rise_constraint | 9 | +36.3 % **>15 %** | 69.4 % | 45.5 ps | +198.9 % | (0.044883, -0.045396) |
+| D setup_rising fall_constraint | 9 | +47.7 % **>15 %** | 57.7 % | 50.3 ps | +253.5 % | (0.016597, -0.010809) |
+| D hold_rising rise_constraint | 9 | -38.6 % **>15 %** | 73.2 % | 47.2 ps | -185.2 % | (-0.10105, -0.035435) |
+| D hold_rising fall_constraint | 9 | -35.5 % **>15 %** | 43.3 % | 50.2 ps | -167.3 % | (-0.15996, -0.059849) |
+| D rise_power (input) | 7 | +395.6 % **>15 %** | 395.6 % | 3.96 fJ | +404.6 % | (0.0043887, 0.0003431) |
+| D fall_power (input) | 7 | +18.2 % **>15 %** | 18.2 % | 1.02 fJ | +20.7 % | (0.006604, 0.0054714) |
+| CLK->Q cell_rise | 49 | -24.0 % **>15 %** | 24.8 % | 108 ps | -45.2 % | (0.28654, 0.52281) |
+| CLK->Q cell_fall | 49 | -35.1 % **>15 %** | 35.1 % | 154 ps | -49.5 % | (0.25403, 0.50337) |
+| CLK->Q rise_transition | 49 | -3.5 % | 16.4 % | 48.9 ps | -37.4 % | (0.01478, 0.02361) |
+| CLK->Q fall_transition | 49 | -18.1 % **>15 %** | 18.1 % | 13.5 ps | -36.8 % | (0.010776, 0.017052) |
+| CLK->Q rise_power | 49 | +4.0 % | 4.0 % | 1.75 fJ | +10.7 % | (0.018744, 0.016938) |
+| CLK->Q fall_power | 49 | -0.2 % | 2.4 % | 0.43 fJ | -11.6 % | (0.0061375, 0.0069405) |
+| leakage_power (per state) | 8 | +83.0 % **>15 %** | 83.0 % | 7.04 pW | +127.7 % | (0.018311, 0.008041) |
+| cell_leakage_power | 1 | +83.4 % **>15 %** | 83.4 % | 7.04 pW | +83.4 % | (0.015477, 0.0084386) |
+
+#### sky130_fd_sc_hd__inv_1, tt_025C_1v80, netlist: kit spice (schematic)
+
+| quantity | n | mean | mean abs | mean abs diff | max | at (ours, kit) |
+|---|---|---|---|---|---|---|
+| A rise_capacitance | 1 | -17.9 % **>15 %** | 17.9 % | 0.428 fF | -17.9 % | (0.0019616, 0.00239) |
+| A fall_capacitance | 1 | -18.5 % **>15 %** | 18.5 % | 0.41 fF | -18.5 % | (0.0018041, 0.002214) |
+| A->Y cell_rise | 49 | +16.7 % **>15 %** | 18.4 % | 86 ps | +34.9 % | (0.29213, 0.21657) |
+| A->Y cell_fall | 49 | -25.6 % **>15 %** | 25.6 % | 21.1 ps | -298.3 % | (-0.062942, 0.031748) |
+| A->Y rise_transition | 49 | +9.8 % | 16.6 % | 93.4 ps | +30.0 % | (1.9084, 1.4679) |
+| A->Y fall_transition | 49 | -9.6 % | 9.6 % | 11.6 ps | -33.1 % | (0.0045005, 0.0078064) |
+| A->Y rise_power | 49 | -12.0 % | 12.1 % | 1.94 fJ | -31.5 % | (0.0091456, 0.013347) |
+| A->Y fall_power | 49 | -18.2 % **>15 %** | 18.2 % | 0.79 fJ | -228.6 % | (-0.0020449, 0.00024139) |
+| leakage_power (per state) | 2 | -35.7 % **>15 %** | 38.3 % | 3.88 pW | -73.9 % | (0.002725, 0.010457) |
+| cell_leakage_power | 1 | -72.3 % **>15 %** | 72.3 % | 3.85 pW | -72.3 % | (0.0014735, 0.0053267) |
+
+#### sky130_fd_sc_hd__dfxtp_1, ss_100C_1v60, netlist: kit spice (schematic)
+
+| quantity | n | mean | mean abs | mean abs diff | max | at (ours, kit) |
+|---|---|---|---|---|---|---|
+| CLK rise_capacitance | 1 | -33.1 % **>15 %** | 33.1 % | 0.568 fF | -33.1 % | (0.0011498, 0.001718) |
+| CLK fall_capacitance | 1 | -32.4 % **>15 %** | 32.4 % | 0.518 fF | -32.4 % | (0.0010782, 0.001596) |
+| CLK min_pulse_width high | 3 | -29.4 % **>15 %** | 29.4 % | 215 ps | -57.0 % | (0.1612, 0.37524) |
+| CLK min_pulse_width low | 3 | -31.0 % **>15 %** | 31.0 % | 262 ps | -56.8 % | (0.19635, 0.45434) |
+| CLK rise_power (input) | 7 | -65.5 % **>15 %** | 65.5 % | 9.19 fJ | -66.4 % | (0.0045933, 0.01366) |
+| CLK fall_power (input) | 7 | -53.0 % **>15 %** | 53.0 % | 9.14 fJ | -53.5 % | (0.0079029, 0.016992) |
+| D rise_capacitance | 1 | -34.4 % **>15 %** | 34.4 % | 0.529 fF | -34.4 % | (0.0010069, 0.001536) |
+| D fall_capacitance | 1 | -45.4 % **>15 %** | 45.4 % | 0.735 fF | -45.4 % | (0.00088491, 0.00162) |
+| D setup_rising rise_constraint | 9 | +86.4 % **>15 %** | 140.8 % | 73.6 ps | +952.2 % | (0.086615, -0.0086053) |
+| D setup_rising fall_constraint | 9 | -7.1 % | 38.1 % | 82.4 ps | +112.4 % | (0.12431, 0.058524) |
+| D hold_rising rise_constraint | 9 | -16.0 % **>15 %** | 53.7 % | 61.3 ps | -227.0 % | (-0.073549, 0.057933) |
+| D hold_rising fall_constraint | 9 | -2.6 % | 54.8 % | 56.4 ps | -184.5 % | (-0.063009, 0.074529) |
+| D rise_power (input) | 7 | +320.8 % **>15 %** | 320.8 % | 3.21 fJ | +336.5 % | (0.0026886, -0.00067672) |
+| D fall_power (input) | 7 | +21.7 % **>15 %** | 21.7 % | 0.883 fJ | +23.2 % | (0.0049942, 0.0040539) |
+| CLK->Q cell_rise | 49 | -36.7 % **>15 %** | 36.7 % | 339 ps | -50.7 % | (0.27866, 0.56569) |
+| CLK->Q cell_fall | 49 | -43.9 % **>15 %** | 43.9 % | 376 ps | -52.9 % | (0.24632, 0.5234) |
+| CLK->Q rise_transition | 49 | -18.3 % **>15 %** | 18.3 % | 17.5 ps | -49.4 % | (0.021219, 0.04195) |
+| CLK->Q fall_transition | 49 | -33.6 % **>15 %** | 33.6 % | 85.4 ps | -49.2 % | (0.015591, 0.03067) |
+| CLK->Q rise_power | 49 | +0.3 % | 1.1 % | 0.466 fJ | +4.1 % | (0.015036, 0.014444) |
+| CLK->Q fall_power | 49 | -6.8 % | 6.8 % | 0.987 fJ | -26.6 % | (0.0043978, 0.0059916) |
+| leakage_power (per state) | 8 | -99.9 % **>15 %** | 99.9 % | 1.46e+04 pW | -99.9 % | (0.01208, 17.674) |
+| cell_leakage_power | 1 | -99.9 % **>15 %** | 99.9 % | 1.46e+04 pW | -99.9 % | (0.012524, 14.652) |
+
+#### sky130_fd_sc_hd__inv_1, ss_100C_1v60, netlist: kit spice (schematic)
+
+| quantity | n | mean | mean abs | mean abs diff | max | at (ours, kit) |
+|---|---|---|---|---|---|---|
+| A rise_capacitance | 1 | -19.2 % **>15 %** | 19.2 % | 0.443 fF | -19.2 % | (0.0018634, 0.002306) |
+| A fall_capacitance | 1 | -21.3 % **>15 %** | 21.3 % | 0.463 fF | -21.3 % | (0.0017107, 0.002174) |
+| A->Y cell_rise | 49 | +10.4 % | 14.2 % | 86.4 ps | +35.3 % | (0.35593, 0.26312) |
+| A->Y cell_fall | 49 | -30.7 % **>15 %** | 30.7 % | 101 ps | -83.0 % | (0.045951, 0.27081) |
+| A->Y rise_transition | 49 | -0.1 % | 14.1 % | 88.3 ps | -34.8 % | (0.01582, 0.024265) |
+| A->Y fall_transition | 49 | -24.1 % **>15 %** | 24.1 % | 85.7 ps | -58.0 % | (0.007014, 0.016683) |
+| A->Y rise_power | 49 | -13.4 % | 13.5 % | 1.61 fJ | -34.1 % | (0.0042694, 0.0064747) |
+| A->Y fall_power | 49 | -7.7 % | 7.7 % | 0.408 fJ | -49.5 % | (-0.0019357, -0.0012944) |
+| leakage_power (per state) | 2 | -99.4 % **>15 %** | 99.4 % | 4.02e+03 pW | -100.0 % | (0.0011049, 7.6447) |
+| cell_leakage_power | 1 | -99.9 % **>15 %** | 99.9 % | 4.02e+03 pW | -99.9 % | (0.0028141, 4.0264) |
+
+#### sky130_fd_sc_hd__dfxtp_1, ff_n40C_1v95, netlist: kit spice (schematic)
+
+| quantity | n | mean | mean abs | mean abs diff | max | at (ours, kit) |
+|---|---|---|---|---|---|---|
+| CLK rise_capacitance | 1 | -30.7 % **>15 %** | 30.7 % | 0.595 fF | -30.7 % | (0.001342, 0.001937) |
+| CLK fall_capacitance | 1 | -33.6 % **>15 %** | 33.6 % | 0.597 fF | -33.6 % | (0.0011815, 0.001779) |
+| CLK min_pulse_width high | 3 | -7.0 % | 7.0 % | 5.14 ps | -21.1 % | (0.057682, 0.073116) |
+| CLK min_pulse_width low | 3 | -4.5 % | 4.5 % | 4.41 ps | -13.6 % | (0.084049, 0.097283) |
+| CLK rise_power (input) | 7 | -61.5 % **>15 %** | 61.5 % | 13.2 fJ | -64.2 % | (0.0075671, 0.02111) |
+| CLK fall_power (input) | 7 | -51.1 % **>15 %** | 51.1 % | 14.2 fJ | -52.4 % | (0.012897, 0.027079) |
+| D rise_capacitance | 1 | -36.6 % **>15 %** | 36.6 % | 0.64 fF | -36.6 % | (0.0011082, 0.001748) |
+| D fall_capacitance | 1 | -42.7 % **>15 %** | 42.7 % | 0.762 fF | -42.7 % | (0.001021, 0.001783) |
+| D setup_rising rise_constraint | 9 | +3.5 % | 48.6 % | 17.4 ps | +124.6 % | (0.030552, 0.013605) |
+| D setup_rising fall_constraint | 9 | +69.2 % **>15 %** | 75.0 % | 47.5 ps | +462.4 % | (0.23898, 0.042495) |
+| D hold_rising rise_constraint | 9 | +0.8 % | 86.6 % | 20.1 ps | +314.4 % | (0.033656, 0.0022116) |
+| D hold_rising fall_constraint | 9 | -63.2 % **>15 %** | 66.6 % | 27.3 ps | -336.8 % | (-0.06151, -0.014081) |
+| D rise_power (input) | 7 | +359.2 % **>15 %** | 359.2 % | 4.08 fJ | +487.5 % | (0.0040152, -0.0008601) |
+| D fall_power (input) | 7 | +14.6 % | 17.6 % | 1.22 fJ | +27.0 % | (0.0078206, 0.0061572) |
+| CLK->Q cell_rise | 49 | -13.5 % | 22.7 % | 79.2 ps | -51.5 % | (0.11296, 0.23312) |
+| CLK->Q cell_fall | 49 | -31.0 % **>15 %** | 31.0 % | 80.9 ps | -58.0 % | (0.091753, 0.21825) |
+| CLK->Q rise_transition | 49 | +14.5 % | 25.2 % | 91.2 ps | +35.8 % | (1.5328, 1.1288) |
+| CLK->Q fall_transition | 49 | -13.5 % | 13.5 % | 6.9 ps | -27.4 % | (0.0090834, 0.012516) |
+| CLK->Q rise_power | 49 | +8.0 % | 8.0 % | 3.76 fJ | +19.4 % | (0.02691, 0.022541) |
+| CLK->Q fall_power | 49 | +8.3 % | 8.3 % | 1.66 fJ | +55.6 % | (0.012564, 0.008074) |
+| leakage_power (per state) | 8 | +174.8 % **>15 %** | 174.8 % | 25.4 pW | +264.5 % | (0.053084, 0.014562) |
+| cell_leakage_power | 1 | +174.7 % **>15 %** | 174.7 % | 25.4 pW | +174.7 % | (0.039867, 0.014515) |
+
+#### sky130_fd_sc_hd__inv_1, ff_n40C_1v95, netlist: kit spice (schematic)
+
+| quantity | n | mean | mean abs | mean abs diff | max | at (ours, kit) |
+|---|---|---|---|---|---|---|
+| A rise_capacitance | 1 | -14.7 % | 14.7 % | 0.353 fF | -14.7 % | (0.0020393, 0.002392) |
+| A fall_capacitance | 1 | -15.0 % | 15.0 % | 0.331 fF | -15.0 % | (0.0018827, 0.002214) |
+| A->Y cell_rise | 49 | +25.9 % **>15 %** | 26.1 % | 105 ps | +54.7 % | (1.2125, 0.78359) |
+| A->Y cell_fall | 49 | +1.3 % | 15.7 % | 9.42 ps | +210.9 % | (0.029738, 0.0086452) |
+| A->Y rise_transition | 49 | +27.1 % **>15 %** | 28.5 % | 130 ps | +53.8 % | (1.7133, 1.1142) |
+| A->Y fall_transition | 49 | -7.0 % | 7.1 % | 4.87 ps | -23.3 % | (0.010427, 0.013603) |
+| A->Y rise_power | 49 | -13.6 % | 13.7 % | 3.28 fJ | -45.1 % | (0.015232, 0.027752) |
+| A->Y fall_power | 49 | -35.3 % **>15 %** | 35.3 % | 2.61 fJ | -243.4 % | (-0.0027803, -0.0003465) |
+| leakage_power (per state) | 2 | +25.9 % **>15 %** | 25.9 % | 1.6 pW | +50.8 % | (0.0094637, 0.0062739) |
+| cell_leakage_power | 1 | +50.8 % **>15 %** | 50.8 % | 1.6 pW | +50.8 % | (0.0047449, 0.0031456) |
+
+#### sky130_fd_sc_hd__dfxtp_1, tt_025C_1v80, netlist: Magic R+C extraction of the kit GDS
+
+| quantity | n | mean | mean abs | mean abs diff | max | at (ours, kit) |
+|---|---|---|---|---|---|---|
+| CLK rise_capacitance | 1 | -5.6 % | 5.6 % | 0.106 fF | -5.6 % | (0.0017713, 0.001877) |
+| CLK fall_capacitance | 1 | -1.1 % | 1.1 % | 0.0191 fF | -1.1 % | (0.0016929, 0.001712) |
+| CLK min_pulse_width high | 3 | -3.4 % | 3.4 % | 5.75 ps | -10.2 % | (0.15143, 0.16869) |
+| CLK min_pulse_width low | 3 | -0.2 % | 0.2 % | 0.379 ps | -0.5 % | (0.2071, 0.20823) |
+| CLK rise_power (input) | 7 | -18.7 % **>15 %** | 18.7 % | 3.31 fJ | -20.0 % | (0.014193, 0.017733) |
+| CLK fall_power (input) | 7 | -10.5 % | 10.5 % | 2.4 fJ | -12.7 % | (0.021102, 0.024176) |
+| D rise_capacitance | 1 | +9.1 % | 9.1 % | 0.153 fF | +9.1 % | (0.0018269, 0.001674) |
+| D fall_capacitance | 1 | +1.3 % | 1.3 % | 0.0225 fF | +1.3 % | (0.0017035, 0.001681) |
+| D setup_rising rise_constraint | 9 | +42.0 % **>15 %** | 42.0 % | 23.3 ps | +109.0 % | (0.001626, -0.018134) |
+| D setup_rising fall_constraint | 9 | +46.6 % **>15 %** | 46.6 % | 40.4 ps | +242.8 % | (0.015433, -0.010809) |
+| D hold_rising rise_constraint | 9 | -29.3 % **>15 %** | 30.1 % | 15.3 ps | -84.7 % | (-0.065451, -0.035435) |
+| D hold_rising fall_constraint | 9 | -9.2 % | 14.6 % | 19.6 ps | -56.6 % | (-0.093713, -0.059849) |
+| D rise_power (input) | 7 | +591.9 % **>15 %** | 591.9 % | 5.92 fJ | +608.9 % | (0.0054358, -0.0006531) |
+| D fall_power (input) | 7 | +102.8 % **>15 %** | 102.8 % | 5.73 fJ | +111.0 % | (0.01118, 0.0052975) |
+| CLK->Q cell_rise | 49 | +6.8 % | 8.0 % | 64.7 ps | +20.5 % | (1.583, 1.3137) |
+| CLK->Q cell_fall | 49 | +2.3 % | 3.3 % | 16.2 ps | +5.3 % | (0.86172, 0.81849) |
+| CLK->Q rise_transition | 49 | +28.0 % **>15 %** | 28.0 % | 95.2 ps | +30.3 % | (0.061778, 0.047417) |
+| CLK->Q fall_transition | 49 | +14.0 % | 14.0 % | 14.2 ps | +27.0 % | (0.02157, 0.016987) |
+| CLK->Q rise_power | 49 | +48.7 % **>15 %** | 48.7 % | 16.2 fJ | +98.1 % | (0.033558, 0.016938) |
+| CLK->Q fall_power | 49 | +81.1 % **>15 %** | 81.1 % | 14.1 fJ | +237.9 % | (0.020249, 0.0059922) |
+| leakage_power (per state) | 8 | +79.8 % **>15 %** | 79.8 % | 6.77 pW | +124.3 % | (0.018037, 0.008041) |
+| cell_leakage_power | 1 | +80.2 % **>15 %** | 80.2 % | 6.77 pW | +80.2 % | (0.015206, 0.0084386) |
+
+#### sky130_fd_sc_hd__inv_1, tt_025C_1v80, netlist: Magic R+C extraction of the kit GDS
+
+| quantity | n | mean | mean abs | mean abs diff | max | at (ours, kit) |
+|---|---|---|---|---|---|---|
+| A rise_capacitance | 1 | +2.0 % | 2.0 % | 0.0488 fF | +2.0 % | (0.0024388, 0.00239) |
+| A fall_capacitance | 1 | +1.3 % | 1.3 % | 0.0294 fF | +1.3 % | (0.0022434, 0.002214) |
+| A->Y cell_rise | 49 | +36.1 % **>15 %** | 36.1 % | 122 ps | +70.3 % | (0.31231, 0.18335) |
+| A->Y cell_fall | 49 | -2.4 % | 8.8 % | 8.59 ps | -121.3 % | (-0.0067588, 0.031748) |
+| A->Y rise_transition | 49 | +33.7 % **>15 %** | 33.7 % | 134 ps | +73.1 % | (0.025179, 0.014542) |
+| A->Y fall_transition | 49 | +8.1 % | 8.1 % | 10.4 ps | +24.9 % | (0.0103, 0.0078064) |
+| A->Y rise_power | 49 | +3.4 % | 4.9 % | 1.51 fJ | -12.8 % | (0.011636, 0.013347) |
+| A->Y fall_power | 49 | -1.9 % | 12.6 % | 0.545 fJ | -166.3 % | (-0.0014212, 0.00024139) |
+| leakage_power (per state) | 2 | -36.6 % **>15 %** | 37.5 % | 3.88 pW | -74.1 % | (0.0027081, 0.010457) |
+| cell_leakage_power | 1 | -72.7 % **>15 %** | 72.7 % | 3.87 pW | -72.7 % | (0.0014565, 0.0053267) |
+
+#### sky130_fd_sc_hd__dfxtp_1, ss_100C_1v60, netlist: Magic R+C extraction of the kit GDS
+
+| quantity | n | mean | mean abs | mean abs diff | max | at (ours, kit) |
+|---|---|---|---|---|---|---|
+| CLK rise_capacitance | 1 | -0.3 % | 0.3 % | 0.00564 fF | -0.3 % | (0.0017124, 0.001718) |
+| CLK fall_capacitance | 1 | +3.6 % | 3.6 % | 0.0576 fF | +3.6 % | (0.0016536, 0.001596) |
+| CLK min_pulse_width high | 3 | -20.4 % **>15 %** | 20.4 % | 182 ps | -30.0 % | (0.26276, 0.37524) |
+| CLK min_pulse_width low | 3 | -20.3 % **>15 %** | 20.3 % | 213 ps | -29.7 % | (0.83333, 1.1849) |
+| CLK rise_power (input) | 7 | -19.2 % **>15 %** | 19.2 % | 2.7 fJ | -21.8 % | (0.011524, 0.014738) |
+| CLK fall_power (input) | 7 | -7.2 % | 7.2 % | 1.25 fJ | -8.9 % | (0.016185, 0.017772) |
+| D rise_capacitance | 1 | +12.4 % | 12.4 % | 0.191 fF | +12.4 % | (0.0017265, 0.001536) |
+| D fall_capacitance | 1 | +2.0 % | 2.0 % | 0.0326 fF | +2.0 % | (0.0016526, 0.00162) |
+| D setup_rising rise_constraint | 9 | +98.4 % **>15 %** | 114.4 % | 37.7 ps | +857.3 % | (0.077121, -0.0086053) |
+| D setup_rising fall_constraint | 9 | -2.7 % | 20.2 % | 35.4 ps | -67.0 % | (0.042381, 0.12838) |
+| D hold_rising rise_constraint | 9 | -13.7 % | 51.1 % | 36.6 ps | -166.7 % | (-0.038637, 0.057933) |
+| D hold_rising fall_constraint | 9 | +32.1 % **>15 %** | 52.8 % | 30.3 ps | +329.2 % | (0.089574, 0.020869) |
+| D rise_power (input) | 7 | +491.0 % **>15 %** | 491.0 % | 4.91 fJ | +499.5 % | (0.0043534, -0.00064206) |
+| D fall_power (input) | 7 | +117.7 % **>15 %** | 117.7 % | 4.8 fJ | +118.8 % | (0.0087704, 0.0040092) |
+| CLK->Q cell_rise | 49 | -12.7 % | 12.8 % | 107 ps | -19.5 % | (0.87385, 1.0851) |
+| CLK->Q cell_fall | 49 | -13.6 % | 13.6 % | 126 ps | -15.8 % | (0.86539, 1.0272) |
+| CLK->Q rise_transition | 49 | +6.9 % | 6.9 % | 45.1 ps | +9.0 % | (0.39473, 0.36216) |
+| CLK->Q fall_transition | 49 | -9.1 % | 9.8 % | 50.8 ps | -16.2 % | (1.1646, 1.3893) |
+| CLK->Q rise_power | 49 | +45.3 % **>15 %** | 45.3 % | 12.3 fJ | +88.3 % | (0.026664, 0.014159) |
+| CLK->Q fall_power | 49 | +74.6 % **>15 %** | 74.6 % | 10.6 fJ | +216.2 % | (0.016842, 0.0053261) |
+| leakage_power (per state) | 8 | -99.8 % **>15 %** | 99.8 % | 1.46e+04 pW | -99.8 % | (0.02681, 17.674) |
+| cell_leakage_power | 1 | -99.8 % **>15 %** | 99.8 % | 1.46e+04 pW | -99.8 % | (0.028021, 14.652) |
+
+#### sky130_fd_sc_hd__inv_1, ss_100C_1v60, netlist: Magic R+C extraction of the kit GDS
+
+| quantity | n | mean | mean abs | mean abs diff | max | at (ours, kit) |
+|---|---|---|---|---|---|---|
+| A rise_capacitance | 1 | -0.0 % | 0.0 % | 0.000203 fF | -0.0 % | (0.0023058, 0.002306) |
+| A fall_capacitance | 1 | -0.3 % | 0.3 % | 0.00606 fF | -0.3 % | (0.0021679, 0.002174) |
+| A->Y cell_rise | 49 | +28.8 % **>15 %** | 28.8 % | 131 ps | +82.2 % | (0.38688, 0.21229) |
+| A->Y cell_fall | 49 | -18.2 % **>15 %** | 18.2 % | 74.6 ps | -53.8 % | (0.12506, 0.27081) |
+| A->Y rise_transition | 49 | +21.5 % **>15 %** | 21.5 % | 130 ps | +46.1 % | (0.035443, 0.024255) |
+| A->Y fall_transition | 49 | -8.8 % | 10.1 % | 59.4 ps | -17.9 % | (0.48266, 0.58823) |
+| A->Y rise_power | 49 | +2.7 % | 2.7 % | 0.898 fJ | +6.3 % | (0.0072061, 0.0067797) |
+| A->Y fall_power | 49 | +9.3 % | 9.3 % | 0.493 fJ | +41.9 % | (-0.0008791, -0.0015123) |
+| leakage_power (per state) | 2 | -99.2 % **>15 %** | 99.2 % | 4.02e+03 pW | -100.0 % | (0.0037886, 7.6447) |
+| cell_leakage_power | 1 | -99.9 % **>15 %** | 99.9 % | 4.02e+03 pW | -99.9 % | (0.0051702, 4.0264) |
+
+#### sky130_fd_sc_hd__dfxtp_1, ff_n40C_1v95, netlist: Magic R+C extraction of the kit GDS
+
+| quantity | n | mean | mean abs | mean abs diff | max | at (ours, kit) |
+|---|---|---|---|---|---|---|
+| CLK rise_capacitance | 1 | -5.5 % | 5.5 % | 0.107 fF | -5.5 % | (0.0018298, 0.001937) |
+| CLK fall_capacitance | 1 | -2.8 % | 2.8 % | 0.0498 fF | -2.8 % | (0.0017292, 0.001779) |
+| CLK min_pulse_width high | 3 | +13.0 % | 13.0 % | 9.5 ps | +39.0 % | (0.10163, 0.073116) |
+| CLK min_pulse_width low | 3 | +17.6 % **>15 %** | 17.6 % | 17.1 ps | +52.7 % | (0.1485, 0.097283) |
+| CLK rise_power (input) | 7 | -20.0 % **>15 %** | 20.0 % | 4.37 fJ | -24.3 % | (0.019873, 0.026259) |
+| CLK fall_power (input) | 7 | -11.1 % | 11.1 % | 3.15 fJ | -17.5 % | (0.027492, 0.033326) |
+| D rise_capacitance | 1 | +7.3 % | 7.3 % | 0.127 fF | +7.3 % | (0.0018753, 0.001748) |
+| D fall_capacitance | 1 | -1.9 % | 1.9 % | 0.0337 fF | -1.9 % | (0.0017493, 0.001783) |
+| D setup_rising rise_constraint | 9 | +81.6 % **>15 %** | 84.1 % | 22.1 ps | +373.0 % | (0.04215, 0.0048483) |
+| D setup_rising fall_constraint | 9 | +19.4 % **>15 %** | 19.4 % | 30.9 ps | +58.9 % | (0.02744, 0.017267) |
+| D hold_rising rise_constraint | 9 | -81.6 % **>15 %** | 89.3 % | 14.7 ps | -370.1 % | (-0.034797, 0.0022116) |
+| D hold_rising fall_constraint | 9 | +9.2 % | 15.5 % | 9.77 ps | +77.7 % | (-0.0031413, -0.014081) |
+| D rise_power (input) | 7 | +530.3 % **>15 %** | 530.3 % | 6.11 fJ | +708.5 % | (0.0062244, -0.0008601) |
+| D fall_power (input) | 7 | +86.7 % **>15 %** | 86.7 % | 5.96 fJ | +115.0 % | (0.013235, 0.0061572) |
+| CLK->Q cell_rise | 49 | +25.0 % **>15 %** | 25.0 % | 117 ps | +43.2 % | (1.3496, 0.94219) |
+| CLK->Q cell_fall | 49 | +14.2 % | 14.2 % | 40.2 ps | +16.9 % | (0.25523, 0.21825) |
+| CLK->Q rise_transition | 49 | +49.5 % **>15 %** | 49.5 % | 132 ps | +52.6 % | (0.052927, 0.034673) |
+| CLK->Q fall_transition | 49 | +22.1 % **>15 %** | 22.1 % | 16.5 ps | +39.7 % | (0.017414, 0.012469) |
+| CLK->Q rise_power | 49 | +51.1 % **>15 %** | 51.1 % | 19.7 fJ | +105.4 % | (0.039103, 0.019033) |
+| CLK->Q fall_power | 49 | +89.5 % **>15 %** | 89.5 % | 17.4 fJ | +285.6 % | (0.023517, 0.0060989) |
+| leakage_power (per state) | 8 | +172.7 % **>15 %** | 172.7 % | 25 pW | +262.5 % | (0.052786, 0.014562) |
+| cell_leakage_power | 1 | +172.6 % **>15 %** | 172.6 % | 25 pW | +172.6 % | (0.039563, 0.014515) |
+
+#### sky130_fd_sc_hd__inv_1, ff_n40C_1v95, netlist: Magic R+C extraction of the kit GDS
+
+| quantity | n | mean | mean abs | mean abs diff | max | at (ours, kit) |
+|---|---|---|---|---|---|---|
+| A rise_capacitance | 1 | +6.2 % | 6.2 % | 0.148 fF | +6.2 % | (0.0025404, 0.002392) |
+| A fall_capacitance | 1 | +4.7 % | 4.7 % | 0.103 fF | +4.7 % | (0.0023171, 0.002214) |
+| A->Y cell_rise | 49 | +45.7 % **>15 %** | 45.7 % | 135 ps | +64.9 % | (0.025034, 0.015186) |
+| A->Y cell_fall | 49 | +42.4 % **>15 %** | 42.4 % | 23.9 ps | +455.3 % | (0.054179, 0.0086452) |
+| A->Y rise_transition | 49 | +52.5 % **>15 %** | 52.5 % | 167 ps | +105.4 % | (0.021446, 0.010443) |
+| A->Y fall_transition | 49 | +9.4 % | 9.4 % | 13.3 ps | +21.9 % | (0.0099224, 0.0077344) |
+| A->Y rise_power | 49 | -0.3 % | 8.2 % | 2.77 fJ | -38.4 % | (0.017092, 0.027752) |
+| A->Y fall_power | 49 | -22.4 % **>15 %** | 27.8 % | 2.07 fJ | -195.2 % | (-0.015853, -0.0053699) |
+| leakage_power (per state) | 2 | +24.7 % **>15 %** | 25.8 % | 1.59 pW | +50.5 % | (0.0094442, 0.0062739) |
+| cell_leakage_power | 1 | +50.2 % **>15 %** | 50.2 % | 1.58 pW | +50.2 % | (0.0047253, 0.0031456) |
+<!-- END validation -->
+
+### What the validation shows (differences above 15 %)
+
+Two netlists of each kit cell were characterized with the library's code: the kit's schematic spice
+(no wiring) and Magic's R+C extraction of the kit's GDS (what our cells get).  The kit's Liberty was
+made from extracted layouts with another simulator and model release, so the extraction is the
+comparison that tests the method.  At tt against the extraction:
+
+* **The method agrees where the devices agree**: dfxtp_1 CLK->Q cell_rise +6.8 % / cell_fall +2.3 % (mean),
+  CLK pin capacitance -5.6 / -1.1 %, D +9.1 / +1.3 %, min_pulse_width -3.4 / -0.2 %; inv_1 cell_fall -2.4 %,
+  fall_transition +8 %, pin capacitance +2.0 / +1.3 %, rise/fall internal power +3.4 / -1.9 %.
+* **The schematic netlist has no wiring**, hence its pin capacitances (-18 % inv_1, -34..-43 % dfxtp_1),
+  CLK pin energies (-54..-64 %) and CLK->Q delays (-24 / -35 %) are low; the extraction brings them to the
+  figures above.  The extraction is therefore what the library uses.
+* **Rising outputs, inv_1 +36 % cell_rise, +34 % rise_transition (dfxtp_1 Q rise_transition +28 %)**: the pull-up
+  of the kit's Liberty is stronger than the sky130 pfet_01v8_hvt models in the kit's ngspice files.  A
+  rise_transition at a large load depends on the pull-up current alone, and it is longer with both model
+  sets the kit ships (inv_1 extraction at 25 fF, slews 0.053 / 0.28 ns: cell_rise +36 % with
+  `libs.tech/combined`, +26 % with `libs.tech/ngspice`; rise_transition +36..41 % / +22..26 %), while the
+  nfet side (cell_fall, fall_transition) agrees within 2-8 %.  Not a method error; our
+  cells, simulated with the same models, are consistent with themselves.
+* **Leakage** (+80 % dfxtp_1, -73 % inv_1 at tt; -99.8 % at ss 100 C): per state the kit's numbers follow other
+  models too.  inv_1 with A=0 agrees (0.00020 vs 0.00020 nW); A=1 (pfet off) is 0.0027 vs 0.0105 nW.  At
+  100 C the kit's libraries give inv_1 (A=1) 2.3 nW (tt_100C_1v80) and 7.6 nW (ss_100C_1v60), 220x and 730x its 25 C value;
+  the kit's models give 0.017 nW at tt 100 C.  The leakage is independent of gmin (test), the state sums
+  every source's power, and the DC states are checked on the output.
+* **CLK->Q internal power** (+49 % / +81 % against the extraction, +4 % / -0.2 % against the schematic):
+  the kit's power tables match a netlist without the extracted wiring while its delays match one with
+  it; our output energy includes the charging of the extracted wiring of the internal nodes.
+* **D pin internal power** (+5 to +6 fJ absolute): the kit's D rise_power is slightly negative (-0.65 fJ),
+  consistent with D toggling while the master latch is closed (CLK=1) only; ours averages CLK=0 (master
+  open: the master's nodes switch) and CLK=1.  A convention, 5 fJ in absolute terms.
+* **Setup/hold**: the relative numbers are dominated by entries near zero (the floor is 10 ps); the mean
+  absolute differences are 15-40 ps at tt, within the spread of the delay-degradation criterion (10 % of
+  a ~300 ps CLK->Q).
+* **ss and ff**: the kit's ss/ff libraries use other index values; they are interpolated at our points.
+  The dfxtp_1 extraction at ss is -13 / -14 % on CLK->Q; inv_1 and the ff corner repeat the pull-up
+  difference above (inv_1 ff cell_rise +46 %).
+
+## Off-grid re-simulation (tt, `test_offgrid_resimulation`)
+
+One arc per cell, re-simulated at 70 % between the 3rd and 4th index of both axes (slew 0.1017 ns, load
+between the 3rd and 4th load index of the cell) with the characterization code, against the bilinear
+interpolation of the table.  The same check on a copy with one delay halved (cell_rise at the 4th/4th
+grid point, weight 0.49) fails for every cell:
+
+| cell | arc | slew ns | load pF | cell_rise sim / table / error | cell_fall sim / table / error | damaged copy: cell_rise error |
+|---|---|---|---|---|---|---|
+| aoi21_1 | A1->Y combinational | 0.1017 | 0.00506 | 0.2014 / 0.2023 / 0.4 % | 0.0990 / 0.0990 / 0.0 % | 27 % (caught) |
+| buf_1 | A->X combinational | 0.1017 | 0.00660 | 0.1465 / 0.1455 / 0.6 % | 0.1555 / 0.1551 / 0.2 % | 28 % (caught) |
+| detsff_1 | CLK->Q rising_edge | 0.1017 | 0.00733 | 0.2593 / 0.2591 / 0.1 % | 0.2754 / 0.2747 / 0.3 % | 27 % (caught) |
+| detsff_2 | CLK->Q rising_edge | 0.1017 | 0.00989 | 0.2592 / 0.2586 / 0.2 % | 0.3060 / 0.3048 / 0.4 % | 27 % (caught) |
+| dlxtp_1 | D->Q combinational | 0.1017 | 0.00729 | 0.2415 / 0.2405 / 0.4 % | 0.3199 / 0.3183 / 0.5 % | 27 % (caught) |
+| inv_1 | A->Y combinational | 0.1017 | 0.00773 | 0.1300 / 0.1298 / 0.1 % | 0.0758 / 0.0741 / 2.1 % | 29 % (caught) |
+| inv_2 | A->Y combinational | 0.1017 | 0.01032 | 0.1061 / 0.1059 / 0.2 % | 0.0627 / 0.0608 / 3.0 % | 29 % (caught) |
+| inv_4 | A->Y combinational | 0.1017 | 0.01331 | 0.0934 / 0.0928 / 0.7 % | 0.0545 / 0.0528 / 3.0 % | 30 % (caught) |
+| mux2i_1 | A0->Y combinational | 0.1017 | 0.00488 | 0.1709 / 0.1713 / 0.2 % | 0.0956 / 0.0955 / 0.2 % | 28 % (caught) |
+| nand2_1 | A->Y combinational | 0.1017 | 0.00743 | 0.1336 / 0.1337 / 0.0 % | 0.0997 / 0.0992 / 0.4 % | 29 % (caught) |
+| nand3_1 | A->Y combinational | 0.1017 | 0.00699 | 0.1415 / 0.1415 / 0.0 % | 0.1290 / 0.1291 / 0.0 % | 28 % (caught) |
+| nor2_1 | A->Y combinational | 0.1017 | 0.00543 | 0.1948 / 0.1952 / 0.2 % | 0.0755 / 0.0743 / 1.6 % | 28 % (caught) |
+| tdetff_1 | CLK->Q rising_edge | 0.1017 | 0.00733 | 0.1952 / 0.1946 / 0.3 % | 0.2603 / 0.2591 / 0.5 % | 28 % (caught) |
+| tdetff_2 | CLK->Q rising_edge | 0.1017 | 0.00989 | 0.2038 / 0.2029 / 0.4 % | 0.2872 / 0.2854 / 0.6 % | 27 % (caught) |
+
+## Findings for the cell designers
+
+* **tdetff_1/_2 at ss 100 C 1.60 V**: cell_leakage_power 361 / 358 nW (4 states up to 723 nW), against
+  0.016 nW at tt and 0.04 nW at ff.  The low kept dynamically on the master node leaks up to ~0.37 V within
+  20 ns after it is written (keeper off), and the following inverter conducts.  The same cells' tt and
+  ff figures are normal; detsff_1/_2 (same idea, other structure) are 0.03 nW at ss.
+* Setup/hold of the dual-edge flops grow with the data slew faster than the kit's dfxtp (e.g. tdetff_1
+  tt setup 0.15 / 0.35 / 0.56 ns for D slews 0.01 / 0.5 / 1.5 ns): the transmission-gate masters follow a slow D.
+
+## Tests (`tests/test_liberty.py`, 26 tests, 12 s with a warm cache)
+
+* OpenSTA `sta -no_init -no_splash -exit` reads each lib/*.lib and reports every cell with no `Error`/`Warning`
+  line; the same check flags a damaged copy (unknown pin in a `when`; a syntax error).
+* OpenSTA times a two-flop netlist of dual-edge flops with launch/capture on both edges.
+* Every cell of cells/ with a header is in each library, with the area of its built boundary; 7x7 tables on
+  the kit's indices.
+* Regeneration: the three libraries written now equal the committed ones, byte for byte.  Results are
+  cached per job under build/charlib/cache by a hash of everything they depend on: the canonical extracted
+  netlist (itself cached by the GDS, Magic's version, tech file and extraction scripts; the GDS by the cell
+  netlist and the import closure of build.py plus the rule table), the model text and the kit files it
+  includes, the ngspice version, the charlib simulation sources, corner, part and indices.  With a cold
+  cache the test is a full characterization (~13 min on 2 workers).
+* Off-grid re-simulation per cell and the damaged copy (above).
+* Leakage independent of gmin (and dependent at 1e-12); reduced model file = full kit .lib section;
+  time-step control within 1 % of 1 ps steps; Liberty reader/writer round trip and interpolation.
+
+## Wiring
+
+* CLI: `itemweave liberty [--jobs N] [--corners ...] [--cells ...] [--no-cache]` ->
+  `itemweave/charlib/main.py` (or `itemweave.charlib.characterize(paths, corners, out_dir, jobs)`),
+  `itemweave liberty --kit` for the validation.
+* Makefile: `mk/liberty.mk` is picked up by `-include mk/*.mk` (targets `liberty`, `characterize-kit`;
+  `CHAR_JOBS`, `CHAR_FLAGS=--no-cache`).
+* pyproject.toml: add `itemweave.charlib` to `[tool.setuptools] packages` (the editable install finds it
+  already; a regular install would not).
