@@ -3,6 +3,8 @@
 
     .venv/bin/python scripts/datasheet.py [-j N] [--out reports/datasheet_detff.md]
     .venv/bin/python scripts/datasheet.py --report-only      # rewrite the report from the last results
+    .venv/bin/python scripts/datasheet.py --only range [-j N] # operating-range sweep only, merged into
+                                                              # the last results.json, then the report
 
 1. Build detsff_{1,2} and tdetff_{1,2} (itemweave.build), LVS against cells/*.sp, and
    extract each with Magic with parasitic R and C (itemweave.verify.lvs.extract_pex rc=True).
@@ -14,6 +16,8 @@
 3. Benches of itemweave.verify.detff, all in a ProcessPoolExecutor: capture (acceptance,
    CLK-to-Q, power) at tt/ss/ff, setup/hold by subdivision at tt/ss/ff, leakage at tt and
    ff 125 C at two gmin values, retention at ff 125 C and tt.
+4. Operating range: the same capture (acceptance) bench on the five layouts over the grid
+   RANGE_GRID of extra process / temperature / supply points (issue 6: where it stops working).
 Everything lands in build/datasheet/ (results.json, decks, waveforms); the report is
 rewritten from results.json.
 """
@@ -46,6 +50,16 @@ RET_CORNERS = ["ff125", "tt"]
 TB = 1.25e-9            # bit time: 800 Mb/s (DETFF clock 400 MHz, dfxtp_1 clock 800 MHz)
 REF = {"detsff": "docs/references/000_81dbd6e2fe80dd5e.txt", "tdetff": "docs/references/001_2fd075a3e2e4b123.txt"}
 T_START = time.monotonic()
+# operating range (issue 6): (model section, temperature C, VDD) beyond the timing corners above,
+# each run through the same capture bench; lows are 1.60 V (the ss corner's supply)
+RANGE_GRID = [("ss", -40, 1.6), ("ss", 25, 1.6), ("ss", 125, 1.6),
+              ("ss", -40, 1.8), ("ss", 100, 1.8), ("ss", 125, 1.8),
+              ("tt", -40, 1.6), ("tt", 100, 1.6), ("tt", 125, 1.6),
+              ("tt", -40, 1.8), ("tt", 125, 1.8),
+              ("ff", -40, 1.6), ("ff", 125, 1.6), ("ff", 25, 1.95), ("ff", 125, 1.95),
+              ("sf", -40, 1.6), ("sf", 125, 1.6), ("fs", -40, 1.6), ("fs", 125, 1.6)]
+RANGE_CORNERS = [B.add_corner(*g) for g in RANGE_GRID]
+RANGE_LABELS = CELLS + [KIT_LAY]
 
 
 def log(msg: str) -> None:
@@ -123,7 +137,7 @@ def job(kind: str, dut: dict, corner: str, extra=None) -> dict:
     tag = re.sub(r"[^A-Za-z0-9]+", "_", d.label).strip("_")
     w = OUT / kind / f"{tag}_{corner}"
     t0 = time.monotonic()
-    if kind == "capture":
+    if kind in ("capture", "range"):      # range: the same bench at an operating-range point
         res = B.capture_run(d, corner, B.SETS, w, TB, reps=2)
     elif kind == "setup_hold":
         case = B.ShCase(**extra)
@@ -159,12 +173,7 @@ def main_run(jobs: int) -> dict:
         if bad:
             log(f"LVS fails for {bad}: their figures below are of layouts that do not match the schematic")
 
-        duts = []
-        for c in CELLS:
-            p = res["prep"][c]
-            duts.append(B.Dut.from_file(c, p["pex"], p["cell"]))
-        duts.append(B.Dut.from_file(KIT_NET, B.kit_spice(), KIT_CELL, dual=False))
-        duts.append(B.Dut.from_file(KIT_LAY, res["prep"]["dfxtp_1"]["pex"], KIT_CELL, dual=False))
+        duts = make_duts(res)
         order = {d.label: i + 1 for i, d in enumerate(duts)}
         nd = len(duts)
         todo = []
@@ -177,11 +186,12 @@ def main_run(jobs: int) -> dict:
                     todo.append(("setup_hold", dd, c, case.__dict__))
             todo += [("capture", dd, c, None) for c in TIMING_CORNERS]
             todo += [("leakage", dd, c, None) for c in LEAK_CORNERS]
+        todo += range_jobs(duts)
         for c in CELLS:       # the same bench on the schematic (no parasitics), to show what layout costs
             sch = B.Dut.from_file(f"{c} (schematic)", res["prep"][c]["schematic"], res["prep"][c]["cell"])
             todo.append(("capture", sch.__dict__, "tt", None))
             order[sch.label] = order[c]
-        prio = {"retention": 0, "setup_hold": 1, "capture": 2, "leakage": 3}
+        prio = {"retention": 0, "setup_hold": 1, "capture": 2, "range": 3, "leakage": 4}
         todo.sort(key=lambda a: prio[a[0]])
         log(f"step 2: {len(todo)} bench jobs + the planted fault, {jobs} workers")
         t1 = time.monotonic()
@@ -209,7 +219,59 @@ def main_run(jobs: int) -> dict:
         res["times"]["benches"] = time.monotonic() - t1
     res["times"]["total"] = time.monotonic() - T_START
     res["jobs_n"] = jobs
+    rj = [j for j in res["jobs"] if j["kind"] == "range"]
+    res["range"] = {"grid": RANGE_GRID, "alone": False, "workers": jobs, "jobs": len(rj),
+                    "cpu": sum(j.get("seconds", 0) for j in rj), "wall": None}
     (OUT / "results.json").write_text(json.dumps(res, indent=1))
+    return res
+
+
+def make_duts(res: dict) -> list:
+    duts = []
+    for c in CELLS:
+        p = res["prep"][c]
+        duts.append(B.Dut.from_file(c, p["pex"], p["cell"]))
+    duts.append(B.Dut.from_file(KIT_NET, B.kit_spice(), KIT_CELL, dual=False))
+    duts.append(B.Dut.from_file(KIT_LAY, res["prep"]["dfxtp_1"]["pex"], KIT_CELL, dual=False))
+    return duts
+
+
+def range_jobs(duts: list) -> list:
+    return [("range", d.__dict__, c, None) for c in RANGE_CORNERS for d in duts if d.label in RANGE_LABELS]
+
+
+def main_range(jobs: int) -> dict:
+    """--only range: run the operating-range jobs on the extractions of the last full run and
+    merge them into build/datasheet/results.json (the range jobs there are replaced, the rest kept)."""
+    f = OUT / "results.json"
+    if not f.exists():
+        raise SystemExit(f"{f} missing: run the whole datasheet first")
+    res = json.loads(f.read_text())
+    for c in CELLS + ["dfxtp_1"]:
+        if not Path(res["prep"][c]["pex"]).exists():
+            raise SystemExit(f"{res['prep'][c]['pex']} missing: run the whole datasheet first")
+    todo = range_jobs(make_duts(res))
+    log(f"operating range: {len(todo)} capture jobs ({len(RANGE_CORNERS)} points x {len(RANGE_LABELS)} cells), "
+        f"{jobs} workers")
+    t1 = time.monotonic()
+    new = []
+    with ProcessPoolExecutor(jobs) as ex:
+        futs = {ex.submit(job, *a): a for a in todo}
+        for n, fu in enumerate(as_completed(futs), 1):
+            a = futs[fu]
+            try:
+                r = fu.result()
+            except Exception as exc:
+                r = {"kind": a[0], "dut": a[1]["label"], "corner": a[2], "extra": a[3], "error": str(exc)}
+            new.append(r)
+            nf = "ERROR " + r["error"] if "error" in r else \
+                f"{sum(1 for s in r['result'] if s['fails'])}/5 sets fail"
+            log(f"{a[1]['label']}, range {a[2]}, {r.get('seconds', 0):.1f} s, {nf} ({n}/{len(todo)} jobs)")
+    wall = time.monotonic() - t1
+    res["jobs"] = [j for j in res["jobs"] if j["kind"] != "range"] + new
+    res["range"] = {"grid": RANGE_GRID, "alone": True, "workers": jobs, "jobs": len(new),
+                    "cpu": sum(j.get("seconds", 0) for j in new), "wall": wall}
+    f.write_text(json.dumps(res, indent=1))
     return res
 
 
@@ -367,6 +429,9 @@ def report(res: dict) -> str:
                      f"**FAIL{' late' if not r.get('wrong') else ''}** ({r['got']})" for r in j["result"]]
             L.append(f"| {lab} | {c} | " + " | ".join(cells) + " |")
     L.append("")
+
+    # -- operating range
+    L += operating_range(res, get)
 
     # -- clk to q
     L += ["## CLK-to-Q (ps)", "",
@@ -620,6 +685,88 @@ def report(res: dict) -> str:
     return "\n".join(L)
 
 
+def operating_range(res: dict, get) -> list[str]:
+    """## Operating range: the acceptance bench over RANGE_GRID (+ the three timing corners)."""
+    meta = res.get("range")
+    if not meta or not any(j["kind"] == "range" for j in res["jobs"]):
+        return []
+    order = {"ss": 0, "tt": 1, "ff": 2, "sf": 3, "fs": 4}
+    pts = [(B.CORNERS[c], "capture", c, True) for c in TIMING_CORNERS]
+    pts += [((s_, float(t), float(v)), "range", B.add_corner(s_, t, v), False) for s_, t, v in meta["grid"]]
+    pts.sort(key=lambda p: (order.get(p[0][0], 9), p[0][2], p[0][1]))
+
+    def pname(sec, t, v):
+        return f"{sec} {t:.0f} °C {v:.2f} V".replace("-", "−")
+
+    def verdict(j):
+        """(text, status) with status 'pass' / 'late' / 'wrong' / 'error'."""
+        if j is None or "error" in j:
+            return "ERROR", "error"
+        rs = j["result"]
+        bad = [(i + 1, r) for i, r in enumerate(rs) if r["fails"]]
+        d = [x for r in rs for _, _, x in r["delays"]]
+        if not bad:
+            return f"PASS ({ps(max(d)) if d else '–'})", "pass"
+        late = [i for i, r in bad if not r["wrong"]]
+        wrong = [i for i, r in bad if r["wrong"]]
+        parts = []
+        if wrong:
+            parts.append(f"set{'s' if len(wrong) > 1 else ''} {', '.join(map(str, wrong))} wrong")
+        if late:
+            parts.append(f"set{'s' if len(late) > 1 else ''} {', '.join(map(str, late))} late")
+        st = "wrong" if wrong else "late"
+        return f"**FAIL{' late' if not wrong else ''}** ({'; '.join(parts)})", st
+
+    hdr = "" if meta.get("wall") is None else \
+        f", {meta['wall']:.0f} s wall time when run alone (`--only range`) on {meta['workers']} workers"
+    L = ["## Operating range", "",
+         f"The acceptance bench above (the same 5 data sets twice, 800 Mb/s, 5 fF, the same 32 reads per set and "
+         f"the same criterion) on the RC-extracted layouts of our four cells and {KIT_LAY}, at "
+         f"{len(meta['grid'])} extra points of process (model section of the combined library), temperature and "
+         f"supply, beside the three timing corners of the sections above (marked *req.*). Stimulus levels follow "
+         f"VDD. The supply is 1.80 V (1.95 V for ff, as at its timing corner) or the ss corner's low, 1.60 V. "
+         f"Entries: **PASS** with the worst CLK-to-Q in ps (50 % to 50 %, as in the CLK-to-Q table), or **FAIL** "
+         f"with the failing sets (numbered 1–5 in the order {', '.join(B.SETS)}): *late* means every held read "
+         f"(edge + 0.97 bit) was right but a captured read (edge + 0.45 bit) was not, *wrong* means Q still held "
+         f"a wrong value before the next edge. Bench time: {meta['jobs']} capture decks, "
+         f"{meta['cpu']:.0f} s CPU in total{hdr}.", "",
+         "| process T VDD | " + " | ".join(RANGE_LABELS) + " |", "|---|" + "---|" * len(RANGE_LABELS)]
+    status = {lab: [] for lab in RANGE_LABELS}
+    for (sec, t, v), kind, c, req in pts:
+        row = []
+        for lab in RANGE_LABELS:
+            txt, st = verdict(get(kind, lab, c))
+            status[lab].append(((sec, t, v), st))
+            row.append(txt)
+        L.append(f"| {pname(sec, t, v)}{' *req.*' if req else ''} | " + " | ".join(row) + " |")
+    L += ["", "Where each cell stops working (from the table):", ""]
+    for lab in RANGE_LABELS:
+        sts = status[lab]
+        fail = [(p, st) for p, st in sts if st != "pass"]
+        if not fail:
+            L.append(f"- **{lab}** passes at all {len(sts)} points: it does not stop working inside this grid "
+                     f"(−40 to 125 °C, 1.60 V to the nominal supply, processes "
+                     f"{', '.join(sorted({p[0] for p, _ in sts}, key=lambda x: order.get(x, 9)))}).")
+            continue
+        groups: dict = {}
+        for (sec, t, v), st in fail:
+            groups.setdefault((sec, v), []).append((t, st))
+        parts = []
+        for (sec, v), ts in sorted(groups.items(), key=lambda g: (order.get(g[0][0], 9), g[0][1])):
+            tried = sorted(t for (s2, t, v2), _ in sts if s2 == sec and v2 == v)
+            kinds = sorted({st for _, st in ts})
+            parts.append(f"{sec} {v:.2f} V at {', '.join(f'{t:.0f}'.replace('-', '−') for t, _ in sorted(ts))} °C "
+                         f"(of {', '.join(f'{t:.0f}'.replace('-', '−') for t in tried)} °C tried; "
+                         f"{'/'.join(kinds)})")
+        vmin_ok = [v for v in sorted({p[2] for p, _ in sts})
+                   if all(st == "pass" for p, st in sts if p[2] >= v)]
+        tail = f" It passes at every point tried with VDD ≥ {vmin_ok[0]:.2f} V." if vmin_ok else \
+            " It fails at some point at every supply tried."
+        L.append(f"- **{lab}** fails at {len(fail)} of {len(sts)} points: {'; '.join(parts)}.{tail}")
+    L.append("")
+    return L
+
+
 def targets(res: dict, get) -> list[str]:
     """## Targets: issue 6's limits against dfxtp_1, computed from the results."""
     lim = TARGETS
@@ -751,9 +898,13 @@ def main() -> int:
     ap.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 2)
     ap.add_argument("--out", default=str(ROOT / "reports" / "datasheet_detff.md"))
     ap.add_argument("--report-only", action="store_true", help="rewrite the report from build/datasheet/results.json")
+    ap.add_argument("--only", choices=["range"], help="run only these jobs, merge them into results.json, "
+                    "rewrite the whole report")
     a = ap.parse_args()
     if a.report_only:
         res = json.loads((OUT / "results.json").read_text())
+    elif a.only == "range":
+        res = main_range(a.jobs)
     else:
         res = main_run(a.jobs)
     Path(a.out).write_text(report(res) + "\n")

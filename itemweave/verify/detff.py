@@ -41,6 +41,19 @@ CORNERS = {
     "ff": ("ff", -40.0, 1.95),
     "ff125": ("ff", 125.0, 1.95),
 }
+
+
+def add_corner(section: str, temp: float, vdd: float) -> str:
+    """Register an extra corner (model section, temperature C, VDD) in CORNERS and return its
+    name, e.g. ("ss", -40, 1.6) -> "ss_m40_1v60".  The four corners above are unchanged."""
+    name = f"{section}_{'m' if temp < 0 else ''}{abs(temp):g}_{vdd:.2f}".replace(".", "v")
+    have = CORNERS.get(name)
+    if have is not None and have != (section, float(temp), float(vdd)):
+        raise ValueError(f"corner {name} already means {have}")
+    CORNERS[name] = (section, float(temp), float(vdd))
+    return name
+
+
 SETS = ["00001011", "00011010", "01010011", "01010110", "01010101"]
 TR = 25e-12            # clock and data ramps (s)
 LOAD = 5e-15           # F on Q

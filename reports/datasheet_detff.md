@@ -97,6 +97,43 @@ Each data set is applied twice in a row (16 bits), one bit per capture edge (eve
 | dfxtp_1 (kit layout) | ss | **FAIL late** (0000[X/1]0[X/1]10000[X/1]0[X/1]1) | **FAIL late** (000[X/1]10[X/1]0000[X/1]10[X/1]0) | **FAIL late** (0[X/1]0[X/1]00[X/1]10[X/1]0[X/1]00[X/1]1) | **FAIL late** (0[X/1]0[X/1]0[X/1]100[X/1]0[X/1]0[X/1]10) | **FAIL late** (0[X/1]0[X/1]0[X/1]0[X/1]0[X/1]0[X/1]0[X/1]0[X/1]) |
 | dfxtp_1 (kit layout) | ff | PASS | PASS | PASS | PASS | PASS |
 
+## Operating range
+
+The acceptance bench above (the same 5 data sets twice, 800 Mb/s, 5 fF, the same 32 reads per set and the same criterion) on the RC-extracted layouts of our four cells and dfxtp_1 (kit layout), at 19 extra points of process (model section of the combined library), temperature and supply, beside the three timing corners of the sections above (marked *req.*). Stimulus levels follow VDD. The supply is 1.80 V (1.95 V for ff, as at its timing corner) or the ss corner's low, 1.60 V. Entries: **PASS** with the worst CLK-to-Q in ps (50 % to 50 %, as in the CLK-to-Q table), or **FAIL** with the failing sets (numbered 1–5 in the order 00001011, 00011010, 01010011, 01010110, 01010101): *late* means every held read (edge + 0.97 bit) was right but a captured read (edge + 0.45 bit) was not, *wrong* means Q still held a wrong value before the next edge. Bench time: 95 capture decks, 1852 s CPU in total, 480 s wall time when run alone (`--only range`) on 4 workers.
+
+| process T VDD | detsff_1 | detsff_2 | tdetff_1 | tdetff_2 | dfxtp_1 (kit layout) |
+|---|---|---|---|---|---|
+| ss −40 °C 1.60 V | **FAIL late** (sets 1, 2, 3, 4, 5 late) | **FAIL late** (sets 2, 3, 4, 5 late) | **FAIL late** (sets 2, 3, 4, 5 late) | **FAIL late** (sets 1, 2, 4 late) | **FAIL late** (sets 1, 2, 3, 4, 5 late) |
+| ss 25 °C 1.60 V | **FAIL late** (sets 2, 3, 4, 5 late) | PASS (491) | PASS (449) | **FAIL late** (sets 1, 2, 4 late) | **FAIL late** (sets 1, 2, 3, 4, 5 late) |
+| ss 100 °C 1.60 V *req.* | PASS (458) | PASS (457) | PASS (405) | PASS (481) | **FAIL late** (sets 1, 2, 3, 4, 5 late) |
+| ss 125 °C 1.60 V | PASS (449) | PASS (447) | PASS (393) | PASS (467) | **FAIL late** (sets 1, 2, 3, 4, 5 late) |
+| ss −40 °C 1.80 V | PASS (391) | PASS (387) | PASS (356) | PASS (402) | PASS (411) |
+| ss 100 °C 1.80 V | PASS (367) | PASS (362) | PASS (317) | PASS (356) | PASS (402) |
+| ss 125 °C 1.80 V | PASS (364) | PASS (358) | PASS (311) | PASS (350) | PASS (401) |
+| tt −40 °C 1.60 V | PASS (395) | PASS (385) | PASS (364) | PASS (424) | PASS (435) |
+| tt 100 °C 1.60 V | PASS (345) | PASS (339) | PASS (303) | PASS (345) | PASS (388) |
+| tt 125 °C 1.60 V | PASS (339) | PASS (333) | PASS (295) | PASS (336) | PASS (382) |
+| tt −40 °C 1.80 V | PASS (303) | PASS (295) | PASS (271) | PASS (299) | PASS (325) |
+| tt 25 °C 1.80 V *req.* | PASS (293) | PASS (286) | PASS (257) | PASS (281) | PASS (319) |
+| tt 125 °C 1.80 V | PASS (282) | PASS (275) | PASS (241) | PASS (261) | PASS (312) |
+| ff −40 °C 1.60 V | PASS (308) | PASS (294) | PASS (278) | PASS (308) | PASS (337) |
+| ff 125 °C 1.60 V | PASS (282) | PASS (268) | PASS (241) | PASS (258) | PASS (310) |
+| ff −40 °C 1.95 V *req.* | PASS (221) | PASS (208) | PASS (189) | PASS (189) | PASS (230) |
+| ff 25 °C 1.95 V | PASS (219) | PASS (207) | PASS (185) | PASS (183) | PASS (231) |
+| ff 125 °C 1.95 V | PASS (223) | PASS (209) | PASS (184) | PASS (181) | PASS (237) |
+| sf −40 °C 1.60 V | **FAIL late** (sets 2, 3, 4, 5 late) | PASS (433) | PASS (429) | PASS (496) | **FAIL late** (sets 1, 2, 3, 4, 5 late) |
+| sf 125 °C 1.60 V | PASS (353) | PASS (341) | PASS (312) | PASS (338) | PASS (399) |
+| fs −40 °C 1.60 V | PASS (359) | PASS (363) | PASS (323) | PASS (355) | PASS (399) |
+| fs 125 °C 1.60 V | PASS (332) | PASS (330) | PASS (296) | PASS (322) | PASS (389) |
+
+Where each cell stops working (from the table):
+
+- **detsff_1** fails at 3 of 22 points: ss 1.60 V at −40, 25 °C (of −40, 25, 100, 125 °C tried; late); sf 1.60 V at −40 °C (of −40, 125 °C tried; late). It passes at every point tried with VDD ≥ 1.80 V.
+- **detsff_2** fails at 1 of 22 points: ss 1.60 V at −40 °C (of −40, 25, 100, 125 °C tried; late). It passes at every point tried with VDD ≥ 1.80 V.
+- **tdetff_1** fails at 1 of 22 points: ss 1.60 V at −40 °C (of −40, 25, 100, 125 °C tried; late). It passes at every point tried with VDD ≥ 1.80 V.
+- **tdetff_2** fails at 2 of 22 points: ss 1.60 V at −40, 25 °C (of −40, 25, 100, 125 °C tried; late). It passes at every point tried with VDD ≥ 1.80 V.
+- **dfxtp_1 (kit layout)** fails at 5 of 22 points: ss 1.60 V at −40, 25, 100, 125 °C (of −40, 25, 100, 125 °C tried; late); sf 1.60 V at −40 °C (of −40, 125 °C tried; late). It passes at every point tried with VDD ≥ 1.80 V.
+
 ## CLK-to-Q (ps)
 
 The delay runs from the CLK 50 % point to the Q 50 % point, on every capture edge where Q toggles (late captures included, up to edge + 0.97 bit). The table gives the worst case over the 5 sets × 2 repetitions, with data set up 625 ps before the edge and 5 fF on Q.
