@@ -41,6 +41,7 @@ PS = 1e-12
 NS = 1e-9
 PF = 1e-12
 T0 = 20 * PS            # start of the first ramp
+PRE_WRITE = {"tt": 1.0 * NS, "ff": 1.0 * NS, "ss": 2.0 * NS}   # clock pulse width / settling before D toggles
 T_D_DEFAULT = 0.05      # ns, D slew while the clock-to-Q tables are measured
 RSHUNT = 1e16           # ohm, only when a DC solution does not converge at GMIN
 GMIN = 1e-16            # S; leakage currents measured are >= ~1e-15 A (tests: no change at GMIN/10)
@@ -475,10 +476,22 @@ def seq_pin_power(setup: CellSetup, c: Corner, work: Path, slews: list[float], l
                     tr = ramp(s)
                     W = 1.0 * NS + 1.5 * tr
                     P = 2 * (tr + W)
-                    e1 = T0 + tr / 2
+                    if role == "data":
+                        # the clock (gate) held at lv leaves a storage node that D does not reach
+                        # floating: its DC start value is arbitrary and a mid-rail value makes the
+                        # following inverter conduct through the measured window.  So first pulse
+                        # the clock to !lv and back, with D = 0: every storage node holds a rail.
+                        tw = PRE_WRITE[c.process] if c.process in PRE_WRITE else PRE_WRITE["tt"]
+                        t1 = T0 + tw
+                        other_cmd = b.pulse(other, lv * vdd, (1 - lv) * vdd, T0, 20 * PS, 20 * PS, tw - 20 * PS,
+                                            1000 * NS)
+                        start = t1 + tw
+                    else:
+                        other_cmd, start = b.dc(other, lv), T0
+                    e1 = start + tr / 2
                     e2 = e1 + P
                     tstop = e2 + P - tr / 2
-                    cmds = [b.dc(other, lv), b.pulse(pin, 0, vdd, T0, tr, tr, P / 2 - tr, P)]
+                    cmds = [other_cmd, b.pulse(pin, 0, vdd, start, tr, tr, P / 2 - tr, P)]
                     w1 = (e2 - tr / 2, e2 + P / 2 - tr / 2)
                     w2 = (e2 + P / 2 - tr / 2, tstop)
                     meas = [f"meas tran er integ i(vdd0) from={fmt(w1[0])} to={fmt(w1[1])}",

@@ -185,7 +185,9 @@ def instance(setup: CellSetup, name: str, nets: dict[str, str]) -> str:
 def _hash_files(paths) -> str:
     h = hashlib.sha256()
     for p in sorted(str(x) for x in paths):
-        h.update(p.encode())
+        name = Path(p).resolve()
+        # names inside the checkout count relative to it (the same key in every clone)
+        h.update(str(name.relative_to(ROOT) if ROOT in name.parents else name).encode())
         h.update(Path(p).read_bytes())
     return h.hexdigest()
 
@@ -245,22 +247,25 @@ def tool_version(tool: str) -> str:
 
 
 def extraction_fingerprint() -> str:
-    """Magic's version and the kit's Magic tech file (the extraction's inputs besides the GDS)."""
+    """Magic's version, the kit's Magic tech file, the extraction scripts and the canonical
+    form written here (what the simulated netlist depends on besides the GDS)."""
     from ..verify.tools import pdk_root
     tech = pdk_root() / "sky130A" / "libs.tech" / "magic"
     files = [p for p in (tech / "sky130A.tech", tech / "sky130A.magicrc") if p.is_file()]
     verify = ROOT / "itemweave" / "verify"
-    files += [verify / "lvs.py", verify / "tools.py", verify / "tcl" / "ext_pex.tcl"]
+    files += [verify / "lvs.py", verify / "tools.py", verify / "tcl" / "ext_pex.tcl",
+              Path(__file__)]                  # canonical_netlist
     return tool_version("magic") + _hash_files([f for f in files if f.is_file()])
 
 
 def canonical_netlist(src: Path, dst: Path, top: str) -> Path:
     """The .subckt of `src` with its elements in a canonical order and renumbered.
 
-    Magic writes the same coupling capacitors in a different order (and numbering) from
-    run to run; ngspice then sums the same matrix in another order and the tables move
-    in the 7th digit.  Sorting the element lines (by their text without the element
-    name) makes the simulated netlist a function of the extracted circuit alone.
+    Magic writes the same coupling capacitors in a different order (and numbering), and
+    the two nodes of a capacitor in either order, from run to run; ngspice then sums the
+    same matrix in another order and the tables move.  Sorting the nodes of every R and C
+    and then the element lines (by their text without the element name) makes the
+    simulated netlist a function of the extracted circuit alone.
     """
     text = Path(src).read_text().replace("\n+", " ")
     m = re.search(rf"^\.subckt\s+{re.escape(top)}\s.*?^\.ends", text, re.M | re.S | re.I)
@@ -274,6 +279,11 @@ def canonical_netlist(src: Path, dst: Path, top: str) -> Path:
         if not l or l.startswith("*"):
             continue
         kind, rest = l[0].upper(), l.split(None, 1)[1]
+        if kind in "RC":
+            # a resistor or capacitor is symmetric: Magic writes its two nodes in either
+            # order from run to run (and checkout to checkout); put them in sorted order
+            f = rest.split()
+            rest = " ".join(sorted(f[:2]) + f[2:])
         elems.setdefault(kind, []).append(rest)
     out = [f"* canonical form of {Path(src).name} (elements sorted and renumbered)", head]
     for kind in sorted(elems):

@@ -9,7 +9,7 @@ kit's Liberty.  Code: `itemweave/charlib/` (corners, spice, measure, liberty, fl
 
 | | |
 |---|---|
-| netlist | Magic extraction **with R and C** (`extract_pex(gds, top, work, rc=True)`) of the generated GDS, in Magic's port order (read with `subckt_ports`).  The extraction is put in a canonical element order (`spice.canonical_netlist`): Magic writes the same coupling capacitors in a different order each run, which moved the tables in the 7th digit and made the libraries irreproducible. |
+| netlist | Magic extraction **with R and C** (`extract_pex(gds, top, work, rc=True)`) of the generated GDS, in Magic's port order (read with `subckt_ports`).  The extraction is put in a canonical element order, with the two nodes of every R and C sorted (`spice.canonical_netlist`): Magic writes the same coupling capacitors in a different order, and a capacitor's two nodes in either order, from run to run and checkout to checkout, which moved the tables (up to 0.4 % in transitions) and made the libraries irreproducible; with the canonical form two checkouts write byte-identical libraries. |
 | models | kit `libs.tech/combined/sky130.lib.spice`, sections tt / ss / ff.  ngspice needs ~4 s to load the whole section, so a reduced file is written under `build/charlib/` from the kit at run time: the section's `.param` lines and `continuous/parameters_*`, `models_global` includes plus, copied out of `continuous/models_fet.spice`, only the `.subckt` blocks of the devices the netlist uses (0.2 s).  `test_reduced_models_equal_full_lib`: identical numbers (1e-6) with the full section.  A netlist with another device (the kit dfxtp_1's `special_nfet_01v8`) gets the full `.lib`. |
 | corners | tt 25 C 1.80 V, ss 100 C 1.60 V, ff -40 C 1.95 V |
 | simulator | ngspice-45 in pipe mode (`ngspice -p`), one process per job, `set num_threads=1` (ngspice's default of 2 OpenMP threads oversubscribed the cores), models loaded once per deck, every measurement by `alter` + `tran`/`op` + `meas` |
@@ -38,7 +38,7 @@ kit's Liberty.  Code: `itemweave/charlib/` (corners, spice, measure, liberty, fl
 * **internal_power** (pJ = pF.V^2): output tables = energy drawn from VPWR over the event's window minus
   C_load.Vdd^2/2 (the kit's convention: its inv_1 `fall_power` goes to -C.Vdd^2/2 at large loads).
   Sequential input pins: energy from VPWR for an input edge that does not change Q (clock with D held 0
-  and 1; D with the clock held 0 and 1 for flops, GATE=0 for the latch), averaged.  A dual-edge flop has
+  and 1; D with the clock held 0 and 1 for flops, GATE=0 for the latch), averaged.  Before a data pin toggles, the clock (gate) is pulsed to the other level and back with D = 0, so that the storage node D cannot reach while the clock is held is at a rail: left to the DC start it floated to an arbitrary level (the dual-edge flops' frozen master), its inverter conducted through the window, and detsff_1's D rise_power came out 0.013 or 0.035 pJ from two checkouts of the same layout.  A dual-edge flop has
   one CLK->Q internal_power group: the mean of its rising- and falling-edge tables.
 * **Leakage** for every `when` state (every input combination; sequential cells every input combination x
   stored state, without the GATE=1, Q!=D states of the latch) = power delivered by all sources (VPWR and the
@@ -116,6 +116,16 @@ Sum of job times 2921 s (simulation CPU time; single-threaded ngspice per job).
 
 Transient analyses run: arcs 809, ckq 378, cons 10542, mpw 918, pinpow 399.
 <!-- END benchmark -->
+
+Other measured runs of the whole library (cold cache), on this shared 8-vCPU host:
+* a fresh clone's `bash .ci/run` pinned to 2 vCPUs (`taskset -c 0,1`), stage `itemweave liberty -j 2`: **952 s**
+  (other jobs ran on the remaining vCPUs);
+* `taskset -c 0-3 itemweave liberty --jobs 4` and, at the same time, the same in a second clone on vCPUs 4-7:
+  648 s each, and the two clones' libraries byte-identical (after the canonical node order and the pin-power
+  pre-write above).
+The table above (1466 s) ran while a 6-worker datasheet run loaded the other vCPUs; the first benchmark of
+this code, on a quieter host, was 775 s.  The aim of 15 minutes on 2 cores is met on a quiet machine and
+missed under load.
 
 <!-- BEGIN validation (itemweave liberty) -->
 Run: `itemweave liberty --kit` (284 s).  Difference = (ours - kit) / |kit|; for kit values below a floor (10 ps, 1 fJ, 0.1 fF, 1 pW) the floor is the denominator.  'mean' is signed (bias), 'mean abs diff' in ps / fJ / fF / pW, 'max' the largest magnitude with (ours, kit) at that entry.  The kit's ss and ff libraries use other indices than its tt library; their tables are interpolated at our (tt) index points.
