@@ -454,19 +454,25 @@ grid point, weight 0.49) fails for every cell:
 * Setup/hold of the dual-edge flops grow with the data slew faster than the kit's dfxtp (e.g. tdetff_1
   tt setup 0.15 / 0.35 / 0.56 ns for D slews 0.01 / 0.5 / 1.5 ns): the transmission-gate masters follow a slow D.
 
-## Tests (`tests/test_liberty.py`, 26 tests, 12 s with a warm cache)
+## Tests (`tests/test_liberty.py`, 27 tests, 28 s with a warm cache on 6 workers)
 
 * OpenSTA `sta -no_init -no_splash -exit` reads each lib/*.lib and reports every cell with no `Error`/`Warning`
   line; the same check flags a damaged copy (unknown pin in a `when`; a syntax error).
 * OpenSTA times a two-flop netlist of dual-edge flops with launch/capture on both edges.
 * Every cell of cells/ with a header is in each library, with the area of its built boundary; 7x7 tables on
   the kit's indices.
-* Regeneration: the three libraries written now equal the committed ones, byte for byte.  Results are
+* Regeneration (`make test` runs `itemweave liberty` into build/ as a stage, then this test reads the
+  cache): the three libraries written now equal the committed ones by `charlib.check.compare_libraries`:
+  the same groups, names, `when`s and strings, every number within 0.1 % or 1e-5 of its unit, and
+  setup/hold/pulse-width tables within the 2 ps of their search.  Two clones on this host write
+  byte-identical files; the tolerance is for another CPU, where libm's code paths may move the last
+  digits.  `test_library_comparison_can_fail`: a halved delay, a leakage changed by 1 % and a removed
+  `leakage_power` state are each caught.  Results are
   cached per job under build/charlib/cache by a hash of everything they depend on: the canonical extracted
   netlist (itself cached by the GDS, Magic's version, tech file and extraction scripts; the GDS by the cell
   netlist and the import closure of build.py plus the rule table), the model text and the kit files it
   includes, the ngspice version, the charlib simulation sources, corner, part and indices.  With a cold
-  cache the test is a full characterization (~13 min on 2 workers).
+  cache the test is a full characterization (952 s on 2 vCPUs in the CI trial).
 * Off-grid re-simulation per cell and the damaged copy (above).
 * Leakage independent of gmin (and dependent at 1e-12); reduced model file = full kit .lib section;
   time-step control within 1 % of 1 ps steps; Liberty reader/writer round trip and interpolation.
