@@ -115,11 +115,6 @@ def cmd_signoff(a) -> int:
     return 1 if fails else 0
 
 
-def cmd_liberty(a) -> int:
-    from .charlib.main import main as liberty_main
-    return liberty_main([])
-
-
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="itemweave", description="SKY130 standard-cell generator (sky130_iw_sc_hd)")
     ap.add_argument("--version", action="version", version=f"itemweave {__version__}")
@@ -165,9 +160,9 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
     p.set_defaults(func=cmd_signoff)
 
-    p = sub.add_parser("liberty", add_help=False,
-                       help="characterize every cell with ngspice -> lib/*.lib (itemweave liberty --help)")
-    p.set_defaults(func=cmd_liberty)
+    # listed for --help only: `itemweave liberty ...` is handed to charlib.main below, options and all
+    sub.add_parser("liberty", add_help=False,
+                   help="characterize every cell with ngspice -> lib/*.lib (itemweave liberty --help)")
 
     args = sys.argv[1:] if argv is None else list(argv)
     if args[:1] == ["liberty"]:          # its own options (itemweave/charlib/main.py)
