@@ -215,6 +215,22 @@ def model_lib(spice: Path) -> tuple[Path, str]:
     return tech / "combined" / "sky130.lib.spice", "libs.tech/combined models"
 
 
+def _model_line(pex: Path, lib: Path, section: str, vdd: float, temp: float) -> str:
+    """The deck's model line.  With the combined models: an .include of the reduced file of
+    charlib.corners (the .lib section's parameters and only the devices the netlist uses, the
+    same numbers, checked in tests/test_liberty.py), written beside the netlist: ngspice then
+    starts in well under a second instead of ~7 s."""
+    from ..charlib.corners import Corner, model_text
+    from ..charlib.spice import devices_of
+    if lib.parent.name == "combined":
+        text = model_text(Corner(section, section, temp, vdd), devices_of(pex))
+        if text is not None:
+            path = Path(pex).with_name(f"models_{section}.spice")
+            path.write_text(text)
+            return f".include {path.resolve()}"
+    return f".lib {lib} {section}"
+
+
 def _pwl(values: list[int], vdd: float, step: float) -> str:
     pts = [(0.0, values[0])]
     for i in range(1, len(values)):
@@ -247,7 +263,7 @@ def spice_deck(pex: Path, top: str, cf, steps, step: float, corner: str) -> tupl
         raise PostsimError(f"{top}: the extracted layout has no port {' '.join(missing)} "
                            f"(extracted ports: {' '.join(ports)})")
     L = [f"* post-layout simulation of {top}, corner {corner} ({section}, {vdd} V, {temp} C)",
-         f".lib {lib} {section}",
+         _model_line(pex, lib, section, vdd, temp),
          f".include {pex}",
          f".temp {temp}",
          f"Vdd vdd 0 {vdd}"]
