@@ -81,7 +81,7 @@ def run_one(args):
     cell, ports = subckt_of(cellpath)
     d = ROOT / "build/detff" / tag / f"{cell}_{corner}_{bits}"
     d.mkdir(parents=True, exist_ok=True)
-    (d / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    (d / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     text, p = deck(cell, Path(cellpath).resolve(), ports, corner, bits, T, load, probes)
     (d / "tb.sp").write_text(text)
     r = subprocess.run(["ngspice", "-b", "tb.sp"], cwd=d,

@@ -291,7 +291,9 @@ def spice_deck(pex: Path, top: str, cf, steps, step: float, corner: str) -> tupl
 
 def run_ngspice(deck: str, workdir: Path) -> dict[str, float]:
     workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    # num_threads=1: ngspice's default second OpenMP thread spins; with as many test workers as
+    # cores it starves the others (a 2.5 s check took 63 s in a 2-core run)
+    (workdir / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     (workdir / "tb.spice").write_text(deck)
     out = run([need("ngspice"), "-b", "tb.spice"], workdir, timeout=1200)
     if "POSTSIM_DONE" not in out:
