@@ -139,7 +139,7 @@ def parts_of(setup: CellSetup) -> list[str]:
     return ["comb"] if setup.kind == "comb" else ["delay", "cons", "misc"]
 
 
-SIM_SOURCES = ("corners.py", "spice.py", "measure.py", "flow.py")   # the charlib code a job result depends on
+SIM_SOURCES = ("corners.py", "spice.py", "measure.py", "waveform.py", "flow.py")   # the charlib code a job result depends on
 
 
 def _charlib_hash() -> str:

@@ -4,7 +4,8 @@ capacitance, leakage per state, setup/hold and minimum pulse width.
 Conventions (as the kit's Liberty header states them):
 * input_net_transition and output transitions are 20 %-80 % times; an input is
   a linear ramp whose 0-100 % time is slew / 0.6 (the kit's "ramp" driver);
-* delays are 50 %-50 %;
+* delays are 50 %-50 %; output crossings are found on a cubic through the simulated
+  points (waveform.crossing), not by meas's linear interpolation;
 * internal energy of an output transition = energy drawn from VPWR in the
   event's window minus C_load * Vdd^2 / 2 (the kit's convention: its fall_power
   of inv_1 goes to -C*Vdd^2/2 at large loads), in pJ (pF * V^2);
@@ -32,6 +33,7 @@ from pathlib import Path
 from ..netlist import POWER_PORTS
 from ..views.function import evaluate, unateness
 from .corners import Corner
+from . import waveform as W
 from .spice import CHECK_OPTIONS, TRAN_OPTIONS, CellSetup, Session, SimError, deck_header, instance
 
 __all__ = ["Bench", "comb_arcs", "arc_vectors", "comb_leakage", "seq_delay", "seq_pin_power",
@@ -129,6 +131,35 @@ class Bench:
     def out(self, o: str, k: int) -> str:
         return f"v(o_{o.lower()}_{k})"
 
+    def tran_edges(self, tstop: float, tmax: float, meas: list[str], cmds: list[str],
+                   edges: dict[str, tuple]) -> dict[str, float]:
+        """Run one transient: the `meas` lines' results plus, per name in `edges`, an edge
+        measured on the written waveform (waveform.crossing, not meas's linear interpolation):
+        ('delay', vector, t_trig, val, edge, td) -> crossing - t_trig;
+        ('slew', vector, lo, hi, edge, td) -> crossing(hi) - crossing(lo).
+        A name whose crossing is missing is left out, as a failed meas would be."""
+        vecs = sorted({e[1] for e in edges.values()})
+        dat = self.work / f"{self.s.deck.stem}.dat"
+        if dat.exists():
+            dat.unlink()
+        r = self.s.measure(self.tran(tstop, tmax), list(meas) + [W.wrdata(dat, vecs)],
+                           W.WRDATA_SETUP + list(cmds))
+        if not dat.exists():
+            return r
+        data = W.read_wrdata(dat)
+        t = data["time"]
+        for name, (kind, vec, a, b, edge, td) in edges.items():
+            v = data[vec.lower()]
+            if kind == "delay":
+                x = W.crossing(t, v, b, edge, td)
+                if x is not None:
+                    r[name] = x - a
+            else:
+                x0, x1 = W.crossing(t, v, a, edge, td), W.crossing(t, v, b, edge, td)
+                if x0 is not None and x1 is not None:
+                    r[name] = x1 - x0
+        return r
+
 
 # --------------------------------------------------------------------------
 # combinational arcs
@@ -169,8 +200,11 @@ class Pacer:
     takes its window from the delays and transitions measured at the previous (smaller)
     slew.  The time step is left to ngspice's truncation-error control, made tight by
     TRAN_OPTIONS (chgtol 1e-16 C: the default 1e-14 C is larger than the charge of a
-    cell's nodes), with a largest step of 100 ps; the crossings then agree within 0.5 %
-    with a 1 ps-step run at a tenth of its cost (checked in tests/test_liberty.py).
+    cell's nodes; reltol 1e-5, trtol 3), with a largest step of 100 ps, and the 50 % and
+    20/80 % crossings are taken on a cubic through the written points (waveform.py).
+    The numbers agree within 1 % with a 1 ps-step run (tests/test_liberty.py) and, what
+    the regeneration test needs, within 0.02 % between glibc's FMA and non-FMA maths
+    (reltol 1e-4 and meas's linear interpolation: 0.3 %, more than the 0.1 % tolerance).
     """
 
     def __init__(self, c: Corner, loads: list[float]):
@@ -253,16 +287,16 @@ def _arc(b: Bench, pin, out, env, sense, slews, res, log) -> dict:
         cmds = setcmds + [b.pulse(pin, 0, vdd, T0, tr, tr, W, 4 * tstop)]
         meas = [f"meas tran qr integ i({b.src(pin)}) from={fmt(T0)} to={fmt(T0 + tr)}",
                 f"meas tran qf integ i({b.src(pin)}) from={fmt(tA)} to={fmt(tA + tr)}"]
+        edges = {}
         for k in range(n):
             o = b.out(out, k)
             for tag, tin, edge, t0, t1 in (("a", T0 + tr / 2, d1, T0, tA), ("b", tA + tr / 2, d2, tA, tstop)):
                 lo, hi = (0.2 * vdd, 0.8 * vdd) if edge == "rise" else (0.8 * vdd, 0.2 * vdd)
-                meas += [f"meas tran d{tag}{k} trig at={fmt(tin)} targ {o} val={fmt(vdd / 2)} {edge}=1 td={fmt(t0)}",
-                         f"meas tran s{tag}{k} trig {o} val={fmt(lo)} {edge}=1 td={fmt(t0)} "
-                         f"targ {o} val={fmt(hi)} {edge}=1 td={fmt(t0)}",
-                         f"meas tran e{tag}{k} integ i(vdd{k}) from={fmt(t0)} to={fmt(t1)}",
+                edges[f"d{tag}{k}"] = ("delay", o, tin, vdd / 2, edge, t0)
+                edges[f"s{tag}{k}"] = ("slew", o, lo, hi, edge, t0)
+                meas += [f"meas tran e{tag}{k} integ i(vdd{k}) from={fmt(t0)} to={fmt(t1)}",
                          f"meas tran f{tag}{k} find {o} at={fmt(t1 - PS)}"]
-        r = b.s.measure(b.tran(tstop, tmax), meas, cmds)
+        r = b.tran_edges(tstop, tmax, meas, cmds, edges)
         ok = all(f"{x}{tag}{k}" in r for x in "dsef" for tag in "ab" for k in range(n))
         if ok:
             want = {"a": vdd if d1 == "rise" else 0.0, "b": vdd if d2 == "rise" else 0.0}
@@ -396,7 +430,7 @@ def _ckq(b: Bench, ro: dict, edge: str, slews: list[float], log) -> dict:
         tstop = e3 + P / 2 - trc / 2
         cmds = [b.pulse(ck, c0, c1, T0, trc, trc, P / 2 - trc, P),
                 b.pulse(d, 0, vdd, e2 - P / 4 - trd / 2, trd, trd, P - trd, 4 * tstop)]
-        meas = []
+        meas, edges = [], {}
         for o, inv, tag2, k in names:
             te, t1 = (e2, e2 + P / 2 - trc / 2) if tag2 == "a" else (e3, tstop)
             rising = (tag2 == "a") != inv
@@ -404,12 +438,11 @@ def _ckq(b: Bench, ro: dict, edge: str, slews: list[float], log) -> dict:
             lo, hi = (0.2 * vdd, 0.8 * vdd) if rising else (0.8 * vdd, 0.2 * vdd)
             t0 = te - trc / 2
             q, x = b.out(o, k), nm(o, tag2, k)
-            meas += [f"meas tran d{x} trig at={fmt(te)} targ {q} val={fmt(vdd / 2)} {edge_o}=1 td={fmt(t0)}",
-                     f"meas tran s{x} trig {q} val={fmt(lo)} {edge_o}=1 td={fmt(t0)} "
-                     f"targ {q} val={fmt(hi)} {edge_o}=1 td={fmt(t0)}",
-                     f"meas tran e{x} integ i(vdd{k}) from={fmt(t0)} to={fmt(t1)}",
+            edges["d" + x] = ("delay", q, te, vdd / 2, edge_o, t0)
+            edges["s" + x] = ("slew", q, lo, hi, edge_o, t0)
+            meas += [f"meas tran e{x} integ i(vdd{k}) from={fmt(t0)} to={fmt(t1)}",
                      f"meas tran f{x} find {q} at={fmt(t1 - PS)}"]
-        r = b.s.measure(b.tran(tstop, tmax), meas, cmds)
+        r = b.tran_edges(tstop, tmax, meas, cmds, edges)
         for o, inv, tag2, k in names:
             want = vdd if ((tag2 == "a") != inv) else 0.0
             x = nm(o, tag2, k)

@@ -32,7 +32,10 @@ __all__ = ["SimError", "Session", "CellSetup", "prepare_cell", "prepare_kit_cell
 
 ROOT = Path(__file__).resolve().parents[2]
 BUILD = ROOT / "build" / "charlib"
-TRAN_OPTIONS = "chgtol=1e-16 trtol=1 reltol=1e-4"   # tables (see measure.Pacer)
+# tables (see measure.Pacer).  rshunt: 1e15 ohm from every node to ground (2 fA at 1.95 V) - at reltol
+# 1e-5 the initial operating point of mux2i_1 / aoi21_1 at ff -40 C found no solution without it (their
+# off stacks leave nodes on leakage alone); the tables move by 2e-6 of their values (aoi21_1 B1, tt)
+TRAN_OPTIONS = "chgtol=1e-16 trtol=3 reltol=1e-5 rshunt=1e15"
 CHECK_OPTIONS = "chgtol=1e-16 trtol=3 reltol=1e-3"  # pass/fail runs: setup/hold, pulse width
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"   # one thread: the pool runs the cells in parallel
 _MEAS = re.compile(r"^([a-z_][a-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)", re.I)

@@ -29,10 +29,19 @@ kit's Liberty.  Code: `itemweave/charlib/` (corners, spice, measure, liberty, fl
   fine steps over a short window and a large one a long window), sharing the input source, each with its
   own supply source (for its energy); one transient per slew gives the input rise and fall.  The window is
   taken from the delays at the previous slew and checked: an output not settled within 2 % is re-run with a
-  3x window.  Time step: ngspice's truncation-error control made tight (`chgtol=1e-16 trtol=1
-  reltol=1e-4`, largest step 100 ps); the default `chgtol` of 1e-14 C is larger than a cell's node
-  charges and gave 5-30 % transition errors.  `test_timestep_control`: within 1 % (or 0.5 ps) of a
-  1 ps-step run with tighter tolerances, 10x faster.
+  3x window.  Time step: ngspice's truncation-error control made tight (`chgtol=1e-16 trtol=3
+  reltol=1e-5`, largest step 100 ps; `rshunt=1e15`: 2 fA per node, without which the initial operating
+  point of mux2i_1 and aoi21_1 at ff -40 C has no solution at reltol 1e-5 - it moves the aoi21_1 tables by
+  2e-6 of their values); the default `chgtol` of 1e-14 C is larger than a cell's node
+  charges and gave 5-30 % transition errors.  The output's 50 % and 20/80 % crossings are found on a
+  cubic through the four simulated points around each crossing (`waveform.crossing`), not by `meas`'s
+  linear interpolation.  `test_timestep_control`: within 1 % (or 0.5 ps) of a 1 ps-step run.
+  Why reltol 1e-5 and the cubic: with `reltol=1e-4` and `meas`, the same deck gave transitions 0.3 %
+  apart (a CI machine: 0.14 %, failing the regeneration test) when ngspice ran on glibc's non-FMA
+  exp/log (`GLIBC_TUNABLES=glibc.cpu.hwcaps=-AVX2,-FMA,-AVX512F`): the step sequence follows the last
+  bits of the maths library.  Measured on all tdetff_1 tt clock-to-Q tables: cubic alone 0.044 %,
+  cubic + reltol 1e-5 0.017 % (delays) / 0.003 % (transitions), at 1.9x the CPU time.
+  `test_reproducible_across_math_libraries` asks 0.02 % on a sample (the old method: 0.08 %).
 * **Input capacitance** = charge from the input source during its ramp / Vdd, rise and fall separately
   (slew index 3), sequential pins averaged over the states of the other input.
 * **internal_power** (pJ = pF.V^2): output tables = energy drawn from VPWR over the event's window minus
@@ -91,30 +100,30 @@ simulates the Liberty function (not STA) would see a rising-edge flop.  The alte
 (`latch` groups) with a multiplexed output, is not expressible as one Liberty function either.
 
 <!-- BEGIN benchmark (itemweave liberty) -->
-Run: `itemweave liberty --jobs 2` (cache emptied first), 14 cells x 3 corners, 8 CPUs on the host, 2 worker processes; host load average 0.8 / 2.0 / 3.7 at the start, load average 2.0 / 2.4 / 3.7 at the end (the host is shared with other jobs).
+Run: `itemweave liberty --jobs 6`, 14 cells x 3 corners, 8 CPUs on the host, 6 worker processes; host load average 1.7 / 1.6 / 3.0 at the start, load average 6.9 / 6.9 / 5.3 at the end (the host is shared with other jobs).
 
-**Wall time 1466 s (24.4 min)**, of which build + Magic extraction 1 s (cached builds are reused).
+**Wall time 575 s (9.6 min)**, of which build + Magic extraction 3 s (cached builds are reused).
 
 | cell | kind | area um^2 | tt_025C_1v80 s | ss_100C_1v60 s | ff_n40C_1v95 s | total s |
 |---|---|---|---|---|---|---|
-| sky130_iw_sc_hd__aoi21_1 | comb | 7.507 | 7 | 6 | 7 | 20 |
-| sky130_iw_sc_hd__buf_1 | comb | 6.256 | 2 | 2 | 2 | 5 |
-| sky130_iw_sc_hd__detsff_1 | dff_dual | 27.526 | 152 | 196 | 191 | 540 |
-| sky130_iw_sc_hd__detsff_2 | dff_dual | 30.029 | 188 | 231 | 164 | 582 |
-| sky130_iw_sc_hd__dlxtp_1 | latch | 20.019 | 71 | 71 | 92 | 234 |
-| sky130_iw_sc_hd__inv_1 | comb | 3.754 | 1 | 1 | 1 | 3 |
-| sky130_iw_sc_hd__inv_2 | comb | 6.256 | 2 | 1 | 2 | 5 |
-| sky130_iw_sc_hd__inv_4 | comb | 10.010 | 4 | 4 | 4 | 12 |
-| sky130_iw_sc_hd__mux2i_1 | comb | 13.763 | 20 | 14 | 19 | 53 |
-| sky130_iw_sc_hd__nand2_1 | comb | 6.256 | 3 | 3 | 2 | 8 |
-| sky130_iw_sc_hd__nand3_1 | comb | 7.507 | 5 | 6 | 6 | 17 |
-| sky130_iw_sc_hd__nor2_1 | comb | 6.256 | 3 | 3 | 2 | 9 |
-| sky130_iw_sc_hd__tdetff_1 | dff_dual | 35.034 | 240 | 240 | 247 | 726 |
-| sky130_iw_sc_hd__tdetff_2 | dff_dual | 30.029 | 210 | 254 | 242 | 706 |
+| sky130_iw_sc_hd__aoi21_1 | comb | 7.507 | 7 | 7 | 7 | 22 |
+| sky130_iw_sc_hd__buf_1 | comb | 6.256 | 3 | 2 | 2 | 7 |
+| sky130_iw_sc_hd__detsff_1 | dff_dual | 27.526 | 181 | 309 | 279 | 769 |
+| sky130_iw_sc_hd__detsff_2 | dff_dual | 30.029 | 210 | 265 | 258 | 733 |
+| sky130_iw_sc_hd__dlxtp_1 | latch | 20.019 | 90 | 91 | 99 | 281 |
+| sky130_iw_sc_hd__inv_1 | comb | 3.754 | 1 | 1 | 2 | 4 |
+| sky130_iw_sc_hd__inv_2 | comb | 6.256 | 2 | 2 | 2 | 6 |
+| sky130_iw_sc_hd__inv_4 | comb | 10.010 | 6 | 5 | 6 | 16 |
+| sky130_iw_sc_hd__mux2i_1 | comb | 13.763 | 23 | 20 | 21 | 64 |
+| sky130_iw_sc_hd__nand2_1 | comb | 6.256 | 3 | 4 | 3 | 10 |
+| sky130_iw_sc_hd__nand3_1 | comb | 7.507 | 7 | 7 | 7 | 20 |
+| sky130_iw_sc_hd__nor2_1 | comb | 6.256 | 4 | 3 | 3 | 10 |
+| sky130_iw_sc_hd__tdetff_1 | dff_dual | 35.034 | 213 | 252 | 216 | 681 |
+| sky130_iw_sc_hd__tdetff_2 | dff_dual | 30.029 | 220 | 286 | 233 | 739 |
 
-Sum of job times 2921 s (simulation CPU time; single-threaded ngspice per job).
+Sum of job times 3362 s (simulation CPU time; single-threaded ngspice per job).
 
-Transient analyses run: arcs 809, ckq 378, cons 10542, mpw 918, pinpow 399.
+Transient analyses run: arcs 807, ckq 378, cons 10538, mpw 918, pinpow 399.
 <!-- END benchmark -->
 
 Other measured runs of the whole library (cold cache), on this shared 8-vCPU host:
@@ -461,18 +470,24 @@ grid point, weight 0.49) fails for every cell:
 * OpenSTA times a two-flop netlist of dual-edge flops with launch/capture on both edges.
 * Every cell of cells/ with a header is in each library, with the area of its built boundary; 7x7 tables on
   the kit's indices.
-* Regeneration (`make test` runs `itemweave liberty` into build/ as a stage, then this test reads the
-  cache): the three libraries written now equal the committed ones by `charlib.check.compare_libraries`:
-  the same groups, names, `when`s and strings, every number within 0.1 % or 1e-5 of its unit, and
-  setup/hold/pulse-width tables within the 2 ps of their search.  Two clones on this host write
-  byte-identical files; the tolerance is for another CPU, where libm's code paths may move the last
-  digits.  `test_library_comparison_can_fail`: a halved delay, a leakage changed by 1 % and a removed
-  `leakage_power` state are each caught.  Results are
-  cached per job under build/charlib/cache by a hash of everything they depend on: the canonical extracted
-  netlist (itself cached by the GDS, Magic's version, tech file and extraction scripts; the GDS by the cell
-  netlist and the import closure of build.py plus the rule table), the model text and the kit files it
-  includes, the ngspice version, the charlib simulation sources, corner, part and indices.  With a cold
-  cache the test is a full characterization (952 s on 2 vCPUs in the CI trial).
+* Is lib/ current (`make test` stage `itemweave liberty --check`, then `test_library_is_current` through
+  the cache; code `itemweave/charlib/regen.py`).  A full re-characterization is about an hour of CPU, so
+  the check has two parts.  (1) Provenance, exact: `itemweave liberty` writes
+  `lib/sky130_iw_sc_hd.charkeys`, per job (cell, corner, part) the hash of everything its numbers depend
+  on (the canonical extracted netlist, itself from the GDS, Magic's version, tech file and scripts; the
+  model text and the kit files it includes; the ngspice version; the charlib simulation sources; corner,
+  part, indices) and the sha256 of each .lib; the check rebuilds and re-extracts every cell and compares.
+  (2) Sampled re-simulation: every job runs again on a subset of its indices that reproduces whole decks
+  of the full run (the first load bench of a combinational table, the last of a clock-to-Q table, every
+  slew; 2 of the 9 setup/hold points; all pulse widths, pin powers and leakage states) and
+  `check.compare_sampled` compares the numbers with the committed tables at the same index values, every
+  number within 0.1 % or 1e-5 of its unit, setup/hold within the 2 ps of their search.  On this host the
+  sampled decks give bit-identical numbers; the tolerance is for another CPU.  Failure tests:
+  `test_provenance_check_can_fail` (a changed key, a missing job, a 0.01 % edit at a table point the
+  sample does not visit), `test_sampled_comparison_can_fail` (a halved delay, a missing index value, a
+  removed leakage state), `test_library_comparison_can_fail` (the full comparison: a halved delay, a
+  1 % leakage change, a removed state).  `make liberty-regen` re-characterizes everything into
+  build/charlib/regen and compares every number (`check.compare_libraries`).
 * Off-grid re-simulation per cell and the damaged copy (above).
 * Leakage independent of gmin (and dependent at 1e-12); reduced model file = full kit .lib section;
   time-step control within 1 % of 1 ps steps; Liberty reader/writer round trip and interpolation.
