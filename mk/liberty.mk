@@ -1,6 +1,9 @@
 # Liberty characterization (issue 5): ngspice on the Magic R+C extraction of every cell.
 #   make liberty           -> lib/sky130_iw_sc_hd__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib
 #                             + benchmark section of reports/characterization.md
+#                             + lib/sky130_iw_sc_hd.charkeys (inputs of every job, hashes of the files)
+#   make liberty-check     -> is lib/ current? provenance keys + sampled re-simulation (the `make test` stage)
+#   make liberty-regen     -> full re-characterization into build/charlib/regen, every number compared with lib/
 #   make characterize-kit  -> kit inv_1 / dfxtp_1 against the kit's Liberty (validation section)
 # CHAR_JOBS: worker processes (default: JOBS, the number of CPUs); results are cached in build/charlib/cache by a hash
 # of every input, CHAR_FLAGS=--no-cache for an honest benchmark.
@@ -9,10 +12,16 @@ CHAR_FLAGS ?=
 LIB_CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 LIBERTY_FILES := $(foreach c,$(LIB_CORNERS),lib/sky130_iw_sc_hd__$(c).lib)
 
-.PHONY: liberty characterize-kit
+.PHONY: liberty liberty-check liberty-regen characterize-kit
 
 liberty: deps
 	$(IW) liberty --jobs $(CHAR_JOBS) $(CHAR_FLAGS) --out lib --report reports/characterization.md
+
+liberty-check: deps
+	$(IW) liberty --check --jobs $(CHAR_JOBS) --out lib
+
+liberty-regen: deps
+	$(IW) liberty --regen --jobs $(CHAR_JOBS) --out lib
 
 characterize-kit: deps
 	$(IW) liberty --kit --jobs $(CHAR_JOBS) $(CHAR_FLAGS) --report reports/characterization.md

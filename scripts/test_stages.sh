@@ -18,9 +18,9 @@ stage() {
 rc=0
 stage "build cells" "$IW" build cells || rc=1
 stage "leakage (make leakage)" make --no-print-directory leakage || rc=1
-# the whole characterization, into build/: the suite's regeneration test then compares it
-# (through the result cache) with the committed lib/*.lib
-stage "liberty (itemweave liberty -j $JOBS)" "$IW" liberty --jobs "$JOBS" --out build/charlib/regen --no-report || rc=1
+# is lib/ current? provenance keys of every characterization job + sampled re-simulation
+# (itemweave/charlib/regen.py; `make liberty-regen` is the full re-characterization)
+stage "liberty check (itemweave liberty --check -j $JOBS)" "$IW" liberty --check --jobs "$JOBS" --out lib || rc=1
 stage "test suite (pytest -n $JOBS)" "$PY" -m pytest -n "$JOBS" -q tests || rc=1
 echo "== stage times"
 for i in "${!NAMES[@]}"; do

@@ -1,10 +1,10 @@
 """Liberty of sky130_iw_sc_hd (issue 5): OpenSTA reads it, it is what the
-characterization produces, and its tables agree with a re-simulation.
+characterization produces (provenance keys + sampled re-simulation, charlib/regen.py),
+and its tables agree with a re-simulation off the grid.
 
-Slow parts: test_regeneration re-runs the whole characterization through the
-result cache (warmed by the liberty stage of `make test`) of build/charlib/cache (keyed by every input, see
-itemweave/charlib/flow.py); with a cold cache it is a full characterization
-(~15-20 min on 2 cores).  The off-grid checks simulate one point per cell.
+Slow parts: test_library_is_current re-runs every job on its sample through the result
+cache of build/charlib/cache (warmed by the liberty check stage of `make test`); with a
+cold cache that is ~25 min of CPU.  The off-grid checks simulate one point per cell.
 """
 from __future__ import annotations
 
@@ -18,7 +18,8 @@ from conftest import ROOT, have_tools
 
 from itemweave.charlib import measure as M
 from itemweave.charlib import spice as S
-from itemweave.charlib.check import check_cell, compare_libraries, damage
+from itemweave.charlib import regen
+from itemweave.charlib.check import check_cell, compare_libraries, compare_sampled, damage
 from itemweave.charlib.corners import CORNERS, kit_liberty
 from itemweave.charlib.flow import LIBRARY, characterize, kit_indices, lib_path, library_cells
 from itemweave.charlib.liberty import cell_names, format_library, interpolate, parse, read_cell, table
@@ -127,15 +128,67 @@ def test_indices_from_kit():
         assert i1 == pytest.approx(idx["slews"]) and i2 == pytest.approx(idx["loads"])
 
 
-def test_regeneration_equals_committed(work):
-    """The committed libraries are what the characterization writes now (cached jobs reused:
-    `make test` runs the characterization as a stage before the suite), every group and name
-    equal, every number within the tolerance of compare_libraries."""
-    paths = cells_with_header()
+def test_library_is_current(work):
+    """The committed libraries are what the characterization makes now: every job's inputs
+    hash to the committed key, the files hash to theirs, and every job re-simulated on its
+    sample of the indices gives the committed numbers (regen.check; `make test` runs it as a
+    stage first, so the jobs come from the result cache)."""
     _, notes = library_cells(ROOT / "cells")
-    characterize(paths, list(CORNERS), work, jobs=2, notes=notes, log=lambda s: None)
-    for c in CORNERS:
-        assert compare_libraries(lib_path(work, c), lib_path(LIBDIR, c)) == [], f"{c.name}: run make liberty"
+    bad = regen.check(cells_with_header(), list(CORNERS), LIBDIR, work, jobs=2, notes=notes, log=lambda s: None)
+    assert bad == [], "run make lib"
+
+
+def test_provenance_check_can_fail(work):
+    """A changed job key (a changed input), a missing job and an edit of a library number that the
+    sampled re-simulation does not look at are each reported."""
+    from itemweave.charlib.flow import prepare_all
+    setups = prepare_all(cells_with_header(), 2, log=lambda s: None)
+    lib = work / "lib"
+    lib.mkdir()
+    for p in LIBS + [regen.keys_path(LIBDIR)]:
+        (lib / p.name).write_text(p.read_text())
+    assert regen.check_provenance(setups, list(CORNERS), lib) == []
+    keys = regen.keys_path(lib)
+    good = keys.read_text()
+    lines = good.splitlines()
+    k = next(i for i, l in enumerate(lines) if l.startswith("job ") and " delay " in l)
+    keys.write_text("\n".join(lines[:k] + [lines[k][:-4] + "0000"] + lines[k + 1:]) + "\n")
+    bad = regen.check_provenance(setups, list(CORNERS), lib)
+    assert len(bad) == 1 and "inputs changed" in bad[0], bad
+    keys.write_text("\n".join(lines[:k] + lines[k + 1:]) + "\n")
+    assert "not in the committed keys" in regen.check_provenance(setups, list(CORNERS), lib)[0]
+    keys.write_text(good)
+    cell = cells_with_header()[0].stem
+    edited = lib / LIBS[0].name
+    edited.write_text(damage(LIBS[0].read_text(), cell, factor=1.0001, k=6))   # [6][6]: outside the sample
+    bad = regen.check_provenance(setups, list(CORNERS), lib)
+    assert len(bad) == 1 and "edited" in bad[0], bad
+
+
+def test_sampled_comparison_can_fail(work):
+    """The sampled comparison catches a halved delay at a sampled point (cell_rise[3][3] of a
+    combinational cell: the first bench), an index value missing from the committed table and a
+    missing leakage state (the committed library stands in for a sampled one: every index matches)."""
+    text = LIBS[0].read_text()
+    assert compare_sampled(LIBS[0], LIBS[0]) == []
+    cell = cells_with_header()[0].stem
+    bad = work / "halved.lib"
+    bad.write_text(damage(text, cell))
+    assert compare_sampled(bad, LIBS[0])
+    m = re.compile(r'index_1\("([0-9.]+),').search(text, text.index("cell_rise"))
+    bad.write_text(text[:m.start()] + f'index_1("{float(m.group(1)) * 1.5:.10f},' + text[m.end():])
+    assert any("index values" in d for d in compare_sampled(bad, LIBS[0]))
+    m = re.search(r"\n\s*leakage_power \(\) \{[^}]*\}", text)
+    bad.write_text(text.replace(m.group(0), "", 1))
+    assert compare_sampled(bad, LIBS[0])
+
+
+def test_sample_benches_are_the_characterization_benches():
+    """regen.GROUP is the bench size the table measurements use, so a sampled bench is one of the
+    full run's decks."""
+    import inspect
+    assert inspect.signature(M.comb_arcs).parameters["group"].default == regen.GROUP
+    assert inspect.signature(M.seq_delay).parameters["group"].default == regen.GROUP
 
 
 def test_library_comparison_can_fail(work):
@@ -230,6 +283,47 @@ def test_timestep_control(work, monkeypatch):
         for ra, rb in zip(a[("B", "Y")][k], b[("B", "Y")][k]):
             for x, y in zip(ra, rb):
                 assert abs(x - y) <= max(0.01 * abs(y), 0.0005), (k, x, y)
+
+
+def test_crossing_cubic_beats_linear():
+    """waveform.crossing on a smooth edge sampled every 5 ps: the cubic's 20-80 % time is within
+    0.01 % of the exact one, while meas-style linear interpolation misses by more (the fault the
+    cubic is for)."""
+    import math
+    from itemweave.charlib.waveform import crossing
+    tau, t0 = 20e-12, 200e-12
+    t = [i * 5e-12 + (1.3e-12 if i % 3 == 0 else 0.0) for i in range(100)]
+    v = [1.8 / (1 + math.exp(-(x - t0) / tau)) for x in t]
+    exact = tau * (math.log(0.8 / 0.2) - math.log(0.2 / 0.8))
+    cub = crossing(t, v, 1.8 * 0.8, "rise") - crossing(t, v, 1.8 * 0.2, "rise")
+    assert abs(cub - exact) < 1e-4 * exact
+
+    def linear(val):
+        i = next(i for i in range(1, len(t)) if v[i - 1] < val <= v[i])
+        return t[i - 1] + (t[i] - t[i - 1]) * (val - v[i - 1]) / (v[i] - v[i - 1])
+    lin = linear(1.8 * 0.8) - linear(1.8 * 0.2)
+    assert abs(lin - exact) > 10 * abs(cub - exact)
+    fall = [1.8 - x for x in v]
+    assert crossing(t, fall, 0.9, "fall") == pytest.approx(t0, abs=1e-15)
+    assert crossing(t, fall, 0.9, "fall", td=t0 + 1e-12) is None
+    assert crossing(t, fall, 0.9, "rise") is None
+
+
+def test_reproducible_across_math_libraries(work, monkeypatch):
+    """Clock-to-Q tables of a dual-edge flop do not move by more than a fifth of the regeneration
+    tolerance (0.1 %) when ngspice runs on glibc's non-FMA exp/log/pow: the committed libraries then
+    regenerate on other machines (CI once failed on 0.14 % transition differences before the
+    crossings were taken on a cubic and the tolerances tightened)."""
+    s = prepare_cell(ROOT / "cells" / f"{LIBRARY}__tdetff_1.sp", kit_cells())
+    idx = kit_indices(s.ref)
+    slews, loads = [idx["slews"][1], idx["slews"][-1]], [idx["loads"][0], idx["loads"][4]]
+    a = M.seq_delay(s, TT, work / "a", slews, loads, edges=["rise"])
+    monkeypatch.setenv("GLIBC_TUNABLES", "glibc.cpu.hwcaps=-AVX2,-FMA,-AVX512F")
+    b = M.seq_delay(s, TT, work / "b", slews, loads, edges=["rise"])
+    for k in M._TABS[:4]:
+        for ra, rb in zip(a["rise"]["Q"][k], b["rise"]["Q"][k]):
+            for x, y in zip(ra, rb):
+                assert abs(x - y) <= max(0.0002 * abs(y), 1e-5), (k, x, y)
 
 
 # --------------------------------------------------------------------------

@@ -14,7 +14,7 @@ from .corners import Corner
 from .liberty import Group, interpolate, parse, read_cell, table
 from .spice import CellSetup
 
-__all__ = ["offgrid_point", "first_arc", "check_cell", "damage", "compare_libraries"]
+__all__ = ["offgrid_point", "first_arc", "check_cell", "damage", "compare_libraries", "compare_sampled"]
 
 FRACTION = 0.7   # position between index k and k+1 (0.7: the upper grid point weighs 0.49)
 CELL_K = 2       # between the 3rd and 4th index values
@@ -112,6 +112,13 @@ def _numbers(s: str) -> list[float] | None:
         return None
 
 
+TABLE_KINDS = {"cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power",
+               "rise_constraint", "fall_constraint"}
+# maxima over a pin's whole tables: a sample of the tables has other ones (the provenance
+# hash of the file and the full regeneration cover them)
+DERIVED = {"max_capacitance", "max_transition"}
+
+
 def compare_libraries(ours, ref, limit: int = 10) -> list[str]:
     """Differences between two Liberty files ('' when none): the group tree, every name,
     string and keyword must be equal; numbers within REL_TOL or ABS_TOL, and the setup /
@@ -119,41 +126,87 @@ def compare_libraries(ours, ref, limit: int = 10) -> list[str]:
     search that made them.  Bit-equality is not asked: the same ngspice on another CPU
     (libm's FMA or non-FMA paths) moves a table in its 7th digit, which says nothing
     about the library.  Returns at most `limit` lines."""
+    return _compare(ours, ref, limit, sampled=False)
+
+
+def compare_sampled(ours, ref, limit: int = 10) -> list[str]:
+    """The same for a library characterized on a subset of the table indices
+    (regen.sample_indices) against the full one: a table entry of `ours` is compared with
+    `ref`'s entry at the same index values (a sampled index value missing from `ref` is a
+    difference); tables are told apart by kind only (their template names carry the table
+    size) and the DERIVED maxima are not compared."""
+    return _compare(ours, ref, limit, sampled=True)
+
+
+def _positions(sub: list[float], full: list[float]) -> list[int] | None:
+    pos = []
+    for x in sub:
+        k = [i for i, y in enumerate(full) if abs(x - y) <= 1e-9 * max(abs(y), 1e-12)]
+        if not k:
+            return None
+        pos.append(k[0])
+    return pos
+
+
+def _compare(ours, ref, limit: int, sampled: bool) -> list[str]:
+    from .liberty import table as _table
     out: list[str] = []
 
     def num_ok(a: float, b: float, tol_abs: float) -> bool:
         return abs(a - b) <= max(REL_TOL * abs(b), tol_abs)
 
-    def values(x, y, where: str, tol_abs: float):
+    def attr_values(x, y, where, tol_abs):
         xs, ys = (x if isinstance(x, list) else [x]), (y if isinstance(y, list) else [y])
         if len(xs) != len(ys):
             out.append(f"{where}: {len(xs)} vs {len(ys)} values")
             return
-        for i, (u, v) in enumerate(zip(xs, ys)):
+        for u, v in zip(xs, ys):
             nu, nv = _numbers(u), _numbers(v)
-            if nu is None or nv is None:
+            if nu is None or nv is None or len(nu) != len(nv):
                 if u != v:
                     out.append(f"{where}: {u!r} vs {v!r}")
                 continue
-            if len(nu) != len(nv):
-                out.append(f"{where}: {len(nu)} vs {len(nv)} numbers")
-                continue
-            for k, (a, b) in enumerate(zip(nu, nv)):
+            for a, b in zip(nu, nv):
                 if not num_ok(a, b, tol_abs):
-                    out.append(f"{where}[{i}][{k}]: {a:g} vs {b:g}")
+                    out.append(f"{where}: {a:g} vs {b:g}")
                     return
+
+    def table_cmp(g: Group, h: Group, where: str, tol_abs: float):
+        i1, i2, rows = _table(g)
+        j1, j2, ref_rows = _table(h)
+        p1 = _positions(i1, j1)
+        p2 = _positions(i2, j2) if i2 else []
+        if p1 is None or p2 is None or (not sampled and (len(i1), len(i2)) != (len(j1), len(j2))):
+            out.append(f"{where}: index values {i1} / {i2} vs {j1} / {j2}")
+            return
+        if [len(r) for r in rows] != [len(i2 or i1)] * len(rows) or len(rows) != (len(i1) if i2 else 1):
+            out.append(f"{where}: values not {len(i1)} x {len(i2)}")
+            return
+        for a, ra in enumerate(rows):
+            for b, x in enumerate(ra):
+                y = ref_rows[p1[a]][p2[b]] if i2 else ref_rows[0][p1[b]]
+                if not num_ok(x, y, tol_abs):
+                    at = f"[{i1[a]:g}][{i2[b]:g}]" if i2 else f"[{i1[b]:g}]"
+                    out.append(f"{where}{at}: {x:g} vs {y:g}")
+                    return
+
+    def key(x: Group):
+        return (x.kind,) if sampled and x.kind in TABLE_KINDS else (x.kind, tuple(x.args))
 
     def walk(g: Group, h: Group, where: str, tol_abs: float):
         if len(out) >= limit:
+            return
+        if g.kind in TABLE_KINDS and g.attr("values") is not None:
+            table_cmp(g, h, where, tol_abs)
             return
         if [k for k, _ in g.attrs] != [k for k, _ in h.attrs]:
             out.append(f"{where}: attributes {[k for k, _ in g.attrs]} vs {[k for k, _ in h.attrs]}")
             return
         for (k, a), (_, b) in zip(g.attrs, h.attrs):
-            values(a, b, f"{where}.{k}", tol_abs)
-        if [(x.kind, x.args) for x in g.groups] != [(x.kind, x.args) for x in h.groups]:
-            out.append(f"{where}: groups {[(x.kind, x.args) for x in g.groups]} vs "
-                       f"{[(x.kind, x.args) for x in h.groups]}")
+            if not (sampled and k in DERIVED):
+                attr_values(a, b, f"{where}.{k}", tol_abs)
+        if [key(x) for x in g.groups] != [key(x) for x in h.groups]:
+            out.append(f"{where}: groups {[key(x) for x in g.groups]} vs {[key(x) for x in h.groups]}")
             return
         for n, (x, y) in enumerate(zip(g.groups, h.groups)):
             t = SEARCH_TOL if x.kind in ("rise_constraint", "fall_constraint") else tol_abs

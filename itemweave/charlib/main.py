@@ -2,6 +2,11 @@
 
     itemweave liberty [--jobs 2] [--out lib] [--report reports/characterization.md]
         -> lib/sky130_iw_sc_hd__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib
+        + lib/sky130_iw_sc_hd.charkeys (the inputs of every job, the hashes of the files)
+    itemweave liberty --regen [--jobs 2] [--out lib]
+        -> full re-characterization into build/charlib/regen, every number compared with lib/
+    itemweave liberty --check [--jobs 2] [--out lib]
+        -> is lib/ current? provenance keys + sampled re-simulation (charlib/regen.py)
     itemweave liberty --kit [--jobs 2] [--report ...]
         -> kit inv_1 / dfxtp_1 against the kit's Liberty (report section only)
 
@@ -128,6 +133,12 @@ def main(argv=None) -> int:
     ap.add_argument("--kit-modes", default="spice,pex")
     ap.add_argument("--no-cache", action="store_true", help="empty build/charlib/cache first")
     ap.add_argument("--no-report", action="store_true")
+    ap.add_argument("--regen", action="store_true",
+                    help="characterize everything into build/charlib/regen and compare it with the libraries "
+                         "in --out (full comparison, check.compare_libraries); exit 1 on a difference")
+    ap.add_argument("--check", action="store_true",
+                    help="check the libraries in --out against the sources (provenance keys + sampled "
+                         "re-simulation, see charlib/regen.py); exit 1 on a difference")
     a = ap.parse_args(argv)
     corners = [corner(x) for x in a.corners.split(",") if x]
     load0 = load_text()
@@ -150,8 +161,31 @@ def main(argv=None) -> int:
         print(n)
     if a.no_cache:
         shutil.rmtree(BUILD / "cache", ignore_errors=True)
+    if a.check:
+        from .regen import check
+        t0 = time.monotonic()
+        bad = check(paths, corners, Path(a.out), BUILD / "regen_sampled", a.jobs, notes)
+        for b in bad:
+            print(b)
+        print(f"library check: {len(bad)} difference(s) in {time.monotonic() - t0:.0f} s"
+              + ("" if not bad else " - run make lib and commit lib/"))
+        return 1 if bad else 0
+    if a.regen:
+        from .check import compare_libraries
+        from .flow import lib_path
+        regen = BUILD / "regen"
+        regen.mkdir(parents=True, exist_ok=True)
+        r = characterize(paths, corners, regen, a.jobs, notes=notes)
+        bad = [d for c in corners for d in compare_libraries(lib_path(regen, c), lib_path(Path(a.out), c))]
+        for b in bad:
+            print(b)
+        print(f"full regeneration: {len(bad)} difference(s) in {r['seconds']:.0f} s")
+        return 1 if bad else 0
     r = characterize(paths, corners, Path(a.out), a.jobs, notes=notes)
     print(f"characterized {len(r['setups'])} cells at {len(corners)} corners in {r['seconds']:.0f} s")
+    if not a.cells and len(corners) == len(CORNERS):
+        from .regen import write_keys
+        print(f"wrote {write_keys(r, corners, Path(a.out))}")
     if not a.no_report:
         replace_section(Path(a.report), "benchmark",
                         bench_section(r, a.jobs, corners, not a.no_cache, load0, notes))

@@ -12,7 +12,7 @@ pull-downs (`sky130_iw_sc_hdlp`).
 ```sh
 make lib    # installs what is missing (a venv in .venv), builds every cell and writes the views in lib/
             # (LEF, Verilog, and Liberty at tt/ss/ff from our own ngspice runs: ~15 min on 2 cores)
-make test   # installs what is missing, builds the cells, re-characterizes them, runs every check (CI: .ci/run)
+make test   # installs what is missing, builds the cells, checks the libraries against the sources, runs every check (CI: .ci/run)
 ```
 
 Tools are used where they lie on the machine (magic, netgen, klayout, ngspice, openroad, sta, yosys,
@@ -55,9 +55,14 @@ blocks); `itemweave liberty` characterizes every cell with ngspice on its Magic 
 tt 25 C 1.80 V, ss 100 C 1.60 V and ff -40 C 1.95 V (7x7 NLDM on the kit's indices, internal power,
 setup/hold and min pulse width, leakage per state at gmin 1e-16) -> `lib/*.lib`. Method, benchmark, the
 validation on the kit's inv_1 / dfxtp_1 and the off-grid check: `reports/characterization.md`.
-`make test` re-characterizes and compares with the committed libraries: every group, name and `when`
-equal, every number within 0.1 % (or 1e-5 of the unit; setup/hold tables within the 2 ps of their
-search). Bit-equality is not asked: the same ngspice on another CPU moves tables in the 7th digit.
+`itemweave liberty` also writes `lib/sky130_iw_sc_hd.charkeys`: per job (cell, corner, part) the hash of
+everything its numbers depend on, and the hash of each .lib. A full characterization is about an hour of
+CPU, so `make test` checks the committed libraries without redoing it (`itemweave liberty --check`,
+`itemweave/charlib/regen.py`): every key recomputed from the sources and every file hash (exact), and
+every job re-simulated on a sample of its indices (whole load benches of the delay tables, 2 of 9
+setup/hold points, all pulse widths, pin powers and leakage states), each number within 0.1 % (or 1e-5
+of the unit; setup/hold within the 2 ps of their search) of the committed table. `make liberty-regen`
+re-characterizes everything and compares every number the same way.
 
 ## Layout of the repository
 
@@ -73,7 +78,7 @@ search). Bit-equality is not asked: the same ngspice on another CPU moves tables
 | `itemweave/charlib/` | characterization with ngspice and the Liberty writer |
 | `itemweave/verify/` | checks: contexts beside kit cells, Magic and KLayout DRC, extraction and LVS, post-layout simulation against the Verilog model, kit XOR, damaged copies, leakage |
 | `cells/` | hand-written netlists, the LVS schematics |
-| `lib/` | committed views: LEF, Verilog, Liberty at three corners |
+| `lib/` | committed views: LEF, Verilog, Liberty at three corners, the characterization's input keys |
 | `flow/block/` | a block of every cell through OpenROAD-flow-scripts (sky130hd) |
 | `bench/detff/` | schematic benches of the dual-edge flops |
 | `reports/` | short measured reports, each with the command that made it |
@@ -94,7 +99,9 @@ Build output goes to `build/` and is never committed.
 .venv/bin/itemweave views                               # lib/*.lef, lib/*.v
 .venv/bin/itemweave frame 1 2 4                         # empty frames (tests)
 .venv/bin/itemweave rules li.3 m1.2                     # look up rules
-make liberty      # characterization -> lib/*.lib and the benchmark in reports/characterization.md
+make liberty      # characterization -> lib/*.lib, lib/*.charkeys, the benchmark in reports/characterization.md
+make liberty-check      # is lib/ current? provenance keys + sampled re-simulation (a make test stage)
+make liberty-regen      # full re-characterization into build/, every number compared with lib/
 make characterize-kit   # the same code on the kit's inv_1 / dfxtp_1, against the kit's Liberty
 make datasheet    # the dual-edge flops' datasheet -> reports/datasheet_detff.md
 make bench        # generation time and area -> reports/area.md
