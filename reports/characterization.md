@@ -463,7 +463,7 @@ grid point, weight 0.49) fails for every cell:
 * Setup/hold of the dual-edge flops grow with the data slew faster than the kit's dfxtp (e.g. tdetff_1
   tt setup 0.15 / 0.35 / 0.56 ns for D slews 0.01 / 0.5 / 1.5 ns): the transmission-gate masters follow a slow D.
 
-## Tests (`tests/test_liberty.py`, 27 tests, 28 s with a warm cache on 6 workers)
+## Tests (`tests/test_liberty.py`, 32 tests, 49 s with a warm cache on 6 workers)
 
 * OpenSTA `sta -no_init -no_splash -exit` reads each lib/*.lib and reports every cell with no `Error`/`Warning`
   line; the same check flags a damaged copy (unknown pin in a `when`; a syntax error).
