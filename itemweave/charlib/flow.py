@@ -150,9 +150,12 @@ def _charlib_hash() -> str:
     return h.hexdigest()
 
 
-def job_key(job: Job) -> str:
+def job_key(job: Job, netlist_id: bytes | None = None) -> str:
+    """The hash of everything a job's result depends on (the result cache's key).  With
+    `netlist_id` the extracted netlist enters by that identifier instead of its text
+    (regen.py: the extraction's input, see there)."""
     h = hashlib.sha256()
-    h.update(Path(job.setup.netlist).read_bytes())
+    h.update(netlist_id if netlist_id is not None else Path(job.setup.netlist).read_bytes())
     mt = model_text(job.corner, job.setup.devices) if job.reduced else None
     h.update((mt or str(combined_lib())).encode())
     inc = [l.split(None, 1)[1] for l in (mt or "").splitlines() if l.lower().startswith(".include")]

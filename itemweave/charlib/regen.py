@@ -6,8 +6,9 @@ gap an edit or a stale source could pass through:
 
 1. Provenance (exact).  `itemweave liberty` writes lib/sky130_iw_sc_hd.charkeys: per
    job (cell, corner, part) the hash of everything its numbers depend on (flow.job_key:
-   the extracted netlist, models, ngspice version, the characterization sources, table
-   indices), and the sha256 of every Liberty file written.  The check rebuilds and
+   the extraction's input - the GDS, Magic's version, tech file and scripts -, models,
+   ngspice version, the characterization sources, table indices), and the sha256 of
+   every Liberty file written.  The check rebuilds and
    re-extracts every cell, recomputes every key and hashes the committed files: a
    changed netlist, generator, extraction, model, simulator or characterization source,
    or any edit of a .lib, is a difference.
@@ -48,6 +49,16 @@ def _jobs(setups, corners, idx_of) -> list[Job]:
     return out
 
 
+def extraction_id(setup) -> bytes:
+    """The extracted netlist's identity for the provenance keys: its input, not its text.
+    spice.prepare_cell keeps each extraction in a folder named by the cell, a hash of the
+    GDS and of Magic's version, tech file and extraction scripts, and the R+C mode.  The
+    text is not used because Magic's capacitances differ in the last digit from run to run
+    (tdetff_1 in a fresh clone: one of 170 values 0.07957f instead of 0.07958f), which the
+    sampled re-simulation's tolerance absorbs and a hash of the text would not."""
+    return Path(setup.netlist).parent.name.encode()
+
+
 def _sha(path: Path) -> str:
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
@@ -57,7 +68,7 @@ def key_lines(setups, corners: list[Corner], out_dir: Path, idxs: dict) -> list[
              "# (itemweave liberty writes this file; itemweave liberty --check compares it).",
              "# job CELL CORNER PART KEY   /   lib FILE SHA256"]
     for j in _jobs(setups, corners, lambda s, part: idxs[s.name]):
-        lines.append(f"job {j.setup.name} {j.corner.name} {j.part} {job_key(j)}")
+        lines.append(f"job {j.setup.name} {j.corner.name} {j.part} {job_key(j, extraction_id(j.setup))}")
     for c in corners:
         p = lib_path(out_dir, c)
         lines.append(f"lib {p.name} {_sha(p)}")

@@ -9,7 +9,7 @@ kit's Liberty.  Code: `itemweave/charlib/` (corners, spice, measure, liberty, fl
 
 | | |
 |---|---|
-| netlist | Magic extraction **with R and C** (`extract_pex(gds, top, work, rc=True)`) of the generated GDS, in Magic's port order (read with `subckt_ports`).  The extraction is put in a canonical element order, with the two nodes of every R and C sorted (`spice.canonical_netlist`): Magic writes the same coupling capacitors in a different order, and a capacitor's two nodes in either order, from run to run and checkout to checkout, which moved the tables (up to 0.4 % in transitions) and made the libraries irreproducible; with the canonical form two checkouts write byte-identical libraries. |
+| netlist | Magic extraction **with R and C** (`extract_pex(gds, top, work, rc=True)`) of the generated GDS, in Magic's port order (read with `subckt_ports`).  The extraction is put in a canonical element order, with the two nodes of every R and C sorted (`spice.canonical_netlist`): Magic writes the same coupling capacitors in a different order, and a capacitor's two nodes in either order, from run to run and checkout to checkout, which moved the tables (up to 0.4 % in transitions) and made the libraries irreproducible; with the canonical form two checkouts wrote byte-identical libraries.  Magic's values themselves are not always bit-stable: a later fresh clone extracted one of tdetff_1's 170 capacitors as 0.07957 fF instead of 0.07958 fF. |
 | models | kit `libs.tech/combined/sky130.lib.spice`, sections tt / ss / ff.  ngspice needs ~4 s to load the whole section, so a reduced file is written under `build/charlib/` from the kit at run time: the section's `.param` lines and `continuous/parameters_*`, `models_global` includes plus, copied out of `continuous/models_fet.spice`, only the `.subckt` blocks of the devices the netlist uses (0.2 s).  `test_reduced_models_equal_full_lib`: identical numbers (1e-6) with the full section.  A netlist with another device (the kit dfxtp_1's `special_nfet_01v8`) gets the full `.lib`. |
 | corners | tt 25 C 1.80 V, ss 100 C 1.60 V, ff -40 C 1.95 V |
 | simulator | ngspice-45 in pipe mode (`ngspice -p`), one process per job, `set num_threads=1` (ngspice's default of 2 OpenMP threads oversubscribed the cores), models loaded once per deck, every measurement by `alter` + `tran`/`op` + `meas` |
@@ -100,28 +100,28 @@ simulates the Liberty function (not STA) would see a rising-edge flop.  The alte
 (`latch` groups) with a multiplexed output, is not expressible as one Liberty function either.
 
 <!-- BEGIN benchmark (itemweave liberty) -->
-Run: `itemweave liberty --jobs 6`, 14 cells x 3 corners, 8 CPUs on the host, 6 worker processes; host load average 1.7 / 1.6 / 3.0 at the start, load average 6.9 / 6.9 / 5.3 at the end (the host is shared with other jobs).
+Run: `itemweave liberty --jobs 6`, 14 cells x 3 corners, 8 CPUs on the host, 6 worker processes; host load average 2.3 / 2.9 / 3.9 at the start, load average 8.0 / 8.0 / 6.2 at the end (the host is shared with other jobs).
 
-**Wall time 575 s (9.6 min)**, of which build + Magic extraction 3 s (cached builds are reused).
+**Wall time 609 s (10.1 min)**, of which build + Magic extraction 1 s (cached builds are reused).
 
 | cell | kind | area um^2 | tt_025C_1v80 s | ss_100C_1v60 s | ff_n40C_1v95 s | total s |
 |---|---|---|---|---|---|---|
-| sky130_iw_sc_hd__aoi21_1 | comb | 7.507 | 7 | 7 | 7 | 22 |
-| sky130_iw_sc_hd__buf_1 | comb | 6.256 | 3 | 2 | 2 | 7 |
-| sky130_iw_sc_hd__detsff_1 | dff_dual | 27.526 | 181 | 309 | 279 | 769 |
-| sky130_iw_sc_hd__detsff_2 | dff_dual | 30.029 | 210 | 265 | 258 | 733 |
-| sky130_iw_sc_hd__dlxtp_1 | latch | 20.019 | 90 | 91 | 99 | 281 |
-| sky130_iw_sc_hd__inv_1 | comb | 3.754 | 1 | 1 | 2 | 4 |
-| sky130_iw_sc_hd__inv_2 | comb | 6.256 | 2 | 2 | 2 | 6 |
-| sky130_iw_sc_hd__inv_4 | comb | 10.010 | 6 | 5 | 6 | 16 |
-| sky130_iw_sc_hd__mux2i_1 | comb | 13.763 | 23 | 20 | 21 | 64 |
+| sky130_iw_sc_hd__aoi21_1 | comb | 7.507 | 11 | 9 | 11 | 31 |
+| sky130_iw_sc_hd__buf_1 | comb | 6.256 | 2 | 3 | 2 | 7 |
+| sky130_iw_sc_hd__detsff_1 | dff_dual | 27.526 | 159 | 266 | 268 | 693 |
+| sky130_iw_sc_hd__detsff_2 | dff_dual | 30.029 | 190 | 236 | 274 | 701 |
+| sky130_iw_sc_hd__dlxtp_1 | latch | 20.019 | 119 | 121 | 129 | 369 |
+| sky130_iw_sc_hd__inv_1 | comb | 3.754 | 1 | 1 | 1 | 4 |
+| sky130_iw_sc_hd__inv_2 | comb | 6.256 | 3 | 2 | 2 | 8 |
+| sky130_iw_sc_hd__inv_4 | comb | 10.010 | 6 | 6 | 6 | 18 |
+| sky130_iw_sc_hd__mux2i_1 | comb | 13.763 | 31 | 26 | 27 | 85 |
 | sky130_iw_sc_hd__nand2_1 | comb | 6.256 | 3 | 4 | 3 | 10 |
-| sky130_iw_sc_hd__nand3_1 | comb | 7.507 | 7 | 7 | 7 | 20 |
-| sky130_iw_sc_hd__nor2_1 | comb | 6.256 | 4 | 3 | 3 | 10 |
-| sky130_iw_sc_hd__tdetff_1 | dff_dual | 35.034 | 213 | 252 | 216 | 681 |
-| sky130_iw_sc_hd__tdetff_2 | dff_dual | 30.029 | 220 | 286 | 233 | 739 |
+| sky130_iw_sc_hd__nand3_1 | comb | 7.507 | 11 | 10 | 11 | 32 |
+| sky130_iw_sc_hd__nor2_1 | comb | 6.256 | 4 | 5 | 4 | 12 |
+| sky130_iw_sc_hd__tdetff_1 | dff_dual | 35.034 | 252 | 227 | 270 | 749 |
+| sky130_iw_sc_hd__tdetff_2 | dff_dual | 30.029 | 293 | 241 | 321 | 855 |
 
-Sum of job times 3362 s (simulation CPU time; single-threaded ngspice per job).
+Sum of job times 3572 s (simulation CPU time; single-threaded ngspice per job).
 
 Transient analyses run: arcs 807, ckq 378, cons 10538, mpw 918, pinpow 399.
 <!-- END benchmark -->
@@ -474,7 +474,8 @@ grid point, weight 0.49) fails for every cell:
   the cache; code `itemweave/charlib/regen.py`).  A full re-characterization is about an hour of CPU, so
   the check has two parts.  (1) Provenance, exact: `itemweave liberty` writes
   `lib/sky130_iw_sc_hd.charkeys`, per job (cell, corner, part) the hash of everything its numbers depend
-  on (the canonical extracted netlist, itself from the GDS, Magic's version, tech file and scripts; the
+  on (the extraction's input: the GDS, Magic's version, tech file and scripts - not the netlist text, see
+  the tdetff_1 capacitor above; the
   model text and the kit files it includes; the ngspice version; the charlib simulation sources; corner,
   part, indices) and the sha256 of each .lib; the check rebuilds and re-extracts every cell and compares.
   (2) Sampled re-simulation: every job runs again on a subset of its indices that reproduces whole decks
