@@ -462,6 +462,13 @@ grid point, weight 0.49) fails for every cell:
   ff figures are normal; detsff_1/_2 (same idea, other structure) are 0.03 nW at ss.
 * Setup/hold of the dual-edge flops grow with the data slew faster than the kit's dfxtp (e.g. tdetff_1
   tt setup 0.15 / 0.35 / 0.56 ns for D slews 0.01 / 0.5 / 1.5 ns): the transmission-gate masters follow a slow D.
+* Setup/hold searches depend on where they start by more than their 2 ps step in a few entries: a first
+  version of the sampled check re-ran only the slowest-clock row of each table (its search starting from the
+  full bracket instead of the guess from the rows above) and found tdetff_1 ff setup (clock and D slew
+  1.5 ns) 0.428 ns against the committed 0.416 ns, tdetff_2 0.4256 against 0.4232, among 5 such
+  differences: the pass/fail criterion (Q by 1.1 x the reference clock-to-Q) is not monotonic there, or the
+  pass/fail runs' `reltol=1e-3` decides it.  Left alone; the check now replays the searches in their order
+  (first row), so it compares like with like.
 
 ## Tests (`tests/test_liberty.py`, 32 tests, 49 s with a warm cache on 6 workers)
 
