@@ -1,23 +1,23 @@
 """Is the committed library what the characterization makes now?
 
-A full re-characterization takes about an hour of CPU, too much for every test run.
-`make test` instead checks the committed library in two ways that together leave no
-gap an edit or a stale source could pass through:
+A full re-characterization takes about an hour of CPU (3400 s), too much for every test
+run.  `make test` instead checks the committed library in two ways, which together catch
+a stale source and an edited file:
 
 1. Provenance (exact).  `itemweave liberty` writes lib/sky130_iw_sc_hd.charkeys: per
    job (cell, corner, part) the hash of everything its numbers depend on (flow.job_key:
    the extraction's input - the GDS, Magic's version, tech file and scripts -, models,
    ngspice version, the characterization sources, table indices), and the sha256 of
-   every Liberty file written.  The check rebuilds and
-   re-extracts every cell, recomputes every key and hashes the committed files: a
-   changed netlist, generator, extraction, model, simulator or characterization source,
-   or any edit of a .lib, is a difference.
+   every Liberty file written.  The check rebuilds and re-extracts every cell,
+   recomputes every key and hashes the committed files: a changed netlist, generator,
+   extraction, model, simulator or characterization source, or any edit of a .lib, is
+   a difference.
 2. Sampled re-simulation.  Every job is run again on a subset of its table indices
    (sample_indices: the first 3 slews x 4 loads of every delay, transition and power
-   table, 2 of 9 setup/hold points, the first pulse width, every leakage state) and those numbers are compared with the
-   committed tables at the same index values, within the tolerance of
-   check.compare_libraries.  This shows that the committed numbers are what this code
-   computes from those inputs, on this machine.
+   table, 2 of 9 setup/hold points, the first pulse width, every leakage state) and the
+   numbers are compared with the committed tables at the same index values, within the
+   tolerance of check.compare_libraries: the committed numbers are what this code
+   computes from those inputs on this machine.  About a third of the full run's CPU.
 
 `make liberty-regen` runs the full re-characterization and the full comparison.
 """
@@ -33,7 +33,8 @@ from .flow import (LIBRARY, Job, assemble, header_comment, job_key, kit_indices,
                    prepare_all, run_jobs, say)
 from .liberty import write_library
 
-__all__ = ["keys_path", "write_keys", "check_provenance", "sample_indices", "sampled_check"]
+__all__ = ["keys_path", "write_keys", "check_provenance", "sample_indices", "sampled_check", "check",
+           "extraction_id"]
 
 
 def keys_path(out_dir: Path) -> Path:
