@@ -124,7 +124,7 @@ def sample_indices(idx: dict, part: str) -> dict:
     Setup/hold and pulse width come from searches that start from a guess made of the
     entries found before (row by row): the first two entries of each setup/hold table
     (fastest clock; D slews 1 and 2) and the first pulse-width point.  Pin power (first
-    three slews) and leakage (every state).  About a quarter of the full run's CPU."""
+    three slews) and leakage (every state).  About a third of the full run's CPU (1100 of 3360 s)."""
     out = dict(idx, slews=idx["slews"][:3], cons_clk=idx["cons_clk"][:1], cons_d=idx["cons_d"][:2],
                mpw=idx["mpw"][:1])
     if part in ("comb", "delay"):
