@@ -216,18 +216,14 @@ def model_lib(spice: Path) -> tuple[Path, str]:
 
 
 def _model_line(pex: Path, lib: Path, section: str, vdd: float, temp: float) -> str:
-    """The deck's model line.  With the combined models: an .include of the reduced file of
-    charlib.corners (the .lib section's parameters and only the devices the netlist uses, the
-    same numbers, checked in tests/test_liberty.py), written beside the netlist: ngspice then
-    starts in well under a second instead of ~7 s."""
-    from ..charlib.corners import Corner, model_text
+    """The deck's model line.  With the combined models: charlib's reduced file (the .lib
+    section's parameters and only the devices the netlist uses, the same numbers, checked in
+    tests/test_liberty.py), written beside the netlist: ngspice then starts in well under a
+    second instead of ~7 s."""
+    from ..charlib.corners import Corner, model_file
     from ..charlib.spice import devices_of
     if lib.parent.name == "combined":
-        text = model_text(Corner(section, section, temp, vdd), devices_of(pex))
-        if text is not None:
-            path = Path(pex).with_name(f"models_{section}.spice")
-            path.write_text(text)
-            return f".include {path.resolve()}"
+        return model_file(Corner(section, section, temp, vdd), devices_of(pex), Path(pex).parent)
     return f".lib {lib} {section}"
 
 
