@@ -149,7 +149,6 @@ def _positions(sub: list[float], full: list[float]) -> list[int] | None:
 
 
 def _compare(ours, ref, limit: int, sampled: bool) -> list[str]:
-    from .liberty import table as _table
     out: list[str] = []
 
     def num_ok(a: float, b: float, tol_abs: float) -> bool:
@@ -172,8 +171,8 @@ def _compare(ours, ref, limit: int, sampled: bool) -> list[str]:
                     return
 
     def table_cmp(g: Group, h: Group, where: str, tol_abs: float):
-        i1, i2, rows = _table(g)
-        j1, j2, ref_rows = _table(h)
+        i1, i2, rows = table(g)
+        j1, j2, ref_rows = table(h)
         p1 = _positions(i1, j1)
         p2 = _positions(i2, j2) if i2 else []
         if p1 is None or p2 is None or (not sampled and (len(i1), len(i2)) != (len(j1), len(j2))):
