@@ -138,31 +138,74 @@ def test_library_is_current(work):
     assert bad == [], "run make lib"
 
 
+def _edit_part(line: str, part: str, value: str = "0" * 16) -> str:
+    """A key line with one named part (or the combined key, part 'key') replaced."""
+    f = line.split()
+    if part == "key":
+        f[4] = "0" * len(f[4])
+    else:
+        f = [f"{part}={value}" if x.startswith(part + "=") else x for x in f]
+    return " ".join(f)
+
+
 def test_provenance_check_can_fail(work):
-    """A changed job key (a changed input), a missing job and an edit of a library number that the
-    sampled re-simulation does not look at are each reported."""
-    from itemweave.charlib.flow import prepare_all
+    """A changed project input (one named part, or only the combined key), a missing job and an
+    edit of a library number that the sampled re-simulation does not look at are each reported
+    as stale; a job whose key differs only in the machine's parts (ngspice, models, Magic) is
+    reported apart, as written on another machine."""
+    from itemweave.charlib.flow import MACHINE_PARTS, prepare_all
     setups = prepare_all(cells_with_header(), 2, log=lambda s: None)
     lib = work / "lib"
     lib.mkdir()
     for p in LIBS + [regen.keys_path(LIBDIR)]:
         (lib / p.name).write_text(p.read_text())
-    assert regen.check_provenance(setups, list(CORNERS), lib) == []
+    assert regen.check_provenance(setups, list(CORNERS), lib) == ([], [])
     keys = regen.keys_path(lib)
     good = keys.read_text()
     lines = good.splitlines()
     k = next(i for i, l in enumerate(lines) if l.startswith("job ") and " delay " in l)
-    keys.write_text("\n".join(lines[:k] + [lines[k][:-4] + "0000"] + lines[k + 1:]) + "\n")
-    bad = regen.check_provenance(setups, list(CORNERS), lib)
-    assert len(bad) == 1 and "inputs changed" in bad[0], bad
-    keys.write_text("\n".join(lines[:k] + lines[k + 1:]) + "\n")
-    assert "not in the committed keys" in regen.check_provenance(setups, list(CORNERS), lib)[0]
+
+    def with_line(new):
+        keys.write_text("\n".join(lines[:k] + ([new] if new else []) + lines[k + 1:]) + "\n")
+        return regen.check_provenance(setups, list(CORNERS), lib)
+
+    for part in ("layout", "xscripts", "charlib", "job"):
+        stale, machine = with_line(_edit_part(_edit_part(lines[k], part), "key"))
+        assert len(stale) == 1 and "inputs changed" in stale[0] and part in stale[0] and machine == [], (part, stale)
+    stale, machine = with_line(_edit_part(lines[k], "key"))
+    assert len(stale) == 1 and "inputs changed" in stale[0] and machine == [], stale
+    for part in MACHINE_PARTS:
+        stale, machine = with_line(_edit_part(_edit_part(lines[k], part), "key"))
+        assert stale == [] and len(machine) == 1 and f"another {part}" in machine[0], (part, machine)
+    stale, machine = with_line(_edit_part(_edit_part(_edit_part(lines[k], "ngspice"), "layout"), "key"))
+    assert len(stale) == 1 and "(layout;" in stale[0], stale
+    assert "not in the committed keys" in with_line(None)[0][0]
     keys.write_text(good)
     cell = cells_with_header()[0].stem
     edited = lib / LIBS[0].name
     edited.write_text(damage(LIBS[0].read_text(), cell, factor=1.0001, k=6))   # [6][6]: outside the sample
-    bad = regen.check_provenance(setups, list(CORNERS), lib)
-    assert len(bad) == 1 and "edited" in bad[0], bad
+    stale, machine = regen.check_provenance(setups, list(CORNERS), lib)
+    assert len(stale) == 1 and "edited" in stale[0] and machine == [], stale
+
+
+def test_machine_difference_compares_every_number(work, monkeypatch):
+    """When only the machine's parts differ, check() characterizes everything again and compares
+    every number: a 1 % edit at a point outside the sample is then found (here the full run is
+    stood in for by the committed libraries with that edit)."""
+    cell = cells_with_header()[0].stem
+    calls = []
+
+    def fake_characterize(paths, corners, out_dir, jobs, notes=(), log=None):
+        calls.append(out_dir)
+        for c in corners:
+            text = lib_path(LIBDIR, c).read_text()
+            lib_path(out_dir, c).write_text(damage(text, cell, factor=1.01, k=6) if c == TT else text)
+
+    monkeypatch.setattr(regen, "check_provenance", lambda *a, **k: ([], ["job x: written with another ngspice"]))
+    monkeypatch.setattr(regen, "characterize", fake_characterize)
+    monkeypatch.setattr(regen, "sampled_check", lambda *a, **k: pytest.fail("the sample is not enough here"))
+    bad = regen.check(cells_with_header(), list(CORNERS), LIBDIR, work, jobs=2, log=lambda s: None)
+    assert len(calls) == 1 and len(bad) == 1 and cell in bad[0], bad
 
 
 def test_sampled_comparison_can_fail(work):

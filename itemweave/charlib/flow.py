@@ -139,6 +139,12 @@ def parts_of(setup: CellSetup) -> list[str]:
     return ["comb"] if setup.kind == "comb" else ["delay", "cons", "misc"]
 
 
+def make_jobs(setups: list[CellSetup], corners: list[Corner], idx_of) -> list[Job]:
+    """Every (cell, corner, part) job; idx_of(setup, part) gives its table indices."""
+    return [Job(s, c, part, idx_of(s, part), i, len(setups))
+            for i, s in enumerate(setups, 1) for c in corners for part in parts_of(s)]
+
+
 SIM_SOURCES = ("corners.py", "spice.py", "measure.py", "waveform.py", "flow.py")   # the charlib code a job result depends on
 
 
@@ -150,25 +156,50 @@ def _charlib_hash() -> str:
     return h.hexdigest()
 
 
-def job_key(job: Job, netlist_id: bytes | None = None) -> str:
-    """The hash of everything a job's result depends on (the result cache's key).  With
-    `netlist_id` the extracted netlist enters by that identifier instead of its text
-    (regen.py: the extraction's input, see there)."""
-    h = hashlib.sha256()
-    h.update(netlist_id if netlist_id is not None else Path(job.setup.netlist).read_bytes())
+def short_hash(data: str | bytes) -> str:
+    return hashlib.sha256(data.encode() if isinstance(data, str) else data).hexdigest()[:16]
+
+
+def _models_id(job: Job) -> str:
+    """The models a job simulates with, by content: the reduced model text with the kit's
+    location replaced by a name, and the bytes of every file it includes (or of the whole
+    combined library)."""
+    from ..verify.tools import pdk_root
+    kit = str(pdk_root())
     mt = model_text(job.corner, job.setup.devices) if job.reduced else None
-    h.update((mt or str(combined_lib())).encode())
-    inc = [l.split(None, 1)[1] for l in (mt or "").splitlines() if l.lower().startswith(".include")]
-    for f in sorted(inc) + ([str(combined_lib())] if mt is None else []):
-        h.update(Path(f).read_bytes())
-    h.update(tool_version("ngspice").encode())
-    h.update(_charlib_hash().encode())
+    if mt is None:
+        return short_hash(str(combined_lib()).replace(kit, "$PDK_ROOT").encode() + combined_lib().read_bytes())
+    inc = sorted(l.split(None, 1)[1] for l in mt.splitlines() if l.lower().startswith(".include"))
+    return short_hash(mt.replace(kit, "$PDK_ROOT").encode() + b"".join(Path(f).read_bytes() for f in inc))
+
+
+# The named parts of a job's key.  The machine's: the simulator, the models, and (in regen's keys)
+# Magic with the kit's tech file.  The project's: everything else.
+MACHINE_PARTS = ("magic", "models", "ngspice")
+
+
+def key_parts(job: Job, netlist: dict[str, str] | None = None) -> dict[str, str]:
+    """Everything a job's result depends on, as named hashes.  The extracted netlist enters
+    by its text, or by `netlist`: named hashes of its inputs (regen.py, see there)."""
     fn = job.setup.function
-    h.update(json.dumps([job.setup.name, job.setup.ports, job.corner.__dict__, job.part, job.idx,
-                         fn.inputs, fn.outputs, [f.text for f in fn.functions],
-                         fn.seq.kind if fn.seq else None, fn.seq.roles if fn.seq else None,
-                         job.reduced], sort_keys=True, default=str).encode())
-    return h.hexdigest()[:24]
+    parts = dict(netlist or {"netlist": short_hash(Path(job.setup.netlist).read_bytes())})
+    parts["models"] = _models_id(job)
+    parts["ngspice"] = short_hash(tool_version("ngspice"))
+    parts["charlib"] = short_hash(_charlib_hash())
+    parts["job"] = short_hash(json.dumps([job.setup.name, job.setup.ports, job.corner.__dict__, job.part, job.idx,
+                                  fn.inputs, fn.outputs, [f.text for f in fn.functions],
+                                  fn.seq.kind if fn.seq else None, fn.seq.roles if fn.seq else None,
+                                  job.reduced], sort_keys=True, default=str))
+    return parts
+
+
+def job_key(job: Job, netlist: dict[str, str] | None = None) -> str:
+    """The hash of key_parts (the result cache's key)."""
+    return combine_parts(key_parts(job, netlist))
+
+
+def combine_parts(parts: dict[str, str]) -> str:
+    return hashlib.sha256("".join(f"{k}={parts[k]}\n" for k in sorted(parts)).encode()).hexdigest()[:24]
 
 
 def _jsonable(res):
@@ -363,11 +394,7 @@ def characterize(paths: list[Path], corners: list[Corner], out_dir: Path, jobs: 
     setups = prepare_all(paths, jobs, rc, log)
     tprep = time.monotonic() - t0
     idxs = {s.name: kit_indices(s.ref) for s in setups}
-    joblist = []
-    for i, s in enumerate(setups, 1):
-        for c in corners:
-            for part in parts_of(s):
-                joblist.append(Job(s, c, part, idxs[s.name], i, len(setups)))
+    joblist = make_jobs(setups, corners, lambda s, part: idxs[s.name])
     results = run_jobs(joblist, jobs, log=log)
     libs = []
     for c in corners:

@@ -5,13 +5,16 @@ run.  `make test` instead checks the committed library in two ways, which togeth
 a stale source and an edited file:
 
 1. Provenance (exact).  `itemweave liberty` writes lib/sky130_iw_sc_hd.charkeys: per
-   job (cell, corner, part) the hash of everything its numbers depend on (flow.job_key:
-   the extraction's input - the GDS, Magic's version, tech file and scripts -, models,
-   ngspice version, the characterization sources, table indices), and the sha256 of
-   every Liberty file written.  The check rebuilds and re-extracts every cell,
+   job (cell, corner, part) the hash of everything its numbers depend on, and its named
+   parts (flow.key_parts): the project's - the GDS, our extraction scripts, the
+   characterization sources, the cell, corner and table indices - and the machine's -
+   Magic with the kit's tech file, the models (by content), the ngspice version; and the
+   sha256 of every Liberty file written.  The check rebuilds and re-extracts every cell,
    recomputes every key and hashes the committed files: a changed netlist, generator,
-   extraction, model, simulator or characterization source, or any edit of a .lib, is
-   a difference.
+   extraction script or characterization source, or any edit of a .lib, is a difference
+   (stale).  When only the machine's parts differ, the keys no longer vouch for the
+   numbers the sample leaves out, so the check characterizes everything again and
+   compares every number (what `make liberty-regen` does).
 2. Sampled re-simulation.  Every job is run again on a subset of its table indices
    (sample_indices: the first 3 slews x 4 loads of every delay, transition and power
    table, 2 of 9 setup/hold points, the first pulse width, every leakage state) and the
@@ -27,49 +30,51 @@ import hashlib
 import time
 from pathlib import Path
 
-from .check import compare_sampled
+from .check import compare_libraries, compare_sampled
 from .corners import Corner
-from .flow import (LIBRARY, Job, assemble, header_comment, job_key, kit_indices, lib_path, parts_of,
-                   prepare_all, run_jobs, say)
+from .flow import (LIBRARY, MACHINE_PARTS, assemble, characterize, combine_parts, header_comment,
+                   key_parts, kit_indices, lib_path, make_jobs, parts_of, prepare_all, run_jobs, say, short_hash)
+from .spice import magic_fingerprint, tool_version, xscripts_fingerprint
 from .liberty import write_library
 
 __all__ = ["keys_path", "write_keys", "check_provenance", "sample_indices", "sampled_check", "check",
-           "extraction_id"]
+           "netlist_parts"]
 
 
 def keys_path(out_dir: Path) -> Path:
     return Path(out_dir) / f"{LIBRARY}.charkeys"
 
 
-def _jobs(setups, corners, idx_of) -> list[Job]:
-    out = []
-    for i, s in enumerate(setups, 1):
-        for c in corners:
-            for part in parts_of(s):
-                out.append(Job(s, c, part, idx_of(s, part), i, len(setups)))
-    return out
-
-
-def extraction_id(setup) -> bytes:
-    """The extracted netlist's identity for the provenance keys: its input, not its text.
-    spice.prepare_cell keeps each extraction in a folder named by the cell, a hash of the
-    GDS and of Magic's version, tech file and extraction scripts, and the R+C mode.  The
-    text is not used because Magic's capacitances differ in the last digit from run to run
-    (tdetff_1 in a fresh clone: one of 170 values 0.07957f instead of 0.07958f), which the
-    sampled re-simulation's tolerance absorbs and a hash of the text would not."""
-    return Path(setup.netlist).parent.name.encode()
+def netlist_parts(setup) -> dict[str, str]:
+    """The extracted netlist's identity for the provenance keys: its inputs, not its text
+    (Magic's capacitances differ in the last digit from run to run: tdetff_1 in a fresh clone
+    had one of 170 values 0.07957f instead of 0.07958f, which the sampled re-simulation's
+    tolerance absorbs and a hash of the text would not).  The GDS and our extraction scripts
+    are the project's; Magic and its tech file the machine's."""
+    return {"layout": short_hash(Path(setup.gds).read_bytes()), "xscripts": short_hash(xscripts_fingerprint()),
+            "magic": short_hash(magic_fingerprint())}
 
 
 def _sha(path: Path) -> str:
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
+def machine_lines() -> list[str]:
+    """Readable comment lines: the machine the keys were made on."""
+    from ..verify.tools import pdk_root
+    return [f"# ngspice: {tool_version('ngspice')}", f"# magic: {tool_version('magic')}",
+            f"# kit: {pdk_root() / 'sky130A'}"]
+
+
 def key_lines(setups, corners: list[Corner], out_dir: Path, idxs: dict) -> list[str]:
     lines = [f"# {LIBRARY}: inputs of every characterization job and hashes of the libraries written",
              "# (itemweave liberty writes this file; itemweave liberty --check compares it).",
-             "# job CELL CORNER PART KEY   /   lib FILE SHA256"]
-    for j in _jobs(setups, corners, lambda s, part: idxs[s.name]):
-        lines.append(f"job {j.setup.name} {j.corner.name} {j.part} {job_key(j, extraction_id(j.setup))}")
+             "# job CELL CORNER PART KEY PART=HASH...   /   lib FILE SHA256",
+             f"# the machine's parts ({', '.join(MACHINE_PARTS)}) were those of:"] + machine_lines()
+    for j in make_jobs(setups, corners, lambda s, part: idxs[s.name]):
+        parts = key_parts(j, netlist_parts(j.setup))
+        lines.append(f"job {j.setup.name} {j.corner.name} {j.part} {combine_parts(parts)} "
+                     + " ".join(f"{k}={parts[k]}" for k in sorted(parts)))
     for c in corners:
         p = lib_path(out_dir, c)
         lines.append(f"lib {p.name} {_sha(p)}")
@@ -83,29 +88,59 @@ def write_keys(r: dict, corners: list[Corner], out_dir: Path) -> Path:
     return path
 
 
+def _parse(lines) -> dict:
+    """{(kind, name...): (key, {part: hash})} of key lines."""
+    out = {}
+    for l in lines:
+        f = l.split()
+        if not f or f[0].startswith("#"):
+            continue
+        if f[0] == "lib":
+            out[tuple(f[:2])] = (f[2], {})
+        else:
+            out[tuple(f[:4])] = (f[4], dict(x.split("=", 1) for x in f[5:]))
+    return out
+
+
 def check_provenance(setups, corners: list[Corner], lib_dir: Path, keys_file: Path | None = None,
-                     limit: int = 10) -> list[str]:
-    """Differences between the committed keys file and the keys / hashes of now."""
+                     limit: int | None = 10) -> tuple[list[str], list[str]]:
+    """(stale, machine): differences between the committed keys file and the keys and hashes of
+    now.  `stale` - a project input changed, a job is missing or new, a file was edited: the
+    library is not what the sources make.  `machine` - only the machine's parts differ (another
+    ngspice, models or Magic than the library was written with)."""
     keys_file = Path(keys_file or keys_path(lib_dir))
     if not keys_file.is_file():
-        return [f"{keys_file}: missing (run make lib)"]
+        return [f"{keys_file}: missing (run make lib)"], []
     idxs = {s.name: kit_indices(s.ref) for s in setups}
-    want = [l for l in keys_file.read_text().splitlines() if l and not l.startswith("#")]
-    have = [l for l in key_lines(setups, corners, lib_dir, idxs) if not l.startswith("#")]
-    out = []
-    wmap = {tuple(l.split()[:-1]): l.split()[-1] for l in want}
-    hmap = {tuple(l.split()[:-1]): l.split()[-1] for l in have}
-    for k in sorted(set(wmap) | set(hmap)):
+    want = _parse(keys_file.read_text().splitlines())
+    have = _parse(key_lines(setups, corners, lib_dir, idxs))
+    stale, machine = [], []
+    for k in sorted(set(want) | set(have)):
         what = " ".join(k)
-        if k not in hmap:
-            out.append(f"{keys_file.name}: {what}: no such job / library now")
-        elif k not in wmap:
-            out.append(f"{keys_file.name}: {what}: not in the committed keys (run make lib)")
-        elif wmap[k] != hmap[k]:
-            why = ("edited or written by other inputs" if k[0] == "lib"
-                   else "its inputs changed since the library was written (run make lib)")
-            out.append(f"{keys_file.name}: {what}: {why}")
-    return out[:limit]
+        if k not in have:
+            stale.append(f"{keys_file.name}: {what}: no such job / library now")
+        elif k not in want:
+            stale.append(f"{keys_file.name}: {what}: not in the committed keys (run make lib)")
+        elif want[k][0] != have[k][0]:
+            if k[0] == "lib":
+                stale.append(f"{keys_file.name}: {what}: edited or written by other inputs")
+                continue
+            wp, hp = want[k][1], have[k][1]
+            changed = sorted(p for p in set(wp) | set(hp) if wp.get(p) != hp.get(p))
+            ours = [p for p in changed if p not in MACHINE_PARTS]
+            if ours or not changed:
+                stale.append(f"{keys_file.name}: {what}: its inputs changed since the library was written "
+                             f"({', '.join(ours) or 'key'}; run make lib)")
+            else:
+                machine.append(f"{keys_file.name}: {what}: written with another {', '.join(changed)} "
+                               "than this machine's")
+    return _cut(stale, limit), _cut(machine, limit)
+
+
+def _cut(xs: list[str], limit: int | None = 10) -> list[str]:
+    if limit is None or len(xs) <= limit:
+        return xs
+    return xs[:limit] + [f"... and {len(xs) - limit} more"]
 
 
 # --------------------------------------------------------------------------
@@ -137,7 +172,7 @@ def sampled_check(setups, corners: list[Corner], lib_dir: Path, work: Path, jobs
     """Run every job on its sampled indices and compare with the committed libraries."""
     t0 = time.monotonic()
     idxs = {s.name: kit_indices(s.ref) for s in setups}
-    joblist = _jobs(setups, corners, lambda s, part: sample_indices(idxs[s.name], part))
+    joblist = make_jobs(setups, corners, lambda s, part: sample_indices(idxs[s.name], part))
     results = run_jobs(joblist, jobs, log=log)
     out = []
     work = Path(work)
@@ -155,8 +190,21 @@ def sampled_check(setups, corners: list[Corner], lib_dir: Path, work: Path, jobs
 
 def check(paths, corners: list[Corner], lib_dir: Path, work: Path, jobs: int, notes: list[str] = (),
           log=say) -> list[str]:
-    """Provenance and sampled re-simulation; the differences found (empty: the library is current)."""
+    """The differences found (empty: the library is current).  Provenance first; when only the
+    machine's parts differ the sample is not enough (the exact keys no longer vouch for the
+    numbers outside it), so every job is characterized again and every number compared."""
     setups = prepare_all(paths, jobs, True, log)
-    bad = check_provenance(setups, corners, lib_dir)
-    log(f"provenance: {len(bad)} difference(s)")
-    return bad + sampled_check(setups, corners, lib_dir, work, jobs, notes, log)
+    stale, machine = check_provenance(setups, corners, lib_dir, limit=None)
+    log(f"provenance: {len(stale)} job(s)/file(s) stale, {len(machine)} job(s) written on another machine")
+    if stale:
+        return _cut(stale) + _cut(machine) + sampled_check(setups, corners, lib_dir, work, jobs, notes, log)
+    if machine:
+        for m in _cut(machine):
+            log(m)
+        log("this machine: " + "; ".join(l[2:] for l in machine_lines()))
+        log("full re-characterization and comparison of every number")
+        full = Path(work) / "full"
+        full.mkdir(parents=True, exist_ok=True)
+        characterize(paths, corners, full, jobs, notes=list(notes), log=log)
+        return [d for c in corners for d in compare_libraries(lib_path(full, c), lib_path(lib_dir, c))]
+    return sampled_check(setups, corners, lib_dir, work, jobs, notes, log)

@@ -154,6 +154,7 @@ class CellSetup:
     ref: str                  # kit cell whose table indices we use
     devices: set[str] = field(default_factory=set)
     source: str = ""          # what was simulated, for the report
+    gds: Path | None = None   # the layout extracted (our cells)
 
     @property
     def kind(self) -> str:
@@ -188,11 +189,20 @@ def instance(setup: CellSetup, name: str, nets: dict[str, str]) -> str:
 def _hash_files(paths) -> str:
     h = hashlib.sha256()
     for p in sorted(str(x) for x in paths):
-        name = Path(p).resolve()
-        # names inside the checkout count relative to it (the same key in every clone)
-        h.update(str(name.relative_to(ROOT) if ROOT in name.parents else name).encode())
+        h.update(_file_label(Path(p)).encode())
         h.update(Path(p).read_bytes())
     return h.hexdigest()
+
+
+def _file_label(p: Path) -> str:
+    """A file's name in a key: relative to the checkout or to the kit, so that a key is the
+    same in every clone and wherever the kit lies (a resolved absolute path is not)."""
+    from ..verify.tools import pdk_root
+    name = Path(p).resolve()
+    for base, tag in ((ROOT, ""), (pdk_root().resolve(), "$PDK_ROOT/")):
+        if base in name.parents:
+            return tag + str(name.relative_to(base))
+    return name.name
 
 
 def _import_closure(start: Path) -> list[Path]:
@@ -249,16 +259,25 @@ def tool_version(tool: str) -> str:
     return _FP[tool]
 
 
-def extraction_fingerprint() -> str:
-    """Magic's version, the kit's Magic tech file, the extraction scripts and the canonical
-    form written here (what the simulated netlist depends on besides the GDS)."""
+def magic_fingerprint() -> str:
+    """Magic's version and the kit's Magic tech and rc files (the machine's part of an extraction)."""
     from ..verify.tools import pdk_root
     tech = pdk_root() / "sky130A" / "libs.tech" / "magic"
     files = [p for p in (tech / "sky130A.tech", tech / "sky130A.magicrc") if p.is_file()]
+    return tool_version("magic") + _hash_files(files)
+
+
+def xscripts_fingerprint() -> str:
+    """The extraction scripts and the canonical form written here (the project's part)."""
     verify = ROOT / "itemweave" / "verify"
-    files += [verify / "lvs.py", verify / "tools.py", verify / "tcl" / "ext_pex.tcl",
-              Path(__file__)]                  # canonical_netlist
-    return tool_version("magic") + _hash_files([f for f in files if f.is_file()])
+    files = [verify / "lvs.py", verify / "tools.py", verify / "tcl" / "ext_pex.tcl",
+             Path(__file__)]                  # canonical_netlist
+    return _hash_files([f for f in files if f.is_file()])
+
+
+def extraction_fingerprint() -> str:
+    """What the simulated netlist depends on besides the GDS."""
+    return magic_fingerprint() + xscripts_fingerprint()
 
 
 def canonical_netlist(src: Path, dst: Path, top: str) -> Path:
@@ -359,7 +378,7 @@ def prepare_cell(cell_sp: Path, kit_cells: set[str], work: Path = BUILD, rc: boo
     if sorted(ports) != sorted(fn.ports):
         raise SimError(f"{net}: ports {ports} differ from the schematic's {fn.ports}")
     return CellSetup(fn.name, fn.name, net, ports, fn, w * h / 1e6, _kit_ref(fn.name, fn, kit_cells),
-                     devices_of(net), f"Magic extraction {'R+C' if rc else 'C'} of the generated GDS")
+                     devices_of(net), f"Magic extraction {'R+C' if rc else 'C'} of the generated GDS", Path(gds))
 
 
 def kit_subckt_text(cell: str) -> str:

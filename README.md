@@ -56,12 +56,17 @@ tt 25 C 1.80 V, ss 100 C 1.60 V and ff -40 C 1.95 V (7x7 NLDM on the kit's indic
 setup/hold and min pulse width, leakage per state at gmin 1e-16) -> `lib/*.lib`. Method, benchmark, the
 validation on the kit's inv_1 / dfxtp_1 and the off-grid check: `reports/characterization.md`.
 `itemweave liberty` also writes `lib/sky130_iw_sc_hd.charkeys`: per job (cell, corner, part) the hash of
-everything its numbers depend on, and the hash of each .lib. A full characterization is about an hour of
-CPU, so `make test` checks the committed libraries without redoing it (`itemweave liberty --check`,
+everything its numbers depend on, split into named parts - the project's (GDS, extraction scripts,
+characterization sources, cell/corner/indices) and the machine's (Magic with the kit's tech file, the
+models by content, the ngspice version) - and the hash of each .lib. A full characterization is about an
+hour of CPU, so `make test` checks the committed libraries without redoing it (`itemweave liberty --check`,
 `itemweave/charlib/regen.py`): every key recomputed from the sources and every file hash (exact), and
-every job re-simulated on a sample of its indices (whole load benches of the delay tables, 2 of 9
-setup/hold points, all pulse widths, pin powers and leakage states), each number within 0.1 % (or 1e-5
-of the unit; setup/hold within the 2 ps of their search) of the committed table. `make liberty-regen`
+every job re-simulated on a sample of its indices (the first load bench at the first three slews of the
+delay tables, 2 of 9 setup/hold points, the first pulse width, pin powers and all leakage states), each
+number within 0.1 % (or 1e-5 of the unit; setup/hold within the 2 ps of their search) of the committed
+table. A project part that differs fails the check (run `make lib`); if only the machine's parts differ
+(another ngspice, kit or Magic than the library was written with) the check re-characterizes everything
+and compares every number instead of the sample, which takes about 30 min more on 2 cores. `make liberty-regen`
 re-characterizes everything and compares every number the same way.
 
 ## Layout of the repository

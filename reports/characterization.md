@@ -481,18 +481,29 @@ grid point, weight 0.49) fails for every cell:
   the cache; code `itemweave/charlib/regen.py`).  A full re-characterization is about an hour of CPU, so
   the check has two parts.  (1) Provenance, exact: `itemweave liberty` writes
   `lib/sky130_iw_sc_hd.charkeys`, per job (cell, corner, part) the hash of everything its numbers depend
-  on (the extraction's input: the GDS, Magic's version, tech file and scripts - not the netlist text, see
-  the tdetff_1 capacitor above; the
-  model text and the kit files it includes; the ngspice version; the charlib simulation sources; corner,
-  part, indices) and the sha256 of each .lib; the check rebuilds and re-extracts every cell and compares.
-  (2) Sampled re-simulation: every job runs again on a subset of its indices that reproduces whole decks
-  of the full run (the first load bench of a combinational table, the last of a clock-to-Q table, every
-  slew; 2 of the 9 setup/hold points; all pulse widths, pin powers and leakage states) and
-  `check.compare_sampled` compares the numbers with the committed tables at the same index values, every
-  number within 0.1 % or 1e-5 of its unit, setup/hold within the 2 ps of their search.  On this host the
-  sampled decks give bit-identical numbers; the tolerance is for another CPU.  Failure tests:
-  `test_provenance_check_can_fail` (a changed key, a missing job, a 0.01 % edit at a table point the
-  sample does not visit), `test_sampled_comparison_can_fail` (a halved delay, a missing index value, a
+  on and its named parts (`flow.key_parts`, `regen.netlist_parts`): the project's - the GDS and our
+  extraction scripts (the extraction's input, not the netlist text, see the tdetff_1 capacitor above), the
+  charlib simulation sources, cell, corner, part and indices - and the machine's - Magic's version with the
+  kit's tech and rc files, the models by content (kit location replaced by a name), the ngspice version;
+  and the sha256 of each .lib.  The check rebuilds and re-extracts every cell and compares.  A project part
+  that differs, a missing job or an edited file is stale: the check fails.  The first CI run of this check
+  (8 CPUs, another machine) found every job's key different while the sampled re-simulation agreed; the
+  keys then held one hash per job, so which input differed could not be told, and kit files entered by
+  their resolved absolute path.  Now kit files enter by their name in the kit, and a job whose key
+  differs only in the machine's parts is not called stale: the keys then no longer vouch for the numbers
+  outside the sample, so the check characterizes everything again and compares every number
+  (`check.compare_libraries`), about 30 min more on 2 cores.
+  (2) Sampled re-simulation: every job runs again on a subset of its indices that replays decks and
+  searches of the full run exactly (`regen.sample_indices`: the first load bench at the first three slews of
+  every delay, transition and power table; the first two setup/hold entries of the fastest clock; the first
+  pulse width; pin powers at the first three slews; every leakage state) and `check.compare_sampled`
+  compares the numbers with the committed tables at the same index values, every number within 0.1 % or
+  1e-5 of its unit, setup/hold within the 2 ps of their search.  On this host the sampled decks give
+  bit-identical numbers; the tolerance is for another CPU.  Failure tests: `test_provenance_check_can_fail`
+  (each project part changed, the combined key alone, a missing job, a 0.01 % edit at a table point the
+  sample does not visit: stale; each machine part changed: reported apart),
+  `test_machine_difference_compares_every_number` (then every number is compared: a 1 % edit outside the
+  sample is found), `test_sampled_comparison_can_fail` (a halved delay, a missing index value, a
   removed leakage state), `test_library_comparison_can_fail` (the full comparison: a halved delay, a
   1 % leakage change, a removed state).  `make liberty-regen` re-characterizes everything into
   build/charlib/regen and compares every number (`check.compare_libraries`).
