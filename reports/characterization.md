@@ -68,7 +68,13 @@ kit's Liberty.  Code: `itemweave/charlib/` (corners, spice, measure, liberty, fl
   prediction from the neighbouring entries, to 2 ps.  Flops pass when Q reaches the captured value by
   1.1 x the reference clock->Q delay (the kit's `violation_delay_degrade_pct : 10`) and keeps it; the latch
   passes when it holds the value after closing (`setup_falling`/`hold_falling` on GATE).  These pass/fail
-  runs use looser tolerances (`chgtol=1e-16 trtol=3 reltol=1e-3`): within 4 ps of the tight ones, 4x faster.
+  runs use `chgtol=1e-16 trtol=3 reltol=1e-4`.  Near the boundary clock-to-Q moves by well under 1 ps per ps
+  of setup (tdetff_1 ff, slews 1.5 ns: 0.16 ps/ps), so the criterion needs a smooth delay: with the earlier
+  `reltol=1e-3` that clock-to-Q was not monotonic in the setup (wiggles of 0.2 ps in a scan at 4 ps steps)
+  and the tables were up to 14 ps off.  `.venv/bin/python scripts/cons_reltol.py -j 3 1e-3 1e-4 1e-5`
+  (tdetff_1 at ff, every setup/hold table against reltol 1e-5): 1e-3 up to 13.9 ps (hold), 1e-4 up to
+  2.5 ps (the search's step is 2 ps); 120 / 247 / 365 s.  The change moved 92 constraint entries of the
+  flops and the latch by more than 2 ps (at most 15 ps, detsff_1 ff hold); nothing else moved.
 * **min_pulse_width** per clock slew: the cell is set to !v, D=v, then a clock pulse of width w (50 %-50 %);
   the smallest w after which Q=v, worse of v=0/1.  As in the kit's tables the pulse reaches the rail, so
   w >= slew/0.6 (the kit's 0.8333 / 2.5 at 0.5 / 1.5 ns).  High and low pulses for flops, high for the latch.
@@ -462,13 +468,12 @@ grid point, weight 0.49) fails for every cell:
   ff figures are normal; detsff_1/_2 (same idea, other structure) are 0.03 nW at ss.
 * Setup/hold of the dual-edge flops grow with the data slew faster than the kit's dfxtp (e.g. tdetff_1
   tt setup 0.15 / 0.35 / 0.56 ns for D slews 0.01 / 0.5 / 1.5 ns): the transmission-gate masters follow a slow D.
-* Setup/hold searches depend on where they start by more than their 2 ps step in a few entries: a first
-  version of the sampled check re-ran only the slowest-clock row of each table (its search starting from the
-  full bracket instead of the guess from the rows above) and found tdetff_1 ff setup (clock and D slew
-  1.5 ns) 0.428 ns against the committed 0.416 ns, tdetff_2 0.4256 against 0.4232, among 5 such
-  differences: the pass/fail criterion (Q by 1.1 x the reference clock-to-Q) is not monotonic there, or the
-  pass/fail runs' `reltol=1e-3` decides it.  Left alone; the check now replays the searches in their order
-  (first row), so it compares like with like.
+* Setup/hold searches depended on where they started by more than their 2 ps step in a few entries: a
+  first version of the sampled check re-ran only the slowest-clock row of each table (its search starting
+  from the full bracket instead of the guess from the rows above) and found tdetff_1 ff setup (clock and D
+  slew 1.5 ns) 0.428 ns against the committed 0.416 ns, among 5 such differences.  Cause: the pass/fail
+  runs' `reltol=1e-3` (see Setup / hold above: clock-to-Q not monotonic in the setup there).  Now 1e-4.
+  The check still replays the searches in their order (first row), so it compares like with like.
 
 ## Tests (`tests/test_liberty.py`, 32 tests, 49 s with a warm cache on 6 workers)
 
