@@ -143,7 +143,7 @@ this code, on a quieter host, was 775 s.  The aim of 15 minutes on 2 cores is me
 missed under load.
 
 <!-- BEGIN validation (itemweave liberty) -->
-Run: `itemweave liberty --kit` (361 s).  Difference = (ours - kit) / |kit|; for kit values below a floor (10 ps, 1 fJ, 0.1 fF, 1 pW) the floor is the denominator.  'mean' is signed (bias), 'mean abs diff' in ps / fJ / fF / pW, 'max' the largest magnitude with (ours, kit) at that entry.  The kit's ss and ff libraries use other indices than its tt library; their tables are interpolated at our (tt) index points.
+Run: `itemweave liberty --kit` (343 s).  Difference = (ours - kit) / |kit|; for kit values below a floor (10 ps, 1 fJ, 0.1 fF, 1 pW) the floor is the denominator.  'mean' is signed (bias), 'mean abs diff' in ps / fJ / fF / pW, 'max' the largest magnitude with (ours, kit) at that entry.  The kit's ss and ff libraries use other indices than its tt library; their tables are interpolated at our (tt) index points.
 
 #### sky130_fd_sc_hd__dfxtp_1, tt_025C_1v80, netlist: kit spice (schematic)
 
@@ -157,10 +157,10 @@ Run: `itemweave liberty --kit` (361 s).  Difference = (ours - kit) / |kit|; for 
 | CLK fall_power (input) | 7 | -53.1 % **>15 %** | 53.1 % | 12.1 fJ | -54.1 % | (0.010392, 0.02263) |
 | D rise_capacitance | 1 | -36.6 % **>15 %** | 36.6 % | 0.613 fF | -36.6 % | (0.0010609, 0.001674) |
 | D fall_capacitance | 1 | -43.0 % **>15 %** | 43.0 % | 0.723 fF | -43.0 % | (0.00095774, 0.001681) |
-| D setup_rising rise_constraint | 9 | +36.3 % **>15 %** | 69.4 % | 45.5 ps | +198.9 % | (0.044883, -0.045396) |
-| D setup_rising fall_constraint | 9 | +47.7 % **>15 %** | 57.7 % | 50.3 ps | +253.5 % | (0.016597, -0.010809) |
-| D hold_rising rise_constraint | 9 | -38.6 % **>15 %** | 73.2 % | 47.2 ps | -185.2 % | (-0.10105, -0.035435) |
-| D hold_rising fall_constraint | 9 | -35.5 % **>15 %** | 43.3 % | 50.2 ps | -167.3 % | (-0.15996, -0.059849) |
+| D setup_rising rise_constraint | 9 | +35.0 % **>15 %** | 68.3 % | 45.1 ps | +196.1 % | (0.043633, -0.045396) |
+| D setup_rising fall_constraint | 9 | +46.0 % **>15 %** | 56.0 % | 49.7 ps | +242.0 % | (0.015347, -0.010809) |
+| D hold_rising rise_constraint | 9 | -36.5 % **>15 %** | 71.4 % | 46.3 ps | -185.2 % | (-0.10105, -0.035435) |
+| D hold_rising fall_constraint | 9 | -34.4 % **>15 %** | 42.1 % | 48.3 ps | -163.1 % | (-0.15746, -0.059849) |
 | D rise_power (input) | 7 | +394.7 % **>15 %** | 394.7 % | 3.95 fJ | +405.4 % | (0.003401, -0.0006531) |
 | D fall_power (input) | 7 | +18.4 % **>15 %** | 18.4 % | 1.02 fJ | +21.1 % | (0.0064134, 0.0052975) |
 | CLK->Q cell_rise | 49 | -24.0 % **>15 %** | 24.8 % | 108 ps | -45.2 % | (0.28652, 0.52281) |
@@ -199,10 +199,10 @@ Run: `itemweave liberty --kit` (361 s).  Difference = (ours - kit) / |kit|; for 
 | CLK fall_power (input) | 7 | -53.1 % **>15 %** | 53.1 % | 9.16 fJ | -53.5 % | (0.0078971, 0.016992) |
 | D rise_capacitance | 1 | -34.4 % **>15 %** | 34.4 % | 0.529 fF | -34.4 % | (0.001007, 0.001536) |
 | D fall_capacitance | 1 | -45.4 % **>15 %** | 45.4 % | 0.735 fF | -45.4 % | (0.00088515, 0.00162) |
-| D setup_rising rise_constraint | 9 | +86.4 % **>15 %** | 140.8 % | 73.6 ps | +952.2 % | (0.086615, -0.0086053) |
-| D setup_rising fall_constraint | 9 | -7.1 % | 38.1 % | 82.4 ps | +112.4 % | (0.12431, 0.058524) |
-| D hold_rising rise_constraint | 9 | -16.0 % **>15 %** | 53.7 % | 61.3 ps | -227.0 % | (-0.073549, 0.057933) |
-| D hold_rising fall_constraint | 9 | -2.6 % | 54.8 % | 56.4 ps | -184.5 % | (-0.063009, 0.074529) |
+| D setup_rising rise_constraint | 9 | +85.9 % **>15 %** | 141.1 % | 73.7 ps | +952.2 % | (0.086615, -0.0086053) |
+| D setup_rising fall_constraint | 9 | -7.6 % | 37.8 % | 81.9 ps | +110.3 % | (0.12306, 0.058524) |
+| D hold_rising rise_constraint | 9 | -14.5 % | 54.9 % | 61.3 ps | -227.0 % | (-0.073549, 0.057933) |
+| D hold_rising fall_constraint | 9 | -1.5 % | 55.2 % | 56.4 ps | +185.1 % | (0.059491, 0.020869) |
 | D rise_power (input) | 7 | +320.7 % **>15 %** | 320.7 % | 3.21 fJ | +336.5 % | (0.0026879, -0.00067672) |
 | D fall_power (input) | 7 | +21.5 % **>15 %** | 21.5 % | 0.875 fJ | +23.2 % | (0.0049924, 0.0040539) |
 | CLK->Q cell_rise | 49 | -36.7 % **>15 %** | 36.7 % | 339 ps | -50.7 % | (0.27867, 0.56569) |
@@ -241,10 +241,10 @@ Run: `itemweave liberty --kit` (361 s).  Difference = (ours - kit) / |kit|; for 
 | CLK fall_power (input) | 7 | -51.2 % **>15 %** | 51.2 % | 14.2 fJ | -52.4 % | (0.012891, 0.027079) |
 | D rise_capacitance | 1 | -36.6 % **>15 %** | 36.6 % | 0.64 fF | -36.6 % | (0.0011083, 0.001748) |
 | D fall_capacitance | 1 | -42.7 % **>15 %** | 42.7 % | 0.762 fF | -42.7 % | (0.0010213, 0.001783) |
-| D setup_rising rise_constraint | 9 | +3.5 % | 48.6 % | 17.4 ps | +124.6 % | (0.030552, 0.013605) |
-| D setup_rising fall_constraint | 9 | +69.2 % **>15 %** | 75.0 % | 47.5 ps | +462.4 % | (0.23898, 0.042495) |
-| D hold_rising rise_constraint | 9 | +0.8 % | 86.6 % | 20.1 ps | +314.4 % | (0.033656, 0.0022116) |
-| D hold_rising fall_constraint | 9 | -63.2 % **>15 %** | 66.6 % | 27.3 ps | -336.8 % | (-0.06151, -0.014081) |
+| D setup_rising rise_constraint | 9 | +0.9 % | 48.4 % | 17 ps | +115.4 % | (0.029302, 0.013605) |
+| D setup_rising fall_constraint | 9 | +63.5 % **>15 %** | 69.2 % | 43.7 ps | +424.1 % | (0.22273, 0.042495) |
+| D hold_rising rise_constraint | 9 | +4.9 % | 86.6 % | 19.8 ps | +301.9 % | (0.032406, 0.0022116) |
+| D hold_rising fall_constraint | 9 | -60.7 % **>15 %** | 63.9 % | 25.5 ps | -328.0 % | (-0.06026, -0.014081) |
 | D rise_power (input) | 7 | +358.2 % **>15 %** | 358.2 % | 4.07 fJ | +487.4 % | (0.0040139, -0.0008601) |
 | D fall_power (input) | 7 | +14.6 % | 17.6 % | 1.22 fJ | +27.4 % | (0.0078465, 0.0061572) |
 | CLK->Q cell_rise | 49 | -13.5 % | 22.7 % | 79.1 ps | -51.5 % | (0.11298, 0.23312) |
@@ -283,10 +283,10 @@ Run: `itemweave liberty --kit` (361 s).  Difference = (ours - kit) / |kit|; for 
 | CLK fall_power (input) | 7 | -10.5 % | 10.5 % | 2.4 fJ | -12.7 % | (0.021096, 0.024176) |
 | D rise_capacitance | 1 | +9.1 % | 9.1 % | 0.153 fF | +9.1 % | (0.0018269, 0.001674) |
 | D fall_capacitance | 1 | +1.4 % | 1.4 % | 0.0229 fF | +1.4 % | (0.0017039, 0.001681) |
-| D setup_rising rise_constraint | 9 | +42.0 % **>15 %** | 42.0 % | 23.3 ps | +109.0 % | (0.001626, -0.018134) |
-| D setup_rising fall_constraint | 9 | +46.6 % **>15 %** | 46.6 % | 40.4 ps | +242.8 % | (0.015433, -0.010809) |
-| D hold_rising rise_constraint | 9 | -29.3 % **>15 %** | 30.1 % | 15.3 ps | -84.7 % | (-0.065451, -0.035435) |
-| D hold_rising fall_constraint | 9 | -9.2 % | 14.6 % | 19.6 ps | -56.6 % | (-0.093713, -0.059849) |
+| D setup_rising rise_constraint | 9 | +40.4 % **>15 %** | 40.4 % | 22.5 ps | +102.1 % | (0.00037598, -0.018134) |
+| D setup_rising fall_constraint | 9 | +45.0 % **>15 %** | 45.0 % | 39.5 ps | +231.2 % | (0.014183, -0.010809) |
+| D hold_rising rise_constraint | 9 | -28.1 % **>15 %** | 28.8 % | 14.3 ps | -85.2 % | (-0.065641, -0.035435) |
+| D hold_rising fall_constraint | 9 | -8.6 % | 13.8 % | 18.2 ps | -54.5 % | (-0.092463, -0.059849) |
 | D rise_power (input) | 7 | +591.7 % **>15 %** | 591.7 % | 5.92 fJ | +608.8 % | (0.0054346, -0.0006531) |
 | D fall_power (input) | 7 | +102.7 % **>15 %** | 102.7 % | 5.73 fJ | +111.0 % | (0.011178, 0.0052975) |
 | CLK->Q cell_rise | 49 | +6.8 % | 7.9 % | 64.6 ps | +20.5 % | (1.5828, 1.3137) |
@@ -320,15 +320,15 @@ Run: `itemweave liberty --kit` (361 s).  Difference = (ours - kit) / |kit|; for 
 | CLK rise_capacitance | 1 | -0.3 % | 0.3 % | 0.00557 fF | -0.3 % | (0.0017124, 0.001718) |
 | CLK fall_capacitance | 1 | +3.6 % | 3.6 % | 0.0579 fF | +3.6 % | (0.0016539, 0.001596) |
 | CLK min_pulse_width high | 3 | -20.4 % **>15 %** | 20.4 % | 182 ps | -30.0 % | (0.26276, 0.37524) |
-| CLK min_pulse_width low | 3 | -20.3 % **>15 %** | 20.3 % | 213 ps | -29.7 % | (0.83333, 1.1849) |
+| CLK min_pulse_width low | 3 | -20.4 % **>15 %** | 20.4 % | 214 ps | -29.7 % | (0.83333, 1.1849) |
 | CLK rise_power (input) | 7 | -19.2 % **>15 %** | 19.2 % | 2.7 fJ | -21.8 % | (0.011526, 0.014738) |
 | CLK fall_power (input) | 7 | -7.2 % | 7.2 % | 1.25 fJ | -8.9 % | (0.016186, 0.017772) |
 | D rise_capacitance | 1 | +12.4 % | 12.4 % | 0.191 fF | +12.4 % | (0.0017265, 0.001536) |
 | D fall_capacitance | 1 | +2.0 % | 2.0 % | 0.0331 fF | +2.0 % | (0.0016531, 0.00162) |
-| D setup_rising rise_constraint | 9 | +98.4 % **>15 %** | 114.4 % | 37.7 ps | +857.3 % | (0.077121, -0.0086053) |
-| D setup_rising fall_constraint | 9 | -2.7 % | 20.2 % | 35.4 ps | -67.0 % | (0.042381, 0.12838) |
-| D hold_rising rise_constraint | 9 | -13.7 % | 51.1 % | 36.6 ps | -166.7 % | (-0.038637, 0.057933) |
-| D hold_rising fall_constraint | 9 | +32.1 % **>15 %** | 52.8 % | 30.3 ps | +329.2 % | (0.089574, 0.020869) |
+| D setup_rising rise_constraint | 9 | +97.7 % **>15 %** | 114.5 % | 37.7 ps | +857.3 % | (0.077121, -0.0086053) |
+| D setup_rising fall_constraint | 9 | -3.0 % | 20.3 % | 35.5 ps | -68.0 % | (0.041131, 0.12838) |
+| D hold_rising rise_constraint | 9 | -11.9 % | 52.3 % | 36.6 ps | +171.5 % | (0.027613, 0.010169) |
+| D hold_rising fall_constraint | 9 | +32.9 % **>15 %** | 53.8 % | 31 ps | +335.2 % | (0.090824, 0.020869) |
 | D rise_power (input) | 7 | +490.9 % **>15 %** | 490.9 % | 4.91 fJ | +499.4 % | (0.0043522, -0.00064206) |
 | D fall_power (input) | 7 | +117.7 % **>15 %** | 117.7 % | 4.8 fJ | +118.7 % | (0.0087664, 0.0040092) |
 | CLK->Q cell_rise | 49 | -12.7 % | 12.8 % | 107 ps | -19.5 % | (0.87391, 1.0851) |
@@ -367,10 +367,10 @@ Run: `itemweave liberty --kit` (361 s).  Difference = (ours - kit) / |kit|; for 
 | CLK fall_power (input) | 7 | -11.1 % | 11.1 % | 3.16 fJ | -17.6 % | (0.027471, 0.033326) |
 | D rise_capacitance | 1 | +7.3 % | 7.3 % | 0.127 fF | +7.3 % | (0.0018754, 0.001748) |
 | D fall_capacitance | 1 | -1.9 % | 1.9 % | 0.0332 fF | -1.9 % | (0.0017498, 0.001783) |
-| D setup_rising rise_constraint | 9 | +81.6 % **>15 %** | 84.1 % | 22.1 ps | +373.0 % | (0.04215, 0.0048483) |
-| D setup_rising fall_constraint | 9 | +19.4 % **>15 %** | 19.4 % | 30.9 ps | +58.9 % | (0.02744, 0.017267) |
-| D hold_rising rise_constraint | 9 | -81.6 % **>15 %** | 89.3 % | 14.7 ps | -370.1 % | (-0.034797, 0.0022116) |
-| D hold_rising fall_constraint | 9 | +8.9 % | 14.6 % | 9.76 ps | +79.0 % | (-0.0029508, -0.014081) |
+| D setup_rising rise_constraint | 9 | +76.9 % **>15 %** | 81.9 % | 21.7 ps | +348.0 % | (0.03965, 0.0048483) |
+| D setup_rising fall_constraint | 9 | +18.1 % **>15 %** | 18.1 % | 30.2 ps | +51.7 % | (0.02619, 0.017267) |
+| D hold_rising rise_constraint | 9 | -75.8 % **>15 %** | 86.3 % | 14 ps | -370.1 % | (-0.034797, 0.0022116) |
+| D hold_rising fall_constraint | 9 | +12.1 % | 17.4 % | 9.62 ps | +87.9 % | (-0.0017008, -0.014081) |
 | D rise_power (input) | 7 | +530.0 % **>15 %** | 530.0 % | 6.11 fJ | +708.3 % | (0.0062232, -0.0008601) |
 | D fall_power (input) | 7 | +86.6 % **>15 %** | 86.6 % | 5.96 fJ | +114.9 % | (0.013234, 0.0061572) |
 | CLK->Q cell_rise | 49 | +25.0 % **>15 %** | 25.0 % | 117 ps | +43.2 % | (1.3495, 0.94219) |
