@@ -169,7 +169,7 @@ def test_provenance_check_can_fail(work):
         keys.write_text("\n".join(lines[:k] + ([new] if new else []) + lines[k + 1:]) + "\n")
         return regen.check_provenance(setups, list(CORNERS), lib)
 
-    for part in ("layout", "xscripts", "charlib", "job"):
+    for part in ("layout", "xscripts", "charlib", "job", "indices"):
         stale, machine = with_line(_edit_part(_edit_part(lines[k], part), "key"))
         assert len(stale) == 1 and "inputs changed" in stale[0] and part in stale[0] and machine == [], (part, stale)
     stale, machine = with_line(_edit_part(lines[k], "key"))
@@ -186,6 +186,19 @@ def test_provenance_check_can_fail(work):
     edited.write_text(damage(LIBS[0].read_text(), cell, factor=1.0001, k=6))   # [6][6]: outside the sample
     stale, machine = regen.check_provenance(setups, list(CORNERS), lib)
     assert len(stale) == 1 and "edited" in stale[0] and machine == [], stale
+
+
+def test_key_of_code_ignores_comments_only(work):
+    """Sources enter the keys by their syntax tree: a comment or blank line changes no key, a
+    changed constant does."""
+    src = (ROOT / "itemweave" / "charlib" / "spice.py").read_text()
+    a, b, c = work / "a.py", work / "b.py", work / "c.py"
+    a.write_text(src)
+    b.write_text("# a comment\n\n" + src.replace("\n\n\n", "\n\n\n# another\n", 1))
+    c.write_text(src.replace('reltol=1e-4"', 'reltol=2e-4"', 1))
+    assert c.read_text() != src
+    assert S.code_bytes(a) == S.code_bytes(b)
+    assert S.code_bytes(a) != S.code_bytes(c)
 
 
 def test_machine_difference_compares_every_number(work, monkeypatch):

@@ -27,7 +27,7 @@ from ..views.function import FunctionError, to_text
 from . import measure as M
 from .corners import CORNERS, Corner, combined_lib, corner, kit_liberty, model_text
 from .liberty import cell_names, read_cell, table, write_library
-from .spice import BUILD, ROOT, CellSetup, prepare_cell, tool_version
+from .spice import BUILD, ROOT, CellSetup, code_bytes, prepare_cell, tool_version
 
 __all__ = ["LIBRARY", "characterize", "library_cells", "kit_indices", "prepare_all", "run_jobs", "assemble",
            "lib_path"]
@@ -152,7 +152,7 @@ def _charlib_hash() -> str:
     h = hashlib.sha256()
     for p in sorted(CHARLIB / n for n in SIM_SOURCES):
         h.update(p.name.encode())
-        h.update(p.read_bytes())
+        h.update(code_bytes(p))
     return h.hexdigest()
 
 
@@ -186,10 +186,11 @@ def key_parts(job: Job, netlist: dict[str, str] | None = None) -> dict[str, str]
     parts["models"] = _models_id(job)
     parts["ngspice"] = short_hash(tool_version("ngspice"))
     parts["charlib"] = short_hash(_charlib_hash())
-    parts["job"] = short_hash(json.dumps([job.setup.name, job.setup.ports, job.corner.__dict__, job.part, job.idx,
-                                  fn.inputs, fn.outputs, [f.text for f in fn.functions],
-                                  fn.seq.kind if fn.seq else None, fn.seq.roles if fn.seq else None,
-                                  job.reduced], sort_keys=True, default=str))
+    parts["job"] = short_hash(json.dumps([job.setup.name, job.setup.ports, job.corner.__dict__, job.part,
+                                          fn.inputs, fn.outputs, [f.text for f in fn.functions],
+                                          fn.seq.kind if fn.seq else None, fn.seq.roles if fn.seq else None,
+                                          job.reduced], sort_keys=True, default=str))
+    parts["indices"] = short_hash(json.dumps(job.idx, sort_keys=True, default=str))   # from the kit's Liberty
     return parts
 
 

@@ -194,8 +194,17 @@ def _hash_files(paths) -> str:
     h = hashlib.sha256()
     for p in sorted(str(x) for x in paths):
         h.update(_file_label(Path(p)).encode())
-        h.update(Path(p).read_bytes())
+        h.update(code_bytes(Path(p)))
     return h.hexdigest()
+
+
+def code_bytes(p: Path) -> bytes:
+    """A file's content for a key: Python by its syntax tree (comments and layout change nothing
+    that runs, so they do not change a key), any other file by its bytes."""
+    if Path(p).suffix == ".py":
+        import ast
+        return ast.dump(ast.parse(Path(p).read_bytes(), str(p))).encode()
+    return Path(p).read_bytes()
 
 
 def _file_label(p: Path) -> str:
