@@ -39,7 +39,7 @@ TRAN_OPTIONS = "chgtol=1e-16 trtol=3 reltol=1e-5 rshunt=1e15"
 # pass/fail runs (setup/hold, pulse width): near a boundary clock-to-Q changes by well under 1 ps per ps of
 # setup (tdetff_1 ff, slews 1.5 ns: 0.16 ps/ps), so the criterion needs a smooth delay.  tdetff_1's ff
 # setup/hold tables against reltol 1e-5: reltol 1e-3 up to 14 ps off (hold) and its clock-to-Q not monotonic
-# in the setup; 1e-4 within 2.5 ps (the search's 2 ps), at 1.9x the CPU of 1e-3 (1e-5: 3x).
+# in the setup; 1e-4 within 2.5 ps (the search's 2 ps), at 2x the time of 1e-3 (1e-5: 3x): scripts/cons_reltol.py.
 CHECK_OPTIONS = "chgtol=1e-16 trtol=3 reltol=1e-4"
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"   # one thread: the pool runs the cells in parallel
 _MEAS = re.compile(r"^([a-z_][a-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)", re.I)
