@@ -17,7 +17,8 @@ stage() {
 }
 rc=0
 stage "build cells" "$IW" build cells || rc=1
-stage "leakage (make leakage)" make --no-print-directory leakage || rc=1
+# the leakage assertion of `make leakage`, its report written under build/ (make test changes no tracked file)
+stage "leakage (scripts/leakage.py)" "$PY" scripts/leakage.py -j "$JOBS" --build build/leakage --out build/leakage/leakage.md || rc=1
 # is lib/ current? provenance keys of every characterization job + sampled re-simulation
 # (itemweave/charlib/regen.py; `make liberty-regen` is the full re-characterization)
 stage "liberty check (itemweave liberty --check -j $JOBS)" "$IW" liberty --check --jobs "$JOBS" --out lib || rc=1
