@@ -11,7 +11,7 @@ pull-downs (`sky130_iw_sc_hdlp`).
 
 ```sh
 make lib    # installs what is missing (a venv in .venv), builds every cell and writes the views in lib/
-            # (LEF, Verilog, and Liberty at tt/ss/ff from our own ngspice runs: 3400 s of CPU, ~30 min on 2 cores)
+            # (LEF, Verilog, and Liberty at tt/ss/ff from our own ngspice runs: 3500 s of CPU, 29 min on 2 cores)
 make test   # installs what is missing, builds the cells, checks the libraries against the sources, runs every check (CI: .ci/run)
 ```
 

@@ -106,41 +106,40 @@ simulates the Liberty function (not STA) would see a rising-edge flop.  The alte
 (`latch` groups) with a multiplexed output, is not expressible as one Liberty function either.
 
 <!-- BEGIN benchmark (itemweave liberty) -->
-Run: `itemweave liberty --jobs 6`, 14 cells x 3 corners, 8 CPUs on the host, 6 worker processes; host load average 2.3 / 2.9 / 3.9 at the start, load average 8.0 / 8.0 / 6.2 at the end (the host is shared with other jobs).
+Run: `itemweave liberty --jobs 2` (cache emptied first), 14 cells x 3 corners, 8 CPUs on the host, 2 worker processes; host load average 2.8 / 3.5 / 4.4 at the start, load average 1.9 / 2.2 / 3.2 at the end (the host is shared with other jobs).
 
-**Wall time 609 s (10.1 min)**, of which build + Magic extraction 1 s (cached builds are reused).
+**Wall time 1762 s (29.4 min)**, of which build + Magic extraction 2 s (cached builds are reused).
 
 | cell | kind | area um^2 | tt_025C_1v80 s | ss_100C_1v60 s | ff_n40C_1v95 s | total s |
 |---|---|---|---|---|---|---|
-| sky130_iw_sc_hd__aoi21_1 | comb | 7.507 | 11 | 9 | 11 | 31 |
-| sky130_iw_sc_hd__buf_1 | comb | 6.256 | 2 | 3 | 2 | 7 |
-| sky130_iw_sc_hd__detsff_1 | dff_dual | 27.526 | 159 | 266 | 268 | 693 |
-| sky130_iw_sc_hd__detsff_2 | dff_dual | 30.029 | 190 | 236 | 274 | 701 |
-| sky130_iw_sc_hd__dlxtp_1 | latch | 20.019 | 119 | 121 | 129 | 369 |
+| sky130_iw_sc_hd__aoi21_1 | comb | 7.507 | 8 | 6 | 7 | 21 |
+| sky130_iw_sc_hd__buf_1 | comb | 6.256 | 2 | 2 | 2 | 6 |
+| sky130_iw_sc_hd__detsff_1 | dff_dual | 27.526 | 179 | 333 | 244 | 757 |
+| sky130_iw_sc_hd__detsff_2 | dff_dual | 30.029 | 182 | 283 | 216 | 681 |
+| sky130_iw_sc_hd__dlxtp_1 | latch | 20.019 | 110 | 112 | 122 | 343 |
 | sky130_iw_sc_hd__inv_1 | comb | 3.754 | 1 | 1 | 1 | 4 |
-| sky130_iw_sc_hd__inv_2 | comb | 6.256 | 3 | 2 | 2 | 8 |
-| sky130_iw_sc_hd__inv_4 | comb | 10.010 | 6 | 6 | 6 | 18 |
-| sky130_iw_sc_hd__mux2i_1 | comb | 13.763 | 31 | 26 | 27 | 85 |
-| sky130_iw_sc_hd__nand2_1 | comb | 6.256 | 3 | 4 | 3 | 10 |
-| sky130_iw_sc_hd__nand3_1 | comb | 7.507 | 11 | 10 | 11 | 32 |
-| sky130_iw_sc_hd__nor2_1 | comb | 6.256 | 4 | 5 | 4 | 12 |
-| sky130_iw_sc_hd__tdetff_1 | dff_dual | 35.034 | 252 | 227 | 270 | 749 |
-| sky130_iw_sc_hd__tdetff_2 | dff_dual | 30.029 | 293 | 241 | 321 | 855 |
+| sky130_iw_sc_hd__inv_2 | comb | 6.256 | 2 | 2 | 2 | 7 |
+| sky130_iw_sc_hd__inv_4 | comb | 10.010 | 4 | 6 | 5 | 15 |
+| sky130_iw_sc_hd__mux2i_1 | comb | 13.763 | 19 | 25 | 26 | 70 |
+| sky130_iw_sc_hd__nand2_1 | comb | 6.256 | 3 | 3 | 4 | 10 |
+| sky130_iw_sc_hd__nand3_1 | comb | 7.507 | 7 | 9 | 10 | 26 |
+| sky130_iw_sc_hd__nor2_1 | comb | 6.256 | 3 | 4 | 4 | 11 |
+| sky130_iw_sc_hd__tdetff_1 | dff_dual | 35.034 | 198 | 324 | 233 | 756 |
+| sky130_iw_sc_hd__tdetff_2 | dff_dual | 30.029 | 220 | 303 | 278 | 801 |
 
-Sum of job times 3572 s (simulation CPU time; single-threaded ngspice per job).
+Sum of job times 3507 s (simulation CPU time; single-threaded ngspice per job).
 
-Transient analyses run: arcs 807, ckq 378, cons 10538, mpw 918, pinpow 399.
+Transient analyses run: arcs 807, ckq 378, cons 10544, mpw 918, pinpow 399.
 <!-- END benchmark -->
 
-Other measured runs of the whole library (cold cache), on this shared 8-vCPU host:
-* a fresh clone's `bash .ci/run` pinned to 2 vCPUs (`taskset -c 0,1`), stage `itemweave liberty -j 2`: **952 s**
-  (other jobs ran on the remaining vCPUs);
-* `taskset -c 0-3 itemweave liberty --jobs 4` and, at the same time, the same in a second clone on vCPUs 4-7:
-  648 s each, and the two clones' libraries byte-identical (after the canonical node order and the pin-power
-  pre-write above).
-The table above (1466 s) ran while a 6-worker datasheet run loaded the other vCPUs; the first benchmark of
-this code, on a quieter host, was 775 s.  The aim of 15 minutes on 2 cores is met on a quiet machine and
-missed under load.
+The table above: `taskset -c 2,3 itemweave liberty --jobs 2 --no-cache --out lib --report
+reports/characterization.md`, a fresh-clone CI trial on vCPUs 6-7 and a 4-worker test run sharing the host;
+the libraries it wrote were byte-identical to the committed ones.  The same code on 6 workers (`taskset -c 0-5
+itemweave liberty --jobs 6`): 709-716 s wall, 4207 s summed job time (more per job than on 2 workers: shared
+memory bandwidth).  The setup/hold runs at `reltol=1e-4` (see Setup / hold) made the whole run about 20 %
+longer than before (591 s on 6 workers).  **The aim of 15 minutes on 2 cores is not met: 29 min.**  So
+`make test` does not re-characterize: it checks provenance and a sample (`itemweave liberty --check`,
+679 s on 2 pinned vCPUs in a fresh clone), see Tests.
 
 <!-- BEGIN validation (itemweave liberty) -->
 Run: `itemweave liberty --kit` (343 s).  Difference = (ours - kit) / |kit|; for kit values below a floor (10 ps, 1 fJ, 0.1 fF, 1 pW) the floor is the denominator.  'mean' is signed (bias), 'mean abs diff' in ps / fJ / fF / pW, 'max' the largest magnitude with (ours, kit) at that entry.  The kit's ss and ff libraries use other indices than its tt library; their tables are interpolated at our (tt) index points.
