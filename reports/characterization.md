@@ -474,7 +474,7 @@ grid point, weight 0.49) fails for every cell:
   runs' `reltol=1e-3` (see Setup / hold above: clock-to-Q not monotonic in the setup there).  Now 1e-4.
   The check still replays the searches in their order (first row), so it compares like with like.
 
-## Tests (`tests/test_liberty.py`, 32 tests, 49 s with a warm cache on 6 workers)
+## Tests (`tests/test_liberty.py`, 34 tests)
 
 * OpenSTA `sta -no_init -no_splash -exit` reads each lib/*.lib and reports every cell with no `Error`/`Warning`
   line; the same check flags a damaged copy (unknown pin in a `when`; a syntax error).
