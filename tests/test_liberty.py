@@ -165,9 +165,11 @@ def test_provenance_check_can_fail(work):
     lines = good.splitlines()
     k = next(i for i, l in enumerate(lines) if l.startswith("job ") and " delay " in l)
 
+    have = regen.key_lines(setups, list(CORNERS), lib, {s.name: kit_indices(s.ref) for s in setups})
+
     def with_line(new):
         keys.write_text("\n".join(lines[:k] + ([new] if new else []) + lines[k + 1:]) + "\n")
-        return regen.check_provenance(setups, list(CORNERS), lib)
+        return regen.check_provenance(setups, list(CORNERS), lib, have_lines=have)
 
     for part in ("layout", "xscripts", "charlib", "job", "indices"):
         stale, machine = with_line(_edit_part(_edit_part(lines[k], part), "key"))

@@ -103,17 +103,20 @@ def _parse(lines) -> dict:
 
 
 def check_provenance(setups, corners: list[Corner], lib_dir: Path, keys_file: Path | None = None,
-                     limit: int | None = 10) -> tuple[list[str], list[str]]:
+                     limit: int | None = 10, have_lines: list[str] | None = None) -> tuple[list[str], list[str]]:
     """(stale, machine): differences between the committed keys file and the keys and hashes of
     now.  `stale` - a project input changed, a job is missing or new, a file was edited: the
     library is not what the sources make.  `machine` - only the machine's parts differ (another
-    ngspice, models or Magic than the library was written with)."""
+    ngspice, models or Magic than the library was written with).  `have_lines`: key_lines of
+    now, when the caller has them already."""
     keys_file = Path(keys_file or keys_path(lib_dir))
     if not keys_file.is_file():
         return [f"{keys_file}: missing (run make lib)"], []
-    idxs = {s.name: kit_indices(s.ref) for s in setups}
+    if have_lines is None:
+        idxs = {s.name: kit_indices(s.ref) for s in setups}
+        have_lines = key_lines(setups, corners, lib_dir, idxs)
     want = _parse(keys_file.read_text().splitlines())
-    have = _parse(key_lines(setups, corners, lib_dir, idxs))
+    have = _parse(have_lines)
     stale, machine = [], []
     for k in sorted(set(want) | set(have)):
         what = " ".join(k)
