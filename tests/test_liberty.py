@@ -191,8 +191,8 @@ def test_provenance_check_can_fail(work):
 
 
 def test_key_of_code_ignores_comments_only(work):
-    """Sources enter the keys by their syntax tree: a comment or blank line changes no key, a
-    changed constant does."""
+    """Sources enter the keys without their comments: a comment or blank line changes no key, a
+    changed constant, or a '#' inside a string, does."""
     src = (ROOT / "itemweave" / "charlib" / "spice.py").read_text()
     a, b, c = work / "a.py", work / "b.py", work / "c.py"
     a.write_text(src)
@@ -201,6 +201,9 @@ def test_key_of_code_ignores_comments_only(work):
     assert c.read_text() != src
     assert S.code_bytes(a) == S.code_bytes(b)
     assert S.code_bytes(a) != S.code_bytes(c)
+    d = work / "d.py"
+    d.write_text(src.replace('"set ngbehavior=hsa', '"#set ngbehavior=hsa', 1))
+    assert d.read_text() != src and S.code_bytes(a) != S.code_bytes(d)
 
 
 def test_machine_difference_compares_every_number(work, monkeypatch):

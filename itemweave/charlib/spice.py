@@ -199,12 +199,19 @@ def _hash_files(paths) -> str:
 
 
 def code_bytes(p: Path) -> bytes:
-    """A file's content for a key: Python by its syntax tree (comments and layout change nothing
-    that runs, so they do not change a key), any other file by its bytes."""
-    if Path(p).suffix == ".py":
-        import ast
-        return ast.dump(ast.parse(Path(p).read_bytes(), str(p))).encode()
-    return Path(p).read_bytes()
+    """A file's content for a key: Python without its comments, trailing blanks and blank lines
+    (they change nothing that runs, so they do not change a key), any other file by its bytes.
+    The tokenizer only finds the comments; the text kept is the file's own, so the result does
+    not depend on the Python version (an AST dump would)."""
+    if Path(p).suffix != ".py":
+        return Path(p).read_bytes()
+    import io
+    import tokenize
+    src = Path(p).read_text()
+    cut = {t.start[0] - 1: t.start[1] for t in tokenize.generate_tokens(io.StringIO(src).readline)
+           if t.type == tokenize.COMMENT}
+    lines = (line[:cut.get(i, len(line))].rstrip() for i, line in enumerate(src.splitlines()))
+    return "\n".join(line for line in lines if line).encode()
 
 
 def _file_label(p: Path) -> str:

@@ -57,7 +57,7 @@ setup/hold and min pulse width, leakage per state at gmin 1e-16) -> `lib/*.lib`.
 validation on the kit's inv_1 / dfxtp_1 and the off-grid check: `reports/characterization.md`.
 `itemweave liberty` also writes `lib/sky130_iw_sc_hd.charkeys`: per job (cell, corner, part) the hash of
 everything its numbers depend on, split into named parts - the project's (GDS, extraction scripts,
-characterization sources - Python by its syntax tree, so comments do not count -, cell/corner, indices) and the machine's (Magic with the kit's tech file, the
+characterization sources - Python without its comments, so comment edits do not count -, cell/corner, indices) and the machine's (Magic with the kit's tech file, the
 models by content, the ngspice version) - and the hash of each .lib. A full characterization is about an
 hour of CPU, so `make test` checks the committed libraries without redoing it (`itemweave liberty --check`,
 `itemweave/charlib/regen.py`): every key recomputed from the sources and every file hash (exact), and

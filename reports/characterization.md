@@ -487,7 +487,7 @@ grid point, weight 0.49) fails for every cell:
   `lib/sky130_iw_sc_hd.charkeys`, per job (cell, corner, part) the hash of everything its numbers depend
   on and its named parts (`flow.key_parts`, `regen.netlist_parts`): the project's - the GDS and our
   extraction scripts (the extraction's input, not the netlist text, see the tdetff_1 capacitor above), the
-  charlib simulation sources (Python by its syntax tree: a comment edit changes no key), cell, corner and
+  charlib simulation sources (Python without its comments: a comment edit changes no key), cell, corner and
   part, the table indices read from the kit - and the machine's - Magic's version with the
   kit's tech and rc files, the models by content (kit location replaced by a name), the ngspice version;
   and the sha256 of each .lib.  The check rebuilds and re-extracts every cell and compares.  A project part
