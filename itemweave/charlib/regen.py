@@ -71,8 +71,9 @@ def key_lines(setups, corners: list[Corner], out_dir: Path, idxs: dict) -> list[
              "# (itemweave liberty writes this file; itemweave liberty --check compares it).",
              "# job CELL CORNER PART KEY PART=HASH...   /   lib FILE SHA256",
              f"# the machine's parts ({', '.join(MACHINE_PARTS)}) were those of:"] + machine_lines()
+    nets = {s.name: netlist_parts(s) for s in setups}      # once per cell, not per job
     for j in make_jobs(setups, corners, lambda s, part: idxs[s.name]):
-        parts = key_parts(j, netlist_parts(j.setup))
+        parts = key_parts(j, nets[j.setup.name])
         lines.append(f"job {j.setup.name} {j.corner.name} {j.part} {combine_parts(parts)} "
                      + " ".join(f"{k}={parts[k]}" for k in sorted(parts)))
     for c in corners:
