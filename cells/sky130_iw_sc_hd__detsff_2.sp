@@ -64,27 +64,26 @@
 * P3 0.42 x L 1.0 (weak restorer; at L 0.5 it slowed the S fall enough that
 * detsff_2 with 20 fF at ss missed the half-period check);
 * output inverter P4/N8 inv_2 drive (2.0/1.3, 2 fingers).
-* Length: every device that was L 0.15 is L 0.18 (leakage study, reports/leakage_study_detff.md
-*   sec. 3-4, 'all_L0.18'): off-state channel leakage of the hvt pfets dominates at ff 125 C and
-*   falls several times at L 0.18 (the binned models leak least there for the nfet too); the cost is
-*   CLK-to-Q.  Measured on the extracted layout in reports/datasheet_detff.md.
+* Length: L 0.18 on every 0.15 device (leakage study, all_L0.18) was tried on the extracted layout
+*   (make datasheet): leakage fell (ff 125 C worst state ~0.3 nA), but ss 100 C 1.6 V acceptance
+*   failed late (CLK-to-Q at ss 555 ps; Q must be at 80 % VDD 562 ps after the edge), so L stays 0.15.
 * @seq dff_dual D=D clk=CLK Q=Q
 .subckt sky130_iw_sc_hd__detsff_2 D CLK VGND VNB VPB VPWR Q
-XCKP CLKB CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.18
-XCKN CLKB CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
-XN1 X1 CLKB D VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
-XT1P X1 CLK D VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.18
-XN2 X2 CLK D VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
-XT2P X2 CLKB D VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.18
-XP1 Y1 X1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.18
-XN4 Y1 X1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
-XP2 Y2 X2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.18
-XN3 Y2 X2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
-XN6 S CLK Y1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
-XT6P S CLKB Y1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.18
-XN5 S CLKB Y2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
-XT5P S CLK Y2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.18
-XP4 Q S VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=2.0 l=0.18 nf=2
-XN8 Q S VGND VNB sky130_fd_pr__nfet_01v8 w=1.3 l=0.18 nf=2
+XCKP CLKB CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XCKN CLKB CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN1 X1 CLKB D VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XT1P X1 CLK D VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XN2 X2 CLK D VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XT2P X2 CLKB D VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XP1 Y1 X1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
+XN4 Y1 X1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XP2 Y2 X2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15
+XN3 Y2 X2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN6 S CLK Y1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XT6P S CLKB Y1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XN5 S CLKB Y2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XT5P S CLK Y2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XP4 Q S VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=2.0 l=0.15 nf=2
+XN8 Q S VGND VNB sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=2
 XP3 S Q VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1.0
 .ends

@@ -36,28 +36,27 @@
 *   reports/detff_schematic.md).
 * Sizes: transmission gates 0.42/0.42; path inverters 0.64/0.42; output
 * inverter inv_2 drive (2.0/1.3, 2 fingers).
-* Length: every device that was L 0.15 is L 0.18 (leakage study, reports/leakage_study_detff.md
-*   sec. 3-4, 'all_L0.18'): off-state channel leakage of the hvt pfets dominates at ff 125 C and
-*   falls several times at L 0.18 (the binned models leak least there for the nfet too); the cost is
-*   CLK-to-Q.  Measured on the extracted layout in reports/datasheet_detff.md.
+* Length: L 0.18 on every 0.15 device (leakage study, all_L0.18) was tried on the extracted layout
+*   (make datasheet): leakage fell (ff 125 C worst state ~0.3 nA), but ss 100 C 1.6 V acceptance
+*   failed late (CLK-to-Q at ss 556 ps; Q must be at 80 % VDD 562 ps after the edge), so L stays 0.15.
 * @seq dff_dual D=D clk=CLK Q=Q
 .subckt sky130_iw_sc_hd__tdetff_2 D CLK VGND VNB VPB VPWR Q
-XCKP CLKB CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.18
-XCKN CLKB CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
-XTG1N X1 CLKB D VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
-XTG1P X1 CLK D VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.18
-XI1P X1B X1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.18
-XI1N X1B X1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XCKP CLKB CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XCKN CLKB CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XTG1N X1 CLKB D VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XTG1P X1 CLK D VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XI1P X1B X1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XI1N X1B X1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XK1 X1 X1B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5
-XTG3N QB CLK X1B VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
-XTG3P QB CLKB X1B VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.18
-XTG2N X2 CLK D VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
-XTG2P X2 CLKB D VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.18
-XI2P X2B X2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.18
-XI2N X2B X2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XTG3N QB CLK X1B VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XTG3P QB CLKB X1B VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XTG2N X2 CLK D VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XTG2P X2 CLKB D VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XI2P X2B X2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XI2N X2B X2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XK2 X2 X2B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5
-XTG4N QB CLKB X2B VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
-XTG4P QB CLK X2B VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.18
-XOP Q QB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=2.0 l=0.18 nf=2
-XON Q QB VGND VNB sky130_fd_pr__nfet_01v8 w=1.3 l=0.18 nf=2
+XTG4N QB CLKB X2B VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XTG4P QB CLK X2B VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XOP Q QB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=2.0 l=0.15 nf=2
+XON Q QB VGND VNB sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=2
 .ends

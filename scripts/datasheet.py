@@ -678,6 +678,11 @@ def report(res: dict) -> str:
           "- **T_DETFF** (`cells/sky130_iw_sc_hd__tdetff_*.sp`): the topology is as published (18 T, the paper's "
           "count only adds up with the clock inverter). The keepers are 0.42 × L 0.5. Figure 2.3(a) is missing, "
           "so assumptions A1–A3 apply.",
+          "- **Length:** tdetff_1 draws every device the papers' sizing leaves at minimum length at **L 0.18** "
+          "instead of SKY130's 0.15 (the `Length:` note in its netlist header): the off-state channel leakage of "
+          "the hvt pfets, which dominates at ff 125 °C, falls several times, at the cost of CLK-to-Q "
+          "(`reports/leakage_study_detff.md`, variant all_L0.18). On detsff_1, detsff_2 and tdetff_2 the same "
+          "change made the ss acceptance fail late, so they stay at 0.15 (their netlist headers give the figures).",
           "- **Drive 2** against drive 1, read from `cells/*.sp` (w and l in µm, nf fingers): " + "; ".join(
               f"{fam}_2: " + ", ".join(ph) + (" (the output inverter only)" if only else "")
               for fam, (ph, only) in ((f, drive_diff(f)) for f in ("detsff", "tdetff"))) +
@@ -912,6 +917,11 @@ def main() -> int:
     bad = [j for j in res["jobs"] if "error" in j]
     fails = [(j["dut"], j["corner"]) for j in res["jobs"] if j["kind"] == "capture" and "error" not in j
              and any(r["fails"] for r in j["result"])]
+    # the kit's dfxtp_1 is the reference, not ours: its failures are in the report, not the exit status
+    kit_fails = [f for f in fails if f[0] not in CELLS]
+    fails = [f for f in fails if f[0] in CELLS]
+    if kit_fails:
+        log(f"reference (kit) acceptance failures, reported only: {kit_fails}")
     fault_caught = res.get("fault") and not res["fault"]["lvs_ok"] and any(r["fails"] for r in res["fault"]["capture"])
     if bad or fails or not fault_caught:
         log(f"PROBLEMS: {len(bad)} bench errors, acceptance failures {fails}, planted fault caught: {bool(fault_caught)}")

@@ -8,16 +8,16 @@ Summary and table written by `make block-check` (scripts/block_check.py --report
 - Liberty of our cells: project (`sky130_iw_sc_hd__tt_025C_1v80.lib`)
 - LEF: `lib/sky130_iw_sc_hd.lef`; GDS: `build/gds/sky130_iw_sc_hd.gds`
 - Die 100 x 100 um, core 80 x 80 um; design area 1099.0 um^2, utilization 18.0 %
-- Flow time (NUM_CORES=1): synth 7.3 s, floorplan 9.5 s, place 11.5 s, cts 5.3 s, route 34.7 s, finish 10.1 s; total 78.4 s
+- Flow time (NUM_CORES=1): synth 4.5 s, floorplan 4.7 s, place 6.0 s, cts 3.4 s, route 24.7 s, finish 8.5 s; total 51.8 s
 
 | check | result | detail | time |
 |---|---|---|---|
 | route | PASS | detailed route: final violations 0, 5_route_drc.rpt markers 0 | 0.0 s |
 | cells | PASS | 14 sky130_iw_sc_hd instances in 6_final.v for 14 cells | 0.0 s |
-| sta | PASS | worst slack setup 3.698 ns, hold 0.125 ns, TNS 0.000; 38 arcs of 14 instances checked, 41 pins on constrained paths | 1.1 s |
-| magic_drc | PASS | Magic drc(full): 0 error tiles | 2.4 s |
-| klayout_drc | PASS | KLayout sky130A_mr.drc (feol beol offgrid): 0 items | 9.4 s |
-| lvs | PASS | netgen: Circuits match uniquely. | 25.1 s |
+| sta | PASS | worst slack setup 3.768 ns, hold 0.094 ns, TNS 0.000; 38 arcs of 14 instances checked, 41 pins on constrained paths | 0.8 s |
+| magic_drc | PASS | Magic drc(full): 0 error tiles | 2.2 s |
+| klayout_drc | PASS | KLayout sky130A_mr.drc (feol beol offgrid): 0 items | 6.4 s |
+| lvs | PASS | netgen: Circuits match uniquely. | 16.8 s |
 
 Commands:
 

@@ -132,8 +132,8 @@ Sum of job times 3507 s (simulation CPU time; single-threaded ngspice per job).
 Transient analyses run: arcs 807, ckq 378, cons 10544, mpw 918, pinpow 399.
 <!-- END benchmark -->
 
-The benchmark above was run with the dual-edge flops at L 0.15; they are L 0.18 since (see the netlists'
-headers), which changes no deck, bench or table count.
+The benchmark above was run with tdetff_1 at L 0.15; it is L 0.18 since (see its netlist header), which
+changes no deck, bench or table count.
 
 The table above: `taskset -c 2,3 itemweave liberty --jobs 2 --no-cache --out lib --report
 reports/characterization.md`, a fresh-clone CI trial on vCPUs 6-7 and a 4-worker test run sharing the host;
@@ -449,8 +449,8 @@ grid point, weight 0.49) fails for every cell:
 |---|---|---|---|---|---|---|
 | aoi21_1 | A1->Y combinational | 0.1017 | 0.00506 | 0.2014 / 0.2023 / 0.4 % | 0.0990 / 0.0990 / 0.0 % | 27 % (caught) |
 | buf_1 | A->X combinational | 0.1017 | 0.00660 | 0.1465 / 0.1455 / 0.6 % | 0.1555 / 0.1551 / 0.2 % | 28 % (caught) |
-| detsff_1 | CLK->Q rising_edge | 0.1017 | 0.00733 | 0.2982 / 0.2978 / 0.1 % | 0.3093 / 0.3084 / 0.3 % | 27 % (caught) |
-| detsff_2 | CLK->Q rising_edge | 0.1017 | 0.00989 | 0.3091 / 0.3084 / 0.2 % | 0.3110 / 0.3098 / 0.4 % | 26 % (caught) |
+| detsff_1 | CLK->Q rising_edge | 0.1017 | 0.00733 | 0.2593 / 0.2591 / 0.1 % | 0.2754 / 0.2747 / 0.3 % | 27 % (caught) |
+| detsff_2 | CLK->Q rising_edge | 0.1017 | 0.00989 | 0.2624 / 0.2618 / 0.2 % | 0.2697 / 0.2687 / 0.4 % | 27 % (caught) |
 | dlxtp_1 | D->Q combinational | 0.1017 | 0.00729 | 0.2415 / 0.2405 / 0.4 % | 0.3199 / 0.3183 / 0.5 % | 27 % (caught) |
 | inv_1 | A->Y combinational | 0.1017 | 0.00773 | 0.1300 / 0.1298 / 0.1 % | 0.0758 / 0.0741 / 2.1 % | 29 % (caught) |
 | inv_2 | A->Y combinational | 0.1017 | 0.01032 | 0.1061 / 0.1059 / 0.2 % | 0.0627 / 0.0608 / 3.0 % | 29 % (caught) |
@@ -460,12 +460,13 @@ grid point, weight 0.49) fails for every cell:
 | nand3_1 | A->Y combinational | 0.1017 | 0.00699 | 0.1415 / 0.1415 / 0.0 % | 0.1290 / 0.1291 / 0.0 % | 28 % (caught) |
 | nor2_1 | A->Y combinational | 0.1017 | 0.00543 | 0.1948 / 0.1952 / 0.2 % | 0.0755 / 0.0743 / 1.6 % | 28 % (caught) |
 | tdetff_1 | CLK->Q rising_edge | 0.1017 | 0.00733 | 0.2239 / 0.2232 / 0.3 % | 0.2933 / 0.2918 / 0.5 % | 27 % (caught) |
-| tdetff_2 | CLK->Q rising_edge | 0.1017 | 0.00989 | 0.2394 / 0.2384 / 0.4 % | 0.3279 / 0.3258 / 0.6 % | 27 % (caught) |
+| tdetff_2 | CLK->Q rising_edge | 0.1017 | 0.00989 | 0.2038 / 0.2029 / 0.4 % | 0.2872 / 0.2855 / 0.6 % | 27 % (caught) |
 
 ## Findings for the cell designers
 
-* **tdetff_1/_2 at ss 100 C 1.60 V**: cell_leakage_power 361 / 358 nW (the 4 states with D = 0: 688 to 722 nW), against
-  0.012 nW at tt and 0.03 nW at ff (L 0.18 devices; with L 0.15 it was 361 / 358 nW against 0.016 and 0.04 nW).  The low kept dynamically on the master node leaks up to ~0.37 V within
+* **tdetff_1/_2 at ss 100 C 1.60 V**: cell_leakage_power 361 / 358 nW (the 4 states with D = 0: 689 to 722 nW), against
+  0.012 / 0.017 nW at tt and 0.030 / 0.044 nW at ff (tdetff_1 is drawn at L 0.18, tdetff_2 at L 0.15; tdetff_1 at L 0.15 had
+  361 nW at ss, 0.016 nW at tt and 0.040 nW at ff).  The low kept dynamically on the master node leaks up to ~0.37 V within
   20 ns after it is written (keeper off), and the following inverter conducts.  The same cells' tt and
   ff figures are normal; detsff_1/_2 (same idea, other structure) are 0.03 nW at ss.
 * Setup/hold of the dual-edge flops grow with the data slew faster than the kit's dfxtp (e.g. tdetff_1
