@@ -164,10 +164,21 @@ def main(argv: list[str] | None = None) -> int:
     sub.add_parser("liberty", add_help=False,
                    help="characterize every cell with ngspice -> lib/*.lib (itemweave liberty --help)")
 
+    sub.add_parser("unmet", add_help=False,
+                   help="the list of figures not yet met -> reports/unmet.md (itemweave unmet --help)")
+    sub.add_parser("release", add_help=False,
+                   help="bump the version and tag, refused while a figure is unmet (itemweave release --help)")
+
     args = sys.argv[1:] if argv is None else list(argv)
     if args[:1] == ["liberty"]:          # its own options (itemweave/charlib/main.py)
         from .charlib.main import main as liberty_main
         return liberty_main(args[1:])
+    if args[:1] == ["unmet"]:            # itemweave/targets.py
+        from .targets import main as unmet_main
+        return unmet_main(args[1:])
+    if args[:1] == ["release"]:
+        from .targets import release_main
+        return release_main(args[1:])
     a = ap.parse_args(args)
     try:
         return a.func(a)

@@ -25,3 +25,9 @@ liberty-regen: deps
 
 characterize-kit: deps
 	$(IW) liberty --kit --jobs $(CHAR_JOBS) $(CHAR_FLAGS) --report reports/characterization.md
+
+# The characterization-time figure (targets.toml: char-time-2cpus): the whole library, cache emptied,
+# 2 workers pinned to 2 CPUs -> lib/, reports/characterization.md, reports/figures/characterization.json.
+.PHONY: liberty-bench
+liberty-bench: deps
+	taskset -c 0,1 $(IW) liberty --jobs 2 --no-cache --out lib --report reports/characterization.md

@@ -27,7 +27,7 @@ from ..views.function import FunctionError, to_text
 from . import measure as M
 from .corners import CORNERS, Corner, combined_lib, corner, kit_liberty, model_text
 from .liberty import cell_names, read_cell, table, write_library
-from .spice import BUILD, ROOT, CellSetup, code_bytes, prepare_cell, tool_version
+from .spice import BUILD, ROOT, CellSetup, clean_run_folders, code_bytes, prepare_cell, tool_version
 
 __all__ = ["LIBRARY", "characterize", "library_cells", "kit_indices", "prepare_all", "run_jobs", "assemble",
            "lib_path"]
@@ -77,33 +77,33 @@ def kit_indices(ref: str) -> dict:
 # --------------------------------------------------------------------------
 # cells
 
-def library_cells(cells_dir: Path = ROOT / "cells") -> tuple[list[Path], list[str]]:
-    """(netlists with a function header, notes on the ones left out)."""
+def library_cells(cells_dir: Path = ROOT / "cells") -> list[Path]:
+    """Every netlist of the library; a cell without a function header is an error (FunctionError,
+    naming the file), never a cell quietly left out of the Liberty."""
     from ..views.function import read_function
-    keep, notes = [], []
-    for p in sorted(Path(cells_dir).glob("*.sp")):
-        try:
-            read_function(p)
-        except FunctionError as e:
-            notes.append(f"{p.name}: not characterized: {e}")
-            continue
-        keep.append(p)
-    return keep, notes
+    paths = sorted(Path(cells_dir).glob("*.sp"))
+    for p in paths:
+        read_function(p)
+    return paths
 
 
 def _prep(args):
-    path, kit_cells, rc = args
+    path, kit_cells, rc, work = args
     t0 = time.monotonic()
-    s = prepare_cell(Path(path), kit_cells, BUILD, rc=rc)
+    s = prepare_cell(Path(path), kit_cells, Path(work), rc=rc)
     return s, time.monotonic() - t0
 
 
 def prepare_all(paths: list[Path], jobs: int, rc: bool = True, log=say) -> list[CellSetup]:
+    """Build and extract the cells in parallel, into the calling process's run folder (the
+    workers end before the jobs run; the netlists stay with the run that uses them)."""
+    from .spice import run_folder
     kit_cells = set(cell_names(kit_liberty(TT)))
+    work = str(run_folder())
     t0 = time.monotonic()
     out = {}
     with ProcessPoolExecutor(max_workers=max(1, jobs)) as ex:
-        futs = {ex.submit(_prep, (str(p), kit_cells, rc)): p for p in paths}
+        futs = {ex.submit(_prep, (str(p), kit_cells, rc, work)): p for p in paths}
         for f in as_completed(futs):
             s, dt = f.result()
             out[futs[f]] = s
@@ -211,10 +211,12 @@ def _jsonable(res):
     return res
 
 
-def run_job(job: Job, work_root: Path = BUILD) -> dict:
+def run_job(job: Job, work_root: Path | None = None) -> dict:
+    """Simulate one job in `work_root` (default: this process's run folder, spice.run_folder)."""
+    from .spice import run_folder
     s, c, idx = job.setup, job.corner, job.idx
     t0 = time.monotonic()
-    work = Path(work_root) / "sim" / c.name / s.name / job.part
+    work = Path(work_root if work_root is not None else run_folder()) / "sim" / c.name / s.name / job.part
 
     def log(step):
         print(f"cell {job.index}/{job.count} {s.name}, {c.name}, {job.part}: {step}, "
@@ -392,6 +394,7 @@ def characterize(paths: list[Path], corners: list[Corner], out_dir: Path, jobs: 
     Returns {'setups', 'results', 'libs', 'seconds', 'prepare_seconds'}.
     """
     t0 = time.monotonic()
+    clean_run_folders()
     setups = prepare_all(paths, jobs, rc, log)
     tprep = time.monotonic() - t0
     idxs = {s.name: kit_indices(s.ref) for s in setups}

@@ -4,7 +4,8 @@
         -> lib/sky130_iw_sc_hd__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib
         + lib/sky130_iw_sc_hd.charkeys (the inputs of every job, the hashes of the files)
     itemweave liberty --regen [--jobs 2] [--out lib]
-        -> full re-characterization into build/charlib/regen, every number compared with lib/
+        -> full re-characterization into this run's folder (build/charlib/runs/p<pid>/regen),
+           every number compared with lib/
     itemweave liberty --check [--jobs 2] [--out lib]
         -> is lib/ current? provenance keys + sampled re-simulation (charlib/regen.py)
     itemweave liberty --kit [--jobs 2] [--report ...]
@@ -26,7 +27,8 @@ from pathlib import Path
 
 from .corners import CORNERS, corner
 from .flow import LIBRARY, characterize, library_cells, parts_of
-from .spice import BUILD, ROOT
+from ..views.function import FunctionError
+from .spice import BUILD, ROOT, run_folder
 
 
 def replace_section(path: Path, name: str, body: str) -> None:
@@ -128,13 +130,13 @@ def main(argv=None) -> int:
     ap.add_argument("--out", default=str(ROOT / "lib"))
     ap.add_argument("--report", default=str(ROOT / "reports" / "characterization.md"))
     ap.add_argument("--corners", default=",".join(c.name for c in CORNERS))
-    ap.add_argument("--cells", default="", help="comma-separated cell names (default: every cells/*.sp with a header)")
+    ap.add_argument("--cells", default="", help="comma-separated cell names (default: every cells/*.sp)")
     ap.add_argument("--kit", action="store_true", help="validate on the kit's inv_1 and dfxtp_1")
     ap.add_argument("--kit-modes", default="spice,pex")
     ap.add_argument("--no-cache", action="store_true", help="empty build/charlib/cache first")
     ap.add_argument("--no-report", action="store_true")
     ap.add_argument("--regen", action="store_true",
-                    help="characterize everything into build/charlib/regen and compare it with the libraries "
+                    help="characterize everything into this run's folder and compare it with the libraries "
                          "in --out (full comparison, check.compare_libraries); exit 1 on a difference")
     ap.add_argument("--check", action="store_true",
                     help="check the libraries in --out against the sources (provenance keys + sampled "
@@ -153,18 +155,24 @@ def main(argv=None) -> int:
             replace_section(Path(a.report), "validation", kit_section(out, corners, modes, time.monotonic() - t0))
             print(f"wrote {a.report}")
         return 0
-    paths, notes = library_cells(ROOT / "cells")
+    try:
+        paths, notes = library_cells(ROOT / "cells"), []
+    except FunctionError as e:
+        print(f"itemweave liberty: {e}", file=sys.stderr)
+        return 2
     if a.cells:
         want = set(a.cells.split(","))
+        unknown = sorted(w for w in want if not any(w in (p.stem, p.stem.split("__")[-1]) for p in paths))
+        if unknown:
+            print(f"itemweave liberty: --cells: no cells/*.sp named {', '.join(unknown)}", file=sys.stderr)
+            return 2
         paths = [p for p in paths if p.stem in want or p.stem.split("__")[-1] in want]
-    for n in notes:
-        print(n)
     if a.no_cache:
         shutil.rmtree(BUILD / "cache", ignore_errors=True)
     if a.check:
         from .regen import check
         t0 = time.monotonic()
-        bad = check(paths, corners, Path(a.out), BUILD / "regen_sampled", a.jobs, notes)
+        bad = check(paths, corners, Path(a.out), run_folder() / "sampled", a.jobs, notes)
         for b in bad:
             print(b)
         print(f"library check: {len(bad)} difference(s) in {time.monotonic() - t0:.0f} s"
@@ -173,7 +181,7 @@ def main(argv=None) -> int:
     if a.regen:
         from .check import compare_libraries
         from .flow import lib_path
-        regen = BUILD / "regen"
+        regen = run_folder() / "regen"
         regen.mkdir(parents=True, exist_ok=True)
         r = characterize(paths, corners, regen, a.jobs, notes=notes)
         bad = [d for c in corners for d in compare_libraries(lib_path(regen, c), lib_path(Path(a.out), c))]
@@ -190,4 +198,24 @@ def main(argv=None) -> int:
         replace_section(Path(a.report), "benchmark",
                         bench_section(r, a.jobs, corners, not a.no_cache, load0, notes))
         print(f"wrote {a.report}")
+    record_time(r, a, corners)
     return 0
+
+
+def record_time(r: dict, a, corners) -> None:
+    """The characterization-time figure (targets.toml: char-time-2cores), recorded only by a run that
+    measures it: the whole library at every corner, cache emptied first, 2 worker processes on a
+    machine (or CPU affinity, `taskset -c 0,1`) of 2 CPUs.  Other runs leave the recorded figure alone."""
+    from ..targets import record
+    cpus = len(os.sched_getaffinity(0))
+    if a.cells or len(corners) != len(CORNERS) or not a.no_cache or a.jobs != 2 or cpus != 2:
+        print(f"characterization time not recorded (it counts only for the whole library, every corner, "
+              f"--no-cache, --jobs 2 on 2 CPUs; this run: {cpus} CPUs, --jobs {a.jobs}"
+              f"{', cache used' if not a.no_cache else ''}): see `make liberty-bench`")
+        return
+    p = record("characterization", [{
+        "figure": "wall_2cpus", "item": "library", "value": round(r["seconds"], 1),
+        "text": f"{len(r['setups'])} cells x {len(corners)} corners, 2 workers on 2 CPUs, cold cache, "
+                f"{sum(v.get('seconds', 0.0) for v in r['results'].values()):.0f} s of job time"}],
+        note="itemweave liberty --jobs 2 --no-cache on 2 CPUs (make liberty-bench)")
+    print(f"wrote {p}")

@@ -6,7 +6,7 @@ one deck loaded, so the models are read once and many analyses run with
 printed ``meas`` results are parsed from the output.
 
 Cell preparation (:func:`prepare_cell`): our cells are built from cells/*.sp
-(cached under build/charlib/gds by a hash of the netlist and the generator
+(cached in the run folder's gds/ by a hash of the netlist and the generator
 sources), Magic-extracted with parasitic R and C (``extract_pex(..., rc=True)``)
 and instantiated in Magic's port order.  Kit cells for the validation are read
 at run time out of the kit's spice file (schematic, no parasitics) or out of
@@ -28,10 +28,38 @@ from ..views.function import CellFunction, read_function
 from .corners import Corner, kit_spice, model_file
 
 __all__ = ["SimError", "Session", "CellSetup", "prepare_cell", "prepare_kit_cell", "deck_header",
-           "source_hash", "ROOT", "BUILD"]
+           "source_hash", "run_folder", "ROOT", "BUILD"]
 
 ROOT = Path(__file__).resolve().parents[2]
 BUILD = ROOT / "build" / "charlib"
+_RUN: dict[int, Path] = {}
+
+
+def run_folder() -> Path:
+    """This process's own work folder, build/charlib/runs/p<pid>, emptied on its first use in the
+    process.  Builds, extractions and simulations go there, so a characterization, the sampled
+    check and a test running at the same time never write into the same folder.  What runs share
+    is only the result cache (build/charlib/cache), keyed by the hash of every input and written
+    atomically (a temporary file per process, then a rename)."""
+    pid = os.getpid()
+    d = _RUN.get(pid)
+    if d is None or not d.is_dir():
+        d = BUILD / "runs" / f"p{pid}"
+        shutil.rmtree(d, ignore_errors=True)
+        d.mkdir(parents=True)
+        _RUN[pid] = d
+    return d
+
+
+def clean_run_folders() -> None:
+    """Remove the run folders of processes that are gone."""
+    for d in (BUILD / "runs").glob("p*"):
+        try:
+            os.kill(int(d.name[1:]), 0)
+        except ProcessLookupError:
+            shutil.rmtree(d, ignore_errors=True)
+        except (ValueError, PermissionError):
+            pass
 # tables (see measure.Pacer).  rshunt: 1e15 ohm from every node to ground (2 fA at 1.95 V) - at reltol
 # 1e-5 the initial operating point of mux2i_1 / aoi21_1 at ff -40 C found no solution without it (their
 # off stacks leave nodes on leakage alone); the tables move by 2e-6 of their values (aoi21_1 B1, tt)
@@ -134,7 +162,7 @@ class Session:
         try:
             self.proc.stdin.write("quit\n")
             self.proc.stdin.flush()
-            self.proc.wait(timeout=20)
+            self.proc.wait(timeout=20)   # hang guard only: ngspice quits in well under a second
         except Exception:
             self.proc.kill()
         self.log.close()
@@ -271,10 +299,10 @@ _FP: dict[str, str] = {}
 def tool_version(tool: str) -> str:
     if tool not in _FP:
         arg = "--version" if tool == "magic" else "-v"
-        try:
-            out = subprocess.run([tool, arg], capture_output=True, text=True, timeout=60).stdout
-        except OSError:
-            out = "missing"
+        if shutil.which(tool) is None:
+            raise SimError(f"'{tool}' is not on PATH")
+        # timeout: a hang guard only, far above the fraction of a second a version query takes
+        out = subprocess.run([tool, arg], capture_output=True, text=True, timeout=60).stdout
         _FP[tool] = " ".join(out.split())
     return _FP[tool]
 
@@ -374,8 +402,10 @@ def build_cached(cell_sp: Path, out: Path):
     return Path(r.gds), r.cell.width, r.cell.height, key
 
 
-def prepare_cell(cell_sp: Path, kit_cells: set[str], work: Path = BUILD, rc: bool = True) -> CellSetup:
-    """Build (cached), extract with parasitics, and describe one of our cells."""
+def prepare_cell(cell_sp: Path, kit_cells: set[str], work: Path | None = None, rc: bool = True) -> CellSetup:
+    """Build (cached), extract with parasitics, and describe one of our cells (in `work`, default
+    this process's run folder)."""
+    work = Path(work) if work is not None else run_folder()
     from ..verify.lvs import extract_pex, subckt_ports
     fn = read_function(cell_sp)
     gds, w, h, key = build_cached(cell_sp, Path(work) / "gds")
@@ -409,12 +439,12 @@ def kit_subckt_text(cell: str) -> str:
     return m.group(0)
 
 
-def prepare_kit_cell(cell: str, header: str, area: float, work: Path = BUILD, mode: str = "spice") -> CellSetup:
+def prepare_kit_cell(cell: str, header: str, area: float, work: Path | None = None, mode: str = "spice") -> CellSetup:
     """A kit cell for validation: mode 'spice' = the kit's schematic netlist, 'pex' = Magic R+C of the kit GDS.
 
     `header` is our function header line(s) for it, e.g. '* @function Y = !A'.
     """
-    d = Path(work) / "kit" / cell
+    d = (Path(work) if work is not None else run_folder()) / "kit" / cell
     d.mkdir(parents=True, exist_ok=True)
     sp = d / f"{cell}.spice"
     sp.write_text(f"* {cell} read from {kit_spice()} at run time\n{header}\n{kit_subckt_text(cell)}\n")

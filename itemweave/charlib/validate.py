@@ -13,7 +13,7 @@ from pathlib import Path
 from .corners import Corner, kit_liberty
 from .flow import Job, assemble, kit_indices, parts_of, run_jobs
 from .liberty import Group, interpolate, read_cell, table
-from .spice import BUILD, CellSetup, prepare_kit_cell
+from .spice import BUILD, CellSetup, prepare_kit_cell, run_folder
 
 __all__ = ["KIT_CELLS", "kit_setups", "characterize_kit", "compare"]
 
@@ -26,7 +26,8 @@ KIT_CELLS = {
 FLOOR = {"time": 0.010, "power": 0.001, "cap": 0.0001, "leak": 0.001}
 
 
-def kit_setups(mode: str = "spice", work: Path = BUILD) -> list[CellSetup]:
+def kit_setups(mode: str = "spice", work: Path | None = None) -> list[CellSetup]:
+    work = Path(work) if work is not None else run_folder()
     out = []
     for cell, header in KIT_CELLS.items():
         area = float(read_cell(kit_liberty(_tt()), cell).attr("area"))
