@@ -42,7 +42,7 @@ def generate(sub: Subckt, table: RuleTable | None = None, max_widen: int = 6) ->
     t = table or load()
     g = Geometry(t)
     fingers = fold(sub, g.max_w_n, g.max_w_p)
-    pl = order(fingers, rails=set(POWER_PORTS), time_budget=None)
+    pl = order(fingers, rails=set(POWER_PORTS))
     crossing = _crossings(pl)
     widen: frozenset = frozenset()
     while True:

@@ -51,16 +51,14 @@ also permuted / reversed when there are few of them.  Each (P, N) candidate pair
 aligned on gate nets with an LCS dynamic programme (matched gates share a column,
 unmatched fingers get an empty slot on the other row); a few tie-breaking tracebacks are
 tried.  The lexicographically smallest cost wins; ties keep the first found.  Everything
-is seeded and sorted, so the result is deterministic for a given input as long as the
-candidate limit (not the time budget) ends the search -- pass ``time_budget=None`` to
-make that unconditional.
+is seeded and sorted, and the search ends on counts (candidates, rounds), never on the
+clock, so the result is the same for a given input however loaded the machine is.
 """
 
 from __future__ import annotations
 
 import itertools
 import random
-import time
 from dataclasses import dataclass, field
 from typing import Iterable, NamedTuple, Optional, Sequence
 
@@ -599,22 +597,19 @@ def order(
     rails: Iterable[str] = DEFAULT_RAILS,
     split_gates: bool = False,
     max_candidates: int = 10000,
-    time_budget: Optional[float] = 0.2,
     seed: int = 1,
     max_rounds: int = 60,
 ) -> Placement:
     """Order fingers into aligned P/N rows minimising ``(breaks, columns, density)``.
 
     ``max_candidates`` bounds the number of (P order, N order) pairs examined,
-    ``max_rounds`` the guided refinement rounds and ``time_budget`` (seconds, ``None``
-    = unlimited) the wall time.  With the defaults a 20-transistor gate stops on the
-    candidate limit in ~0.1 s, so the clock normally never decides the result.
+    and ``max_rounds`` the guided refinement rounds: the search stops on these counts
+    only, never on elapsed time.
     ``rails``: nets ignored by the density estimate (case-insensitive).
     ``split_gates``: allow a column to hold a P and an N finger with different gates
     (poly cut between rows, e.g. a transmission gate); listed in ``split_columns``.  The minimum number of
     breaks is always reached (every candidate is a minimum trail cover of each row).
     """
-    t0 = time.perf_counter()
     rails = frozenset(r.lower() for r in rails)
     rng = random.Random(seed)
     rows = {
@@ -632,10 +627,8 @@ def order(
     next_i = {"p": 0, "n": 0}  # pool items before these indices are fully paired
     lcs_cache: dict[tuple, int] = {}
 
-    def out_of_time() -> bool:
-        return evaluated >= max_candidates or (
-            time_budget is not None and time.perf_counter() - t0 > time_budget
-        )
+    def out_of_candidates() -> bool:
+        return evaluated >= max_candidates
 
     def pairs_of(ps, ns) -> int:
         key = (tuple(s.finger.g for s in ps), tuple(s.finger.g for s in ns))
@@ -658,19 +651,19 @@ def order(
                 best = (c, cols)
 
     def evaluate_new() -> bool:
-        """Pair every pool item not yet paired; False when the budget ran out."""
+        """Pair every pool item not yet paired; False when the candidate limit is reached."""
         P, Nn = pools["p"].items, pools["n"].items
         ip, jn = next_i["p"], next_i["n"]
         # new P items against all N items, then old P items against new N items
         for i in range(ip, len(P)):
             for j in range(len(Nn)):
-                if out_of_time():
+                if out_of_candidates():
                     return False
                 try_pair(P[i], Nn[j])
             next_i["p"] = i + 1
         for j in range(jn, len(Nn)):
             for i in range(ip):
-                if out_of_time():
+                if out_of_candidates():
                     return False
                 try_pair(P[i], Nn[j])
             next_i["n"] = j + 1
@@ -682,7 +675,7 @@ def order(
     # (Uehara-van Cleemput), plus a couple of unguided walks for diversity.
     both = bool(rows["p"].fingers and rows["n"].fingers)
     for _round in range(max_rounds):
-        if out_of_time():
+        if out_of_candidates():
             break
         complete = evaluate_new()
         if not complete or not both:

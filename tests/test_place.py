@@ -393,12 +393,11 @@ def test_deterministic():
         shuffled = list(fs)
         random.Random(7).shuffle(shuffled)
         assert _key(order(shuffled)) == _key(a)
-    # a 20-transistor gate: the candidate limit ends the search (no clock: the build passes
-    # time_budget=None; the default 0.2 s budget ran out first on a loaded host)
+    # a 20-transistor gate: the candidate limit ends the search (the placer has no clock)
     fs = fingers_of(*_random_sp(random.Random(3), ["A", "B", "C", "D", "E", "F"], 10))
-    a = order(fs, time_budget=None)
+    a = order(fs)
     assert a.candidates == 10000
-    assert _key(order(fs, time_budget=None)) == _key(a)
+    assert _key(order(fs)) == _key(a)
 
 
 def _random_sp(rng, inputs, n_leaves):
