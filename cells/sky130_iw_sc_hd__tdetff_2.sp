@@ -6,8 +6,8 @@
 * sizes in um (the sky130 models use .option scale=1.0u).
 *
 * Source: docs/references/001_2fd075a3e2e4b123.txt, section 2.3 ("18"
-* transistors, 130 nm, 1.2 V).  Fig. 2.3(a) is not in the text; reconstructed
-* from the description.  The paper names no devices; names here are ours.
+* transistors, the paper's 130 nm simulation, 1.2 V).  Fig. 2.3(a) is not in
+* the text; reconstructed from the description.  The paper names no devices; names here are ours.
 *
 * Reconstruction, with ASSUMPTIONS marked A:
 *   Two data paths ("dual data path"), each = input transmission gate, storage

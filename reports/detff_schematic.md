@@ -75,7 +75,7 @@ Command: `.venv/bin/python bench/detff/run.py --tag final cells/sky130_iw_sc_hd_
 | tdetff_2 | ss | PASS PASS PASS PASS PASS | 262 | 275 | 214 | 275 |
 | tdetff_2 | ff | PASS PASS PASS PASS PASS | 94 | 107 | 99 | 107 |
 
-For comparison, the DETSFF paper reports 79 ps at gpdk 180 nm. In SKY130 the
+For comparison, the DETSFF paper reports 79 ps in the paper's 180 nm process. In SKY130 the
 falling-edge path is the slower one, because it waits for the clock inverter, and the hvt
 pull-ups are weak.
 
