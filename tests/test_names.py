@@ -1,0 +1,127 @@
+"""The project names no process, kit or simulator that is not installed (issue 12, "Names").
+
+Every tracked file (git ls-files) is searched for the names of foreign processes, kits,
+simulators and EDA vendors; a hit fails naming FILE:LINE.  Where the reference papers'
+processes are meant, the project writes "the paper's 180 nm process" (DETSFF paper,
+docs/references/000_*) and "the paper's 130 nm simulation" / "... process" (T_DETFF
+paper, docs/references/001_*).
+
+Not searched: docs/references/, the papers themselves and their index, copied verbatim by
+`make references` from ../shared/seeds (they name their own tools; they stay untouched).
+
+The names below are written with a "|" inside ("gp|dk"), removed before matching, so this
+file does not name them and is searched like every other file.  None of them is a name of
+what is installed under $PDK_ROOT (sky130A, sky130_fd_sc_hd(ll), ihp-sg13g2, asap7, ...)
+or a simulator the project runs (ngspice): test_names_are_not_installed checks that.
+"""
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from conftest import ROOT
+
+# (what it is, regex with "|" inside the name; the "|" is removed before compiling)
+FOREIGN = [
+    # processes and kits
+    ("process kit", r"gp|dk\d*"),               # also with its node number appended
+    ("process kit", r"free|pdk\d*"),
+    ("process kit", r"nan|gate"),
+    ("process kit", r"gf1|80(mcu)?"),
+    ("foundry", r"global ?foun|dries"),
+    ("foundry", r"ts|mc"),
+    ("foundry", r"u|mc"),
+    ("foundry", r"sm|ic"),
+    ("foundry", r"x-?f|ab"),
+    ("foundry", r"tower ?ja|zz"),
+    ("process kit", r"sky13|0b"),               # the kit here is sky130A only
+    ("model set", r"predictive technology mo|del"),
+    # simulators
+    ("simulator", r"h-?sp|ice"),
+    ("simulator", r"t-?sp|ice"),
+    ("simulator", r"p-?sp|ice"),
+    ("simulator", r"lt-?sp|ice"),
+    ("simulator", r"spec|tre"),
+    ("simulator", r"el|do"),
+    ("simulator", r"ta|nner"),
+    ("simulator", r"fine|sim"),
+    ("simulator", r"xy|ce"),
+    # EDA vendors and their tools
+    ("vendor", r"cad|ence"),
+    ("vendor", r"syn|opsys"),
+    ("vendor", r"men|tor"),
+    ("tool", r"virt|uoso"),
+    ("tool", r"cal|ibre"),
+    ("tool", r"prime ?t|ime"),
+    ("tool", r"silicon ?sm|art"),
+]
+
+# a name is a whole word: no letter/digit before it, no letter after (digits may follow: a node)
+PATTERN = re.compile("|".join(rf"(?<![a-z0-9_])(?:{rx.replace('|', '')})(?![a-z_])" for _, rx in FOREIGN),
+                     re.IGNORECASE)
+
+EXCLUDED = ("docs/references/",)
+
+# Files still naming a foreign process, with the change that is pending elsewhere.  Each is an
+# expected failure (strict: once the file is clean the test XPASSes and fails, so the entry is
+# removed here and the file joins the main test).
+PENDING = {
+    "scripts/datasheet.py": "its quote table of the papers (issue 12, being changed in scripts/datasheet.py)",
+    "reports/datasheet_detff.md": "written by scripts/datasheet.py (`make datasheet-report` after its quote table changes)",
+}
+
+
+def tracked_files() -> list[str]:
+    if not shutil.which("git") or not (ROOT / ".git").exists():
+        pytest.skip("not a git work tree: the tracked files are not known")
+    out = subprocess.run(["git", "ls-files", "-z"], cwd=ROOT, capture_output=True, check=True).stdout
+    return [f for f in out.decode().split("\0") if f and not f.startswith(EXCLUDED)]
+
+
+def hits(path: Path, rel: str) -> list[str]:
+    """FILE:LINE: name  -- text, for every foreign name in one file."""
+    try:
+        text = path.read_bytes().decode("utf-8", errors="replace")
+    except OSError:                      # tracked but deleted in the work tree
+        return []
+    return [f"{rel}:{n}: {m.group(0)!r}  -- {ln.strip()[:120]}"
+            for n, ln in enumerate(text.splitlines(), 1) for m in PATTERN.finditer(ln)]
+
+
+def test_no_foreign_names_in_tracked_files():
+    files = [f for f in tracked_files() if f not in PENDING]
+    assert len(files) > 50, files
+    bad = [h for f in files for h in hits(ROOT / f, f)]
+    assert not bad, "foreign process/kit/simulator names (write \"the paper's 180 nm process\" / " \
+                    "\"the paper's 130 nm simulation\" where a paper is meant):\n" + "\n".join(bad)
+
+
+@pytest.mark.parametrize("rel", sorted(PENDING))
+def test_no_foreign_names_pending(rel, request):
+    request.applymarker(pytest.mark.xfail(strict=True, reason=f"{rel}: {PENDING[rel]}"))
+    tracked_files()
+    bad = hits(ROOT / rel, rel)
+    assert not bad, "\n".join(bad)
+
+
+def test_scanner_finds_a_planted_name(tmp_path):
+    word = "gp|dk".replace("|", "")
+    f = tmp_path / "x.sp"
+    f.write_text(f"* fine: L = 180 nm in SKY130, the paper's 180 nm process\n"
+                 f"* bad: {word}180 and {word.upper()} 45\n* sky130A, asap7, ihp-sg13g2, ngspice\n")
+    assert [h.split(": ")[0] for h in hits(f, "x.sp")] == ["x.sp:2", "x.sp:2"]
+
+
+def test_names_are_not_installed():
+    """The list names nothing installed: no kit or library under $PDK_ROOT, no tool the project runs."""
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    installed = {"sky130A", "sky130_fd_sc_hd", "sky130_fd_sc_hdll", "ihp-sg13g2", "asap7", "skywater-pdk",
+                 "ngspice", "magic", "netgen", "klayout", "openroad", "yosys", "iverilog", "sta"}
+    if root.is_dir():
+        installed |= {p.name for p in root.iterdir()}
+        installed |= {p.name for p in root.glob("*/libs.ref/*")}
+    wrong = sorted(n for n in installed if PATTERN.search(n))
+    assert not wrong, f"the forbidden list matches installed names: {wrong}"
