@@ -2,7 +2,9 @@
 """Benchmark the generator: time per cell and for the library, area beside the kit's cell.
 
 Usage: bench.py [--out reports/area.md] [--repeat 3]   (make bench)
-The kit's areas are read from its LEF under $PDK_ROOT at run time.
+The kit's areas are read from its LEF under $PDK_ROOT at run time.  The figures (area ratio and
+generation time per cell, the library's time) also go to reports/figures/area.json, which the
+targets in targets.toml are checked against (itemweave unmet).
 """
 from __future__ import annotations
 
@@ -19,6 +21,7 @@ sys.path.insert(0, str(ROOT))
 
 from itemweave.build import generate  # noqa: E402
 from itemweave.netlist import check_library_rules, read_spice  # noqa: E402
+from itemweave.targets import record  # noqa: E402
 
 # our function name -> the kit's name for the same function, where they differ
 KIT_NAME = {"aoi21": "a21oi", "dlxtp": "dlxtp", "detsff": "dfxtp", "tdetff": "dfxtp"}
@@ -41,6 +44,7 @@ def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--out", default=str(ROOT / "reports" / "area.md"))
     ap.add_argument("--repeat", type=int, default=3)
+    ap.add_argument("--figures", default=str(ROOT / "reports" / "figures"), help="where area.json goes")
     a = ap.parse_args()
     files = sorted((ROOT / "cells").glob("*.sp"))
     kit = kit_sizes()
@@ -76,7 +80,18 @@ def main() -> int:
                      f"{f'{area / ka:.2f}' if ka else '-'} |")
     lines += ["", f"Whole library ({len(rows)} cells): {total:.2f} s CPU for generation."]
     Path(a.out).write_text("\n".join(lines) + "\n")
-    print(f"wrote {a.out}; library {total:.2f} s")
+    figs = [{"figure": "lib_gen_seconds", "item": "library", "value": round(total, 3),
+             "text": f"{len(rows)} cells, CPU time, one core"}]
+    for name, ndev, w, area, t, kname, ks in rows:
+        ka = ks[0] * ks[1] if ks else None
+        short = kname.replace("sky130_fd_sc_hd__", "")
+        figs.append({"figure": "area_ratio", "item": name, "value": round(area / ka, 3) if ka else None,
+                     "text": f"{area:.2f} um2 vs {short} {ka:.2f} um2" if ka else "",
+                     "fault": "" if ka else f"no kit cell {short} to compare with"})
+        figs.append({"figure": "gen_seconds", "item": name, "value": round(t, 4),
+                     "text": f"{ndev} devices, median CPU time of {a.repeat}"})
+    f = record("area", figs, note=f"scripts/bench.py --repeat {a.repeat} (make bench)", folder=Path(a.figures))
+    print(f"wrote {a.out}, {f}; library {total:.2f} s")
     return 0
 
 

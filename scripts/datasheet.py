@@ -35,6 +35,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from itemweave.targets import limit, record  # noqa: E402
 from itemweave.verify import detff as B  # noqa: E402
 
 OUT = ROOT / "build" / "datasheet"
@@ -288,8 +289,9 @@ def ps(x):
     return "–" if x is None else f"{x * 1e12:.0f}"
 
 
-# targets of issue 6 against dfxtp_1 (ratio = ours / dfxtp_1 must be at most the limit)
-TARGETS = {"area": 1.0, "leakage": 0.5, "energy": 0.6, "clkq": 1.2}
+# issue 6's targets against dfxtp_1 (ratio = ours / dfxtp_1 must be at most the limit): their limits
+# live in targets.toml; the figures measured here go to reports/figures/datasheet_detff.json
+TARGET_IDS = {"area": "detff-area", "leakage": "detff-leakage", "energy": "detff-energy", "clkq": "detff-clkq"}
 
 
 def devices(netlist: Path, cell: str) -> dict:
@@ -636,7 +638,9 @@ def report(res: dict) -> str:
           "These are the papers' own numbers, in other processes and under other conditions, quoted from the text "
           "files. They were **not measured here**.", "",
           "| source (file:line) | quoted text | conditions |", "|---|---|---|"]
-    q = [("detsff", "verified at gpdk 180nm", "DETSFF paper: process"),
+    # (paper, a phrase that finds the line, conditions[, our words instead of the line where it names the
+    # paper's own process or simulator: the project names no process or tool that is not on this machine])
+    q = [("detsff", "designed DETFF is verified at", "DETSFF paper: process", "the paper's 180 nm process, 1.8 V"),
          ("detsff", "Clock Frequency", "DETSFF: clock (DET), i.e. 1.6 Gb/s"),
          ("detsff", "Nominal Conditions", "DETSFF"),
          ("detsff", "1 00001011", "DETSFF power, set 1"),
@@ -647,8 +651,9 @@ def report(res: dict) -> str:
          ("detsff", "15 79 26.02", "DETSFF: transistors, delay (ps), power, PDP (fJ)"),
          ("detsff", "equal to 25 ps and 7 ps", "DETSFF setup / hold"),
          ("detsff", "The area of the designed layout", "DETSFF layout area (µm²)"),
-         ("tdetff", "130nm CMOS process", "T_DETFF: process"),
-         ("tdetff", "1.2 V supply voltage", "T_DETFF: supply"),
+         ("tdetff", "The simulation are carried at", "T_DETFF: process", "the paper's 130 nm simulation"),
+         ("tdetff", "1.2 V supply voltage", "T_DETFF: supply",
+          "the paper's simulation at 1.2 V supply and room temperature"),
          ("tdetff", "100fF is used as load", "T_DETFF: load"),
          ("tdetff", "Clock frequency used in the proposed", "T_DETFF: clock 100 MHz"),
          ("tdetff", "Number Of Transistors 22 38 18", "CDE-FF / ASRD-FF / **T_DETFF**"),
@@ -659,10 +664,11 @@ def report(res: dict) -> str:
          ("tdetff", "20.03 10.57 6.30", "α = 0 %, all 0s"),
          ("tdetff", "20.036 9.52 6.01", "α = 0 %, all 1s"),
          ("tdetff", ") 6.875 13.987 6.80", "area (µm²): CDE-FF / ASRD-FF / **T_DETFF**")]
-    for key, needle, cond in q:
+    for key, needle, cond, *ours in q:
         n, text = quote(REF[key], needle)
-        L.append(f"| `{REF[key]}:{n}` | {text.replace('|', '/')} | {cond} |")
-    L += ["", "The DETSFF paper measures at an 800 MHz clock and 1.6 Gb/s, twice our data rate, in gpdk 180 nm. "
+        shown = f"(in our words) {ours[0]}" if ours else text.replace('|', '/')
+        L.append(f"| `{REF[key]}:{n}` | {shown} | {cond} |")
+    L += ["", "The DETSFF paper measures at an 800 MHz clock and 1.6 Gb/s, twice our data rate, in the paper's 180 nm process. "
           "The T_DETFF paper uses 100 MHz, 1.2 V and a 100 fF load. Neither paper says how power was "
           "integrated or what drives the inputs.", ""]
 
@@ -773,8 +779,10 @@ def operating_range(res: dict, get) -> list[str]:
 
 
 def targets(res: dict, get) -> list[str]:
-    """## Targets: issue 6's limits against dfxtp_1, computed from the results."""
-    lim = TARGETS
+    """## Targets: issue 6's limits (targets.toml) against dfxtp_1, computed from the results; the
+    figures are recorded in reports/figures/datasheet_detff.json for the unmet list."""
+    lim = {k: limit(tid).max for k, tid in TARGET_IDS.items()}
+    figs: list[dict] = []
 
     def area(lab):
         p = res["prep"]["dfxtp_1" if lab.startswith("dfxtp_1") else lab]
@@ -811,6 +819,8 @@ def targets(res: dict, get) -> list[str]:
         a, ra, rn = area(c), area(KIT_LAY), area(KIT_NET)
         ok = a <= lim["area"] * ra
         met[c]["area"] = ok
+        figs.append({"figure": "area", "item": c, "value": round(a / ra, 4),
+                     "text": f"{a:.2f} um2 vs {ra:.2f} um2"})
         rows.append([c, f"area ≤ {lim['area']:g} ×", "", f"{a:.2f} µm²", f"{ra:.2f} µm²", f"{a / ra:.2f}",
                      f"{a / rn:.2f}", ok])
         # leakage, worst state per corner
@@ -821,6 +831,8 @@ def targets(res: dict, get) -> list[str]:
             if o is None or kl is None:
                 okc = False
                 rows.append([c, f"leakage ≤ {lim['leakage']:g} × in every state", cn, "ERROR", "", "–", "–", False])
+                figs.append({"figure": "leakage", "item": f"{c} {cn}", "value": None,
+                             "fault": "the leakage bench failed (see the report)"})
                 continue
             st = max(o, key=lambda k: o[k][0] / kl[k][0])
             r = o[st][0] / kl[st][0]
@@ -828,6 +840,10 @@ def targets(res: dict, get) -> list[str]:
             ok = r <= lim["leakage"] and not qlost
             stn = max(o, key=lambda k: o[k][0] / kn[k][0]) if kn else None
             okc &= ok
+            figs.append({"figure": "leakage", "item": f"{c} {cn}", "value": round(r, 4),
+                         "text": f"{o[st][0] * sc:.3g} {unit} vs {kl[st][0] * sc:.3g} {unit}, "
+                                 f"state CLK D Q = {''.join(map(str, st))}",
+                         "fault": ("Q lost in " + ", ".join("".join(map(str, k)) for k in qlost)) if qlost else ""})
             rows.append([c, f"leakage ≤ {lim['leakage']:g} × in every state", cn,
                          f"{o[st][0] * sc:.3g} {unit} ({''.join(map(str, st))})",
                          f"{kl[st][0] * sc:.3g} {unit}", f"{r:.2f}",
@@ -839,10 +855,14 @@ def targets(res: dict, get) -> list[str]:
         if o is None or kl is None:
             met[c]["energy"] = False
             rows.append([c, f"energy/bit ≤ {lim['energy']:g} ×", "tt", "ERROR", "", "–", "–", False])
+            figs.append({"figure": "energy", "item": c, "value": None,
+                         "fault": "the capture bench failed (see the report)"})
         else:
             s = max(o, key=lambda k: o[k] / kl[k])
             r = o[s] / kl[s]
             met[c]["energy"] = r <= lim["energy"]
+            figs.append({"figure": "energy", "item": c, "value": round(r, 4),
+                         "text": f"{o[s] * 1e15:.1f} fJ vs {kl[s] * 1e15:.1f} fJ, tt, data set {s}"})
             sn = max(o, key=lambda k: o[k] / kn[k]) if kn else None
             rows.append([c, f"energy/bit ≤ {lim['energy']:g} ×", f"tt, set {s}", f"{o[s] * 1e15:.1f} fJ",
                          f"{kl[s] * 1e15:.1f} fJ", f"{r:.2f}",
@@ -855,6 +875,9 @@ def targets(res: dict, get) -> list[str]:
             r = rat(o, kl)
             ok = r is not None and r <= lim["clkq"] and not fails
             okc &= ok
+            figs.append({"figure": "clkq", "item": f"{c} {cn}", "value": None if r is None else round(r, 4),
+                         "text": f"{ps(o)} ps vs {ps(kl)} ps",
+                         "fault": "fails acceptance" if fails else ("not measured" if r is None else "")})
             ref_note = ""
             rl = cap(KIT_LAY, cn)
             if rl and any(s["fails"] for s in rl):
@@ -887,6 +910,7 @@ def targets(res: dict, get) -> list[str]:
         L.append(f"- **{c}** meets {', '.join(yes) if yes else 'none of the targets'}; "
                  f"does not meet {', '.join(no) if no else 'none'}.")
     L.append("")
+    record("datasheet_detff", figs, note="scripts/datasheet.py (make datasheet)")
     return L
 
 

@@ -350,12 +350,13 @@ def _tag(corner: str, gmin: float, analysis: str) -> str:
 
 
 def write_deck(insts: list[Inst], states_for: dict, work: Path, corners=tuple(CORNERS),
-               gmin: float = GMIN, gmin_check=GMIN_CHECK, gmin_default: float | None = GMIN_DEFAULT, threads: int = 2) -> Path:
+               gmin: float = GMIN, gmin_check=GMIN_CHECK, gmin_default: float | None = GMIN_DEFAULT) -> Path:
     """The corner netlists and the driver deck that runs them all in one ngspice process."""
     work.mkdir(parents=True, exist_ok=True)
-    (work / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    # one thread: ngspice's second OpenMP thread spins and takes a core from the other runs
+    (work / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     ctl = ["* leakage driver: one ngspice process, every corner, every gmin", ".control",
-           f"set num_threads={threads}", "set filetype=ascii"]
+           "set num_threads=1", "set filetype=ascii"]
     for c in corners:
         (work / f"leak_{c}.cir").write_text(_corner_netlist(insts, c, states_for))
         ctl.append(f"source leak_{c}.cir")
@@ -464,8 +465,7 @@ def cell_function(sp: Path):
 
 
 def simulate(preps: list[Prepared], cells: list[Path], work: Path, corners=tuple(CORNERS), gmin: float = GMIN,
-             gmin_check=GMIN_CHECK, gmin_default: float | None = GMIN_DEFAULT,
-             threads: int = 2) -> tuple[list[Point], dict, int, str, dict]:
+             gmin_check=GMIN_CHECK, gmin_default: float | None = GMIN_DEFAULT) -> tuple[list[Point], dict, int, str, dict]:
     cell_states = {}
     states_for = {}
     for sp in cells:
@@ -476,10 +476,10 @@ def simulate(preps: list[Prepared], cells: list[Path], work: Path, corners=tuple
             for s in per[c]:
                 states_for.setdefault((Path(sp).stem, s.name), {})[c] = s
     insts = instances(preps, cell_states)
-    deck = write_deck(insts, states_for, work, corners, gmin, gmin_check, gmin_default, threads)
+    deck = write_deck(insts, states_for, work, corners, gmin, gmin_check, gmin_default)
     for f in work.glob("*.raw"):
         f.unlink()
-    log = run([need("ngspice"), "-b", deck.name], work, timeout=3600)
+    log = run([need("ngspice"), "-b", deck.name], work, timeout=3600)   # hang guard: the deck runs in minutes
     if re.search(r"(?i)\berror\b|could not find a valid modelname|singular matrix|timestep too small", log):
         bad = [l for l in log.splitlines() if re.search(r"(?i)error|valid modelname|singular|timestep too", l)]
         raise ToolError(f"ngspice reported: {bad[:3]} (see {work}/ngspice.log)")
@@ -502,7 +502,7 @@ def leakage(cells: list[Path], out: Path, corners=tuple(CORNERS), jobs: int = 1,
     if bad:
         raise LeakageError("LVS does not match: " + "; ".join(f"{p.cell}: {p.lvs_reason}" for p in bad))
     pts, cell_states, n, deck, ref = simulate(preps, cells, Path(out) / "sim", list(corners), gmin, gmin_check,
-                                         gmin_default, threads=max(1, min(jobs, 2)))
+                                         gmin_default)
     t2 = time.monotonic()
     states_names = {b: [s.name for s in ss] for b, ss in cell_states.items()}
     stored = {b: [s.name for s in ss if s.stored] for b, ss in cell_states.items()}
