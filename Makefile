@@ -7,7 +7,7 @@ PY     := $(VENV)/bin/python
 IW     := $(VENV)/bin/itemweave
 JOBS   ?= $(shell nproc)
 
-.PHONY: lib test deps template references clean fuzz bench
+.PHONY: lib test deps template references clean fuzz bench unmet release
 
 # Create the venv and install what is missing (networkx; klayout and pytest for checking).
 $(VENV)/.installed: pyproject.toml
@@ -35,6 +35,14 @@ bench: deps
 
 test: deps
 	IW=$(IW) PY=$(PY) JOBS=$(JOBS) bash scripts/test_stages.sh
+
+# The figures not yet met (targets.toml against reports/figures/*.json) -> reports/unmet.md
+unmet: deps
+	$(IW) unmet --write
+
+# Bump the version and tag it; refused, one line per row, while reports/unmet.md holds a row.
+release: deps
+	$(IW) release
 
 # Re-read the cell template (well, implant, rail edges, tracks) from the kit into the rule table.
 template: deps

@@ -79,7 +79,7 @@ class Row:
     def measured(self) -> str:
         if self.value is None:
             return self.fault or "not measured"
-        v = f"{self.value:.3g}" + (f" {self.target.unit}" if self.target.unit else "")
+        v = f"{self.value:.4g}" + (f" {self.target.unit}" if self.target.unit else "")
         extra = "; ".join(x for x in (self.text, self.fault) if x)
         return v + (f" ({extra})" if extra else "")
 

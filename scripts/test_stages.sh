@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
 # `make test`: build the cells, the leakage assertion, the characterization, then the test suite; each stage timed,
-# the times printed at the end. Exit non-zero when any stage fails.
+# the times printed at the end, then the list of figures not yet met (UNMET: n and its rows), whatever the result.
+# Exit non-zero when any stage fails.
 set -u
 IW=${IW:-.venv/bin/itemweave}
 PY=${PY:-.venv/bin/python}
@@ -18,13 +19,21 @@ stage() {
 rc=0
 stage "build cells" "$IW" build cells || rc=1
 # the leakage assertion of `make leakage`, its report written under build/ (make test changes no tracked file)
-stage "leakage (scripts/leakage.py)" "$PY" scripts/leakage.py -j "$JOBS" --build build/leakage --out build/leakage/leakage.md || rc=1
+# (in this run's own folder: a `make leakage` or another `make test` at the same time writes elsewhere)
+RUN=build/runs/test-$$
+rm -rf "$RUN"
+stage "leakage (scripts/leakage.py)" "$PY" scripts/leakage.py -j "$JOBS" --build "$RUN/leakage" --out "$RUN/leakage/leakage.md" || rc=1
 # is lib/ current? provenance keys of every characterization job + sampled re-simulation
 # (itemweave/charlib/regen.py; `make liberty-regen` is the full re-characterization)
 stage "liberty check (itemweave liberty --check -j $JOBS)" "$IW" liberty --check --jobs "$JOBS" --out lib || rc=1
 stage "test suite (pytest -n $JOBS)" "$PY" -m pytest -n "$JOBS" -q tests || rc=1
+# reports/unmet.md must be the list computed now from targets.toml and reports/figures/*.json
+stage "unmet list current (itemweave unmet --check)" "$IW" unmet --check >/dev/null || rc=1
 echo "== stage times"
 for i in "${!NAMES[@]}"; do
     printf '  %-32s %5d s  %s\n' "${NAMES[$i]}" "${TIMES[$i]}" "$([ "${RCS[$i]}" = 0 ] && echo ok || echo FAILED)"
 done
+# the figures not yet met, at the very end of every run, pass or fail (reports/unmet.md)
+echo "== figures not yet met (targets.toml; reports/unmet.md; make release refuses while any is listed)"
+"$IW" unmet || rc=1
 exit $rc

@@ -1,0 +1,21 @@
+# Test targets (tests/test_targets.py): one figure limited on each side, one from above only.
+[source.bench]
+command = "make nothing"
+report = "reports/nothing.md"
+
+[[target]]
+id = "speed"
+what = "a figure limited from above"
+source = "bench"
+figure = "seconds"
+unit = "s"
+max = 1.0
+
+[[target]]
+id = "window"
+what = "a figure limited on both sides"
+source = "bench"
+figure = "ratio"
+unit = "x"
+min = 0.5
+max = 2.0

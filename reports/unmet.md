@@ -1,0 +1,29 @@
+# Figures not yet met
+
+Written by `itemweave unmet --write` (`make unmet`) from `targets.toml` (the targets) and `reports/figures/*.json` (what the measuring commands measured). Do not edit by hand: a row leaves this list only when its command measures the figure inside its limit. `make test` prints this list at its end; `make release` refuses while it holds a row.
+
+UNMET: 21 of 34 measured items
+
+| target | item | measured | limit | what | issue | command | report |
+|---|---|---|---|---|---|---|---|
+| cell-area | aoi21_1 | 1.5 x (7.51 um2 vs a21oi_1 5.00 um2) | <= 1 x | cell area / the kit's cell of the same function and drive (kit LEF SIZE) | 12 (issue 3 aimed at 1.1x) | `make bench` | reports/area.md |
+| cell-area | buf_1 | 1.667 x (6.26 um2 vs buf_1 3.75 um2) | <= 1 x | cell area / the kit's cell of the same function and drive (kit LEF SIZE) | 12 (issue 3 aimed at 1.1x) | `make bench` | reports/area.md |
+| cell-area | detsff_1 | 1.375 x (27.53 um2 vs dfxtp_1 20.02 um2) | <= 1 x | cell area / the kit's cell of the same function and drive (kit LEF SIZE) | 12 (issue 3 aimed at 1.1x) | `make bench` | reports/area.md |
+| cell-area | detsff_2 | 1.412 x (30.03 um2 vs dfxtp_2 21.27 um2) | <= 1 x | cell area / the kit's cell of the same function and drive (kit LEF SIZE) | 12 (issue 3 aimed at 1.1x) | `make bench` | reports/area.md |
+| cell-area | dlxtp_1 | 1.333 x (20.02 um2 vs dlxtp_1 15.01 um2) | <= 1 x | cell area / the kit's cell of the same function and drive (kit LEF SIZE) | 12 (issue 3 aimed at 1.1x) | `make bench` | reports/area.md |
+| cell-area | inv_2 | 1.667 x (6.26 um2 vs inv_2 3.75 um2) | <= 1 x | cell area / the kit's cell of the same function and drive (kit LEF SIZE) | 12 (issue 3 aimed at 1.1x) | `make bench` | reports/area.md |
+| cell-area | inv_4 | 1.6 x (10.01 um2 vs inv_4 6.26 um2) | <= 1 x | cell area / the kit's cell of the same function and drive (kit LEF SIZE) | 12 (issue 3 aimed at 1.1x) | `make bench` | reports/area.md |
+| cell-area | mux2i_1 | 1.375 x (13.76 um2 vs mux2i_1 10.01 um2) | <= 1 x | cell area / the kit's cell of the same function and drive (kit LEF SIZE) | 12 (issue 3 aimed at 1.1x) | `make bench` | reports/area.md |
+| cell-area | nand2_1 | 1.667 x (6.26 um2 vs nand2_1 3.75 um2) | <= 1 x | cell area / the kit's cell of the same function and drive (kit LEF SIZE) | 12 (issue 3 aimed at 1.1x) | `make bench` | reports/area.md |
+| cell-area | nand3_1 | 1.5 x (7.51 um2 vs nand3_1 5.00 um2) | <= 1 x | cell area / the kit's cell of the same function and drive (kit LEF SIZE) | 12 (issue 3 aimed at 1.1x) | `make bench` | reports/area.md |
+| cell-area | nor2_1 | 1.667 x (6.26 um2 vs nor2_1 3.75 um2) | <= 1 x | cell area / the kit's cell of the same function and drive (kit LEF SIZE) | 12 (issue 3 aimed at 1.1x) | `make bench` | reports/area.md |
+| cell-area | tdetff_1 | 1.75 x (35.03 um2 vs dfxtp_1 20.02 um2) | <= 1 x | cell area / the kit's cell of the same function and drive (kit LEF SIZE) | 12 (issue 3 aimed at 1.1x) | `make bench` | reports/area.md |
+| cell-area | tdetff_2 | 1.412 x (30.03 um2 vs dfxtp_2 21.27 um2) | <= 1 x | cell area / the kit's cell of the same function and drive (kit LEF SIZE) | 12 (issue 3 aimed at 1.1x) | `make bench` | reports/area.md |
+| gen-time | detsff_2 | 2.013 s (17 devices, median CPU time of 3) | <= 1 s | generation time of one cell, median CPU time of 3 runs on one core | 3 | `make bench` | reports/area.md |
+| gen-time | tdetff_1 | 7.152 s (18 devices, median CPU time of 3) | <= 1 s | generation time of one cell, median CPU time of 3 runs on one core | 3 | `make bench` | reports/area.md |
+| gen-time | tdetff_2 | 1.651 s (18 devices, median CPU time of 3) | <= 1 s | generation time of one cell, median CPU time of 3 runs on one core | 3 | `make bench` | reports/area.md |
+| detff-area | - | not measured | <= 1 x | dual-edge flop area / dfxtp_1 | 6 | `make datasheet` | reports/datasheet_detff.md |
+| detff-leakage | - | not measured | <= 0.5 x | dual-edge flop leakage / dfxtp_1 in its worst static state (tt 25 C, ff 125 C), Q kept | 6 | `make datasheet` | reports/datasheet_detff.md |
+| detff-energy | - | not measured | <= 0.6 x | dual-edge flop energy per captured bit / dfxtp_1 at the same data rate, worst data set, tt | 6 | `make datasheet` | reports/datasheet_detff.md |
+| detff-clkq | - | not measured | <= 1.2 x | dual-edge flop worst CLK-to-Q / dfxtp_1 per corner, acceptance passed | 6 | `make datasheet` | reports/datasheet_detff.md |
+| char-time-2cpus | - | not measured | <= 900 s | characterization of the whole library at every corner, cold cache, 2 workers on 2 CPUs, wall time | 5 | `make liberty-bench` | reports/characterization.md |
