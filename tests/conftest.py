@@ -4,12 +4,79 @@ from pathlib import Path
 
 import pytest
 
+from itemweave.verify.tools import ToolError, need, pdk_root
+
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "tests"
 
+# The tools and the kit are part of the test environment: a test that needs one that is missing
+# FAILS with one line naming it, never passes quietly.  Tools the suite uses: magic, netgen, ngspice
+# (with vvp: iverilog's runtime), klayout, openroad, sta, yosys, iverilog.
 
-def have_tools(*names):
-    return all(shutil.which(n) for n in names) and (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A").is_dir()
+
+def _missing(message: str):
+    pytest.fail(message, pytrace=False)
+
+
+def _on_path(name: str) -> bool:
+    try:
+        need(name)
+    except ToolError:
+        return False
+    return True
+
+
+def require_kit(*files) -> Path:
+    """$PDK_ROOT (default /opt/pdk) holds the sky130A kit and each of `files` (a path, absolute or
+    relative to $PDK_ROOT/sky130A, or a function returning one, e.g. tools.kit_gds).  Returns
+    $PDK_ROOT; otherwise fails the calling test with 'missing kit: ...' / 'missing kit file: PATH'."""
+    try:
+        root, problem = pdk_root(), None
+    except ToolError as exc:
+        problem = str(exc)
+    if problem:   # failed outside the except block: one line, no chained traceback
+        _missing(f"missing kit: {problem}")
+    for f in files:
+        p = root / "sky130A" / Path(f() if callable(f) else f)
+        if not p.is_file():
+            _missing(f"missing kit file: {p}")
+    return root
+
+
+def require_tools(*names: str, kit: bool = True) -> None:
+    """Every tool in `names` is on PATH (itemweave.verify.tools.need) and, with `kit`, the kit is
+    there (require_kit); otherwise the calling test fails with
+    'missing tool: NAME (not on PATH)' (the first one missing)."""
+    for name in names:
+        if not _on_path(name):
+            _missing(f"missing tool: {name} (not on PATH)")
+    if kit:
+        require_kit()
+
+
+def flow_home() -> Path:
+    return Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+
+
+def require_flow(*files) -> Path:
+    """OpenROAD-flow-scripts in $FLOW_HOME (default /opt/orfs/flow: its Makefile) and each of
+    `files` (relative to $FLOW_HOME or absolute); otherwise 'missing flow: ...' / 'missing flow file: PATH'."""
+    home = flow_home()
+    if not (home / "Makefile").is_file():
+        _missing(f"missing flow: {home / 'Makefile'} (ORFS, $FLOW_HOME)")
+    for f in files:
+        p = home / f
+        if not p.is_file():
+            _missing(f"missing flow file: {p}")
+    return home
+
+
+def require_file(path, hint: str = "") -> Path:
+    """A file the project makes (e.g. lib/*.lef by `make lib`) is there; otherwise 'missing file: PATH (HINT)'."""
+    p = Path(path)
+    if not p.is_file():
+        _missing(f"missing file: {p}" + (f" ({hint})" if hint else ""))
+    return p
 
 
 @pytest.fixture

@@ -6,13 +6,17 @@ from pathlib import Path
 
 import pytest
 
-from conftest import ROOT, have_tools
+from conftest import ROOT, require_tools
 from fuzzgates import write
 from itemweave.build import build
 
-pytestmark = pytest.mark.skipif(not have_tools("magic", "klayout", "netgen"), reason="EDA tools not installed")
 CELLS = sorted((ROOT / "cells").glob("*.sp"))
 FUZZ_SEEDS = [1, 3, 7, 11, 19, 23, 29, 42]
+
+
+@pytest.fixture(autouse=True)
+def _tools():
+    require_tools("magic", "klayout", "netgen", "ngspice", "iverilog", "vvp")
 
 
 def _signoff(sp: Path, work: Path):

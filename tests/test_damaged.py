@@ -8,14 +8,17 @@ from pathlib import Path
 
 import pytest
 
-from conftest import ROOT, have_tools
+from conftest import ROOT, require_tools
 from itemweave.build import build
 from itemweave.verify import damage
 
-pytestmark = pytest.mark.skipif(not have_tools("magic", "klayout", "netgen", "ngspice", "iverilog"),
-                                reason="EDA tools not installed")
 CASES = json.loads((Path(__file__).parent / "cases" / "damaged" / "cases.json").read_text())["cases"]
 LAYERS = {"li1": damage.LI1, "met1": damage.MET1}
+
+
+@pytest.fixture(autouse=True)
+def _tools():
+    require_tools("magic", "klayout", "netgen", "ngspice", "iverilog", "vvp")
 
 
 def _checks(gds: Path, name: str, sp: Path, wanted: list[str], work: Path) -> dict:

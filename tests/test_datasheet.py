@@ -9,10 +9,9 @@ from pathlib import Path
 
 import pytest
 
-from conftest import ROOT, have_tools
+from conftest import ROOT, require_tools
 from itemweave.verify import detff as B
 
-TOOLS = have_tools("magic", "netgen", "ngspice")
 CELL = "sky130_iw_sc_hd__detsff_1"
 SP = ROOT / "cells" / f"{CELL}.sp"
 QUICK_SETS = ["01010101", "00011010"]
@@ -45,8 +44,8 @@ def _extracted(gds: Path, work: Path, tag: str) -> B.Dut:
     return B.Dut.from_file(tag, pex, CELL)
 
 
-@pytest.mark.skipif(not TOOLS, reason="magic / netgen / ngspice or the kit missing")
 def test_detsff_1_extracted_captures_at_tt(work):
+    require_tools("magic", "netgen", "ngspice")
     from test_postsim import built
     gds, _ = built(SP)
     res = B.capture_run(_extracted(gds, work, "pex"), "tt", QUICK_SETS, work / "capture", reps=1)
@@ -55,8 +54,8 @@ def test_detsff_1_extracted_captures_at_tt(work):
         assert r["delays"], "Q never toggled"
 
 
-@pytest.mark.skipif(not TOOLS, reason="magic / netgen / ngspice or the kit missing")
 def test_detsff_1_x1_cut_fails_lvs_and_capture(work):
+    require_tools("magic", "netgen", "ngspice")
     from itemweave.verify.lvs import lvs
     from test_postsim import built
     gds, _ = built(SP)

@@ -1,11 +1,14 @@
 """Frames of 1, 2, 4 sites are DRC clean beside kit cells, with both decks; a planted fault is caught by both."""
 import pytest
 
-from conftest import have_tools
+from conftest import require_tools
 from itemweave.frame import frame
 from itemweave.writers.gds import write_gds
 
-pytestmark = pytest.mark.skipif(not have_tools("magic", "klayout"), reason="magic/klayout/PDK not installed")
+
+@pytest.fixture(autouse=True)
+def _tools():
+    require_tools("magic", "klayout")
 
 
 @pytest.mark.parametrize("kind", ["sandwich", "array"])

@@ -5,13 +5,17 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, require_kit
 from test_postsim import built
 from itemweave.verify.kitxor import kit_xor
 from itemweave.verify.tools import kit_gds
 
-pytestmark = pytest.mark.skipif(not kit_gds().is_file(), reason="kit GDS not installed")
 CELLS = sorted((ROOT / "cells").glob("*.sp"))
+
+
+@pytest.fixture(autouse=True)
+def _tools():
+    require_kit(kit_gds)
 
 
 def _fake(kit_cell: str, out: Path, name: str, trans=kdb.Trans.R0, damage=False) -> Path:

@@ -17,9 +17,8 @@ from pathlib import Path
 
 import pytest
 
-from conftest import BUILD, ROOT, have_tools
+from conftest import BUILD, ROOT, require_tools
 
-TOOLS = have_tools("magic", "netgen", "ngspice")
 HVTP = (78, 44)
 NWELL, DIFF = (64, 20), (65, 20)
 CELL = ROOT / "cells" / "sky130_iw_sc_hd__nand2_1.sp"
@@ -58,9 +57,9 @@ def _models(spice: Path) -> set[str]:
     return {t for t in spice.read_text().split() if t.startswith("sky130_fd_pr__")}
 
 
-@pytest.mark.skipif(not TOOLS, reason="magic/netgen/ngspice or the kit missing")
 @pytest.mark.parametrize("case", ["svt_relabelled_hvt", "hvt_relabelled_svt"])
 def test_relabelled_threshold_fails_lvs(case, work):
+    require_tools("magic", "netgen", "ngspice")
     from itemweave.build import build
     from itemweave.verify.lvs import extract, lvs
     t0 = time.monotonic()
@@ -84,8 +83,8 @@ def test_relabelled_threshold_fails_lvs(case, work):
     _times(f"{case}: {time.monotonic() - t0:.1f} s ({reason})")
 
 
-@pytest.mark.skipif(not TOOLS, reason="magic/netgen/ngspice or the kit missing")
 def test_hvt_leaks_less_than_svt(work):
+    require_tools("magic", "netgen", "ngspice")
     from itemweave.verify import leakage as L
     cells = [ROOT / "cells" / f"sky130_iw_sc_hd__{c}.sp" for c in SUBSET]
     t0 = time.monotonic()

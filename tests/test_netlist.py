@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import require_kit
 from itemweave.netlist import (Device, NetlistError, Subckt,
                                check_library_rules, read_spice)
 
@@ -200,12 +201,8 @@ def test_cell(path):
 
 # ----------------------------------------------------------- the kit's spice
 
-kit = pytest.mark.skipif(not KIT_SPICE.is_file(),
-                         reason=f"kit spice not found: {KIT_SPICE}")
-
-
-@kit
 def test_kit_inv_1():
+    require_kit(KIT_SPICE)
     sub = read_spice(KIT_SPICE, "sky130_fd_sc_hd__inv_1")
     assert sub.ports == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
     by_pol = {d.polarity: d for d in sub.devices}
@@ -214,8 +211,8 @@ def test_kit_inv_1():
     assert by_pol["n"].b == "VNB" and by_pol["p"].b == "VPB"
 
 
-@kit
 def test_kit_dfxtp_1():
+    require_kit(KIT_SPICE)
     sub = read_spice(KIT_SPICE, "sky130_fd_sc_hd__dfxtp_1")
     assert sub.ports == ["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"]
     assert len(sub.devices) == 24

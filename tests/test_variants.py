@@ -3,12 +3,16 @@
 schematic: DRC (both decks, both contexts), LVS, post-layout simulation, kit XOR."""
 import pytest
 
-from conftest import ROOT, have_tools
+from conftest import ROOT, require_tools
 from itemweave.build import build
 
-pytestmark = pytest.mark.skipif(not have_tools("magic", "klayout", "netgen", "ngspice"), reason="tools missing")
 CELLS = ["inv_1", "nand2_1", "aoi21_1", "dlxtp_1", "tdetff_1"]
 VARIANTS = {"svt": dict(pullup_vt="svt"), "lp": dict(nmos_l=180, select="all")}
+
+
+@pytest.fixture(autouse=True)
+def _tools():
+    require_tools("magic", "klayout", "netgen", "ngspice", "iverilog", "vvp")
 
 
 @pytest.mark.parametrize("variant", sorted(VARIANTS))

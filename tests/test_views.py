@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import BUILD, ROOT, have_tools
+from conftest import BUILD, ROOT, require_flow, require_tools
 from itemweave.netlist import read_spice
 from itemweave.views import write_views
 from itemweave.views.function import (FunctionError, check_combinational, check_sequential,
@@ -267,15 +267,9 @@ def test_lef_pins_match_verilog_ports(views):
             assert m.pins[p].direction == "INPUT"
 
 
-needs_iverilog = pytest.mark.skipif(not shutil.which("iverilog"), reason="iverilog not installed")
-needs_yosys = pytest.mark.skipif(not shutil.which("yosys"), reason="yosys not installed")
-needs_openroad = pytest.mark.skipif(not (shutil.which("openroad") and TLEF.is_file()),
-                                    reason="openroad / ORFS platform not installed")
-
-
-@needs_iverilog
 @pytest.mark.parametrize("power", [False, True], ids=["plain", "power_pins"])
 def test_verilog_compiles_iverilog(views, work, power):
+    require_tools("iverilog", "vvp", kit=False)
     args = ["iverilog", "-g2012", "-Ttyp", "-Wall", "-o", str(work / "a.vvp")]
     if power:
         args.append("-DUSE_POWER_PINS")
@@ -284,9 +278,9 @@ def test_verilog_compiles_iverilog(views, work, power):
     assert "error" not in r.stderr.lower(), r.stderr
 
 
-@needs_yosys
 @pytest.mark.parametrize("power", [False, True], ids=["plain", "power_pins"])
 def test_verilog_reads_in_yosys(views, work, power):
+    require_tools("yosys", kit=False)
     import json
     define = " -DUSE_POWER_PINS" if power else ""
     js = work / "lib.json"
@@ -326,9 +320,9 @@ def _testbench(cfs, power: bool) -> str:
     return "\n".join(L) + "\n"
 
 
-@needs_iverilog
 @pytest.mark.parametrize("power", [False, True], ids=["plain", "power_pins"])
 def test_verilog_combinational_simulation(views, work, power):
+    require_tools("iverilog", "vvp", kit=False)
     cfs = [read_function(f) for f in sorted(views["cells"].glob("*.sp"))]
     tb = work / "tb.v"
     tb.write_text(_testbench(cfs, power))
@@ -360,9 +354,9 @@ endmodule
 """
 
 
-@needs_iverilog
 @pytest.mark.parametrize("power", [False, True], ids=["plain", "power_pins"])
 def test_verilog_sequential_simulation(views, work, power):
+    require_tools("iverilog", "vvp", kit=False)
     cfs = [read_function(cell_file("dlxtp_1")), read_function(CASES / "dff_dual.sp")]
     models = work / "seq.v"
     models.write_text(verilog_text(cfs))
@@ -418,8 +412,9 @@ def test_lef_header_and_nand2(views):
                                                               for p in cell.pins if p.net == "A"]))
 
 
-@needs_openroad
 def test_openroad_reads_lef(views, work):
+    require_tools("openroad", kit=False)
+    require_flow(TLEF)
     tcl = work / "read.tcl"
     tcl.write_text(f"read_lef {TLEF}\nread_lef {views['lef']}\n"
                    "foreach lib [[ord::get_db] getLibs] { foreach m [$lib getMasters] "
@@ -437,9 +432,10 @@ def test_openroad_reads_lef(views, work):
         assert masters[name] == [str(mac.size[0]), "unithd", str(len(mac.pins))]
 
 
-@needs_openroad
 def test_openroad_pin_access(views, work):
     """Detailed-router pin access for every signal pin of every cell (one instance each)."""
+    require_tools("openroad", kit=False)
+    require_flow(TLEF)
     macros = parse_lef(views["lef"].read_text())
     v = ["module top();"]
     for k, (name, m) in enumerate(sorted(macros.items())):
@@ -472,13 +468,13 @@ puts PIN_ACCESS_DONE
     assert "PIN_ACCESS_DONE" in out, out[-3000:]
 
 
-@pytest.mark.skipif(not have_tools("klayout"), reason="klayout not installed")
 def test_lef_matches_gds(views):
+    require_tools("klayout")
     assert check_lef_against_gds(views["lef"], views["gds"]) == []
 
 
-@pytest.mark.skipif(not have_tools("klayout"), reason="klayout not installed")
 def test_damaged_lef_is_caught(views, work):
+    require_tools("klayout")
     text = views["lef"].read_text()
     mac = f"MACRO {LIB}__nand2_1"
     start = text.index(mac)

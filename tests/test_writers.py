@@ -3,15 +3,12 @@ from pathlib import Path
 
 import pytest
 
-from conftest import have_tools
+from conftest import require_tools
 from itemweave.frame import frame
 from itemweave.geometry import Cell, GeometryError
 from itemweave.writers import gds as gdsw
 from itemweave.writers.gds import write_gds
 from itemweave.writers.mag import mag_text, write_mag
-
-tools = pytest.mark.skipif(not have_tools("magic"), reason="magic / PDK not installed")
-
 
 @pytest.mark.parametrize("n", [1, 2, 4])
 def test_gds_reads_back_equal(n, work):
@@ -35,9 +32,9 @@ def test_gds_real8():
     assert gdsw._real8(1e-9).hex() == "3944b82fa09b5a54"
 
 
-@tools
 @pytest.mark.parametrize("n", [1, 2, 4])
 def test_mag_through_magic_equals_gds(n, work):
+    require_tools("magic")
     from itemweave.verify.roundtrip import mag_to_gds, mag_xor
     c = frame(n)
     write_gds(work / f"{c.name}.gds", c)
@@ -48,8 +45,8 @@ def test_mag_through_magic_equals_gds(n, work):
     assert only_ours == set() and only_magic == set()
 
 
-@tools
 def test_mag_xor_catches_a_damaged_mag(work):
+    require_tools("magic")
     from itemweave.verify.roundtrip import mag_to_gds, mag_xor
     c = frame(2)
     write_gds(work / f"{c.name}.gds", c)
