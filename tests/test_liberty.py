@@ -14,7 +14,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import ROOT, have_tools
+from conftest import ROOT, require_tools
 
 from itemweave.charlib import measure as M
 from itemweave.charlib import spice as S
@@ -24,16 +24,21 @@ from itemweave.charlib.corners import CORNERS, kit_liberty
 from itemweave.charlib.flow import LIBRARY, characterize, kit_indices, lib_path, library_cells
 from itemweave.charlib.liberty import cell_names, format_library, interpolate, parse, read_cell, table
 from itemweave.charlib.spice import build_cached, prepare_cell
+from itemweave.views.function import FunctionError
 
 LIBDIR = ROOT / "lib"
 LIBS = [lib_path(LIBDIR, c) for c in CORNERS]
 TT = CORNERS[0]
 
-pytestmark = pytest.mark.skipif(not have_tools("ngspice", "sta", "magic"), reason="ngspice, sta, magic and the kit needed")
+
+@pytest.fixture(autouse=True)
+def _tools():
+    require_tools("ngspice", "sta", "magic")
 
 
 def cells_with_header() -> list[Path]:
-    return library_cells(ROOT / "cells")[0]
+    """Every cells/*.sp (library_cells raises FunctionError, naming the file, for one without a header)."""
+    return library_cells(ROOT / "cells")
 
 
 def kit_cells() -> set[str]:
@@ -80,8 +85,7 @@ def test_sta_check_can_fail(work):
 def test_sta_dual_edge(work):
     """A dual-edge flop's falling-edge arcs and checks are used by OpenSTA: paths start and end on both edges."""
     dual = [p.stem for p in cells_with_header() if "@seq dff_dual" in p.read_text()]
-    if not dual:
-        pytest.skip("no dual-edge cell in cells/")
+    assert dual, "no dual-edge cell (@seq dff_dual) in cells/"
     cell = dual[0]
     v = work / "dual.v"
     v.write_text(f"module top(input clk, input d, output q);\n  wire n1, n2;\n"
@@ -105,13 +109,24 @@ def test_sta_dual_edge(work):
 # --------------------------------------------------------------------------
 # contents
 
+def test_cell_without_header_is_an_error():
+    """A cells folder holding a netlist without a function header: library_cells raises FunctionError
+    naming that file (the cell is never quietly left out of the Liberty)."""
+    case = ROOT / "tests" / "cases" / "noheader"
+    sp = case / f"{LIBRARY}__inv_1.sp"
+    with pytest.raises(FunctionError) as ei:
+        library_cells(case)
+    msg = str(ei.value)
+    assert msg.startswith(f"{sp}:") and "header" in msg and "\n" not in msg, msg
+
+
 def test_libs_cover_cells_and_areas():
     paths = cells_with_header()
     assert paths
     for lib in LIBS:
         assert sorted(cell_names(lib)) == sorted(p.stem for p in paths), lib
     for p in paths:
-        _, w, h, _ = build_cached(p, S.BUILD / "gds")
+        _, w, h, _ = build_cached(p, S.run_folder() / "gds")
         for lib in LIBS:
             assert float(read_cell(lib, p.stem).attr("area")) == pytest.approx(w * h / 1e6, abs=1e-9)
 
@@ -133,8 +148,7 @@ def test_library_is_current(work):
     hash to the committed key, the files hash to theirs, and every job re-simulated on its
     sample of the indices gives the committed numbers (regen.check; `make test` runs it as a
     stage first, so the jobs come from the result cache)."""
-    _, notes = library_cells(ROOT / "cells")
-    bad = regen.check(cells_with_header(), list(CORNERS), LIBDIR, work, jobs=2, notes=notes, log=lambda s: None)
+    bad = regen.check(cells_with_header(), list(CORNERS), LIBDIR, work, jobs=2, notes=[], log=lambda s: None)
     assert bad == [], "run make lib"
 
 

@@ -1,7 +1,8 @@
 """Post-layout simulation of every cell (Magic extraction with parasitics, ngspice)
 against its Verilog model (Icarus) with the same vectors, at tt 25 C 1.8 V and ss
 100 C 1.6 V: combinational cells exhaustively, sequential cells through every capture
-and hold transition.  A cell without a function header is skipped (the reason says why).
+and hold transition.  Every cell states its function in a header: a netlist without one is an
+error naming the file.
 
 Per-cell times go to build/tests/postsim_times.txt (one line per cell and corner).
 """
@@ -13,11 +14,10 @@ from pathlib import Path
 
 import pytest
 
-from conftest import BUILD, ROOT, have_tools
+from conftest import BUILD, ROOT, require_kit, require_tools
 from itemweave.verify.postsim import (CORNERS, PostsimError, has_header, model_outputs, postsim, seq_steps,
                                       simulate)
 
-TOOLS = have_tools("magic", "ngspice", "iverilog", "vvp")
 CELLS = sorted((ROOT / "cells").glob("*.sp"))
 IDS = [p.stem.replace("sky130_iw_sc_hd__", "") for p in CELLS]
 KIT_SPICE = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -78,14 +78,26 @@ def test_sequential_vectors_cover_every_transition(kind):
 
 # --------------------------------------------------------------------------- cells
 
-@pytest.mark.skipif(not TOOLS, reason="magic/ngspice/iverilog not installed")
+def test_every_cell_has_a_function_header():
+    """Every cells/*.sp has a readable @function/@seq header; the reason names the file."""
+    bad = [why for ok, why in map(has_header, CELLS) if not ok]
+    assert CELLS and not bad, "\n".join(bad)
+
+
+def test_missing_header_is_named():
+    """The check above can fail: a copy of inv_1 without its @function line is refused, naming the file."""
+    sp = ROOT / "tests" / "cases" / "noheader" / "sky130_iw_sc_hd__inv_1.sp"
+    ok, why = has_header(sp)
+    assert not ok
+    assert why.startswith(f"{sp}:") and "no '* @function OUT = EXPR' or '* @seq ...' header line" in why, why
+
+
 @pytest.mark.parametrize("corner", list(CORNERS))
 @pytest.mark.parametrize("sp", CELLS, ids=IDS)
 def test_postsim_matches_model(sp, corner, work):
+    require_tools("magic", "ngspice", "iverilog", "vvp")
     ok, why = has_header(sp)
-    if not ok:
-        print(f"SKIP {sp.name}: {why}")
-        pytest.skip(f"no function header: {why}")
+    assert ok, f"{sp.name}: no function header: {why}"
     t0 = time.monotonic()
     gds, name = built(sp)
     tb = time.monotonic() - t0
@@ -106,10 +118,11 @@ def _kit_cell(name: str, header: str, out: Path) -> Path:
     return out
 
 
-@pytest.mark.skipif(not TOOLS or not KIT_SPICE.is_file(), reason="ngspice/iverilog or kit not installed")
 def test_rising_edge_flop_kind_on_kit_dfxtp(work):
     """The dff kind (no cell of ours yet) against the kit's dfxtp_1 schematic; the same
     netlist judged as a dual-edge flop must fail on a falling-edge vector."""
+    require_tools("ngspice", "iverilog", "vvp")
+    require_kit(KIT_SPICE)
     from itemweave.views.function import read_function
     name = "sky130_fd_sc_hd__dfxtp_1"
     good = read_function(_kit_cell(name, "* @seq dff D=D clk=CLK Q=Q", work / "dff.sp"))
@@ -121,9 +134,10 @@ def test_rising_edge_flop_kind_on_kit_dfxtp(work):
     print(r.detail)
 
 
-@pytest.mark.skipif(not TOOLS or not KIT_SPICE.is_file(), reason="ngspice/iverilog or kit not installed")
 def test_wrong_function_is_caught(work):
     """The kit nand2_1 judged against a nor2 function: the first differing vector is named."""
+    require_tools("ngspice", "iverilog", "vvp")
+    require_kit(KIT_SPICE)
     from itemweave.views.function import read_function
     name = "sky130_fd_sc_hd__nand2_1"
     cf = read_function(_kit_cell(name, "* @function Y = !(A | B)", work / "n.sp"))
