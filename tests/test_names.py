@@ -69,8 +69,8 @@ EXCLUDED = ("docs/references/",)
 # expected failure (strict: once the file is clean the test XPASSes and fails, so the entry is
 # removed here and the file joins the main test).
 PENDING = {
-    "scripts/datasheet.py": "its quote table of the papers (issue 12, being changed in scripts/datasheet.py)",
-    "reports/datasheet_detff.md": "written by scripts/datasheet.py (`make datasheet-report` after its quote table changes)",
+    "reports/datasheet_detff.md": "written by scripts/datasheet.py before its quote table said the papers' "
+                                  "processes in our words (d017c31); clean at the next `make datasheet`",
 }
 
 
