@@ -115,9 +115,25 @@ def cmd_signoff(a) -> int:
     return 1 if fails else 0
 
 
+def _take_pdk(args: list[str]) -> tuple[str | None, list[str]]:
+    """The leading global `--pdk NAME` / `--pdk=NAME` (the last one counts) and the rest."""
+    pdk = None
+    while args and (args[0] == "--pdk" or args[0].startswith("--pdk=")):
+        if args[0] == "--pdk":
+            if len(args) < 2:
+                raise ValueError("--pdk needs a kit name")
+            pdk, args = args[1], args[2:]
+        else:
+            pdk, args = args[0].split("=", 1)[1], args[1:]
+    return pdk, args
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="itemweave", description="SKY130 standard-cell generator (sky130_iw_sc_hd)")
     ap.add_argument("--version", action="version", version=f"itemweave {__version__}")
+    ap.add_argument("--pdk", metavar="NAME",
+                    help="the kit under $PDK_ROOT (default: $PDK, else sky130A); it must be there and have "
+                         "a rule table rules/NAME.toml, or itemweave stops with one line (exit 2)")
     sub = ap.add_subparsers(dest="cmd", required=True)
 
     p = sub.add_parser("frame", help="write empty N-site frames (GDS and .mag) for tests")
@@ -170,6 +186,19 @@ def main(argv: list[str] | None = None) -> int:
                    help="bump the version and tag, refused while a figure is unmet (itemweave release --help)")
 
     args = sys.argv[1:] if argv is None else list(argv)
+    try:
+        pdk, args = _take_pdk(args)
+    except ValueError as exc:
+        print(f"itemweave: error: {exc}", file=sys.stderr)
+        return 2
+    if args and not args[0].startswith("-"):     # a command (not --help / --version): check the kit first
+        from .verify.kit import KitError, check_kit
+        try:
+            kit = check_kit(pdk)
+        except KitError as exc:
+            print(f"itemweave: error: {exc}", file=sys.stderr)
+            return 2
+        os.environ["PDK"] = kit.name             # the same kit for everything this run starts
     if args[:1] == ["liberty"]:          # its own options (itemweave/charlib/main.py)
         from .charlib.main import main as liberty_main
         return liberty_main(args[1:])
