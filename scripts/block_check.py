@@ -298,7 +298,6 @@ def report_md(out: dict, path: Path) -> None:
         "Summary and table written by `make block-check` (scripts/block_check.py --report).",
         "",
         f"- Our cells ({len(ours)}): " + ", ".join(f"{k.split('__')[1]}" for k in ours),
-        f"- Skipped cells: " + (", ".join(f"{k.split('__')[1]} ({v})" for k, v in info["skipped"].items()) or "none"),
         "- Kit cells: " + ", ".join(f"{k.split('__')[1]} x{v}" for k, v in kit.items()),
         f"- Liberty of our cells: {info['liberty_kind']} (`{Path(info['liberty']).name}`)",
         f"- LEF: `{os.path.relpath(info['lef_source'], ROOT)}`; GDS: `{os.path.relpath(info['gds'], ROOT)}`",

@@ -36,8 +36,6 @@ def run_flow(work: Path, num_cores: int, reuse: bool = False, quiet: bool = Fals
     say = (lambda *a: None) if quiet else (lambda *a: print(*a, flush=True))
     info = block_prep.prep(work, **prep_kw)
     say(f"block: {len(info['cells'])} cells, Liberty {info['liberty_kind']}: {info['liberty']}")
-    for n, why in info["skipped"].items():
-        say(f"block: skipped {n}: {why}")
     runj = work / "run.json"
     if reuse and runj.is_file():
         old = json.loads(runj.read_text())

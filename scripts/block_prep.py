@@ -1,9 +1,9 @@
 """Prepare the inputs of the block flow (flow/block) under WORK/src.
 
-* cells used: every cells/*.sp whose cell has a LEF macro (lib/sky130_iw_sc_hd.lef),
-  a GDS (build/gds/<cell>.gds), a readable @function/@seq header and a Liberty cell;
-  the others are listed as skipped (so new cells join as soon as `make lib`
-  made their views);
+* cells used: every cells/*.sp; each must have a LEF macro (lib/sky130_iw_sc_hd.lef),
+  a GDS (build/gds/<cell>.gds), a Liberty cell and a readable @function/@seq header.
+  A cell lacking any of them is an error, one line per cell naming what it lacks
+  (exit 1): no cell of the library is left out of the block;
 * merged GDS of those cells -> build/gds/sky130_iw_sc_hd.gds (klayout.db);
 * LEF copied to WORK/src (optionally damaged: --damage CELL:PIN:DX moves the
   first RECT of that pin by DX um, a negative control);
@@ -93,6 +93,27 @@ def sha(paths: list[Path], extra: str = "") -> str:
     return h.hexdigest()
 
 
+def cell_problems(cells: list[Path], lef: Path, macros: set[str], gds_dir: Path, lib: Path,
+                  lib_cells: set[str]) -> list[str]:
+    """One line per cell that cannot join the block: the cell and everything it lacks."""
+    out = []
+    for sp in cells:
+        name, lacks = sp.stem, []
+        if name not in macros:
+            lacks.append(f"no LEF macro in {lef}")
+        if not (gds_dir / f"{name}.gds").is_file():
+            lacks.append(f"no GDS {gds_dir / f'{name}.gds'}")
+        if name not in lib_cells:
+            lacks.append(f"not in the Liberty {lib}")
+        try:
+            read_function(sp)
+        except FunctionError as exc:
+            lacks.append(f"function header: {exc}")
+        if lacks:
+            out.append(f"block: cell {name}: " + "; ".join(lacks))
+    return out
+
+
 def prep(work: Path, lef: Path, lib: Path | None, gds_dir: Path, damage: str | None = None,
          cells_dir: Path = ROOT / "cells", merged: Path | None = None) -> dict:
     src = work / "src"
@@ -105,24 +126,12 @@ def prep(work: Path, lef: Path, lib: Path | None, gds_dir: Path, damage: str | N
     if not lib.is_file():
         raise SystemExit(f"{lib}: missing (run `make lib`)")
     lib_cells = set(re.findall(r'^\s*cell\s*\(\s*"?([\w]+)"?\s*\)', lib.read_text(), re.M))
-    used, skipped = [], {}
-    for sp in sorted(cells_dir.glob("*.sp")):
-        name = sp.stem
-        if name not in macros:
-            skipped[name] = "no LEF macro"
-        elif not (gds_dir / f"{name}.gds").is_file():
-            skipped[name] = "no GDS"
-        elif name not in lib_cells:
-            skipped[name] = "not in the Liberty"
-        else:
-            try:
-                read_function(sp)
-            except FunctionError as exc:
-                skipped[name] = f"header: {exc}"
-                continue
-            used.append(sp)
+    used = sorted(cells_dir.glob("*.sp"))
     if not used:
-        raise SystemExit("no usable cells")
+        raise SystemExit(f"block: no cells in {cells_dir}")
+    problems = cell_problems(used, lef, macros, gds_dir, lib, lib_cells)
+    if problems:   # every cell of the library is in the block, or there is no block (exit 1)
+        raise SystemExit("\n".join(problems))
     names = [p.stem for p in used]
     # LEF (filtered to the used cells, optionally damaged)
     text = lef_filter(lef_text, set(names))
@@ -150,7 +159,7 @@ def prep(work: Path, lef: Path, lib: Path | None, gds_dir: Path, damage: str | N
     stamp = sha([lef_out, lib_out, src / "iw_block.v", *gds_in, *flow,
                  *(ROOT / "scripts" / f"block_{n}.py" for n in ("prep", "gen", "flow"))],
                 extra=damage or "")
-    info = {"cells": names, "skipped": skipped, "lef": str(lef_out), "lef_source": str(lef),
+    info = {"cells": names, "lef": str(lef_out), "lef_source": str(lef),
             "liberty": str(lib_out), "liberty_kind": lib_kind, "gds": str(merged),
             "damage": damage, "stamp": stamp}
     (src / "inputs.json").write_text(json.dumps(info, indent=1) + "\n")
@@ -168,8 +177,6 @@ def main() -> int:
     info = prep(Path(a.work).resolve(), Path(a.lef).resolve(),
                 Path(a.lib).resolve() if a.lib else None, Path(a.gds_dir).resolve(), a.damage)
     print(f"block: {len(info['cells'])} cells: " + " ".join(c.split('__')[-1] for c in info["cells"]))
-    for n, why in info["skipped"].items():
-        print(f"block: skipped {n}: {why}")
     print(f"block: Liberty ({info['liberty_kind']}): {info['liberty']}")
     print(f"block: LEF {info['lef']}{' DAMAGED ' + info['damage'] if info['damage'] else ''}")
     print(f"block: GDS {info['gds']}")

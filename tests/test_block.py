@@ -12,7 +12,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import ROOT, have_tools
+from conftest import ROOT, require_file, require_flow, require_tools
 
 sys.path.insert(0, str(ROOT / "scripts"))
 
@@ -23,13 +23,13 @@ WORK = ROOT / "build" / "block"
 CORES = int(os.environ.get("BLOCK_NUM_CORES", "1"))
 DAMAGE = "sky130_iw_sc_hd__nand2_1:A:0.68"  # pin A moved 0.68 um right, off its li1 shape
 
-pytestmark = [
-    pytest.mark.skipif(not have_tools("openroad", "sta", "yosys", "magic", "netgen", "klayout"),
-                       reason="flow tools or kit missing"),
-    pytest.mark.skipif(not Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"), "Makefile").is_file(),
-                       reason="ORFS missing ($FLOW_HOME)"),
-    pytest.mark.skipif(not LEF.is_file(), reason=f"{LEF} missing: run `make lib`"),
-]
+
+@pytest.fixture(scope="module", autouse=True)
+def _tools():
+    """Module scope: checked before the module's flow run."""
+    require_tools("openroad", "sta", "yosys", "magic", "netgen", "klayout")
+    require_flow()
+    require_file(LEF, "run `make lib`")
 
 
 @contextmanager
@@ -60,12 +60,35 @@ def run():
 def test_all_cells_in_block(run):
     import block_check
     names = {p.stem for p in (ROOT / "cells").glob("*.sp")}
-    used = set(run["info"]["cells"])
-    assert used and used <= names
-    # a cell is left out only for a stated reason (views or GDS not built yet)
-    assert set(run["info"]["skipped"]) == names - used
+    # every cell of the library, none left out (block_prep refuses a cell without its views)
+    assert names and set(run["info"]["cells"]) == names
     r = block_check.check_cells(run)
     assert r["ok"], r["summary"]
+
+
+def test_cell_without_views_is_an_error(work):
+    """block_prep refuses the block when a library cell lacks a LEF macro, a GDS, a Liberty cell or
+    a function header: one line per such cell naming what it lacks, nothing left out quietly."""
+    import block_prep
+    cells, gds = work / "cells", work / "gds"
+    cells.mkdir()
+    gds.mkdir()
+    for c in ("nand2_1", "inv_1"):
+        (gds / f"sky130_iw_sc_hd__{c}.gds").write_bytes(b"")   # only looked for, never read here
+    (cells / "sky130_iw_sc_hd__nand2_1.sp").write_text((ROOT / "cells" / "sky130_iw_sc_hd__nand2_1.sp").read_text())
+    noheader = ROOT / "tests" / "cases" / "noheader" / "sky130_iw_sc_hd__inv_1.sp"
+    (cells / noheader.name).write_text(noheader.read_text())
+    new = cells / "sky130_iw_sc_hd__nand2_9.sp"
+    new.write_text((ROOT / "cells" / "sky130_iw_sc_hd__nand2_1.sp").read_text().replace("nand2_1", "nand2_9"))
+    with pytest.raises(SystemExit) as ei:
+        block_prep.prep(work / "block", LEF, None, gds, cells_dir=cells)
+    lines = str(ei.value.code).splitlines()
+    assert len(lines) == 2, lines
+    assert lines[0].startswith("block: cell sky130_iw_sc_hd__inv_1: function header: ") and \
+        f"{cells / noheader.name}:" in lines[0], lines[0]
+    assert lines[1].startswith("block: cell sky130_iw_sc_hd__nand2_9: no LEF macro in "), lines[1]
+    assert f"no GDS {gds / new.stem}.gds" in lines[1] and "not in the Liberty" in lines[1], lines[1]
+    assert not (work / "block" / "src" / "inputs.json").exists()
 
 
 def test_route_drc_zero(run):
