@@ -9,16 +9,19 @@ JOBS   ?= $(shell nproc)
 
 .PHONY: lib test deps template references clean fuzz bench unmet release
 
-# Create the venv and install what is missing (networkx; klayout and pytest for checking).
-$(VENV)/.installed: pyproject.toml
+# Create the venv with every Python package at the exact version of requirements.lock (networkx; klayout
+# and pytest for checking), then the project itself; `pip check` proves the list complete.
+$(VENV)/.installed: pyproject.toml requirements.lock
+	rm -rf $(VENV)
 	$(PYTHON) -m venv $(VENV)
-	$(PY) -m pip install -q --upgrade pip
-	$(PY) -m pip install -q -e '.[verify]'
+	$(PY) -m pip install -q --no-deps -r requirements.lock
+	$(PY) -m pip install -q --no-deps --no-build-isolation -e .
+	$(PY) -m pip check
 	touch $@
 
+# the tools, the kit and the flow: one line naming the first one missing (scripts/check_tools.sh)
 deps: $(VENV)/.installed
-	@for t in magic netgen klayout ngspice; do command -v $$t >/dev/null || { echo "missing tool: $$t (expected on PATH)"; exit 1; }; done
-	@test -d "$${PDK_ROOT:-/opt/pdk}/sky130A" || { echo "missing kit: $${PDK_ROOT:-/opt/pdk}/sky130A"; exit 1; }
+	@bash scripts/check_tools.sh
 
 lib: deps
 	$(IW) build cells
