@@ -46,7 +46,7 @@ TOP = "iw_block"
 TCL = ROOT / "itemweave" / "verify" / "tcl"   # the Magic scripts the cell checks use too
 
 
-def sh(cmd, cwd, log: Path, env=None, timeout=1800) -> tuple[int, str, float]:
+def sh(cmd, cwd, log: Path, env=None, timeout=1800) -> tuple[int, str, float]:   # timeout: hang guard only
     t0 = time.monotonic()
     p = subprocess.run(cmd, cwd=cwd, env={**os.environ, **(env or {})}, stdin=subprocess.DEVNULL,
                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=timeout)

@@ -194,7 +194,7 @@ def deck(title: str, corner: str, duts: list[Dut], body: list[str], analyses: li
     return "\n".join(L) + "\n"
 
 
-def run_deck(text: str, work: Path, timeout: int = 3600) -> list[dict[str, list[float]]]:
+def run_deck(text: str, work: Path, timeout: int = 3600) -> list[dict[str, list[float]]]:   # timeout: hang guard only
     """Run a deck in `work`; return one {vector: values} per analysis (key 'time' too)."""
     work.mkdir(parents=True, exist_ok=True)
     # num_threads=1: ngspice's default second OpenMP thread spins at 100 % for a ~10 %

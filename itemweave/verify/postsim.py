@@ -291,7 +291,7 @@ def run_ngspice(deck: str, workdir: Path) -> dict[str, float]:
     # cores it starves the others (a 2.5 s check took 63 s in a 2-core run)
     (workdir / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     (workdir / "tb.spice").write_text(deck)
-    out = run([need("ngspice"), "-b", "tb.spice"], workdir, timeout=1200)
+    out = run([need("ngspice"), "-b", "tb.spice"], workdir, timeout=1200)   # hang guard only: a run takes seconds
     if "POSTSIM_DONE" not in out:
         raise ToolError(f"ngspice did not finish the deck in {workdir} (see ngspice.log)")
     vals = {}

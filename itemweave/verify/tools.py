@@ -45,6 +45,8 @@ def need(tool: str) -> str:
 
 def run(cmd: list[str], cwd: Path, env: dict | None = None, timeout: int = 600) -> str:
     """Run a tool in cwd with stdin closed; return stdout+stderr; raise on a non-zero exit."""
+    # timeout: a hang guard only, far above any normal run (Magic, netgen, KLayout on one cell take
+    # seconds); no result depends on it
     full_env = dict(os.environ)
     full_env.update(env or {})
     proc = subprocess.run(cmd, cwd=cwd, env=full_env, stdin=subprocess.DEVNULL, capture_output=True,
