@@ -15,3 +15,9 @@ block: deps
 
 block-check: deps
 	$(PY) scripts/block_check.py --run --num-cores $(BLOCK_NUM_CORES) --report reports/block.md
+
+# The block-time figure (targets.toml: block-time-2cpus): the whole flow on 2 CPUs, NUM_CORES=2, in its own
+# folder -> reports/figures/block.json
+.PHONY: block-bench
+block-bench: deps
+	taskset -c 0,1 $(PY) scripts/block_flow.py --num-cores 2 --work build/block-bench

@@ -71,7 +71,23 @@ def run_flow(work: Path, num_cores: int, reuse: bool = False, quiet: bool = Fals
            "stamp": info["stamp"], "info": info, "results": str(res),
            "gds": str(res / "6_final.gds"), "logs": str(logs), "reused": False}
     runj.write_text(json.dumps(run, indent=1) + "\n")
+    record_time(run, say)
     return run
+
+
+def record_time(run: dict, say) -> None:
+    """The block-time figure (targets.toml: block-time-2cpus), recorded only by a run that measures it:
+    the whole flow, passed, on a machine (or CPU affinity, `taskset -c 0,1`) of 2 CPUs
+    (`make block-bench`).  Other runs leave the recorded figure alone."""
+    from itemweave.targets import record
+    cpus = len(os.sched_getaffinity(0))
+    if cpus != 2 or not run["ok"] or run.get("info", {}).get("damage"):
+        return
+    p = record("block", [{"figure": "flow_2cpus", "item": "iw_block", "value": run["total"],
+                          "text": f"NUM_CORES={run['num_cores']}, " +
+                                  ", ".join(f"{k} {v:.0f} s" for k, v in run["times"].items())}],
+               note="scripts/block_flow.py on 2 CPUs (make block-bench)")
+    say(f"block: wrote {p}")
 
 
 def main() -> int:
