@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 from pathlib import Path
 
@@ -77,6 +78,50 @@ def require_file(path, hint: str = "") -> Path:
     if not p.is_file():
         _missing(f"missing file: {p}" + (f" ({hint})" if hint else ""))
     return p
+
+
+_BLOCK = re.compile(r"(?:(?:Net|Instance): (\S+)|\(no matching (?:net|instance)\))$")
+
+
+def lvs_report(rpt) -> dict:
+    """What a netgen LVS report (circuit 1 the layout, circuit 2 the reference) names as different:
+    nets: {name: (layout fanout, reference fanout)} of every net or instance fragment in its
+          mismatch tables whose two sides differ, by the reference's name ('layout:NAME' when only
+          the layout has it); fanouts are netgen's lines, e.g. 'sky130_fd_pr__nfet_01v8/(1|3) = 2';
+    pins: the reference pins marked **Mismatch** in its last 'Subcircuit pins' table;
+    final: its last 'Final result' line."""
+    text = Path(rpt).read_text()
+    blocks, pins, section, sep, started = [], set(), None, None, False
+    for ln in text.splitlines():
+        if re.match(r"(NET|DEVICE) mismatches", ln) or ln.startswith("Subcircuit pins:"):
+            section, sep, started = ("pins" if ln.startswith("Subcircuit") else "table"), None, False
+            if section == "pins":
+                pins = set()
+            continue
+        if section is None:
+            continue
+        if sep is None:
+            if ln.startswith("Circuit 1:"):
+                sep = ln.index("|")
+            continue
+        if ln.startswith("-" * 20):
+            section = section if not started else None
+            started = True
+            continue
+        left, right = ln[:sep].strip(), ln[sep + 1:].strip()
+        if section == "pins":
+            if right.endswith("**Mismatch**"):
+                pins.add(right.split()[0])
+            continue
+        ml, mr = _BLOCK.match(left), _BLOCK.match(right)
+        if ml or mr:
+            blocks.append([ml.group(1) if ml else None, [], mr.group(1) if mr else None, []])
+        elif blocks:
+            blocks[-1][1] += [left] if left else []
+            blocks[-1][3] += [right] if right else []
+    nets = {(r or f"layout:{l}"): (lf, rf) for l, lf, r, rf in blocks if not (l and r and sorted(lf) == sorted(rf))}
+    final = re.findall(r"^Final result: (.*)$", text, re.M)
+    return {"nets": nets, "pins": pins, "final": final[-1] if final else None}
 
 
 @pytest.fixture

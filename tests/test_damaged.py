@@ -2,13 +2,15 @@
 (a) li1 spacing below li.3 -> both DRC decks; (b) the only contact of an output
 diffusion removed -> LVS; (c) two inputs of an asymmetric cell swapped -> LVS and the
 post-layout simulation; (d) an inner net cut -> LVS and the simulation.
-Each case first runs the same checks on the undamaged cell, which must pass them."""
+Each case first runs the same checks on the undamaged cell, which must pass them; each
+failure must name the planted fault: the DRC rule, the net without its contact, the two
+swapped pins (and a vector where they differ), the one inner net cut."""
 import json
 from pathlib import Path
 
 import pytest
 
-from conftest import ROOT, require_tools
+from conftest import ROOT, lvs_report, require_tools
 from itemweave.build import build
 from itemweave.verify import damage
 
@@ -39,6 +41,22 @@ def _checks(gds: Path, name: str, sp: Path, wanted: list[str], work: Path) -> di
     return {k: v for k, v in out.items() if k in wanted}
 
 
+def _lvs_names_the_fault(case: dict, rpt: Path, sp: Path) -> None:
+    """The netgen report of the damaged copy names what was planted, and only that."""
+    from itemweave.netlist import read_spice
+    r = lvs_report(rpt)
+    ref_nets = {n for n in r["nets"] if not n.startswith("layout:")}
+    why = f"{case['id']}: {rpt}: pins {sorted(r['pins'])}, nets {sorted(r['nets'])}, final {r['final']}"
+    if case["damage"] == "remove_contact":       # the net loses the devices behind the contact
+        assert ref_nets == {case["args"]["net"]}, why
+    elif case["damage"] == "swap_labels":        # the netlists match, the two pins do not
+        assert r["pins"] == {case["args"]["a"], case["args"]["b"]} and ref_nets == set(), why
+    elif case["damage"] == "cut_net":            # one net of the schematic, not a port, falls apart
+        assert len(ref_nets) == 1 and not ref_nets & set(read_spice(sp).ports), why
+    else:
+        raise AssertionError(f"{case['id']}: no LVS expectation for damage {case['damage']}")
+
+
 @pytest.mark.parametrize("case", CASES, ids=[c["id"] for c in CASES])
 def test_damaged_copy_is_caught(case, work):
     sp = ROOT / "cells" / f"sky130_iw_sc_hd__{case['cell']}.sp"
@@ -62,8 +80,13 @@ def test_damaged_copy_is_caught(case, work):
         print(f"  {k}: {v[1]}")
         if " drc " in k and case.get("rule"):
             assert case["rule"] in v[1], f"{k} did not report {case['rule']}: {v[1]}"
+        if k == "lvs":
+            _lvs_names_the_fault(case, work / "bad" / "lvs" / f"{name}.lvs.rpt", sp)
         if k.startswith("postsim"):
             assert v[2] is not None, f"{k}: no mismatching vector named: {v[1]}"
+            if case["damage"] == "swap_labels":   # only a vector where the swapped inputs differ shows it
+                a, b = case["args"]["a"], case["args"]["b"]
+                assert v[2].inputs[a] != v[2].inputs[b], f"{k}: {v[1]}"
 
 
 def test_damage_keeps_the_original(work):

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import ROOT, require_tools
+from conftest import ROOT, lvs_report, require_tools
 from itemweave.verify import detff as B
 
 CELL = "sky130_iw_sc_hd__detsff_1"
@@ -64,5 +64,8 @@ def test_detsff_1_x1_cut_fails_lvs_and_capture(work):
     assert "X1" in what
     ok, reason = lvs(cut, CELL, SP, work / "lvs")
     assert not ok, f"LVS did not notice the cut X1 ({what})"
+    rep = lvs_report(work / "lvs" / f"{CELL}.lvs.rpt")
+    named = {n for n in rep["nets"] if not n.startswith("layout:")}
+    assert named == {"X1"}, f"LVS failed for another reason than the cut X1: {reason}; nets {sorted(rep['nets'])}"
     res = B.capture_run(_extracted(cut, work, "pex_cut"), "tt", QUICK_SETS, work / "capture", reps=1)
     assert any(r["fails"] for r in res), f"capture bench passed with X1 cut ({what}): {[r['got'] for r in res]}"

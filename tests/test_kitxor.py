@@ -44,14 +44,15 @@ def test_kit_copy_is_flagged(kit_cell, work):
     r = kit_xor(g, "sky130_iw_sc_hd__fake_1")
     assert not r.ok, r.detail
     assert (kit_cell, "R0") in r.equal, r.equal
-    assert kit_cell in r.detail
+    assert f"equal to kit cell {kit_cell} (orientation R0)" in r.detail, r.detail
 
 
 def test_mirrored_kit_copy_is_flagged(work):
     g = _fake("sky130_fd_sc_hd__a21oi_1", work / "mirror.gds", "sky130_iw_sc_hd__fake_2", kdb.Trans.M90)
     r = kit_xor(g, "sky130_iw_sc_hd__fake_2")
-    assert not r.ok
-    assert ("sky130_fd_sc_hd__a21oi_1", "MY") in r.equal
+    assert not r.ok, r.detail
+    assert ("sky130_fd_sc_hd__a21oi_1", "MY") in r.equal, r.equal
+    assert "equal to kit cell sky130_fd_sc_hd__a21oi_1 (orientation MY)" in r.detail, r.detail
 
 
 def test_changed_kit_copy_is_not_equal(work):

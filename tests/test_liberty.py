@@ -71,15 +71,29 @@ def test_sta_reads_lib(lib, work):
     assert sta_problems(lib, work) == []
 
 
+def _line_of(text: str, pos: int) -> int:
+    return text.count("\n", 0, pos) + 1
+
+
+def _cell_at(text: str, pos: int) -> str:
+    """The name of the Liberty cell group the text at pos lies in."""
+    return re.findall(r'^\s*cell\s*\(\s*"?(\w+)"?\s*\)', text[:pos], re.M)[-1]
+
+
 def test_sta_check_can_fail(work):
-    """The same check flags a warning (a leakage 'when' naming an unknown pin) and a syntax error."""
+    """The same check flags a warning (a leakage 'when' naming an unknown pin: that pin) and a
+    syntax error (at the line where it was planted)."""
     text = LIBS[0].read_text()
     bad = work / "bad_when.lib"
-    bad.write_text(re.sub(r'when : "([^"]*)";', r'when : "\1&NOPIN";', text, count=1))
-    assert any(l.startswith("Warning") for l in sta_problems(bad, work))
+    m = re.search(r'when : "([^"]*)";', text)
+    bad.write_text(text[:m.start()] + f'when : "{m.group(1)}&NOPIN";' + text[m.end():])
+    problems = sta_problems(bad, work)
+    assert any(l.startswith("Warning") and "when references unknown port NOPIN" in l for l in problems), problems
     bad2 = work / "bad_syntax.lib"
-    bad2.write_text(text.replace("cell_leakage_power :", "cell_leakage_power", 1))
-    assert sta_problems(bad2, work)
+    m = re.search(r"\bcell_leakage_power :", text)
+    bad2.write_text(text[:m.start()] + "cell_leakage_power" + text[m.end():])
+    problems = sta_problems(bad2, work)
+    assert any(f"line {_line_of(text, m.start())}, syntax error" in l for l in problems), problems
 
 
 def test_sta_dual_edge(work):
@@ -195,13 +209,15 @@ def test_provenance_check_can_fail(work):
         assert stale == [] and len(machine) == 1 and f"another {part}" in machine[0], (part, machine)
     stale, machine = with_line(_edit_part(_edit_part(_edit_part(lines[k], "ngspice"), "layout"), "key"))
     assert len(stale) == 1 and "(layout;" in stale[0], stale
-    assert "not in the committed keys" in with_line(None)[0][0]
+    job = " ".join(lines[k].split()[:4])
+    stale, machine = with_line(None)
+    assert len(stale) == 1 and f"{job}: not in the committed keys" in stale[0] and machine == [], stale
     keys.write_text(good)
     cell = cells_with_header()[0].stem
     edited = lib / LIBS[0].name
     edited.write_text(damage(LIBS[0].read_text(), cell, factor=1.0001, k=6))   # [6][6]: outside the sample
     stale, machine = regen.check_provenance(setups, list(CORNERS), lib)
-    assert len(stale) == 1 and "edited" in stale[0] and machine == [], stale
+    assert len(stale) == 1 and f"{LIBS[0].name}: edited" in stale[0] and machine == [], stale
 
 
 def test_key_of_code_ignores_comments_only(work):
@@ -249,13 +265,16 @@ def test_sampled_comparison_can_fail(work):
     cell = cells_with_header()[0].stem
     bad = work / "halved.lib"
     bad.write_text(damage(text, cell))
-    assert compare_sampled(bad, LIBS[0])
+    diffs = compare_sampled(bad, LIBS[0])
+    assert diffs and all(f"/cell({cell})/" in d and "/cell_rise(" in d for d in diffs), diffs
     m = re.compile(r'index_1\("([0-9.]+),').search(text, text.index("cell_rise"))
     bad.write_text(text[:m.start()] + f'index_1("{float(m.group(1)) * 1.5:.10f},' + text[m.end():])
-    assert any("index values" in d for d in compare_sampled(bad, LIBS[0]))
+    diffs = compare_sampled(bad, LIBS[0])
+    assert any(f"/cell({_cell_at(text, m.start())})/" in d and "index values" in d for d in diffs), diffs
     m = re.search(r"\n\s*leakage_power \(\) \{[^}]*\}", text)
     bad.write_text(text.replace(m.group(0), "", 1))
-    assert compare_sampled(bad, LIBS[0])
+    diffs = compare_sampled(bad, LIBS[0])
+    assert any(f"cell({_cell_at(text, m.start())}): groups" in d and "leakage_power" in d for d in diffs), diffs
 
 
 def test_sample_benches_are_the_characterization_benches():
@@ -274,13 +293,16 @@ def test_library_comparison_can_fail(work):
     cell = cells_with_header()[0].stem
     bad = work / "halved.lib"
     bad.write_text(damage(text, cell))
-    assert compare_libraries(bad, ref)
-    m = re.search(r"cell_leakage_power : ([0-9.]+);", text)
-    bad.write_text(text.replace(m.group(0), f"cell_leakage_power : {float(m.group(1)) * 1.01 + 1e-4:.10f};", 1))
-    assert compare_libraries(bad, ref)
+    diffs = compare_libraries(bad, ref)
+    assert diffs and all(f"/cell({cell})/" in d and "/cell_rise(" in d for d in diffs), diffs
+    m = re.search(r"\bcell_leakage_power : ([0-9.]+);", text)     # a cell's, not default_cell_leakage_power
+    bad.write_text(text[:m.start()] + f"cell_leakage_power : {float(m.group(1)) * 1.01 + 1e-4:.10f};" + text[m.end():])
+    diffs = compare_libraries(bad, ref)
+    assert diffs and all(f"/cell({_cell_at(text, m.start())}).cell_leakage_power:" in d for d in diffs), diffs
     m = re.search(r"\n\s*leakage_power \(\) \{[^}]*\}", text)
     bad.write_text(text.replace(m.group(0), "", 1))
-    assert compare_libraries(bad, ref)
+    diffs = compare_libraries(bad, ref)
+    assert any(f"cell({_cell_at(text, m.start())}): groups" in d and "leakage_power" in d for d in diffs), diffs
 
 
 # --------------------------------------------------------------------------

@@ -130,7 +130,9 @@ def test_rising_edge_flop_kind_on_kit_dfxtp(work):
     assert r.ok, r.detail
     wrong = read_function(_kit_cell(name, "* @seq dff_dual D=D clk=CLK Q=Q", work / "dual.sp"))
     r = simulate(work / "dual.sp", name, wrong, "tt", work / "dual")
-    assert not r.ok and r.mismatch is not None
+    assert not r.ok and r.mismatch is not None, r.detail
+    # a rising-edge flop differs from the dual-edge model only after a falling edge, while CLK is low
+    assert r.mismatch.inputs["CLK"] == 0 and r.mismatch.expected != r.mismatch.got, r.detail
     print(r.detail)
 
 

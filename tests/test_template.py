@@ -26,7 +26,10 @@ def test_damaged_table_is_caught(tmp_path):
     bad.write_text(text.replace("y = [1305, 2910]", "y = [1300, 2910]"))
     r = run("--check", "--rules", str(bad))
     assert r.returncode == 1
-    assert "template disagrees" in r.stderr and "edges" in r.stderr
+    assert "template disagrees" in r.stderr and "edges" in r.stderr, r.stderr
+    # the planted nwell edge against the kit's
+    assert "'nwell': {'x_ext': [190, 190], 'y': [1300, 2910]}" in r.stderr, r.stderr
+    assert "'nwell': {'x_ext': [190, 190], 'y': [1305, 2910]}" in r.stderr, r.stderr
 
 
 def test_template_values():
