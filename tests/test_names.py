@@ -65,18 +65,9 @@ PATTERN = re.compile("|".join(rf"(?<![a-z0-9_])(?:{rx.replace('|', '')})(?![a-z_
 
 EXCLUDED = ("docs/references/",)
 
-# Files still naming a foreign process, with the change that is pending elsewhere.  Each is an
-# expected failure (strict: once the file is clean the test XPASSes and fails, so the entry is
-# removed here and the file joins the main test).
-PENDING = {
-    "reports/datasheet_detff.md": "written by scripts/datasheet.py before its quote table said the papers' "
-                                  "processes in our words (d017c31); clean at the next `make datasheet`",
-}
-
-
 def tracked_files() -> list[str]:
     if not shutil.which("git") or not (ROOT / ".git").exists():
-        pytest.skip("not a git work tree: the tracked files are not known")
+        pytest.fail(f"{ROOT} is not a git work tree with git on PATH: the tracked files are not known")
     out = subprocess.run(["git", "ls-files", "-z"], cwd=ROOT, capture_output=True, check=True).stdout
     return [f for f in out.decode().split("\0") if f and not f.startswith(EXCLUDED)]
 
@@ -92,19 +83,11 @@ def hits(path: Path, rel: str) -> list[str]:
 
 
 def test_no_foreign_names_in_tracked_files():
-    files = [f for f in tracked_files() if f not in PENDING]
+    files = tracked_files()
     assert len(files) > 50, files
     bad = [h for f in files for h in hits(ROOT / f, f)]
     assert not bad, "foreign process/kit/simulator names (write \"the paper's 180 nm process\" / " \
                     "\"the paper's 130 nm simulation\" where a paper is meant):\n" + "\n".join(bad)
-
-
-@pytest.mark.parametrize("rel", sorted(PENDING))
-def test_no_foreign_names_pending(rel, request):
-    request.applymarker(pytest.mark.xfail(strict=True, reason=f"{rel}: {PENDING[rel]}"))
-    tracked_files()
-    bad = hits(ROOT / rel, rel)
-    assert not bad, "\n".join(bad)
 
 
 def test_scanner_finds_a_planted_name(tmp_path):

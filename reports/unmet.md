@@ -2,7 +2,7 @@
 
 Written by `itemweave unmet --write` (`make unmet`) from `targets.toml` (the targets) and `reports/figures/*.json` (what the measuring commands measured). Do not edit by hand: a row leaves this list only when its command measures the figure inside its limit. `make test` prints this list at its end; `make release` refuses while it holds a row.
 
-UNMET: 21 of 34 measured items
+UNMET: 32 of 59 measured items
 
 | target | item | measured | limit | what | issue | command | report |
 |---|---|---|---|---|---|---|---|
@@ -22,8 +22,19 @@ UNMET: 21 of 34 measured items
 | gen-time | detsff_2 | 2.013 s (17 devices, median CPU time of 3) | <= 1 s | generation time of one cell, median CPU time of 3 runs on one core | 3 | `make bench` | reports/area.md |
 | gen-time | tdetff_1 | 7.152 s (18 devices, median CPU time of 3) | <= 1 s | generation time of one cell, median CPU time of 3 runs on one core | 3 | `make bench` | reports/area.md |
 | gen-time | tdetff_2 | 1.651 s (18 devices, median CPU time of 3) | <= 1 s | generation time of one cell, median CPU time of 3 runs on one core | 3 | `make bench` | reports/area.md |
-| detff-area | - | not measured | <= 1 x | dual-edge flop area / dfxtp_1 | 6 | `make datasheet` | reports/datasheet_detff.md |
-| detff-leakage | - | not measured | <= 0.5 x | dual-edge flop leakage / dfxtp_1 in its worst static state (tt 25 C, ff 125 C), Q kept | 6 | `make datasheet` | reports/datasheet_detff.md |
-| detff-energy | - | not measured | <= 0.6 x | dual-edge flop energy per captured bit / dfxtp_1 at the same data rate, worst data set, tt | 6 | `make datasheet` | reports/datasheet_detff.md |
-| detff-clkq | - | not measured | <= 1.2 x | dual-edge flop worst CLK-to-Q / dfxtp_1 per corner, acceptance passed | 6 | `make datasheet` | reports/datasheet_detff.md |
+| detff-area | detsff_1 | 1.375 x (27.53 um2 vs 20.02 um2) | <= 1 x | dual-edge flop area / dfxtp_1 | 6 | `make datasheet` | reports/datasheet_detff.md |
+| detff-area | detsff_2 | 1.5 x (30.03 um2 vs 20.02 um2) | <= 1 x | dual-edge flop area / dfxtp_1 | 6 | `make datasheet` | reports/datasheet_detff.md |
+| detff-area | tdetff_1 | 1.75 x (35.03 um2 vs 20.02 um2) | <= 1 x | dual-edge flop area / dfxtp_1 | 6 | `make datasheet` | reports/datasheet_detff.md |
+| detff-area | tdetff_2 | 1.5 x (30.03 um2 vs 20.02 um2) | <= 1 x | dual-edge flop area / dfxtp_1 | 6 | `make datasheet` | reports/datasheet_detff.md |
+| detff-leakage | detsff_1 ff125 | 0.667 x (2.15 nA vs 3.23 nA, state CLK D Q = 110) | <= 0.5 x | dual-edge flop leakage / dfxtp_1 in its worst static state (tt 25 C, ff 125 C), Q kept | 6 | `make datasheet` | reports/datasheet_detff.md |
+| detff-leakage | detsff_1 tt | 0.688 x (6.34 pA vs 9.21 pA, state CLK D Q = 000) | <= 0.5 x | dual-edge flop leakage / dfxtp_1 in its worst static state (tt 25 C, ff 125 C), Q kept | 6 | `make datasheet` | reports/datasheet_detff.md |
+| detff-leakage | detsff_2 ff125 | 1.158 x (3.73 nA vs 3.23 nA, state CLK D Q = 110) | <= 0.5 x | dual-edge flop leakage / dfxtp_1 in its worst static state (tt 25 C, ff 125 C), Q kept | 6 | `make datasheet` | reports/datasheet_detff.md |
+| detff-leakage | detsff_2 tt | 0.8245 x (7.6 pA vs 9.21 pA, state CLK D Q = 000) | <= 0.5 x | dual-edge flop leakage / dfxtp_1 in its worst static state (tt 25 C, ff 125 C), Q kept | 6 | `make datasheet` | reports/datasheet_detff.md |
+| detff-leakage | tdetff_1 tt | 0.5917 x (5.45 pA vs 9.21 pA, state CLK D Q = 000) | <= 0.5 x | dual-edge flop leakage / dfxtp_1 in its worst static state (tt 25 C, ff 125 C), Q kept | 6 | `make datasheet` | reports/datasheet_detff.md |
+| detff-leakage | tdetff_2 ff125 | 0.9728 x (3.14 nA vs 3.23 nA, state CLK D Q = 110) | <= 0.5 x | dual-edge flop leakage / dfxtp_1 in its worst static state (tt 25 C, ff 125 C), Q kept | 6 | `make datasheet` | reports/datasheet_detff.md |
+| detff-leakage | tdetff_2 tt | 0.9685 x (8.92 pA vs 9.21 pA, state CLK D Q = 000) | <= 0.5 x | dual-edge flop leakage / dfxtp_1 in its worst static state (tt 25 C, ff 125 C), Q kept | 6 | `make datasheet` | reports/datasheet_detff.md |
+| detff-energy | detsff_1 | 0.8309 x (73.6 fJ vs 88.5 fJ, tt, data set 01010101) | <= 0.6 x | dual-edge flop energy per captured bit / dfxtp_1 at the same data rate, worst data set, tt | 6 | `make datasheet` | reports/datasheet_detff.md |
+| detff-energy | detsff_2 | 0.9375 x (83.0 fJ vs 88.5 fJ, tt, data set 01010101) | <= 0.6 x | dual-edge flop energy per captured bit / dfxtp_1 at the same data rate, worst data set, tt | 6 | `make datasheet` | reports/datasheet_detff.md |
+| detff-energy | tdetff_1 | 1.053 x (93.2 fJ vs 88.5 fJ, tt, data set 01010101) | <= 0.6 x | dual-edge flop energy per captured bit / dfxtp_1 at the same data rate, worst data set, tt | 6 | `make datasheet` | reports/datasheet_detff.md |
+| detff-energy | tdetff_2 | 0.9631 x (85.3 fJ vs 88.5 fJ, tt, data set 01010101) | <= 0.6 x | dual-edge flop energy per captured bit / dfxtp_1 at the same data rate, worst data set, tt | 6 | `make datasheet` | reports/datasheet_detff.md |
 | char-time-2cpus | - | not measured | <= 900 s | characterization of the whole library at every corner, cold cache, 2 workers on 2 CPUs, wall time | 5 | `make liberty-bench` | reports/characterization.md |
