@@ -6,13 +6,14 @@ The block run under build/block is reused when its inputs are unchanged (a file
 lock keeps parallel workers from running the flow twice)."""
 import fcntl
 import os
+import re
 import sys
 from contextlib import contextmanager
 from pathlib import Path
 
 import pytest
 
-from conftest import ROOT, require_file, require_flow, require_tools
+from conftest import ROOT, lvs_report, require_file, require_flow, require_tools
 
 sys.path.insert(0, str(ROOT / "scripts"))
 
@@ -122,12 +123,24 @@ def test_lvs_match(run):
 
 
 def test_damaged_lef_pin_is_caught():
+    """A LEF pin moved off its layout shape (DAMAGE) is caught for that reason: either the flow
+    refuses it, its log naming the instance pin, or LVS fails on a net holding that pin."""
     import block_check
+    cell, pin, _ = DAMAGE.split(":")
+    inst = "u_" + cell.split("__", 1)[1]
     work = WORK / "damaged"
     r = flow(work, damage=DAMAGE)
-    if not r["ok"]:
-        return  # the flow itself refused the damaged LEF
+    if not r["ok"]:   # the flow itself refused the damaged LEF
+        log = Path(r["logs"]) / f"{r['failed_stage']}.log"
+        assert re.search(rf"\b{inst}/{pin}\b", log.read_text()), \
+            f"the flow failed at {r['failed_stage']} without naming {inst}/{pin} (see {log})"
+        return
     out = block_check.run_checks(r, work, only=["route", "magic_drc", "klayout_drc", "lvs"])
-    failed = [c for c in out["checks"].values() if not c["ok"]]
-    assert failed, "a LEF pin off its layout shape passed the flow and every check"
-    assert not out["checks"]["lvs"]["ok"], out["checks"]["lvs"]["summary"]
+    lvs = out["checks"]["lvs"]
+    assert not lvs["ok"], f"a LEF pin off its layout shape passed LVS: {lvs['summary']}"
+    frags = lvs_report(lvs["report"])["nets"]
+    named = [n for n, (a, b) in frags.items()
+             if any(c.startswith(f"{cell}/{pin} ") for c in a + b)                   # a net holding the pin
+             or ((cell in n or inst in n) and any(c.startswith(f"{pin} ") for c in a + b))]   # the instance
+    assert named, (f"LVS failed, but no mismatched net or instance holds {cell}/{pin}: {lvs['summary']} "
+                   f"({lvs['report']}: {sorted(frags)[:10]})")
