@@ -2,7 +2,7 @@
 
 A kit that is not under $PDK_ROOT, or one the project has no rule table for, stops itemweave
 with one line and exit 2 before anything is written.  `nokit` is a made-up name; ihp-sg13g2 is
-a kit installed on this machine that the project has no rules for.
+a kit installed on a machine of this kind that the project has no rules for.
 """
 import os
 import subprocess
@@ -18,11 +18,13 @@ PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 INV = ROOT / "cells" / "sky130_iw_sc_hd__inv_1.sp"
 
 
-def itemweave(*args, pdk_env=None):
-    """Run the CLI in a fresh process; pdk_env: None = no $PDK, else its value."""
+def itemweave(*args, pdk_env=None, pdk_root=None):
+    """Run the CLI in a fresh process; pdk_env: None = no $PDK, else its value; pdk_root: $PDK_ROOT."""
     env = {k: v for k, v in os.environ.items() if k != "PDK"}
     if pdk_env is not None:
         env["PDK"] = pdk_env
+    if pdk_root is not None:
+        env["PDK_ROOT"] = str(pdk_root)
     return subprocess.run([sys.executable, "-m", "itemweave.cli", *args], cwd=ROOT, env=env,
                           capture_output=True, text=True, timeout=120)
 
@@ -61,13 +63,19 @@ def test_nokit_before_liberty(tmp_path):
     not_under(one_error_line(itemweave("--pdk", "nokit", "liberty", "--check")), "nokit")
 
 
-def test_installed_kit_without_rule_table(tmp_path):
-    name = "ihp-sg13g2"
-    if not (PDK_ROOT / name).is_dir():
-        pytest.skip(f"{name} is not installed under {PDK_ROOT} (it is not the project's kit)")
+@pytest.mark.parametrize("installed", ["real", "made-up"])
+def test_installed_kit_without_rule_table(installed, tmp_path):
+    """A kit that is under $PDK_ROOT but has no rule table here: ihp-sg13g2, which a machine of this
+    kind has installed, and a made-up `nokit` folder in a PDK_ROOT of the test's own."""
+    if installed == "real":
+        root, name = PDK_ROOT, "ihp-sg13g2"
+        assert (root / name).is_dir(), f"missing kit: {root / name} (a machine of this kind has it)"
+    else:
+        root, name = tmp_path / "pdk", "nokit"
+        (root / name / "libs.ref" / KIT_LIBRARY).mkdir(parents=True)
     out = tmp_path / "out"
-    line = one_error_line(itemweave("--pdk", name, "build", str(INV), "--out", str(out)))
-    assert line == (f"itemweave: error: kit '{name}' is under {PDK_ROOT} but the project has no rule "
+    line = one_error_line(itemweave("--pdk", name, "build", str(INV), "--out", str(out), pdk_root=root))
+    assert line == (f"itemweave: error: kit '{name}' is under {root} but the project has no rule "
                     f"table for it (no rules/{name}.toml; tables: sky130A)")
     assert not out.exists()
 
