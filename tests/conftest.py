@@ -8,7 +8,9 @@ import pytest
 from itemweave.verify.tools import ToolError, need, pdk_root
 
 ROOT = Path(__file__).resolve().parent.parent
-BUILD = ROOT / "build" / "tests"
+# this test run's own folder: the workers of one pytest-xdist run share it (its run id), another
+# run at the same time (or `make block`, `make lib`) writes elsewhere
+BUILD = ROOT / "build" / "tests" / (os.environ.get("PYTEST_XDIST_TESTRUNUID") or f"p{os.getpid()}")
 
 # The tools and the kit are part of the test environment: a test that needs one that is missing
 # FAILS with one line naming it, never passes quietly.  Tools the suite uses: magic, netgen, ngspice

@@ -2,8 +2,8 @@
 OpenSTA arcs and constraints, Magic and KLayout DRC, netgen LVS; and a negative
 control: a LEF pin moved off its shape must make the flow or a check fail.
 
-The block run under build/block is reused when its inputs are unchanged (a file
-lock keeps parallel workers from running the flow twice)."""
+The block runs in this test run's own folder (conftest.BUILD/block, not build/block of `make
+block`); a file lock keeps the run's parallel workers from running the flow twice."""
 import fcntl
 import os
 import re
@@ -13,14 +13,14 @@ from pathlib import Path
 
 import pytest
 
-from conftest import ROOT, lvs_report, require_file, require_flow, require_tools
+from conftest import BUILD, ROOT, lvs_report, require_file, require_flow, require_tools
 
 sys.path.insert(0, str(ROOT / "scripts"))
 
 # views and GDS of `make lib` (BLOCK_LEF / BLOCK_GDS_DIR point elsewhere, e.g. while lib/ is rebuilt)
 LEF = Path(os.environ.get("BLOCK_LEF", ROOT / "lib" / "sky130_iw_sc_hd.lef"))
 GDS_DIR = Path(os.environ.get("BLOCK_GDS_DIR", ROOT / "build" / "gds"))
-WORK = ROOT / "build" / "block"
+WORK = BUILD / "block"
 CORES = int(os.environ.get("BLOCK_NUM_CORES", "1"))
 DAMAGE = "sky130_iw_sc_hd__nand2_1:A:0.68"  # pin A moved 0.68 um right, off its li1 shape
 

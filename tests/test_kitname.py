@@ -26,7 +26,7 @@ def itemweave(*args, pdk_env=None, pdk_root=None):
     if pdk_root is not None:
         env["PDK_ROOT"] = str(pdk_root)
     return subprocess.run([sys.executable, "-m", "itemweave.cli", *args], cwd=ROOT, env=env,
-                          capture_output=True, text=True, timeout=120)
+                          capture_output=True, text=True, timeout=120)   # timeout: hang guard only
 
 
 def one_error_line(r) -> str:

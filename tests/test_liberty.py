@@ -54,7 +54,7 @@ def sta_problems(lib: Path, work: Path) -> list[str]:
     lines.append('puts "STA_DONE"')
     script.write_text("\n".join(lines) + "\n")
     p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True,
-                       timeout=300)
+                       timeout=300)   # timeout: hang guard only
     out = p.stdout + p.stderr
     bad = [l for l in out.splitlines() if re.match(r"^(Warning|Error)", l) or "LIBERTY_ERROR" in l]
     if p.returncode != 0 or "STA_DONE" not in out:
@@ -112,7 +112,7 @@ def test_sta_dual_edge(work):
                    "report_checks -from [get_pins f1/CLK] -to [get_pins f2/D] -group_path_count 4 -endpoint_path_count 4\n"
                    "report_checks -path_delay min -from [get_pins f1/CLK] -to [get_pins f2/D] -endpoint_path_count 4\n"
                    "report_check_types -min_pulse_width -verbose\n")
-    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True, timeout=120)
+    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True, timeout=120)   # timeout: hang guard only
     out = p.stdout
     assert p.returncode == 0, out + p.stderr
     assert "falling edge-triggered" in out and "rising edge-triggered" in out

@@ -95,7 +95,7 @@ def _tiny_run(test_file, path: str) -> tuple[int, list[str]]:
     env.update(PATH=path, PYTHONPATH=os.pathsep.join([str(ROOT / "tests"), str(ROOT)]), COLUMNS="400")
     p = subprocess.run([sys.executable, "-m", "pytest", "-q", "-rA", "-p", "no:cacheprovider", "-p", "no:xdist",
                         str(test_file)], cwd=test_file.parent, env=env, capture_output=True, text=True,
-                       timeout=300)
+                       timeout=300)   # timeout: hang guard only
     return p.returncode, (p.stdout + p.stderr).splitlines()
 
 

@@ -421,7 +421,7 @@ def test_openroad_reads_lef(views, work):
                    "{ puts \"MASTER [$m getName] [$m getWidth] [[$m getSite] getName] "
                    "[llength [$m getMTerms]]\" } }\n")
     r = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(tcl)],
-                       capture_output=True, text=True, timeout=300)
+                       capture_output=True, text=True, timeout=300)   # timeout: hang guard only
     out = r.stdout + r.stderr
     assert r.returncode == 0, out
     assert not re.search(r"\[ERROR|\[WARNING ODB", out), out
@@ -461,7 +461,7 @@ pin_access
 puts PIN_ACCESS_DONE
 """)
     r = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(work / "pa.tcl")],
-                       capture_output=True, text=True, timeout=600)
+                       capture_output=True, text=True, timeout=600)   # timeout: hang guard only
     out = r.stdout + r.stderr
     no_access = re.findall(r"No access point for (\S+) \((\S+)\)", out)
     assert no_access == [], f"pins without access: {no_access}"
