@@ -3,7 +3,8 @@
 #                             + benchmark section of reports/characterization.md
 #                             + lib/sky130_iw_sc_hd.charkeys (inputs of every job, hashes of the files)
 #   make liberty-check     -> is lib/ current? provenance keys + sampled re-simulation (the `make test` stage)
-#   make liberty-regen     -> full re-characterization into build/charlib/regen, every number compared with lib/
+#   make liberty-regen     -> full re-characterization into its run folder (build/charlib/runs/p<pid>/regen),
+#                             every number compared with lib/
 #   make characterize-kit  -> kit inv_1 / dfxtp_1 against the kit's Liberty (validation section)
 # CHAR_JOBS: worker processes (default: JOBS, the number of CPUs); results are cached in build/charlib/cache by a hash
 # of every input, CHAR_FLAGS=--no-cache for an honest benchmark.

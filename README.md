@@ -11,14 +11,45 @@ pull-downs (`sky130_iw_sc_hdlp`).
 
 ```sh
 make lib    # installs what is missing (a venv in .venv), builds every cell and writes the views in lib/
-            # (LEF, Verilog, and Liberty at tt/ss/ff from our own ngspice runs: 3500 s of CPU, 29 min on 2 cores)
+            # (LEF, Verilog, and Liberty at tt/ss/ff from our own ngspice runs: 2800 s of CPU, 24 min on 2 CPUs: make liberty-bench)
 make test   # installs what is missing, builds the cells, checks the libraries against the sources, runs every check (CI: .ci/run)
 ```
 
 Tools are used where they lie on the machine (magic, netgen, klayout, ngspice, openroad, sta, yosys,
-iverilog, ORFS in `$FLOW_HOME`) with the kit under `$PDK_ROOT` (default `/opt/pdk`, sky130A). The venv
-gets from PyPI only what the project imports: networkx, and for checking the KLayout Python module,
-pytest and pytest-xdist.
+iverilog, ORFS in `$FLOW_HOME`) with the kit under `$PDK_ROOT` (default `/opt/pdk`; the kit `$PDK`,
+default sky130A, or `itemweave --pdk NAME`: a name that is not a folder under `$PDK_ROOT` with a rule
+table `rules/NAME.toml` is refused in one line). `make deps` (the first step of both commands) checks
+them all with `scripts/check_tools.sh` and stops with one line naming the first one missing.
+
+What gets installed, and from where:
+- **Python packages** (PyPI, into `.venv`): exactly the versions in `requirements.lock`, nothing newer,
+  installed with `--no-deps` and proven complete by `pip check`: networkx (imported by the generator; its
+  version can change the diffusion order, hence the GDS), and for checking the KLayout Python module,
+  pytest and pytest-xdist with their dependencies; setuptools and wheel (Python 3.11's own setuptools)
+  build the project itself without fetching anything newer. pip itself is the venv's own, not upgraded.
+- **Debian packages** (`.ci/run`, after `apt-get update`): those listed in `.ci/apt-packages.txt`
+  (git, make, bash, coreutils, util-linux for `taskset`, time, gawk, bc: what the project and the flow call).
+- **Not installable here, checked**: the EDA tools above, the kit and the flow come with a machine of
+  this kind; `.ci/run` checks them before the tests and fails with one line naming what is missing.
+
+CI (`.ci/run`) installs the above, then runs `make test` with `HOME` set to a new empty folder.
+Nothing is skipped: a test whose tool, kit file or flow is missing fails with one line naming it
+(`tests/conftest.py`). Results do not depend on the machine's load: the placer and the router stop
+on counts, never on the clock (`tests/test_determinism.py` builds under load and under a jumping clock),
+ngspice runs with one thread everywhere, and every run writes into its own folder
+(characterization: `build/charlib/runs/p<pid>`, the `make test` leakage stage: `build/runs/test-<pid>`).
+
+## Targets and the unmet list
+
+Every target an issue or a report has stated (area against the kit's cells, generation time,
+characterization time on 2 CPUs, the block flow time on 2 CPUs, the dual-edge flops' area, leakage,
+energy per bit and CLK-to-Q against dfxtp_1) is one entry of `targets.toml`, with its limit and the
+figure that measures it. The measuring commands (`make bench`, `make datasheet`, `make liberty-bench`,
+`make block-bench`) write their figures to `reports/figures/*.json`; `make unmet`
+(`itemweave unmet --write`) turns them into `reports/unmet.md`: one row per item not met, with the
+measured value, the limit and the command. No number there is typed by hand. `make test` checks that
+`reports/unmet.md` is current and prints the whole list (`UNMET: n` and the rows) at its very end,
+pass or fail. `make release` (version bump and tag) refuses, one line per row, while the list holds one.
 
 ## Cells
 
@@ -86,7 +117,9 @@ re-characterizes everything and compares every number the same way.
 | `lib/` | committed views: LEF, Verilog, Liberty at three corners, the characterization's input keys |
 | `flow/block/` | a block of every cell through OpenROAD-flow-scripts (sky130hd) |
 | `bench/detff/` | schematic benches of the dual-edge flops |
-| `reports/` | short measured reports, each with the command that made it |
+| `reports/` | short measured reports, each with the command that made it; `reports/figures/*.json` the figures the targets are checked against; `reports/unmet.md` the targets not met |
+| `targets.toml`, `itemweave/targets.py` | every target with its limit; the unmet list and `make release` |
+| `requirements.lock`, `.ci/apt-packages.txt`, `scripts/check_tools.sh` | what the venv and CI install, and the check of what comes with the machine |
 | `docs/references/` | the reference papers, copied by `make references` from `../shared/seeds` |
 | `tests/cases/` | test inputs the project writes; `tests/fixtures/` files taken from elsewhere |
 
@@ -108,8 +141,12 @@ make liberty      # characterization -> lib/*.lib, lib/*.charkeys, the benchmark
 make liberty-check      # is lib/ current? provenance keys + sampled re-simulation (a make test stage)
 make liberty-regen      # full re-characterization into build/, every number compared with lib/
 make characterize-kit   # the same code on the kit's inv_1 / dfxtp_1, against the kit's Liberty
-make datasheet    # the dual-edge flops' datasheet -> reports/datasheet_detff.md
-make bench        # generation time and area -> reports/area.md
+make datasheet    # the dual-edge flops' datasheet -> reports/datasheet_detff.md, reports/figures/datasheet_detff.json
+make bench        # generation time and area -> reports/area.md, reports/figures/area.json
+make unmet        # the figures not yet met -> reports/unmet.md (targets.toml against reports/figures/)
+make release      # bump the version and tag; refused while reports/unmet.md holds a row
+make liberty-bench  # characterization time on 2 CPUs, cold cache (taskset -c 0,1) -> lib/, the figure
+make block-bench  # the block flow on 2 CPUs -> reports/figures/block.json
 make fuzz         # random gates through generator and sign-off (SEEDS=100)
 make signoff      # all sign-off checks -> reports/signoff.md
 make block        # the OpenROAD block; make block-check -> reports/block.md

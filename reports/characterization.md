@@ -106,43 +106,43 @@ simulates the Liberty function (not STA) would see a rising-edge flop.  The alte
 (`latch` groups) with a multiplexed output, is not expressible as one Liberty function either.
 
 <!-- BEGIN benchmark (itemweave liberty) -->
-Run: `itemweave liberty --jobs 2` (cache emptied first), 14 cells x 3 corners, 8 CPUs on the host, 2 worker processes; host load average 2.8 / 3.5 / 4.4 at the start, load average 1.9 / 2.2 / 3.2 at the end (the host is shared with other jobs).
+Run: `itemweave liberty --jobs 2` (cache emptied first), 14 cells x 3 corners, 8 CPUs on the host, 2 worker processes; host load average 4.9 / 1.8 / 0.7 at the start, load average 2.0 / 5.3 / 6.8 at the end (the host is shared with other jobs).
 
-**Wall time 1762 s (29.4 min)**, of which build + Magic extraction 2 s (cached builds are reused).
+**Wall time 1426 s (23.8 min)**, of which build + Magic extraction 19 s (cached builds are reused).
 
 | cell | kind | area um^2 | tt_025C_1v80 s | ss_100C_1v60 s | ff_n40C_1v95 s | total s |
 |---|---|---|---|---|---|---|
-| sky130_iw_sc_hd__aoi21_1 | comb | 7.507 | 8 | 6 | 7 | 21 |
-| sky130_iw_sc_hd__buf_1 | comb | 6.256 | 2 | 2 | 2 | 6 |
-| sky130_iw_sc_hd__detsff_1 | dff_dual | 27.526 | 179 | 333 | 244 | 757 |
-| sky130_iw_sc_hd__detsff_2 | dff_dual | 30.029 | 182 | 283 | 216 | 681 |
-| sky130_iw_sc_hd__dlxtp_1 | latch | 20.019 | 110 | 112 | 122 | 343 |
-| sky130_iw_sc_hd__inv_1 | comb | 3.754 | 1 | 1 | 1 | 4 |
-| sky130_iw_sc_hd__inv_2 | comb | 6.256 | 2 | 2 | 2 | 7 |
-| sky130_iw_sc_hd__inv_4 | comb | 10.010 | 4 | 6 | 5 | 15 |
-| sky130_iw_sc_hd__mux2i_1 | comb | 13.763 | 19 | 25 | 26 | 70 |
-| sky130_iw_sc_hd__nand2_1 | comb | 6.256 | 3 | 3 | 4 | 10 |
-| sky130_iw_sc_hd__nand3_1 | comb | 7.507 | 7 | 9 | 10 | 26 |
-| sky130_iw_sc_hd__nor2_1 | comb | 6.256 | 3 | 4 | 4 | 11 |
-| sky130_iw_sc_hd__tdetff_1 | dff_dual | 35.034 | 198 | 324 | 233 | 756 |
-| sky130_iw_sc_hd__tdetff_2 | dff_dual | 30.029 | 220 | 303 | 278 | 801 |
+| sky130_iw_sc_hd__aoi21_1 | comb | 7.507 | 5 | 5 | 5 | 15 |
+| sky130_iw_sc_hd__buf_1 | comb | 6.256 | 1 | 1 | 1 | 3 |
+| sky130_iw_sc_hd__detsff_1 | dff_dual | 27.526 | 151 | 216 | 190 | 556 |
+| sky130_iw_sc_hd__detsff_2 | dff_dual | 30.029 | 149 | 343 | 195 | 686 |
+| sky130_iw_sc_hd__dlxtp_1 | latch | 20.019 | 54 | 63 | 68 | 184 |
+| sky130_iw_sc_hd__inv_1 | comb | 3.754 | 1 | 1 | 1 | 2 |
+| sky130_iw_sc_hd__inv_2 | comb | 6.256 | 1 | 1 | 1 | 3 |
+| sky130_iw_sc_hd__inv_4 | comb | 10.010 | 2 | 2 | 2 | 7 |
+| sky130_iw_sc_hd__mux2i_1 | comb | 13.763 | 12 | 12 | 10 | 34 |
+| sky130_iw_sc_hd__nand2_1 | comb | 6.256 | 2 | 2 | 2 | 5 |
+| sky130_iw_sc_hd__nand3_1 | comb | 7.507 | 4 | 4 | 4 | 12 |
+| sky130_iw_sc_hd__nor2_1 | comb | 6.256 | 2 | 2 | 2 | 5 |
+| sky130_iw_sc_hd__tdetff_1 | dff_dual | 35.034 | 176 | 331 | 198 | 705 |
+| sky130_iw_sc_hd__tdetff_2 | dff_dual | 30.029 | 187 | 227 | 174 | 587 |
 
-Sum of job times 3507 s (simulation CPU time; single-threaded ngspice per job).
+Sum of job times 2805 s (simulation CPU time; single-threaded ngspice per job).
 
-Transient analyses run: arcs 807, ckq 378, cons 10544, mpw 918, pinpow 399.
+Transient analyses run: arcs 807, ckq 378, cons 10554, mpw 918, pinpow 399.
 <!-- END benchmark -->
 
-The benchmark above was run with tdetff_1 at L 0.15; it is L 0.18 since (see its netlist header), which
-changes no deck, bench or table count.
-
-The table above: `taskset -c 2,3 itemweave liberty --jobs 2 --no-cache --out lib --report
-reports/characterization.md`, a fresh-clone CI trial on vCPUs 6-7 and a 4-worker test run sharing the host;
-the libraries it wrote were byte-identical to the committed ones.  The same code on 6 workers (`taskset -c 0-5
-itemweave liberty --jobs 6`): 709-716 s wall, 4207 s summed job time (more per job than on 2 workers: shared
-memory bandwidth).  The setup/hold runs at `reltol=1e-4` (see Setup / hold) made the whole run about 20 %
-longer than before (591 s on 6 workers).  **The aim of 15 minutes on 2 cores is not met: 29 min.**  So
-`make test` does not re-characterize: it checks provenance and a sample (`itemweave liberty --check`,
-679 s on 2 pinned vCPUs in a fresh clone), see Tests.
+The table above: `make liberty-bench` (`taskset -c 0,1 itemweave liberty --jobs 2 --no-cache --out lib
+--report reports/characterization.md`), on 2 pinned vCPUs of an 8-CPU host while other jobs ran on the other
+six (a datasheet run, test runs), after each run got its own work folder (build/charlib/runs/p<pid>).  The
+libraries it wrote differ from the ones before it in the 5th-6th digit (within the 0.1 % of the regeneration
+check; 10 more setup/hold transients in all).  The run records its wall time in
+`reports/figures/characterization.json`, and the target of 15 minutes on 2 CPUs (`targets.toml`:
+char-time-2cpus) is listed in `reports/unmet.md` while it is not met (23.8 min now; 29.4 min in the run before).
+Earlier measurements with the same code on 6 workers (`taskset -c 0-5 itemweave liberty --jobs 6`): 709-716 s
+wall, 4207 s summed job time (more per job than on 2 workers: shared memory bandwidth).  So `make test` does not
+re-characterize: it checks provenance and a sample (`itemweave liberty --check`, 679 s on 2 pinned vCPUs in a
+fresh clone when last measured), see Tests.
 
 <!-- BEGIN validation (itemweave liberty) -->
 Run: `itemweave liberty --kit` (343 s).  Difference = (ours - kit) / |kit|; for kit values below a floor (10 ps, 1 fJ, 0.1 fF, 1 pW) the floor is the denominator.  'mean' is signed (bias), 'mean abs diff' in ps / fJ / fF / pW, 'max' the largest magnitude with (ours, kit) at that entry.  The kit's ss and ff libraries use other indices than its tt library; their tables are interpolated at our (tt) index points.
@@ -515,7 +515,7 @@ grid point, weight 0.49) fails for every cell:
   sample is found), `test_sampled_comparison_can_fail` (a halved delay, a missing index value, a
   removed leakage state), `test_library_comparison_can_fail` (the full comparison: a halved delay, a
   1 % leakage change, a removed state).  `make liberty-regen` re-characterizes everything into
-  build/charlib/regen and compares every number (`check.compare_libraries`).
+  its run folder (build/charlib/runs/p<pid>/regen) and compares every number (`check.compare_libraries`).
 * Off-grid re-simulation per cell and the damaged copy (above).
 * Leakage independent of gmin (and dependent at 1e-12); reduced model file = full kit .lib section;
   time-step control within 1 % of 1 ps steps; Liberty reader/writer round trip and interpolation.

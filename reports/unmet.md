@@ -37,4 +37,4 @@ UNMET: 32 of 59 measured items
 | detff-energy | detsff_2 | 0.9375 x (83.0 fJ vs 88.5 fJ, tt, data set 01010101) | <= 0.6 x | dual-edge flop energy per captured bit / dfxtp_1 at the same data rate, worst data set, tt | 6 | `make datasheet` | reports/datasheet_detff.md |
 | detff-energy | tdetff_1 | 1.053 x (93.2 fJ vs 88.5 fJ, tt, data set 01010101) | <= 0.6 x | dual-edge flop energy per captured bit / dfxtp_1 at the same data rate, worst data set, tt | 6 | `make datasheet` | reports/datasheet_detff.md |
 | detff-energy | tdetff_2 | 0.9631 x (85.3 fJ vs 88.5 fJ, tt, data set 01010101) | <= 0.6 x | dual-edge flop energy per captured bit / dfxtp_1 at the same data rate, worst data set, tt | 6 | `make datasheet` | reports/datasheet_detff.md |
-| char-time-2cpus | - | not measured | <= 900 s | characterization of the whole library at every corner, cold cache, 2 workers on 2 CPUs, wall time | 5 | `make liberty-bench` | reports/characterization.md |
+| char-time-2cpus | library | 1426 s (14 cells x 3 corners, 2 workers on 2 CPUs, cold cache, 2805 s of job time) | <= 900 s | characterization of the whole library at every corner, cold cache, 2 workers on 2 CPUs, wall time | 5 | `make liberty-bench` | reports/characterization.md |
