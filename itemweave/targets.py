@@ -258,20 +258,21 @@ def main(argv: list[str] | None = None) -> int:
         return 2
     bad = [r for r in rows if not r.met]
     text = render(bad, len(rows))
-    print(f"UNMET: {len(bad)}")
-    for r in bad:
-        print(row_line(r))
     out = Path(a.out)
     if a.write:
         tmp = out.with_suffix(f".tmp{os.getpid()}")
         tmp.write_text(text)
         tmp.replace(out)
+    stale = a.check and (not out.is_file() or out.read_text() != text)
+    print(f"UNMET: {len(bad)}")
+    for r in bad:
+        print(row_line(r))
+    if a.write:
         print(f"wrote {out}")
-    if a.check:
-        if not out.is_file() or out.read_text() != text:
-            print(f"itemweave unmet: {out} is not the list computed now from {a.targets} and {a.figures}: "
-                  "run `make unmet` and commit it", file=sys.stderr)
-            return 1
+    if stale:
+        print(f"itemweave unmet: {out} is not the list computed now from {a.targets} and {a.figures}: "
+              "run `make unmet` and commit it", file=sys.stderr)
+        return 1
     return 0
 
 

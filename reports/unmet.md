@@ -2,7 +2,7 @@
 
 Written by `itemweave unmet --write` (`make unmet`) from `targets.toml` (the targets) and `reports/figures/*.json` (what the measuring commands measured). Do not edit by hand: a row leaves this list only when its command measures the figure inside its limit. `make test` prints this list at its end; `make release` refuses while it holds a row.
 
-UNMET: 32 of 59 measured items
+UNMET: 31 of 59 measured items
 
 | target | item | measured | limit | what | issue | command | report |
 |---|---|---|---|---|---|---|---|
@@ -19,9 +19,8 @@ UNMET: 32 of 59 measured items
 | cell-area | nor2_1 | 1.667 x (6.26 um2 vs nor2_1 3.75 um2) | <= 1 x | cell area / the kit's cell of the same function and drive (kit LEF SIZE) | 12 (issue 3 aimed at 1.1x) | `make bench` | reports/area.md |
 | cell-area | tdetff_1 | 1.75 x (35.03 um2 vs dfxtp_1 20.02 um2) | <= 1 x | cell area / the kit's cell of the same function and drive (kit LEF SIZE) | 12 (issue 3 aimed at 1.1x) | `make bench` | reports/area.md |
 | cell-area | tdetff_2 | 1.412 x (30.03 um2 vs dfxtp_2 21.27 um2) | <= 1 x | cell area / the kit's cell of the same function and drive (kit LEF SIZE) | 12 (issue 3 aimed at 1.1x) | `make bench` | reports/area.md |
-| gen-time | detsff_2 | 2.013 s (17 devices, median CPU time of 3) | <= 1 s | generation time of one cell, median CPU time of 3 runs on one core | 3 | `make bench` | reports/area.md |
-| gen-time | tdetff_1 | 7.152 s (18 devices, median CPU time of 3) | <= 1 s | generation time of one cell, median CPU time of 3 runs on one core | 3 | `make bench` | reports/area.md |
-| gen-time | tdetff_2 | 1.651 s (18 devices, median CPU time of 3) | <= 1 s | generation time of one cell, median CPU time of 3 runs on one core | 3 | `make bench` | reports/area.md |
+| gen-time | detsff_2 | 1.056 s (17 devices, median CPU time of 3) | <= 1 s | generation time of one cell, median CPU time of 3 runs on one core | 3 | `make bench` | reports/area.md |
+| gen-time | tdetff_1 | 4.283 s (18 devices, median CPU time of 3) | <= 1 s | generation time of one cell, median CPU time of 3 runs on one core | 3 | `make bench` | reports/area.md |
 | detff-area | detsff_1 | 1.375 x (27.53 um2 vs 20.02 um2) | <= 1 x | dual-edge flop area / dfxtp_1 | 6 | `make datasheet` | reports/datasheet_detff.md |
 | detff-area | detsff_2 | 1.5 x (30.03 um2 vs 20.02 um2) | <= 1 x | dual-edge flop area / dfxtp_1 | 6 | `make datasheet` | reports/datasheet_detff.md |
 | detff-area | tdetff_1 | 1.75 x (35.03 um2 vs 20.02 um2) | <= 1 x | dual-edge flop area / dfxtp_1 | 6 | `make datasheet` | reports/datasheet_detff.md |
