@@ -10,7 +10,6 @@ from __future__ import annotations
 
 import argparse
 import os
-import re
 import statistics
 import sys
 import time
@@ -21,6 +20,7 @@ sys.path.insert(0, str(ROOT))
 
 from itemweave.build import generate  # noqa: E402
 from itemweave.netlist import check_library_rules, read_spice  # noqa: E402
+from itemweave.views.lef import parse_lef  # noqa: E402
 from itemweave.targets import record  # noqa: E402
 
 # our function name -> the kit's name for the same function, where they differ
@@ -29,15 +29,7 @@ KIT_NAME = {"aoi21": "a21oi", "dlxtp": "dlxtp", "detsff": "dfxtp", "tdetff": "df
 
 def kit_sizes() -> dict[str, tuple[float, float]]:
     lef = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
-    sizes, cur = {}, None
-    for line in lef.read_text().splitlines():
-        m = re.match(r"\s*MACRO\s+(\S+)", line)
-        if m:
-            cur = m.group(1)
-        m = re.match(r"\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", line)
-        if m and cur:
-            sizes[cur] = (float(m.group(1)), float(m.group(2)))
-    return sizes
+    return {n: (m.size[0] / 1000, m.size[1] / 1000) for n, m in parse_lef(lef.read_text()).items()}
 
 
 def main() -> int:

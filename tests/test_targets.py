@@ -12,6 +12,7 @@ from pathlib import Path
 import pytest
 
 from itemweave import targets as T
+from itemweave.views.lef import parse_lef
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "targets"
@@ -95,15 +96,8 @@ def test_repo_targets_and_figures():
 
 
 def _lef_sizes(path: Path) -> dict[str, float]:
-    sizes, cur = {}, None
-    for line in path.read_text().splitlines():
-        m = re.match(r"\s*MACRO\s+(\S+)", line)
-        if m:
-            cur = m.group(1)
-        m = re.match(r"\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", line)
-        if m and cur:
-            sizes[cur] = float(m.group(1)) * float(m.group(2))
-    return sizes
+    """Macro name -> area in um2 (LEF SIZE)."""
+    return {n: m.size[0] * m.size[1] / 1e6 for n, m in parse_lef(path.read_text()).items()}
 
 
 def test_area_figures_are_the_cells_of_now():
