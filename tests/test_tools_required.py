@@ -113,3 +113,34 @@ def test_pytest_run_without_a_tool_fails_naming_it(work):
     assert any(ln.startswith("FAILED ") and ln.endswith("test_tiny.py::test_explicit_call" + why) for ln in out), text
     assert any(ln.startswith("ERROR ") and ln.endswith("test_tiny.py::test_fixture" + why) for ln in out), text
     assert re.fullmatch(r"1 failed, 1 error in [\d.]+s", out[-1]), text
+
+
+CHECK = ROOT / "scripts" / "check_tools.sh"
+
+
+def _check_tools(path, **env):
+    e = dict(os.environ, PATH=str(path))
+    e.update({k: str(v) for k, v in env.items()})
+    r = subprocess.run(["/bin/bash", str(CHECK)], env=e, capture_output=True, text=True,
+                       timeout=60)   # timeout: hang guard only
+    return r.returncode, r.stdout + r.stderr
+
+
+@pytest.mark.parametrize("tool", TOOLS)
+def test_check_tools_script(tool, work):
+    """scripts/check_tools.sh (make deps, .ci/run): silent with everything there; one line naming
+    the missing tool, kit folder or flow otherwise."""
+    every, short = _bin(work / "every"), _bin(work / "short", drop=[tool])
+    assert _check_tools(every) == (0, "")
+    assert _check_tools(short) == (1, f"missing tool: {tool} (not on PATH)\n")
+
+
+def test_check_tools_script_kit_and_flow(work):
+    every = _bin(work / "every")
+    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    assert _check_tools(every, PDK="nokit") == (
+        1, f"missing kit folder: {root}/nokit (PDK_ROOT={root}, PDK=nokit)\n")
+    assert _check_tools(every, FLOW_HOME=work) == (1, f"missing flow: {work}/Makefile (FLOW_HOME={work})\n")
+    (work / "Makefile").write_text("")
+    assert _check_tools(every, FLOW_HOME=work) == (
+        1, f"missing flow platform: {work}/platforms/sky130hd\n")
