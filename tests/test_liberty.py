@@ -8,6 +8,7 @@ cold cache that is ~25 min of CPU.  The off-grid checks simulate one point per c
 """
 from __future__ import annotations
 
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -444,3 +445,22 @@ def test_interpolation_and_writer_roundtrip():
     a, b, r = table(c.one("pin", "Y").all("timing")[0].one("cell_fall"))
     assert (a, b, r) == (i1, i2, rows)
     assert float(c.one("pin", "A").attr("capacitance")) == pytest.approx(0.0015)
+
+
+def _run_folder_of_worker(_):
+    from itemweave.charlib.spice import run_folder
+    return str(run_folder())
+
+
+def test_run_folders_are_per_process():
+    """Every process writes into a work folder of its own (build/charlib/runs/p<pid>): a full
+    characterization, the sampled check and a test running at the same time never share one; a
+    forked worker does not inherit its parent's."""
+    from concurrent.futures import ProcessPoolExecutor
+    from itemweave.charlib.spice import BUILD as CHAR_BUILD, run_folder
+    mine = run_folder()
+    assert mine == CHAR_BUILD / "runs" / f"p{os.getpid()}" and run_folder() == mine
+    with ProcessPoolExecutor(max_workers=2) as ex:
+        theirs = set(ex.map(_run_folder_of_worker, range(4)))
+    assert str(mine) not in theirs and 1 <= len(theirs) <= 2
+    assert all(Path(t).parent == CHAR_BUILD / "runs" for t in theirs)
