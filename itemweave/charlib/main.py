@@ -50,7 +50,7 @@ def load_text() -> str:
         return "load average unknown"
 
 
-def bench_section(r: dict, jobs: int, corners, cached: bool, load0: str, notes: list[str]) -> str:
+def bench_section(r: dict, jobs: int, corners, cached: bool, load0: str) -> str:
     res = r["results"]
     lines = [f"Run: `itemweave liberty --jobs {jobs}`{' (cache emptied first)' if not cached else ''}, "
              f"{len(r['setups'])} cells x {len(corners)} corners, {os.cpu_count()} CPUs on the host, "
@@ -80,7 +80,7 @@ def bench_section(r: dict, jobs: int, corners, cached: bool, load0: str, notes: 
                 runs[key] = runs.get(key, 0) + v[key]["runs"]
     if runs:
         lines.append("Transient analyses run: " + ", ".join(f"{k} {n}" for k, n in sorted(runs.items())) + ".")
-    notes_all = list(notes)
+    notes_all = []
     for (cell, cn, part), v in sorted(res.items()):
         for key in ("cons", "mpw"):
             for n in (v.get(key) or {}).get("notes", []) if isinstance(v.get(key), dict) else []:
@@ -156,7 +156,7 @@ def main(argv=None) -> int:
             print(f"wrote {a.report}")
         return 0
     try:
-        paths, notes = library_cells(ROOT / "cells"), []
+        paths = library_cells(ROOT / "cells")
     except FunctionError as e:
         print(f"itemweave liberty: {e}", file=sys.stderr)
         return 2
@@ -172,7 +172,7 @@ def main(argv=None) -> int:
     if a.check:
         from .regen import check
         t0 = time.monotonic()
-        bad = check(paths, corners, Path(a.out), run_folder() / "sampled", a.jobs, notes)
+        bad = check(paths, corners, Path(a.out), run_folder() / "sampled", a.jobs)
         for b in bad:
             print(b)
         print(f"library check: {len(bad)} difference(s) in {time.monotonic() - t0:.0f} s"
@@ -183,20 +183,20 @@ def main(argv=None) -> int:
         from .flow import lib_path
         regen = run_folder() / "regen"
         regen.mkdir(parents=True, exist_ok=True)
-        r = characterize(paths, corners, regen, a.jobs, notes=notes)
+        r = characterize(paths, corners, regen, a.jobs)
         bad = [d for c in corners for d in compare_libraries(lib_path(regen, c), lib_path(Path(a.out), c))]
         for b in bad:
             print(b)
         print(f"full regeneration: {len(bad)} difference(s) in {r['seconds']:.0f} s")
         return 1 if bad else 0
-    r = characterize(paths, corners, Path(a.out), a.jobs, notes=notes)
+    r = characterize(paths, corners, Path(a.out), a.jobs)
     print(f"characterized {len(r['setups'])} cells at {len(corners)} corners in {r['seconds']:.0f} s")
     if not a.cells and len(corners) == len(CORNERS):
         from .regen import write_keys
         print(f"wrote {write_keys(r, corners, Path(a.out))}")
     if not a.no_report:
         replace_section(Path(a.report), "benchmark",
-                        bench_section(r, a.jobs, corners, not a.no_cache, load0, notes))
+                        bench_section(r, a.jobs, corners, not a.no_cache, load0))
         print(f"wrote {a.report}")
     record_time(r, a, corners)
     return 0
