@@ -75,7 +75,44 @@ def _include_target(line: str) -> str | None:
     return m.group(1) if m else None
 
 
+def _param_block(path: Path) -> list[str]:
+    """The first `.param` statement of a file with its continuation lines."""
+    lines = path.read_text().splitlines()
+    i = next((k for k, l in enumerate(lines) if l.strip().lower() == ".param"), None)
+    if i is None:
+        return []
+    out = [".param"]
+    for l in lines[i + 1:]:
+        if not l.startswith("+"):
+            break
+        out.append(l)
+    return out
+
+
+def _device_includes(corner_file: Path, devices: set[str]) -> list[Path]:
+    """The files a corner file includes whose names start with one of the devices (its model and mismatch
+    files, e.g. sky130_fd_pr__pfet_01v8_hvt__tt.pm3.spice)."""
+    out = []
+    for raw in corner_file.read_text().splitlines():
+        inc = _include_target(raw)
+        if inc and any(Path(inc).name.startswith(d + "__") for d in devices):
+            out.append((corner_file.parent / inc).resolve())
+    return out
+
+
+def _defined(files: list[Path], devices: set[str]) -> set[str]:
+    """The devices a `.subckt` or `.model` line of the files defines."""
+    found = set()
+    pat = re.compile(r"^\s*\.(?:subckt|model)\s+(\S+)", re.I | re.M)
+    for f in files:
+        found |= {m for m in pat.findall(f.read_text(errors="replace")) if m in devices}
+    return found
+
+
 def _reduced_combined(section: str, devices: set[str]) -> str | None:
+    """The section's .params, parameters_* and models_global, the continuous models' .subckt blocks of
+    the devices used; a device only in the legacy discrete models (the kit cells' special_nfet_01v8)
+    from its own files as the corner's legacy file includes them, with the legacy .params and scale."""
     lib = lib_path("combined")
     base = lib.parent
     lines = []
@@ -97,9 +134,17 @@ def _reduced_combined(section: str, devices: set[str]) -> str | None:
     if fet is None:
         return None
     blocks = _subckt_blocks(fet, set(devices))
-    if set(blocks) != set(devices):
-        return None
-    return "\n".join(lines + [blocks[d] for d in sorted(blocks)])
+    missing = set(devices) - set(blocks)
+    legacy = []
+    if missing:
+        corner = base / "corners" / f"{section}.spice"
+        if not corner.is_file():
+            return None
+        files = _device_includes(corner, missing)
+        if _defined(files, missing) != missing:
+            return None
+        legacy = [".option scale=1.0u", *_param_block(base / "corners" / "all.spice")] + [f".include {f}" for f in files]
+    return "\n".join(lines + [blocks[d] for d in sorted(blocks)] + legacy)
 
 
 def _reduced_ngspice(section: str, devices: set[str]) -> str | None:
@@ -119,29 +164,14 @@ def _reduced_ngspice(section: str, devices: set[str]) -> str | None:
             corner = base / inc
     if corner is None:
         return None
-    allsp = (base / "all.spice").read_text().splitlines()
     lines.append(".option scale=1.0u")
     lines.append(f".include {base / 'parameters' / 'lod.spice'}")
-    i = next((k for k, l in enumerate(allsp) if l.strip().lower() == ".param"), None)
-    if i is None:
+    lines += _param_block(base / "all.spice")
+    # (the ngspice file defines special_nfet_01v8 inside the nfet_01v8 model file: look there too)
+    files = _device_includes(corner, set(devices) | {d.replace("special_", "") for d in devices})
+    if _defined(files, set(devices)) != set(devices):
         return None
-    lines.append(".param")
-    for l in allsp[i + 1:]:
-        if not l.startswith("+"):
-            break
-        lines.append(l)
-    found = set()
-    for raw in corner.read_text().splitlines():
-        inc = _include_target(raw)
-        if not inc:
-            continue
-        name = Path(inc).name
-        for d in devices:
-            if name.startswith(d + "__"):
-                lines.append(f".include {(corner.parent / inc).resolve()}")
-                found.add(d)
-    if found != set(devices):
-        return None
+    lines += [f".include {f}" for f in files]
     return "\n".join(lines)
 
 
