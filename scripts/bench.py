@@ -22,9 +22,8 @@ from itemweave.build import generate  # noqa: E402
 from itemweave.netlist import check_library_rules, read_spice  # noqa: E402
 from itemweave.views.lef import parse_lef  # noqa: E402
 from itemweave.targets import record  # noqa: E402
+from itemweave.verify.kit import kit_counterpart  # noqa: E402
 
-# our function name -> the kit's name for the same function, where they differ
-KIT_NAME = {"aoi21": "a21oi", "dlxtp": "dlxtp", "detsff": "dfxtp", "tdetff": "dfxtp"}
 
 
 def kit_sizes() -> dict[str, tuple[float, float]]:
@@ -51,8 +50,7 @@ def main() -> int:
             cell, pl = generate(sub)
             times.append(time.process_time() - t0)
         name = sub.name.replace("sky130_iw_sc_hd__", "")
-        func, drive = name.rsplit("_", 1)
-        kname = f"sky130_fd_sc_hd__{KIT_NAME.get(func, func)}_{drive}"
+        kname = kit_counterpart(sub.name)
         ks = kit.get(kname)
         area = cell.width * cell.height / 1e6
         rows.append((name, len(sub.devices), cell.width / 1000, area, statistics.median(times), kname, ks))

@@ -23,7 +23,14 @@ DEFAULT_PDK = "sky130A"
 KIT_LIBRARY = "sky130_fd_sc_hd"
 RULES_DIR = RULES_FILE.parent
 
-__all__ = ["DEFAULT_PDK", "KIT_LIBRARY", "KitError", "pdk_name", "check_kit"]
+__all__ = ["DEFAULT_PDK", "KIT_LIBRARY", "KitError", "pdk_name", "check_kit", "KIT_FUNCTION", "KIT_SEQ_KIND",
+           "kit_counterpart", "write_kit_gds"]
+
+# our function name -> the kit's name for the same function, where they differ (the kit cell a cell of ours
+# is compared with: the same function at the same drive)
+KIT_FUNCTION = {"aoi21": "a21oi", "detsff": "dfxtp", "tdetff": "dfxtp"}
+# the kit's sequential cells we compare with, by the sequential kind of views/function.py
+KIT_SEQ_KIND = {"dfxtp": "dff", "dlxtp": "latch"}
 
 
 class KitError(ToolError):
@@ -60,3 +67,30 @@ def check_kit(name: str | None = None) -> Path:
         raise KitError(f"kit '{name}' has no standard-cell library {KIT_LIBRARY} under {refs} "
                        f"(there: {there or 'nothing'})")
     return root / name
+
+
+def kit_counterpart(cell: str) -> str:
+    """The kit cell of the same function and drive: sky130_iw_sc_hd__detsff_2 -> sky130_fd_sc_hd__dfxtp_2."""
+    short = cell.split("__", 1)[-1]
+    func, _, drive = short.rpartition("_")
+    return f"{KIT_LIBRARY}__{KIT_FUNCTION.get(func, func)}_{drive}"
+
+
+def write_kit_gds(cell: str, out_dir: Path) -> Path:
+    """The kit cell `cell` alone in a GDS file of its own under out_dir (read out of the kit's GDS at
+    run time, for extraction; nothing of it is kept in the repository)."""
+    import klayout.db as kdb
+
+    from .tools import kit_gds
+    ly = kdb.Layout()
+    ly.read(str(kit_gds()))
+    if not ly.has_cell(cell):
+        raise KitError(f"{kit_gds()}: no cell {cell}")
+    opt = kdb.SaveLayoutOptions()
+    opt.format = "GDS2"
+    opt.select_cell(ly.cell(cell).cell_index())
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    gds = out_dir / f"{cell}.gds"
+    ly.write(str(gds), opt)
+    return gds
