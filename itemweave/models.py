@@ -100,12 +100,17 @@ def _device_includes(corner_file: Path, devices: set[str]) -> list[Path]:
     return out
 
 
-def _defined(files: list[Path], devices: set[str]) -> set[str]:
-    """The devices a `.subckt` or `.model` line of the files defines."""
+def _defined(files: list[Path], devices: set[str], depth: int = 3) -> set[str]:
+    """The devices a `.subckt` or `.model` line of the files (or of the files they include) defines."""
     found = set()
     pat = re.compile(r"^\s*\.(?:subckt|model)\s+(\S+)", re.I | re.M)
     for f in files:
-        found |= {m for m in pat.findall(f.read_text(errors="replace")) if m in devices}
+        text = f.read_text(errors="replace")
+        found |= {m for m in pat.findall(text) if m in devices}
+        if depth > 0:
+            inner = [(f.parent / i).resolve() for i in (_include_target(l) for l in text.splitlines()
+                                                         if l.lstrip().lower().startswith(".include")) if i]
+            found |= _defined([i for i in inner if i.is_file()], devices, depth - 1)
     return found
 
 
