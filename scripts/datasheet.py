@@ -5,6 +5,7 @@
     .venv/bin/python scripts/datasheet.py --report-only      # rewrite the report from the last results
     .venv/bin/python scripts/datasheet.py --only range [-j N] # operating-range sweep only, merged into
                                                               # the last results.json, then the report
+    .venv/bin/python scripts/datasheet.py --only sleep [-j N] # the sleep bench only, likewise
 
 1. Build detsff_{1,2} and tdetff_{1,2} (itemweave.build), LVS against cells/*.sp, and
    extract each with Magic with parasitic R and C (itemweave.verify.lvs.extract_pex rc=True).
@@ -14,17 +15,25 @@
 2. Planted fault: detsff_1 with node X1 cut in the layout (itemweave.verify.detff.cut_x1)
    must fail LVS and the capture bench.
 3. Benches of itemweave.verify.detff, all in a ProcessPoolExecutor: capture (acceptance,
-   CLK-to-Q, power) at tt/ss/ff, setup/hold by subdivision at tt/ss/ff, leakage at tt and
-   ff 125 C at two gmin values, retention at ff 125 C and tt.
+   CLK-to-Q, power) at tt/ss/ff, setup/hold by subdivision at tt/ss/ff, retention at ff 125 C
+   and tt.
 4. Operating range: the same capture (acceptance) bench on the five layouts over the grid
    RANGE_GRID of extra process / temperature / supply points (issue 6: where it stops working).
+5. Sleep (issue 13): the sleep bench itemweave.verify.leakage on every cells/*.sp (the library's
+   hvt version) and the kit's cell of the same function (kit layouts: dfxtp_1 / dfxtp_2 beside the
+   flops, dlxtp_1, ...), every stored state held with the clock stopped, both of the kit's model
+   files, at the sleep corners (tt 25 C: holds 100 ns-100 ms; ff 125 C: 1 us-10 ms), into
+   build/datasheet/sleep/ (its leakage.json is re-read by --report-only).  Every leakage figure of
+   the datasheet (the Sleep section, the summary, the detff-leakage target) is a steady figure of
+   this bench (or marked lost / not settled); plots build/datasheet/sleep_{tt,ff}.svg.
 Everything lands in build/datasheet/ (results.json, decks, waveforms); the report is
-rewritten from results.json.
+rewritten from results.json and build/datasheet/sleep/leakage.json.
 """
 from __future__ import annotations
 
 import argparse
 import json
+import math
 import os
 import re
 import sys
@@ -35,8 +44,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from itemweave.models import MODEL_SETS, SETTLE_TOL, hold_label  # noqa: E402
 from itemweave.targets import limit, record  # noqa: E402
 from itemweave.verify import detff as B  # noqa: E402
+from itemweave.verify import leakage as L  # noqa: E402
 
 OUT = ROOT / "build" / "datasheet"
 CELLS = ["detsff_1", "detsff_2", "tdetff_1", "tdetff_2"]
@@ -45,7 +56,12 @@ KIT_CELL = "sky130_fd_sc_hd__dfxtp_1"
 KIT_NET = "dfxtp_1 (kit netlist)"
 KIT_LAY = "dfxtp_1 (kit layout)"
 TIMING_CORNERS = ["tt", "ss", "ff"]
-LEAK_CORNERS = ["tt", "ff125"]
+# sleep (issue 13): the bench of itemweave.verify.leakage on every cell of the library and its kit cell
+SLEEP_DIR = OUT / "sleep"
+SLEEP_CORNERS = tuple(L.CORNERS)          # "tt" (tt 25 C 1.8 V), "ff" (ff 125 C 1.8 V)
+SLEEP_OURS = CELLS + ["dlxtp_1"]          # our cells in the hold tables and sentences ...
+SLEEP_KIT_OF = ["detsff_1", "detsff_2", "dlxtp_1"]   # ... and the kit cells beside these: dfxtp_1, dfxtp_2, dlxtp_1
+SVG = {c: OUT / f"sleep_{c}.svg" for c in SLEEP_CORNERS}
 RET_CELLS = ["detsff_1", "tdetff_1"]
 RET_CORNERS = ["ff125", "tt"]
 TB = 1.25e-9            # bit time: 800 Mb/s (DETFF clock 400 MHz, dfxtp_1 clock 800 MHz)
@@ -143,8 +159,6 @@ def job(kind: str, dut: dict, corner: str, extra=None) -> dict:
     elif kind == "setup_hold":
         case = B.ShCase(**extra)
         res = B.setup_hold(d, corner, case, w / case.name.replace(" ", "_"), tb=TB)
-    elif kind == "leakage":
-        res = B.leakage(d, corner, w)
     elif kind == "retention":
         res = B.retention(d, corner, w)
     else:
@@ -186,13 +200,12 @@ def main_run(jobs: int) -> dict:
                 for case in B.sh_cases(d):
                     todo.append(("setup_hold", dd, c, case.__dict__))
             todo += [("capture", dd, c, None) for c in TIMING_CORNERS]
-            todo += [("leakage", dd, c, None) for c in LEAK_CORNERS]
         todo += range_jobs(duts)
         for c in CELLS:       # the same bench on the schematic (no parasitics), to show what layout costs
             sch = B.Dut.from_file(f"{c} (schematic)", res["prep"][c]["schematic"], res["prep"][c]["cell"])
             todo.append(("capture", sch.__dict__, "tt", None))
             order[sch.label] = order[c]
-        prio = {"retention": 0, "setup_hold": 1, "capture": 2, "range": 3, "leakage": 4}
+        prio = {"retention": 0, "setup_hold": 1, "capture": 2, "range": 3}
         todo.sort(key=lambda a: prio[a[0]])
         log(f"step 2: {len(todo)} bench jobs + the planted fault, {jobs} workers")
         t1 = time.monotonic()
@@ -218,6 +231,11 @@ def main_run(jobs: int) -> dict:
                 f"{r.get('seconds', 0):.1f} s{' ERROR ' + r['error'] if 'error' in r else ''} "
                 f"({done}/{len(futs)} jobs)")
         res["times"]["benches"] = time.monotonic() - t1
+    # the sleep bench runs its own pools (build + extraction, then one ngspice process per corner and
+    # model file): after the others, so that no more than `jobs` processes run at once
+    t2 = time.monotonic()
+    res["sleep"] = sleep_run(jobs)
+    res["times"]["sleep"] = time.monotonic() - t2
     res["times"]["total"] = time.monotonic() - T_START
     res["jobs_n"] = jobs
     rj = [j for j in res["jobs"] if j["kind"] == "range"]
@@ -272,6 +290,354 @@ def main_range(jobs: int) -> dict:
     res["jobs"] = [j for j in res["jobs"] if j["kind"] != "range"] + new
     res["range"] = {"grid": RANGE_GRID, "alone": True, "workers": jobs, "jobs": len(new),
                     "cpu": sum(j.get("seconds", 0) for j in new), "wall": wall}
+    f.write_text(json.dumps(res, indent=1))
+    return res
+
+
+# ---------------------------------------------------------------- sleep (issue 13)
+
+def full(name: str) -> str:
+    return name if name.startswith(PREFIX) else PREFIX + name
+
+
+def short(name: str) -> str:
+    return name.split("__", 1)[-1]
+
+
+def sleep_run(jobs: int) -> dict:
+    """Step 3: the sleep bench (itemweave.verify.leakage) on every cell of the library with the kit's
+    cell of the same function beside it, both model files, no check runs; its points land in
+    build/datasheet/sleep/leakage.json (re-read by load_sleep)."""
+    cells = sorted((ROOT / "cells").glob("*.sp"))
+    log(f"step 3: sleep bench: {len(cells)} cells and their kit cells, corners "
+        + ", ".join(L.CORNERS[c].label for c in SLEEP_CORNERS) + f", model files {' and '.join(MODEL_SETS)} "
+        f"({jobs} workers)")
+    t0 = time.monotonic()
+    try:
+        r = L.leakage(cells, SLEEP_DIR, corners=SLEEP_CORNERS, jobs=jobs, models=MODEL_SETS, checks=False,
+                      kit=True, variants=("hvt",), log=log)
+    except Exception as exc:      # keep the other results; the report and the target show the error
+        log(f"sleep bench ERROR {exc}")
+        return {"error": f"{type(exc).__name__}: {exc}", "cells": [str(c) for c in cells],
+                "seconds": time.monotonic() - t0}
+    meta = {"dir": str(SLEEP_DIR), "cells": [str(c) for c in cells], "seconds": time.monotonic() - t0,
+            "prepare": r.seconds_prepare, "sim": r.seconds_sim, "sim_seconds": r.sim_seconds,
+            "n_instances": r.n_instances, "layouts": len(r.preps), "jobs": jobs}
+    for b in SLEEP_OURS:
+        for c in SLEEP_CORNERS:
+            s, f = r.worst(full(b), "hvt", c)
+            log(f"sleep: {b} {L.CORNERS[c].label}: worst [{s}] {f.text()}")
+    return meta
+
+
+def load_run(folder: Path, cells: list) -> "L.Run":
+    """The sleep bench's Run again, from the leakage.json it wrote in `folder` (points and layouts) and
+    the cells' function headers (state names, stored / quiet / dynamic states): what --report-only needs."""
+    data = json.loads((Path(folder) / "leakage.json").read_text())
+    preps = [L.Prepared(**p) for p in data["preps"]]
+    pts = [L.Point(**p) for p in data["points"]]
+    corners = list(dict.fromkeys(p.corner for p in pts))
+    models = list(dict.fromkeys(p.models for p in pts))
+    sims = list(dict.fromkeys(L.Sim(p.corner, p.models, p.gmin, p.fine) for p in pts if p.analysis == "tran"))
+    names: dict = {}
+    for p in pts:
+        if p.variant == "hvt" and p.analysis == "tran":
+            names.setdefault(p.base, [])
+            if p.state not in names[p.base]:
+                names[p.base].append(p.state)
+    cst = L.cell_states([Path(c) for c in cells], corners[0], kit=False)
+    ours = {b: ss for (b, who), ss in cst.items() if who == "ours"}
+    for b, ss in names.items():
+        if b not in ours or [s.name for s in ours[b]] != ss:
+            raise SystemExit(f"{folder}/leakage.json: the states of {b} differ from its netlist now: run the "
+                             "whole datasheet again")
+    ours = {b: ours[b] for b in names}
+    n = sum(1 for p in pts if p.analysis == "tran" and p.corner == corners[0] and p.models == models[0]
+            and p.gmin == L.GMIN and not p.fine and p.hold == L.CORNERS[corners[0]].holds[0])
+    return L.Run(preps, pts, names, {b: [s.name for s in ss if s.stored] for b, ss in ours.items()},
+                 {b: [s.name for s in ss if s.quiet] for b, ss in ours.items()},
+                 {b: {s.name: s.floating for s in ss if s.floating} for b, ss in ours.items()},
+                 corners, models, sims, data.get("seconds_prepare", 0.0), data.get("seconds_sim", 0.0),
+                 data.get("sim_seconds", {}), n)
+
+
+def load_sleep(res: dict):
+    """(Run or None, error text) of the sleep bench of this datasheet run."""
+    meta = res.get("sleep")
+    if not meta:
+        return None, "the sleep bench was not run (results.json predates it: run `make datasheet`)"
+    if "error" in meta:
+        return None, meta["error"]
+    f = Path(meta["dir"]) / "leakage.json"
+    if not f.is_file():
+        return None, f"{f} missing: run `make datasheet`"
+    return load_run(Path(meta["dir"]), meta["cells"]), ""
+
+
+def corner_text(c: str) -> str:
+    k = L.CORNERS[c]
+    return f"{k.process} {k.temp:g} °C {k.vdd:.2f} V"
+
+
+def ftext(f) -> str:
+    """A Figure as the tables show it, with the file that gave a steady figure (c / n); a lost state
+    names its file in its own text."""
+    return f.text() if f.lost else f"{f.text()} {f.models[0]}"
+
+
+def held_text(corners=SLEEP_CORNERS) -> str:
+    return " and ".join(f"{hold_label(max(L.CORNERS[c].holds))} at {L.CORNERS[c].label}" for c in corners)
+
+
+def sleep_sentence(name: str, figs: dict) -> str:
+    """One plain sentence for a cell from its figures, figs: corner -> [(state, Figure)] (every state):
+    held and settled everywhere; or, per corner, the earliest loss of Q (state, hold, model file), or
+    the largest figure that is not settled and which way it moves."""
+    parts, good = [], []
+    for c, sf in figs.items():
+        lab, last = L.CORNERS[c].label, hold_label(max(L.CORNERS[c].holds))
+        lost = [(s, f) for s, f in sf if f.lost]
+        uns = [(s, f) for s, f in sf if not f.lost and not f.settled]
+        if lost:
+            s, f = min(lost, key=lambda x: x[1].lost[0])
+            extra = []
+            if len(lost) > 1:
+                extra.append(f"{len(lost)} of {len(sf)} states lost by {last}")
+            if uns:
+                extra.append(f"{len(uns)} more not settled")
+            before = [h for h in L.CORNERS[c].holds if h < f.lost[0]]
+            extra.insert(0, f"still held at {hold_label(before[-1])}" if before else "already at the first hold")
+            parts.append(f"loses Q in state {s} after {hold_label(f.lost[0])} at {lab} ({f.lost[1]}; "
+                         + "; ".join(extra) + ")")
+        elif uns:
+            s, f = max(uns, key=lambda x: x[1].value)
+            m, x = max(((m, x) for m, x in f.moved.items() if abs(x) > SETTLE_TOL), key=lambda kv: abs(kv[1]))
+            more = f"; {len(uns)} of {len(sf)} states not settled" if len(uns) > 1 else ""
+            parts.append(f"draws {L.fmt(f.value)} after {last} in state {s} at {lab} and is still "
+                         f"{'rising' if x > 0 else 'falling'} (not settled: {x * 100:+.0f} % over the last hold, "
+                         f"{m}{more})")
+        else:
+            good.append(c)
+    if not parts:
+        return (f"**{name}** holds its data with the clock stopped (every state held and settled at every "
+                f"hold up to {held_text(list(figs))}).")
+    tail = f"; every state is held and settled up to {held_text(good)}" if good else ""
+    return f"**{name}** " + "; ".join(parts) + tail + "."
+
+
+def worst_per_hold(f_by_state: list) -> list:
+    """[(hold, amps, state, model file, states lost by then)] per hold: the largest reading over the
+    states and both files (a lost state's reading counts too: the supply still delivers it)."""
+    out = []
+    files = list(f_by_state[0][1].per)
+    for k, (h, _, _) in enumerate(f_by_state[0][1].per[files[0]]):
+        best = max(((f.per[m][k][1], s, m) for s, f in f_by_state for m in files), key=lambda x: x[0])
+        nlost = sum(1 for _, f in f_by_state if f.lost and f.lost[0] <= h)
+        out.append((h, best[0], best[1], best[2], nlost))
+    return out
+
+
+def _ticks(lo: float, hi: float) -> tuple[int, int]:
+    a, b = math.floor(math.log10(lo)), math.ceil(math.log10(hi))
+    return a, (b if b > a else a + 1)
+
+
+def svg_plot(path: Path, title: str, series: dict, xlabel: str, ylabel: str, xfmt=None, yfmt=None,
+             dashed=()) -> Path:
+    """A log-log line plot as plain SVG: series = {name: [(x, y, marked)]}, one polyline per series
+    (points with y <= 0 are left out), a cross on marked points, a circle on the others; decade
+    ticks and grid, both axes labelled, a legend."""
+    import html
+    xfmt = xfmt or (lambda v: f"{v:g}")
+    yfmt = yfmt or (lambda v: f"{v:g}")
+    pts = [(x, y) for s in series.values() for x, y, _ in s if x > 0 and y > 0]
+    if not pts:
+        raise ValueError(f"{path}: nothing to plot")
+    xa, xb = _ticks(min(p[0] for p in pts), max(p[0] for p in pts))
+    ya, yb = _ticks(min(p[1] for p in pts), max(p[1] for p in pts))
+    W, H, ml, mr, mt, mb = 900, 520, 80, 250, 40, 60
+    pw, ph = W - ml - mr, H - mt - mb
+
+    def X(x):
+        return ml + (math.log10(x) - xa) / (xb - xa) * pw
+
+    def Y(y):
+        return mt + ph - (math.log10(y) - ya) / (yb - ya) * ph
+
+    colors = ["#1f77b4", "#d62728", "#2ca02c", "#9467bd", "#ff7f0e", "#8c564b", "#e377c2", "#17becf", "#7f7f7f",
+              "#bcbd22"]
+    o = [f'<svg xmlns="http://www.w3.org/2000/svg" width="{W}" height="{H}" viewBox="0 0 {W} {H}" '
+         'font-family="sans-serif" font-size="12">',
+         f'<rect x="0" y="0" width="{W}" height="{H}" fill="white"/>',
+         f'<text x="{ml + pw / 2:.1f}" y="22" text-anchor="middle" font-size="15">{html.escape(title)}</text>']
+    for e in range(xa, xb + 1):
+        x = X(10.0 ** e)
+        o.append(f'<line x1="{x:.1f}" y1="{mt}" x2="{x:.1f}" y2="{mt + ph}" stroke="#ddd"/>')
+        o.append(f'<text x="{x:.1f}" y="{mt + ph + 16}" text-anchor="middle">{html.escape(xfmt(10.0 ** e))}</text>')
+    for e in range(ya, yb + 1):
+        y = Y(10.0 ** e)
+        o.append(f'<line x1="{ml}" y1="{y:.1f}" x2="{ml + pw}" y2="{y:.1f}" stroke="#ddd"/>')
+        o.append(f'<text x="{ml - 6}" y="{y + 4:.1f}" text-anchor="end">{html.escape(yfmt(10.0 ** e))}</text>')
+    o.append(f'<rect x="{ml}" y="{mt}" width="{pw}" height="{ph}" fill="none" stroke="black"/>')
+    o.append(f'<text x="{ml + pw / 2:.1f}" y="{H - 15}" text-anchor="middle">{html.escape(xlabel)}</text>')
+    o.append(f'<text x="18" y="{mt + ph / 2:.1f}" text-anchor="middle" '
+             f'transform="rotate(-90 18 {mt + ph / 2:.1f})">{html.escape(ylabel)}</text>')
+    for k, (name, s) in enumerate(series.items()):
+        col = colors[k % len(colors)]
+        dash = ' stroke-dasharray="6 4"' if name in dashed else ""
+        good = [(X(x), Y(y), m) for x, y, m in s if x > 0 and y > 0]
+        o.append(f'<polyline fill="none" stroke="{col}" stroke-width="2"{dash} points="'
+                 + " ".join(f"{x:.1f},{y:.1f}" for x, y, _ in good) + f'"><title>{html.escape(name)}</title>'
+                 "</polyline>")
+        for x, y, m in good:
+            if m:
+                o.append(f'<path d="M{x - 5:.1f},{y - 5:.1f} L{x + 5:.1f},{y + 5:.1f} M{x - 5:.1f},{y + 5:.1f} '
+                         f'L{x + 5:.1f},{y - 5:.1f}" stroke="{col}" stroke-width="2"/>')
+            else:
+                o.append(f'<circle cx="{x:.1f}" cy="{y:.1f}" r="3" fill="{col}"/>')
+        ly = mt + 10 + 20 * k
+        lx = ml + pw + 20
+        o.append(f'<line x1="{lx}" y1="{ly}" x2="{lx + 30}" y2="{ly}" stroke="{col}" stroke-width="2"{dash}/>')
+        o.append(f'<text x="{lx + 36}" y="{ly + 4}">{html.escape(name)}</text>')
+    ly = mt + 10 + 20 * len(series) + 10
+    o.append(f'<path d="M{ml + pw + 30},{ly - 5} L{ml + pw + 40},{ly + 5} M{ml + pw + 30},{ly + 5} '
+             f'L{ml + pw + 40},{ly - 5}" stroke="black" stroke-width="2"/>')
+    o.append(f'<text x="{ml + pw + 56}" y="{ly + 4}">Q lost in a state by then</text>')
+    o.append("</svg>")
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(o) + "\n")
+    return path
+
+
+def sleep_cells(r) -> list:
+    """(label, base, variant) of the cells of the hold tables, plots and sentences: our flops and
+    dlxtp_1, then the kit's dfxtp_1, dfxtp_2, dlxtp_1 (kit layouts)."""
+    out = [(b, full(b), "hvt") for b in SLEEP_OURS if full(b) in r.states]
+    for b in SLEEP_KIT_OF:
+        kc = r.kit_cell(full(b))
+        if kc:
+            out.append((f"{short(kc)} (kit layout)", full(b), L.KIT))
+    return out
+
+
+def draw_sleep(r) -> list:
+    """build/datasheet/sleep_{corner}.svg: hold time against the worst state's current, one line per cell."""
+    out = []
+    for c in r.corners:
+        series = {}
+        for lab, b, v in sleep_cells(r):
+            w = worst_per_hold([(s, r.figure(b, s, v, c)) for s in r.states[b]])
+            series[lab] = [(h, x, n > 0) for h, x, _, _, n in w]
+        out.append(svg_plot(SVG[c], f"Supply leakage with the clock stopped, worst state, {corner_text(c)}",
+                            series, "hold: time since the last input change", "I(VPWR + VPB), larger of the two "
+                            "model files", xfmt=hold_label, yfmt=L.fmt,
+                            dashed={lab for lab, _, v in sleep_cells(r) if v == L.KIT}))
+    return out
+
+
+def sleep_section(res: dict, r, err: str) -> list[str]:
+    """## Sleep: leakage with the clock stopped (the sleep bench, itemweave/verify/leakage.py)."""
+    L_ = ["## Sleep: leakage with the clock stopped", ""]
+    if r is None:
+        return L_ + [f"**ERROR:** {err}", ""]
+    meta = res["sleep"]
+    nm = {c: corner_text(c) for c in r.corners}
+    L_ += [f"A sensor hub stops its clock for milliseconds to seconds. The sleep bench "
+           f"(`itemweave/verify/leakage.py`, the same as `make leakage`) writes every stored state of each cell "
+           f"(CLK, D, Q: D = Q, the capturing clock edge at {L.T_EDGE_NS:g} ns, D to its final value at "
+           f"{L.T_D_NS:g} ns; the latch: its closing enable) and then holds every input static. It reads the total "
+           f"supply current I(VPWR) + I(VPB) and the output after each hold (time since the last input change) "
+           f"in one transient: " + "; ".join(f"{nm[c]}: " + ", ".join(hold_label(h) for h in L.CORNERS[c].holds)
+                                            for c in r.corners) + ". "
+           f"Each run is made with both of the kit's model files (`libs.tech/combined` and `libs.tech/ngspice`, "
+           f"which differ by far more than 2x for some devices). The cells are the library's layouts "
+           f"(built, LVS-matched) and the kit's cells of the same function (its GDS), extracted with parasitic "
+           f"C by Magic; gmin {L.GMIN:g} S, abstol {L.ABSTOL:g} A.",
+           f"- **Steady figure** of a state: the total at the last hold, the larger of the two files. **Lost**: "
+           f"an output is more than {L.LEVEL_TOL * 100:g} % of VDD off its level at a hold, in either file (the "
+           f"earliest hold and the file are named). **Not settled**: the total still moves by more than "
+           f"{SETTLE_TOL * 100:g} % between the last two holds.",
+           f"- The kit's dfxtp_1 stands beside detsff_1 and tdetff_1 (dfxtp_2 beside the drive-2 flops); the kit "
+           f"is simulated from its layout only (no kit-netlist figure in this section or in the leakage target).",
+           f"- Bench time: {meta['seconds']:.0f} s ({meta['layouts']} layouts built / extracted in "
+           f"{meta['prepare']:.0f} s; {meta['n_instances']} instances (cell x state) per corner and model file in "
+           f"{len(meta['sim_seconds'])} ngspice runs, {meta['sim']:.0f} s on {meta['jobs']} workers, the longest run "
+           + "{1} ({0:.0f} s)".format(*max((s, t) for t, s in meta["sim_seconds"].items()))
+           + "). Decks and results: `build/datasheet/sleep/`.", ""]
+    cells = sleep_cells(r)
+    # -- sentences
+    L_ += ["### Does it keep its data?", ""]
+    for lab, b, v in cells:
+        L_.append("- " + sleep_sentence(lab, {c: [(s, r.figure(b, s, v, c)) for s in r.states[b]]
+                                              for c in r.corners}))
+    L_ += ["", "The plots `build/datasheet/sleep_tt.svg` and `build/datasheet/sleep_ff.svg` (log-log: hold time "
+           "against the worst state's current, one line per cell, the kit's cells dashed, a cross where a state "
+           "has lost Q) are drawn by `make datasheet` and again by `make datasheet-report` from the saved results; "
+           "they are not committed.", ""]
+    # -- worst state per hold
+    for c in r.corners:
+        hs = L.CORNERS[c].holds
+        L_ += [f"### {nm[c]}", "",
+               "Worst state per cell at each hold: the largest reading over the states and the two files (the "
+               "state and the file, c = combined, n = ngspice); *(k lost)*: k states have lost Q by that hold. "
+               "Last column: the steady figure of the worst state (as in the summary and the targets).", "",
+               "| cell | " + " | ".join(hold_label(h) for h in hs) + " | steady, worst state |",
+               "|---|" + "---|" * (len(hs) + 1)]
+        for lab, b, v in cells:
+            sf = [(s, r.figure(b, s, v, c)) for s in r.states[b]]
+            row = [f"{L.fmt(x)} {m[0]} [{s}]" + (f" *({n} lost)*" if n else "") for _, x, s, m, n in worst_per_hold(sf)]
+            ws, wf = r.worst(b, v, c)
+            L_.append(f"| {lab} | " + " | ".join(row) + f" | {wf.text()} [{ws}] |")
+        L_ += ["", f"Every state, combined / ngspice (A), **!** where Q is lost at that hold:", "",
+               "| cell | state | " + " | ".join(hold_label(h) for h in hs) + " | status |",
+               "|---|---|" + "---|" * (len(hs) + 1)]
+        for lab, b, v in cells:
+            for s in r.states[b]:
+                f = r.figure(b, s, v, c)
+                dyn = r.dynamic.get(b, {}).get(s) if v == "hvt" else None
+                row = [" / ".join(L.fmt(f.per[m][k][1]) + ("" if f.per[m][k][2] else " **!**") for m in r.models)
+                       for k in range(len(hs))]
+                L_.append(f"| {lab} | {s}{f' (dyn {chr(44).join(dyn)})' if dyn else ''} | " + " | ".join(row)
+                          + f" | {f.status or 'settled'} |")
+        L_.append("")
+    L_ += ["*(dyn N)*: a state of ours that leaves net N held by charge alone (switch-level analysis of the "
+           "schematic).", ""]
+    # -- the rest of the library
+    L_ += ["### The other cells of the library beside the kit's", "",
+           "Worst state of each cell at its steady state beside the worst state of the kit's cell of the same "
+           "function and drive (same bench, same extraction, larger of the two files; c / n: the file).", "",
+           "| cell | kit cell | corner | worst state | ours | kit's worst state | kit | ours / kit |",
+           "|---|---|---|---|---|---|---|---|"]
+    for b in r.states:
+        if short(b) in CELLS:
+            continue
+        kc = r.kit_cell(b)
+        for c in r.corners:
+            s, f = r.worst(b, "hvt", c)
+            if kc:
+                ks, kf = r.worst(b, L.KIT, c)
+                ratio = f"{f.value / kf.value:.2f}" if f.value is not None and kf.value else "–"
+                kt = ftext(kf)
+            else:
+                ks, kt, ratio = "–", "–", "–"
+            L_.append(f"| {short(b)} | {short(kc) if kc else '–'} | {nm[c]} | {s} | {ftext(f)} | "
+                      f"{ks} | {kt} | {ratio} |")
+    L_.append("")
+    return L_
+
+
+def main_sleep(jobs: int) -> dict:
+    """--only sleep: run the sleep bench again and merge it into build/datasheet/results.json."""
+    f = OUT / "results.json"
+    if not f.exists():
+        raise SystemExit(f"{f} missing: run the whole datasheet first")
+    res = json.loads(f.read_text())
+    t0 = time.monotonic()
+    res["sleep"] = sleep_run(jobs)
+    old = res["times"].get("sleep", 0.0)
+    res["times"]["sleep"] = time.monotonic() - t0
+    res["times"]["total"] += res["times"]["sleep"] - old
     f.write_text(json.dumps(res, indent=1))
     return res
 
@@ -331,6 +697,21 @@ def drive_diff(family: str) -> tuple[list[str], bool]:
     return phrases, only_out
 
 
+def sleep_labels() -> list[str]:
+    return [L.CORNERS[c].label for c in SLEEP_CORNERS]
+
+
+def sleep_summary(r, lab: str, c: str) -> str:
+    """The summary table's sleep-leakage entry of a datasheet label at sleep corner c."""
+    if r is None:
+        return "ERROR"
+    if lab == KIT_NET:
+        return "– (layout only)"
+    b, v = (full("detsff_1"), L.KIT) if lab == KIT_LAY else (full(lab), "hvt")
+    s, f = r.worst(b, v, c)
+    return f"{f.text()} [{s}]"
+
+
 def report(res: dict) -> str:
     J = res["jobs"]
     labels = CELLS + [KIT_NET, KIT_LAY]
@@ -342,6 +723,7 @@ def report(res: dict) -> str:
                 return j
         return None
 
+    run, sleep_err = load_sleep(res)
     L = ["# Datasheet: dual-edge flip-flops DETSFF and T_DETFF (issue 6)", "",
          "Generated by `make datasheet` (`scripts/datasheet.py`; benches in `itemweave/verify/detff.py`, shared "
          "with `bench/detff/run.py`). Do not edit by hand.", "",
@@ -352,18 +734,20 @@ def report(res: dict) -> str:
          f"our cells, which is the fair comparison.",
          "- **Simulator:** ngspice-45 with the kit's combined models (`libs.tech/combined/sky130.lib.spice`) and "
          "`method=gear`. Corners: tt 25 °C 1.8 V, ss 100 °C 1.6 V, ff −40 °C 1.95 V, and ff 125 °C 1.95 V for "
-         "leakage and retention. The load on Q is 5 fF.",
+         "retention. The load on Q is 5 fF. **Leakage** comes from the sleep bench alone (section Sleep): "
+         "steady state with the clock stopped, both of the kit's model files (combined and ngspice, the larger "
+         "taken), at " + " and ".join(corner_text(c) for c in SLEEP_CORNERS) + ", kit cells from their layout.",
          "- **Same data rate, 800 Mb/s:** the dual-edge cells run on a 400 MHz clock and capture on both edges. "
          "dfxtp_1 runs on an 800 MHz clock and captures on rising edges only. Clock and data edges take 25 ps "
          "(10–90 % ramp, with times given at 50 %).",
          f"- **Run:** {res['times']['total']:.0f} s in total (preparation {res['times']['prepare']:.0f} s, "
-         f"benches {res['times']['benches']:.0f} s, {res['jobs_n']} parallel workers). Waveforms and decks are "
-         f"in `build/datasheet/`.", ""]
+         f"benches {res['times']['benches']:.0f} s, sleep bench {res['times'].get('sleep', 0):.0f} s, "
+         f"{res['jobs_n']} parallel workers). Waveforms and decks are in `build/datasheet/`.", ""]
 
     # -- headline
     L += ["## Summary at tt (25 °C, 1.8 V, 800 Mb/s, 5 fF)", "",
           "| cell | area µm² | T | CLK-Q worst ps | setup / hold worst ps | P µW (01010101, cell+pins) | "
-          "fJ/bit | leakage mean tt pA / ff125 nA | retention ff125 / tt |", "|---|---|---|---|---|---|---|---|---|"]
+          "fJ/bit | sleep leakage, worst state, steady: " + " / ".join(sleep_labels()) + " | retention ff125 / tt |", "|---|---|---|---|---|---|---|---|---|"]
     for lab in labels:
         base = "dfxtp_1" if lab.startswith("dfxtp_1") else lab
         p = res["prep"][base]
@@ -379,11 +763,7 @@ def report(res: dict) -> str:
               and "error" not in j and j["result"]["kind"] == "setup"]
         ho = [j["result"]["value"] for j in J if j["kind"] == "setup_hold" and j["dut"] == lab and j["corner"] == "tt"
               and "error" not in j and j["result"]["kind"] == "hold"]
-        lk = []
-        for c, sc in (("tt", 1e12), ("ff125", 1e9)):
-            j = get("leakage", lab, c)
-            lk.append("–" if j is None or "error" in j else
-                      f"{sum(st['I'][0] for st in j['result']['states']) / 8 * sc:.3g}")
+        lk = [sleep_summary(run, lab, c) for c in SLEEP_CORNERS]
         rt = []
         for c in RET_CORNERS:
             j = get("retention", lab, c)
@@ -398,10 +778,13 @@ def report(res: dict) -> str:
                  f"{lk[0]} / {lk[1]} | {rt[0]} / {rt[1]} |")
     L += ["", "The details and criteria are in the sections below. The kit's spice netlist of dfxtp_1 carries no "
           "ad/as/pd/ps, so it has no junction capacitance, and no wiring either. Only the **kit layout** row "
-          "compares like with like against our extracted cells.", ""]
+          "compares like with like against our extracted cells. **Sleep leakage** is the steady figure of the "
+          "cell's worst state with the clock stopped (the total at the last hold, " + held_text() + ", the larger "
+          "of the kit's two model files), or the hold at which a state loses Q (section Sleep); the sleep bench "
+          "simulates the kit's dfxtp_1 from its layout only, so the kit-netlist row has no leakage figure.", ""]
 
     # -- targets
-    L += targets(res, get)
+    L += targets(res, get, run, sleep_err)
 
     # -- cells
     L += ["## Cells", "", "| cell | transistors | width × height (µm) | area (µm²) | LVS |", "|---|---|---|---|---|"]
@@ -508,43 +891,8 @@ def report(res: dict) -> str:
         f"{lab} {sum(r['p_clk'] for r in get('capture', lab, 'tt')['result']) / len(B.SETS) * 1e6:.1f}"
         for lab in labels if get("capture", lab, "tt") and "error" not in get("capture", lab, "tt")) + ".", ""]
 
-    # -- leakage
-    L += ["## Leakage", "",
-          f"Each state (CLK, D, Q) is set up by a transient: Q is captured with D = Q, CLK goes to its final "
-          f"level, and D moves to its final value at 3 ns. Everything then stays static for "
-          f"{B.LEAK_HOLD * 1e9:.0f} ns. The figure is the mean supply current I(VPWR + VPB) over the last "
-          f"10 % of that time, read with `.option gmin={B.GMIN_LEAK:g}` and abstol {B.ABSTOL_LEAK:g}. "
-          f"ngspice's default gmin of 1e-12 S would put about 1.8 pA across every junction. The same deck is "
-          f"run again at gmin {B.GMIN_CHECK:g}. 'Q lost' marks a state whose output was no longer right at "
-          f"the end.", ""]
-    for c in LEAK_CORNERS:
-        unit, sc = ("pA", 1e12) if c == "tt" else ("nA", 1e9)
-        L += [f"**{c} ({B.CORNERS[c][1]:.0f} °C, {B.CORNERS[c][2]} V), {unit}**", "",
-              "| CLK D Q | " + " | ".join(labels) + " |", "|---|" + "---|" * len(labels)]
-        cols, worst = {}, 0.0
-        for lab in labels:
-            j = get("leakage", lab, c)
-            cols[lab] = None if (j is None or "error" in j) else j["result"]
-        states = B.leak_states(None)
-        for k, (ck, dv, qv) in enumerate(states):
-            row = []
-            for lab in labels:
-                r = cols[lab]
-                if r is None:
-                    row.append("ERROR")
-                    continue
-                s = r["states"][k]
-                i0, i1 = s["I"][0], s["I"][1]
-                worst = max(worst, abs(i1 - i0) / max(abs(i0), 1e-30))
-                row.append(f"{i0 * sc:.3g}" + ("" if all(s["q_ok"]) else " (Q lost)"))
-            L.append(f"| {ck} {dv} {qv} | " + " | ".join(row) + " |")
-        means = []
-        for lab in labels:
-            r = cols[lab]
-            means.append("–" if r is None else f"{sum(s['I'][0] for s in r['states']) / 8 * sc:.3g}")
-        L += ["| mean | " + " | ".join(means) + " |", "",
-              f"The largest relative change between gmin {B.GMIN_LEAK:g} and {B.GMIN_CHECK:g} over all states "
-              f"and cells at {c} is **{worst * 100:.2g} %**.", ""]
+    # -- sleep (issue 13): every leakage figure of the datasheet comes from here
+    L += sleep_section(res, run, sleep_err)
 
     # -- retention
     L += ["## Retention of the dynamic nodes", "",
@@ -571,9 +919,12 @@ def report(res: dict) -> str:
             else:
                 L.append(f"| {lab} | {c} | {fmt_t(r['H'])} | {fmt_t(r['H_fail'])} | "
                          f"{'yes' if r.get('gmin_same') else 'NO'} |")
-    L += ["", "dfxtp_1 is fully static, so it has no retention limit. Below that clock rate (half period longer "
-          "than the time above) the dual-edge cells lose data: they must not be clock-gated or stopped for "
-          "longer than that.", ""]
+    L += ["", "dfxtp_1 is fully static, so it has no retention limit. This is a limit on the **clock rate** while "
+          "the cell runs, with D switched against the held value 0.3 ns after every edge: with a half period "
+          "longer than the time above the dual-edge cells lose data. It is not a sleep figure. With the clock "
+          "stopped and D static, each stored state leaves its held node facing other voltages for as long as "
+          "the clock stays stopped; how long each state keeps Q then, and what the cell draws meanwhile, is in "
+          "the Sleep section above (ff 125 °C at 1.8 V there, 1.95 V here).", ""]
 
     # -- planted fault
     fl = res.get("fault")
@@ -778,7 +1129,50 @@ def operating_range(res: dict, get) -> list[str]:
     return L
 
 
-def targets(res: dict, get) -> list[str]:
+def leak_target(r, cell: str, c: str, lim: float) -> tuple[dict, list]:
+    """The detff-leakage figure of one flop at sleep corner c: its worst state's steady figure against the
+    worst state of the kit's dfxtp_1 (kit layout), both from the sleep bench. A flop with a state lost or
+    not settled at c gets a fault, so the row stays unmet whatever the ratio. (figure, report row)"""
+    name = f"{cell} {c}"
+    what = f"sleep leakage ≤ {lim:g} × (worst state, steady, Q kept)"
+    if r is None:
+        return ({"figure": "leakage", "item": name, "value": None,
+                 "fault": "the sleep bench failed or was not run (see the report)"},
+                [cell, what, c, "ERROR", "", "–", "–", False, "sleep bench missing"])
+    b, ref = full(cell), full("detsff_1")
+    kc = r.kit_cell(ref)
+    if kc != "sky130_fd_sc_hd__dfxtp_1":
+        raise SystemExit(f"the sleep bench's kit cell beside detsff_1 is {kc}, not dfxtp_1")
+    figs = [(s, r.figure(b, s, "hvt", c)) for s in r.states[b]]
+    s, f = r.worst(b, "hvt", c)
+    ks, kf = r.worst(ref, L.KIT, c)
+    faults = []
+    lost = [(x, g) for x, g in figs if g.lost]
+    if lost:
+        x, g = min(lost, key=lambda y: y[1].lost[0])
+        faults.append(f"Q lost in [{x}] at {hold_label(g.lost[0])} ({g.lost[1]})"
+                      + (f", {len(lost)} of {len(figs)} states lost" if len(lost) > 1 else ""))
+    uns = [(x, g) for x, g in figs if not g.lost and not g.settled]
+    if uns:
+        x, g = max(uns, key=lambda y: y[1].value)
+        faults.append(f"[{x}] {g.status}" + (f"; {len(uns)} of {len(figs)} states not settled" if len(uns) > 1 else ""))
+    if not kf.settled:
+        faults.append(f"dfxtp_1 (kit layout) [{ks}] {kf.status}")
+    ratio = f.value / kf.value if f.value is not None and kf.value else None
+    ok = ratio is not None and ratio <= lim and not faults
+    lab = L.CORNERS[c].label
+    fig = {"figure": "leakage", "item": name, "value": None if ratio is None else round(ratio, 4),
+           "text": f"{lab}: [{s}] {f.text()}{'' if f.lost else f' ({f.models})'} vs dfxtp_1 (kit layout) [{ks}] "
+                   f"{kf.text()}{'' if kf.lost else f' ({kf.models})'}; "
+                   f"steady with the clock stopped, larger of the two model files",
+           "fault": "; ".join(faults)}
+    row = [cell, what, lab, f"{ftext(f)} [{s}]", f"{ftext(kf)} [{ks}]",
+           "–" if ratio is None else f"{ratio:.2f}" if ratio < 100 else f"{ratio:.3g}", "– (sleep bench: kit layout only)",
+           ok, "; ".join(faults)]
+    return fig, row
+
+
+def targets(res: dict, get, run=None, sleep_err: str = "") -> list[str]:
     """## Targets: issue 6's limits (targets.toml) against dfxtp_1, computed from the results; the
     figures are recorded in reports/figures/datasheet_detff.json for the unmet list."""
     lim = {k: limit(tid).max for k, tid in TARGET_IDS.items()}
@@ -796,12 +1190,6 @@ def targets(res: dict, get) -> list[str]:
         r = cap(lab, c)
         d = [x for s in r for _, _, x in s["delays"]] if r else []
         return max(d) if d else None
-
-    def leak(lab, c):
-        j = get("leakage", lab, c)
-        if j is None or "error" in j:
-            return None
-        return {(s["CLK"], s["D"], s["Q"]): (s["I"][0], all(s["q_ok"])) for s in j["result"]["states"]}
 
     def ebit(lab):
         r = cap(lab, "tt")
@@ -823,32 +1211,13 @@ def targets(res: dict, get) -> list[str]:
                      "text": f"{a:.2f} um2 vs {ra:.2f} um2"})
         rows.append([c, f"area ≤ {lim['area']:g} ×", "", f"{a:.2f} µm²", f"{ra:.2f} µm²", f"{a / ra:.2f}",
                      f"{a / rn:.2f}", ok])
-        # leakage, worst state per corner
+        # leakage: the sleep bench, worst state's steady figure per sleep corner
         okc = True
-        for cn in LEAK_CORNERS:
-            unit, sc = ("pA", 1e12) if cn == "tt" else ("nA", 1e9)
-            o, kl, kn = leak(c, cn), leak(KIT_LAY, cn), leak(KIT_NET, cn)
-            if o is None or kl is None:
-                okc = False
-                rows.append([c, f"leakage ≤ {lim['leakage']:g} × in every state", cn, "ERROR", "", "–", "–", False])
-                figs.append({"figure": "leakage", "item": f"{c} {cn}", "value": None,
-                             "fault": "the leakage bench failed (see the report)"})
-                continue
-            st = max(o, key=lambda k: o[k][0] / kl[k][0])
-            r = o[st][0] / kl[st][0]
-            qlost = [k for k in o if not o[k][1]]
-            ok = r <= lim["leakage"] and not qlost
-            stn = max(o, key=lambda k: o[k][0] / kn[k][0]) if kn else None
-            okc &= ok
-            figs.append({"figure": "leakage", "item": f"{c} {cn}", "value": round(r, 4),
-                         "text": f"{o[st][0] * sc:.3g} {unit} vs {kl[st][0] * sc:.3g} {unit}, "
-                                 f"state CLK D Q = {''.join(map(str, st))}",
-                         "fault": ("Q lost in " + ", ".join("".join(map(str, k)) for k in qlost)) if qlost else ""})
-            rows.append([c, f"leakage ≤ {lim['leakage']:g} × in every state", cn,
-                         f"{o[st][0] * sc:.3g} {unit} ({''.join(map(str, st))})",
-                         f"{kl[st][0] * sc:.3g} {unit}", f"{r:.2f}",
-                         "–" if stn is None else f"{o[stn][0] / kn[stn][0]:.2f} ({''.join(map(str, stn))})",
-                         ok, ("Q lost in " + ", ".join("".join(map(str, k)) for k in qlost)) if qlost else ""])
+        for cn in SLEEP_CORNERS:
+            fig, row = leak_target(run, c, cn, lim["leakage"])
+            figs.append(fig)
+            rows.append(row)
+            okc &= row[7]
         met[c]["leakage"] = okc
         # energy per captured bit, same data set, worst ratio over the sets
         o, kl, kn = ebit(c), ebit(KIT_LAY), ebit(KIT_NET)
@@ -891,9 +1260,12 @@ def targets(res: dict, get) -> list[str]:
          f"Issue 6's targets, each as a ratio ours / dfxtp_1 that must not exceed the limit. The verdict is against "
          f"**{KIT_LAY}** (the kit GDS extracted the same way as our cells). The ratio against {KIT_NET} (no "
          f"parasitics, so optimistic for dfxtp_1) is shown for reference only. **Area:** cell width × height. "
-         f"**Leakage:** I(VPWR + VPB) at gmin {B.GMIN_LEAK:g} in each static (CLK, D, Q) state, compared state "
-         f"by state; the row gives the state with the largest ratio (the kit-netlist column names its own worst "
-         f"state). **Energy per captured bit:** the fJ/bit of the power table, (cell + pins) × 1.25 ns at "
+         f"**Leakage:** the sleep bench (section Sleep): the steady figure of the flop's worst state with the "
+         f"clock stopped (total I(VPWR + VPB) at the last hold, {held_text()}, the larger of the kit's two model "
+         f"files) against the worst state of {KIT_LAY} on the same bench (dfxtp_1 for both drives, as the target "
+         f"says), per sleep corner. A state that loses Q or has not settled leaves the row unmet whatever the "
+         f"ratio (note column). The sleep bench simulates the kit from its layout only, so this row has no "
+         f"kit-netlist ratio. **Energy per captured bit:** the fJ/bit of the power table, (cell + pins) × 1.25 ns at "
          f"800 Mb/s, tt; compared data set by data set (dfxtp_1 at 800 MHz on the same set), the row gives the "
          f"set with the largest ratio (the kit-netlist column names its own). **CLK-to-Q:** the worst over all edges and sets of the CLK-to-Q table, per "
          f"corner. A corner where our cell fails acceptance does not meet the target.", "",
@@ -926,18 +1298,24 @@ def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 2)
     ap.add_argument("--out", default=str(ROOT / "reports" / "datasheet_detff.md"))
-    ap.add_argument("--report-only", action="store_true", help="rewrite the report from build/datasheet/results.json")
-    ap.add_argument("--only", choices=["range"], help="run only these jobs, merge them into results.json, "
-                    "rewrite the whole report")
+    ap.add_argument("--report-only", action="store_true", help="rewrite the report (and the sleep plots) from "
+                    "build/datasheet/results.json and build/datasheet/sleep/leakage.json")
+    ap.add_argument("--only", choices=["range", "sleep"], help="run only these jobs (the operating range, or "
+                    "the sleep bench), merge them into results.json, rewrite the whole report")
     a = ap.parse_args()
     if a.report_only:
         res = json.loads((OUT / "results.json").read_text())
     elif a.only == "range":
         res = main_range(a.jobs)
+    elif a.only == "sleep":
+        res = main_sleep(a.jobs)
     else:
         res = main_run(a.jobs)
     Path(a.out).write_text(report(res) + "\n")
     log(f"wrote {a.out}; total {res['times']['total']:.0f} s")
+    run, sleep_err = load_sleep(res)
+    if run is not None:
+        log("drew " + ", ".join(str(f.relative_to(ROOT)) for f in draw_sleep(run)))
     bad = [j for j in res["jobs"] if "error" in j]
     fails = [(j["dut"], j["corner"]) for j in res["jobs"] if j["kind"] == "capture" and "error" not in j
              and any(r["fails"] for r in j["result"])]
@@ -947,8 +1325,11 @@ def main() -> int:
     if kit_fails:
         log(f"reference (kit) acceptance failures, reported only: {kit_fails}")
     fault_caught = res.get("fault") and not res["fault"]["lvs_ok"] and any(r["fails"] for r in res["fault"]["capture"])
-    if bad or fails or not fault_caught:
-        log(f"PROBLEMS: {len(bad)} bench errors, acceptance failures {fails}, planted fault caught: {bool(fault_caught)}")
+    if sleep_err:
+        log(f"sleep bench: {sleep_err}")
+    if bad or fails or not fault_caught or sleep_err:
+        log(f"PROBLEMS: {len(bad)} bench errors, acceptance failures {fails}, planted fault caught: {bool(fault_caught)}"
+            + (", sleep bench missing" if sleep_err else ""))
         return 1
     return 0
 

@@ -69,3 +69,191 @@ def test_detsff_1_x1_cut_fails_lvs_and_capture(work):
     assert named == {"X1"}, f"LVS failed for another reason than the cut X1: {reason}; nets {sorted(rep['nets'])}"
     res = B.capture_run(_extracted(cut, work, "pex_cut"), "tt", QUICK_SETS, work / "capture", reps=1)
     assert any(r["fails"] for r in res), f"capture bench passed with X1 cut ({what}): {[r['got'] for r in res]}"
+
+
+# ---------------------------------------------------------------- the Sleep section (issue 13)
+
+def _ds():
+    """scripts/datasheet.py as a module (it imports no tool at load time)."""
+    import importlib
+    import sys
+    sys.path.insert(0, str(ROOT / "scripts"))
+    return importlib.import_module("datasheet")
+
+
+FLOP = "sky130_iw_sc_hd__detsff_1"
+STATES = ["CLK=0 D=0 Q=0", "CLK=0 D=1 Q=0", "CLK=1 D=1 Q=1"]
+
+
+def _flat(corner, x):
+    from itemweave.verify import leakage as L
+    return [(x, True)] * len(L.CORNERS[corner].holds)
+
+
+def _sleep_run(readings):
+    """A sleep-bench Run from readings: (base, version) -> state -> corner -> model file -> [(total A,
+    held)] per hold of the corner (the kit version stands beside `base`, as in the bench)."""
+    from itemweave.verify import leakage as L
+    from itemweave.verify.kit import kit_counterpart
+    preps, pts, names = [], [], {}
+    corners, models = [], []
+    for (base, v), per_state in readings.items():
+        preps.append(L.Prepared(base, v, base if v == "hvt" else kit_counterpart(base), "", [], True, "", 0.0))
+        for s, per_corner in per_state.items():
+            if v == "hvt":
+                names.setdefault(base, []).append(s)
+            for c, per_file in per_corner.items():
+                corners += [c] if c not in corners else []
+                for m, seq in per_file.items():
+                    models += [m] if m not in models else []
+                    assert len(seq) == len(L.CORNERS[c].holds)
+                    for h, (tot, ok) in zip(L.CORNERS[c].holds, seq):
+                        pts.append(L.Point(base, s, v, c, m, L.GMIN, False, "tran", h,
+                                           {"VPWR": tot, "VPB": 0.0, "VGND": tot, "VNB": 0.0}, 0.0, ok))
+    return L.Run(preps, pts, names, dict(names), {b: [] for b in names}, {b: {} for b in names}, corners, models,
+                 [], 0.0, 0.0, {}, len(preps))
+
+
+def _both(tt=None, ff=None, x=1e-12):
+    """Readings of one state at both corners, both files: flat at x unless given (per file)."""
+    out = {}
+    for c, given in (("tt", tt), ("ff", ff)):
+        out[c] = given if given is not None else {"combined": _flat(c, x), "ngspice": _flat(c, x / 2)}
+    return out
+
+
+def _figs(r, base, v="hvt"):
+    return {c: [(s, r.figure(base, s, v, c)) for s in r.states[base]] for c in r.corners}
+
+
+def test_sleep_sentence_held_lost_not_settled():
+    """The three kinds of sentence: held and settled everywhere; Q lost (state, hold, corner, file);
+    still rising at the last hold (not settled)."""
+    from itemweave.verify import leakage as L
+    D = _ds()
+    held = _sleep_run({(FLOP, "hvt"): {s: _both() for s in STATES}})
+    assert D.sleep_sentence("detsff_1", _figs(held, FLOP)) == (
+        "**detsff_1** holds its data with the clock stopped (every state held and settled at every hold up "
+        "to 100 ms at tt 25 C and 10 ms at ff 125 C).")
+
+    h = L.CORNERS["tt"].holds
+    lost_tt = {"combined": _flat("tt", 1e-12),
+               "ngspice": [(1e-12, True), (1e-12, True), (5e-7, False), (5e-7, False)]}   # lost at 10 ms
+    lost = _sleep_run({(FLOP, "hvt"): {STATES[0]: _both(), STATES[1]: _both(tt=lost_tt), STATES[2]: _both()}})
+    s = D.sleep_sentence("detsff_1", _figs(lost, FLOP))
+    assert s.startswith(f"**detsff_1** loses Q in state {STATES[1]} after {L.hold_label(h[2])} at tt 25 C "
+                        f"(ngspice; still held at {L.hold_label(h[1])})"), s
+    assert s.endswith("every state is held and settled up to 10 ms at ff 125 C."), s
+    assert "holds its data" not in s and "not settled" not in s
+
+    rising = {"combined": [(1e-12, True), (1e-12, True), (1e-10, True), (2e-9, True)],
+              "ngspice": _flat("tt", 1e-12)}
+    uns = _sleep_run({(FLOP, "hvt"): {STATES[0]: _both(tt=rising), STATES[1]: _both(), STATES[2]: _both()}})
+    s = D.sleep_sentence("detsff_1", _figs(uns, FLOP))
+    assert s.startswith(f"**detsff_1** draws {L.fmt(2e-9)} after 100 ms in state {STATES[0]} at tt 25 C and is "
+                        "still rising (not settled: +95 % over the last hold, combined)"), s
+    assert "loses Q" not in s and s.endswith("up to 10 ms at ff 125 C.")
+
+    # both at once, one per corner: lost at ff (first hold already), falling at tt
+    falling = {"combined": [(1e-9, True), (1e-9, True), (1e-9, True), (1e-10, True)], "ngspice": _flat("tt", 1e-12)}
+    gone = {"combined": [(1e-9, False)] * 3, "ngspice": _flat("ff", 1e-12)}
+    both = _sleep_run({(FLOP, "hvt"): {STATES[0]: _both(tt=falling, ff=gone), STATES[1]: _both(),
+                                       STATES[2]: _both()}})
+    s = D.sleep_sentence("detsff_1", _figs(both, FLOP))
+    assert "still falling (not settled: -900 %" in s and \
+        f"loses Q in state {STATES[0]} after 1 us at ff 125 C (combined; already at the first hold)" in s, s
+    assert "held and settled" not in s
+
+
+def test_sleep_leakage_target_faults():
+    """detff-leakage from the sleep bench: worst steady state / dfxtp_1's worst; a lost or unsettled state
+    is a fault (the row stays unmet whatever the ratio); held and settled below the limit is met."""
+    from itemweave.verify import leakage as L
+    D = _ds()
+    kit = {s: _both(x=10e-12) for s in STATES}
+
+    def run(ours):
+        return _sleep_run({(FLOP, "hvt"): ours, (FLOP, L.KIT): kit})
+
+    r = run({s: _both(x=4e-12) for s in STATES})
+    fig, row = D.leak_target(r, "detsff_1", "tt", 0.5)
+    assert fig["value"] == 0.4 and fig["fault"] == "" and row[7] is True and fig["item"] == "detsff_1 tt"
+    assert "dfxtp_1" in fig["text"] and STATES[0] in fig["text"]
+    fig, row = D.leak_target(run({s: _both(x=6e-12) for s in STATES}), "detsff_1", "ff", 0.5)
+    assert fig["value"] == 0.6 and fig["fault"] == "" and row[7] is False
+
+    lost_tt = {"combined": _flat("tt", 1e-12), "ngspice": [(1e-12, True), (1e-12, False), (1e-12, False),
+                                                           (1e-12, False)]}
+    fig, row = D.leak_target(run({STATES[0]: _both(x=1e-12), STATES[1]: _both(tt=lost_tt, x=1e-12),
+                                  STATES[2]: _both(x=1e-12)}), "detsff_1", "tt", 0.5)
+    assert fig["value"] is None and row[7] is False
+    assert fig["fault"] == f"Q lost in [{STATES[1]}] at 1 ms (ngspice)", fig
+
+    rising = {"combined": [(1e-12, True), (1e-12, True), (1e-12, True), (2e-12, True)], "ngspice": _flat("tt", 1e-12)}
+    fig, row = D.leak_target(run({STATES[0]: _both(x=1e-12), STATES[1]: _both(x=1e-12),
+                                  STATES[2]: _both(tt=rising, x=1e-12)}), "detsff_1", "tt", 0.5)
+    assert fig["value"] == 0.2 and row[7] is False and "not settled" in fig["fault"] and STATES[2] in fig["fault"]
+    # the same run at ff: held and settled there, so met
+    fig, row = D.leak_target(run({STATES[0]: _both(x=1e-12), STATES[1]: _both(x=1e-12),
+                                  STATES[2]: _both(tt=rising, x=1e-12)}), "detsff_1", "ff", 0.5)
+    assert fig["fault"] == "" and row[7] is True
+    # the bench missing: not measured, with a fault
+    fig, row = D.leak_target(None, "detsff_1", "tt", 0.5)
+    assert fig["value"] is None and fig["fault"] and row[7] is False
+
+
+def test_svg_plot_one_polyline_per_cell(tmp_path):
+    """The plain-Python SVG: written, well-formed, one polyline per cell with its points (y <= 0 left
+    out), a cross per marked point, both axes labelled, every cell in the legend."""
+    import xml.etree.ElementTree as ET
+
+    D = _ds()
+    series = {"detsff_1": [(1e-7, 1e-11, False), (1e-3, 2e-11, False), (1e-2, 3e-8, True), (1e-1, 6e-6, True)],
+              "dfxtp_1 (kit layout)": [(1e-7, 2.8e-10, False), (1e-3, 1.1e-11, False), (1e-2, 1.1e-11, False),
+                                       (1e-1, 0.0, False)],
+              "dlxtp_1": [(1e-7, 9.8e-12, False), (1e-1, 9.8e-12, False)]}
+    f = D.svg_plot(tmp_path / "p.svg", "title <&>", series, "hold time", "supply current",
+                   dashed={"dfxtp_1 (kit layout)"})
+    assert f.is_file()
+    root = ET.parse(f).getroot()
+    ns = "{http://www.w3.org/2000/svg}"
+    lines = root.findall(f"{ns}polyline")
+    assert len(lines) == len(series)
+    assert [len(p.get("points").split()) for p in lines] == [4, 3, 2]
+    texts = [t.text for t in root.iter(f"{ns}text")]
+    assert "hold time" in texts and "supply current" in texts and "title <&>" in texts
+    assert all(name in texts for name in series)
+    assert len(root.findall(f"{ns}path")) == 2 + 1       # two marked points and the legend's cross
+    assert lines[1].get("stroke-dasharray") and not lines[0].get("stroke-dasharray")
+
+
+def test_load_run_from_saved_points(tmp_path):
+    """--report-only: the Run rebuilt from the bench's leakage.json (layouts and points, as
+    verify.leakage.leakage writes them) and the cell's header gives the same figures and states, with
+    the dynamic states of the switch-level analysis."""
+    import json
+    from dataclasses import asdict
+
+    from itemweave.verify import leakage as L
+    D = _ds()
+    sp = ROOT / "cells" / f"{FLOP}.sp"
+    names = [s.name for s in L.cell_states([sp], "tt", kit=False)[(FLOP, "ours")]]
+    assert len(names) == 8
+    lost_tt = {"combined": _flat("tt", 1e-12), "ngspice": [(1e-12, True), (3e-12, True), (5e-7, False),
+                                                           (5e-7, False)]}
+    r = _sleep_run({(FLOP, "hvt"): {s: _both(tt=lost_tt if k == 2 else None, x=(k + 1) * 1e-12)
+                                    for k, s in enumerate(names)},
+                    (FLOP, L.KIT): {s: _both(x=7e-12) for s in names}})
+    (tmp_path / "leakage.json").write_text(json.dumps(
+        {"preps": [asdict(p) for p in r.preps], "points": [asdict(p) for p in r.points],
+         "seconds_prepare": 1.0, "seconds_sim": 2.0, "sim_seconds": {"tt_combined_g16": 2.0}}))
+    r2 = D.load_run(tmp_path, [str(sp)])
+    assert r2.states == {FLOP: names} and r2.corners == ["tt", "ff"] and r2.models == ["combined", "ngspice"]
+    assert r2.kit_cell(FLOP) == "sky130_fd_sc_hd__dfxtp_1"
+    assert r2.dynamic[FLOP] and all(s in names for s in r2.dynamic[FLOP])
+    for c in ("tt", "ff"):
+        for v in ("hvt", L.KIT):
+            assert r2.worst(FLOP, v, c) == r.worst(FLOP, v, c)
+            for s in names:
+                assert r2.figure(FLOP, s, v, c) == r.figure(FLOP, s, v, c)
+    assert r2.figure(FLOP, names[2], "hvt", "tt").lost == (L.CORNERS["tt"].holds[2], "ngspice")

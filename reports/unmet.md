@@ -2,7 +2,7 @@
 
 Written by `itemweave unmet --write` (`make unmet`) from `targets.toml` (the targets) and `reports/figures/*.json` (what the measuring commands measured). Do not edit by hand: a row leaves this list only when its command measures the figure inside its limit. `make test` prints this list at its end; `make release` refuses while it holds a row.
 
-UNMET: 31 of 59 measured items
+UNMET: 33 of 60 measured items
 
 | target | item | measured | limit | what | issue | command | report |
 |---|---|---|---|---|---|---|---|
@@ -25,15 +25,17 @@ UNMET: 31 of 59 measured items
 | detff-area | detsff_2 | 1.5 x (30.03 um2 vs 20.02 um2) | <= 1 x | dual-edge flop area / dfxtp_1 | 6 | `make datasheet` | reports/datasheet_detff.md |
 | detff-area | tdetff_1 | 1.75 x (35.03 um2 vs 20.02 um2) | <= 1 x | dual-edge flop area / dfxtp_1 | 6 | `make datasheet` | reports/datasheet_detff.md |
 | detff-area | tdetff_2 | 1.5 x (30.03 um2 vs 20.02 um2) | <= 1 x | dual-edge flop area / dfxtp_1 | 6 | `make datasheet` | reports/datasheet_detff.md |
-| detff-leakage | detsff_1 ff125 | 0.667 x (2.15 nA vs 3.23 nA, state CLK D Q = 110) | <= 0.5 x | dual-edge flop leakage / dfxtp_1 in its worst static state (tt 25 C, ff 125 C), Q kept | 6 | `make datasheet` | reports/datasheet_detff.md |
-| detff-leakage | detsff_1 tt | 0.688 x (6.34 pA vs 9.21 pA, state CLK D Q = 000) | <= 0.5 x | dual-edge flop leakage / dfxtp_1 in its worst static state (tt 25 C, ff 125 C), Q kept | 6 | `make datasheet` | reports/datasheet_detff.md |
-| detff-leakage | detsff_2 ff125 | 1.158 x (3.73 nA vs 3.23 nA, state CLK D Q = 110) | <= 0.5 x | dual-edge flop leakage / dfxtp_1 in its worst static state (tt 25 C, ff 125 C), Q kept | 6 | `make datasheet` | reports/datasheet_detff.md |
-| detff-leakage | detsff_2 tt | 0.8245 x (7.6 pA vs 9.21 pA, state CLK D Q = 000) | <= 0.5 x | dual-edge flop leakage / dfxtp_1 in its worst static state (tt 25 C, ff 125 C), Q kept | 6 | `make datasheet` | reports/datasheet_detff.md |
-| detff-leakage | tdetff_1 tt | 0.5917 x (5.45 pA vs 9.21 pA, state CLK D Q = 000) | <= 0.5 x | dual-edge flop leakage / dfxtp_1 in its worst static state (tt 25 C, ff 125 C), Q kept | 6 | `make datasheet` | reports/datasheet_detff.md |
-| detff-leakage | tdetff_2 ff125 | 0.9728 x (3.14 nA vs 3.23 nA, state CLK D Q = 110) | <= 0.5 x | dual-edge flop leakage / dfxtp_1 in its worst static state (tt 25 C, ff 125 C), Q kept | 6 | `make datasheet` | reports/datasheet_detff.md |
-| detff-leakage | tdetff_2 tt | 0.9685 x (8.92 pA vs 9.21 pA, state CLK D Q = 000) | <= 0.5 x | dual-edge flop leakage / dfxtp_1 in its worst static state (tt 25 C, ff 125 C), Q kept | 6 | `make datasheet` | reports/datasheet_detff.md |
+| detff-leakage | detsff_1 ff | Q lost in [CLK=0 D=0 Q=1] at 100 us (ngspice), 4 of 8 states lost | <= 0.5 x | dual-edge flop leakage / dfxtp_1 in its worst static state (tt 25 C, ff 125 C), Q kept | 6 | `make datasheet` | reports/datasheet_detff.md |
+| detff-leakage | detsff_1 tt | 5.533e+05 x (tt 25 C: [CLK=1 D=1 Q=0] 6.28 uA (not settled) (ngspice) vs dfxtp_1 (kit layout) [CLK=1 D=1 Q=0] 11.4 pA (combined); steady with the clock stopped, larger of the two model files; [CLK=1 D=1 Q=0] not settled (+100 % over the last hold, ngspice); 6 of 8 states not settled) | <= 0.5 x | dual-edge flop leakage / dfxtp_1 in its worst static state (tt 25 C, ff 125 C), Q kept | 6 | `make datasheet` | reports/datasheet_detff.md |
+| detff-leakage | detsff_2 ff | Q lost in [CLK=0 D=0 Q=1] at 100 us (ngspice), 4 of 8 states lost | <= 0.5 x | dual-edge flop leakage / dfxtp_1 in its worst static state (tt 25 C, ff 125 C), Q kept | 6 | `make datasheet` | reports/datasheet_detff.md |
+| detff-leakage | detsff_2 tt | 4.049e+05 x (tt 25 C: [CLK=1 D=1 Q=0] 4.6 uA (not settled) (ngspice) vs dfxtp_1 (kit layout) [CLK=1 D=1 Q=0] 11.4 pA (combined); steady with the clock stopped, larger of the two model files; [CLK=1 D=1 Q=0] not settled (+100 % over the last hold, ngspice); 7 of 8 states not settled) | <= 0.5 x | dual-edge flop leakage / dfxtp_1 in its worst static state (tt 25 C, ff 125 C), Q kept | 6 | `make datasheet` | reports/datasheet_detff.md |
+| detff-leakage | tdetff_1 ff | Q lost in [CLK=0 D=1 Q=0] at 100 us (ngspice), 2 of 8 states lost; [CLK=1 D=0 Q=0] not settled (+90 % over the last hold, combined); 2 of 8 states not settled | <= 0.5 x | dual-edge flop leakage / dfxtp_1 in its worst static state (tt 25 C, ff 125 C), Q kept | 6 | `make datasheet` | reports/datasheet_detff.md |
+| detff-leakage | tdetff_1 tt | 7.217e+04 x (tt 25 C: [CLK=0 D=1 Q=0] 820 nA (not settled) (ngspice) vs dfxtp_1 (kit layout) [CLK=1 D=1 Q=0] 11.4 pA (combined); steady with the clock stopped, larger of the two model files; [CLK=0 D=1 Q=0] not settled (+99 % over the last hold, ngspice); 4 of 8 states not settled) | <= 0.5 x | dual-edge flop leakage / dfxtp_1 in its worst static state (tt 25 C, ff 125 C), Q kept | 6 | `make datasheet` | reports/datasheet_detff.md |
+| detff-leakage | tdetff_2 ff | Q lost in [CLK=0 D=1 Q=0] at 100 us (combined), 2 of 8 states lost | <= 0.5 x | dual-edge flop leakage / dfxtp_1 in its worst static state (tt 25 C, ff 125 C), Q kept | 6 | `make datasheet` | reports/datasheet_detff.md |
+| detff-leakage | tdetff_2 tt | Q lost in [CLK=0 D=1 Q=0] at 100 ms (ngspice); [CLK=1 D=1 Q=0] not settled (+100 % over the last hold, ngspice); 3 of 8 states not settled | <= 0.5 x | dual-edge flop leakage / dfxtp_1 in its worst static state (tt 25 C, ff 125 C), Q kept | 6 | `make datasheet` | reports/datasheet_detff.md |
 | detff-energy | detsff_1 | 0.8309 x (73.6 fJ vs 88.5 fJ, tt, data set 01010101) | <= 0.6 x | dual-edge flop energy per captured bit / dfxtp_1 at the same data rate, worst data set, tt | 6 | `make datasheet` | reports/datasheet_detff.md |
 | detff-energy | detsff_2 | 0.9375 x (83.0 fJ vs 88.5 fJ, tt, data set 01010101) | <= 0.6 x | dual-edge flop energy per captured bit / dfxtp_1 at the same data rate, worst data set, tt | 6 | `make datasheet` | reports/datasheet_detff.md |
 | detff-energy | tdetff_1 | 1.053 x (93.2 fJ vs 88.5 fJ, tt, data set 01010101) | <= 0.6 x | dual-edge flop energy per captured bit / dfxtp_1 at the same data rate, worst data set, tt | 6 | `make datasheet` | reports/datasheet_detff.md |
 | detff-energy | tdetff_2 | 0.9631 x (85.3 fJ vs 88.5 fJ, tt, data set 01010101) | <= 0.6 x | dual-edge flop energy per captured bit / dfxtp_1 at the same data rate, worst data set, tt | 6 | `make datasheet` | reports/datasheet_detff.md |
 | char-time-2cpus | library | 1426 s (14 cells x 3 corners, 2 workers on 2 CPUs, cold cache, 2805 s of job time) | <= 900 s | characterization of the whole library at every corner, cold cache, 2 workers on 2 CPUs, wall time | 5 | `make liberty-bench` | reports/characterization.md |
+| sleep-leakage | - | not measured | <= 0.5 x | worst-state steady leakage / the kit's cell of the same function and drive (tt 25 C, ff 125 C), Q kept and settled | 13 | `make leakage` | reports/leakage.md |
