@@ -22,7 +22,10 @@ stage "build cells" "$IW" build cells || rc=1
 # (in this run's own folder: a `make leakage` or another `make test` at the same time writes elsewhere)
 RUN=build/runs/test-$$
 rm -rf "$RUN"
-stage "leakage (scripts/leakage.py)" "$PY" scripts/leakage.py -j "$JOBS" --build "$RUN/leakage" --out "$RUN/leakage/leakage.md" || rc=1
+# (the main runs only: the gmin and finer-step check runs of `make leakage` triple its time; tests/test_leakage.py
+# runs the finer-step check on one dual-edge flop)
+stage "leakage (scripts/leakage.py)" "$PY" scripts/leakage.py -j "$JOBS" --no-checks --build "$RUN/leakage" \
+    --out "$RUN/leakage/leakage.md" --figures "$RUN/leakage/figures" || rc=1
 # is lib/ current? provenance keys of every characterization job + sampled re-simulation
 # (itemweave/charlib/regen.py; `make liberty-regen` is the full re-characterization)
 stage "liberty check (itemweave liberty --check -j $JOBS)" "$IW" liberty --check --jobs "$JOBS" --out lib || rc=1

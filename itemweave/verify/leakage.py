@@ -1,74 +1,89 @@
-"""Supply leakage of every cell, from its extracted layout, in every input / stored state.
+"""Supply leakage of every cell, from its extracted layout, in every input / stored state, at its
+steady state with the clock stopped (issue 13: what a sleep-heavy hub buys on).
 
-Pipeline (see scripts/leakage.py and ``make leakage``):
+Pipeline (scripts/leakage.py, ``make leakage``):
 
-1. :func:`prepare` builds a cell in each version (``VARIANTS``: hvt pull-ups = the library,
-   svt pull-ups = sky130_iw_sc_hdsvt, long-L pull-downs = sky130_iw_sc_hdlp), runs LVS on
-   each (must match) and extracts each from its GDS with parasitic C (Magic).
-2. :func:`write_deck` puts every (cell, version, state) into ONE netlist per corner as a
-   separate instance with its own four supply sources (VPWR, VPB, VGND, VNB) and its own
-   input sources; a voltage source per rail per instance measures that rail's current.
-   A driver deck sources the corner netlists one after the other in ONE ngspice process
-   (``.control``: ``source`` / ``option gmin=...`` / ``op`` / ``tran`` / ``write``).
+1. :func:`prepare` builds each cell in each version (``VARIANTS``: hvt pull-ups = the library,
+   svt pull-ups = sky130_iw_sc_hdsvt, long-L pull-downs = sky130_iw_sc_hdlp), runs LVS on each
+   (must match) and extracts each from its GDS with parasitic C (Magic); :func:`prepare_kit`
+   extracts the kit's cell of the same function and drive (verify.kit.kit_counterpart) from the
+   kit's GDS the same way, as the reference ("kit" version).
+2. One netlist per run holds every (cell, version, state) as its own instance with its own four
+   supply sources (VPWR, VPB, VGND, VNB) and input sources; a source per rail per instance
+   measures that rail's current.  A run is (sleep corner, model file, gmin, step): ``sims``.
+   The main runs are each sleep corner (models.SLEEP_CORNERS: tt 25 C, ff 125 C) with each of
+   the kit's two model files (models.MODEL_SETS) at ``GMIN``; the check runs repeat them at
+   ``GMIN_CHECK`` and with a FINE times finer step.  One ngspice process with one thread per
+   run, the runs in parallel (``jobs``), each in its own folder.
 3. States.  Combinational cells: every input combination, DC sources.  Sequential cells
-   (``* @seq``): every stored value Q in every static input combination of the hold
-   (clock / enable and D): a short transient establishes the state (D = Q, then the
-   capturing clock edge or the closing enable edge, then D moves to its final value)
-   and the inputs then stay static for ``HOLD_NS``; the currents are read at the end of
-   the transient, i.e. in the DC hold with clocks static.  (An ``.op`` cannot hold a
-   stored value: its solution of a bistable cell is arbitrary, and ``.ic`` / ``.nodeset``
-   would need the storage nets, which the extraction names by position, a_97_199#.)
-   States that leave a storage net held by charge alone (switch level, :func:`_floating`:
-   detsff X1/X2, a low on tdetff X1/X2) have no DC hold; their figure is the current
-   ``HOLD_NS`` into the hold, and they are kept out of the gmin and ratio figures.  The same
-   transient also carries the combinational instances; their end-of-transient currents
-   are compared with the ``.op`` solution (``tran_vs_op``) to show that the transient has
-   reached the DC values.  The output level at the end is checked against the state.
-4. gmin: the default 1e-12 S puts ~1.8 pA across every junction, as large as the
-   figures.  The figures are taken at ``GMIN`` and repeated at every gmin in
-   ``GMIN_CHECK``; :func:`gmin_change` reports the largest relative change.
+   (``* @seq``): every stored value Q in every static input combination of the hold (clock or
+   enable, and D): the transient establishes the state (D = Q, the capturing clock edge or the
+   closing enable edge, then D moves to its final value) and the inputs then stay static.  The
+   currents and the outputs are read after each hold of the corner (``SleepCorner.holds``, time
+   since the last input change; 100 ns to 100 ms at tt 25 C, 1 us to 10 ms at ff 125 C) in the
+   same transient, whose largest step is the longest hold / STEP_DIV with PER_DECADE breakpoints
+   per decade after the last edge (models.breakpoints; a dummy PWL source puts them in).
+   (An ``.op`` cannot hold a stored value: its solution of a bistable cell is arbitrary, and
+   ``.ic`` / ``.nodeset`` would need the storage nets, which the extraction names by position.)
+   States that leave a storage net held by charge alone (switch level, :func:`_floating`) are
+   marked dynamic.
+4. The figure of a state (:meth:`Run.figure`): for each model file, the largest total over the
+   holds at which the state is still held (outputs within 10 % of VDD of the intended level);
+   of the two files the larger.  A state is *lost* at the first hold at which a file finds an
+   output wrong (the report names the hold and the file); *not settled* when its total still
+   moves by more than models.SETTLE_TOL between the last two holds.
+5. gmin: the default 1e-12 S puts ~1.8 pA across every junction, as large as the figures; the
+   figures are taken at ``GMIN``, checked at ``GMIN_CHECK`` (:func:`change`), and one `.op` at
+   the default shows the inflation.
 
-Currents are positive as drawn from the supply: ``total = I(VPWR) + I(VPB)`` (what the
-supply delivers), ``VGND`` / ``VNB`` = current flowing out of the cell into that rail.
-The input sources carry the rest of Kirchhoff's balance (gate / pass-gate leakage).
+Currents are positive as drawn from the supply: ``total = I(VPWR) + I(VPB)`` (what the supply
+delivers), ``VGND`` / ``VNB`` = current flowing out of the cell into that rail.  The input
+sources carry the rest of Kirchhoff's balance (gate / pass-gate leakage).
 """
 from __future__ import annotations
 
+import array
 import json
 import math
 import re
 import time
 from concurrent.futures import ProcessPoolExecutor
-from dataclasses import asdict, dataclass, field
+from dataclasses import asdict, dataclass, field, replace
 from pathlib import Path
 
+from ..models import (FINE, MODEL_SETS, PER_DECADE, SETTLE_TOL, SLEEP_CORNERS, STEP_DIV, breakpoints, hold_label,
+                      model_include)
+from .kit import KIT_SEQ_KIND, kit_counterpart, write_kit_gds
 from .lvs import extract_pex, lvs, subckt_ports
-from .tools import ToolError, need, pdk_root, run
+from .tools import ToolError, need, run
 
 # version -> keyword arguments of itemweave.build.build
 NMOS_L = 180          # nm, long-L pull-downs (why not 250: reports/leakage.md, Method)
 NMOS_SELECT = "all"   # every nfet (see reports/leakage.md for why not 'stack')
 VARIANTS = {"hvt": {}, "svt": {"pullup_vt": "svt"}, "lp": {"nmos_l": NMOS_L, "select": NMOS_SELECT}}
-# corner -> (model section, VDD, temperature C)
-CORNERS = {"tt": ("tt", 1.8, 25.0), "ff": ("ff", 1.8, 125.0)}
+KIT = "kit"           # the version name of the kit's same-function cells
+CORNERS = SLEEP_CORNERS   # "tt" / "ff" -> models.SleepCorner
 GMIN = 1e-16          # S, the reported figures
-GMIN_CHECK = (1e-15, 1e-17)  # S, repeated to show the figures do not move
+GMIN_CHECK = 1e-17    # S, repeated to show the figures do not move
 GMIN_DEFAULT = 1e-12  # S, ngspice default: one .op only, to show the inflation
 ABSTOL = 1e-16        # A, Newton current tolerance (default 1e-12 is a picoamp; 1e-18 stalls the transient)
 SLEW_NS = 0.05
 T_EDGE_NS = 2.0       # capturing edge (or closing enable)
 T_D_NS = 4.0          # D moves to its final value
-HOLD_NS = 1000.0      # then everything static until the end
-TMAX_NS = 10.0        # largest transient step (the hold needs no fine steps)
+T_LAST = (T_D_NS + SLEW_NS) * 1e-9   # s, the last input change: holds count from here
+TSTEP_NS = (0.02, 0.01, 0.05)   # first transient step (the edges), in the order tried: ngspice's first time
+                      # point after the operating point sometimes fails ("timestep too small; initial timepoint")
+                      # at one of them and not at the next (inv_4, tt, ngspice models, the finer step); the
+                      # figures, read 100 ns and more after the last edge, do not depend on it
 ITL1 = 500            # .op Newton iterations before gmin/source stepping (stepping to 1e-16 S is slow)
 METHOD = "gear"       # trapezoidal integration rings in the source currents (uA-size spikes)
-T_END_NS = T_D_NS + HOLD_NS
-T_MID_NS = T_D_NS + HOLD_NS / 2   # the settling check compares the figure here and at the end
-SETTLE_TOL = 0.02     # a stored state whose total moves more than this over the second half is "not settled"
+LEVEL_TOL = 0.1       # an output within this fraction of VDD of its intended level holds the state
 TIE_REL = 0.01        # hvt and svt equal within this (relative) ...
 TIE_ABS = 1e-15       # ... plus this (A, about the solver noise of femtoampere figures) where no pull-up leaks
+BIG = 1e-12           # A: the gmin and step checks quote the largest change among totals of at least this
+STEP_TOL = 0.01       # the finer-step runs may move a settled figure of at least BIG by this much (relative)
 RAILS = ("VPWR", "VPB", "VGND", "VNB")
-REF_L = (150, 180, 250, 500)   # nm: reference off nfets, W = 1 um, in every corner netlist
+REF_L = (150, 180, 250, 500)   # nm: reference off nfets, W = 1 um, in every main netlist
 
 
 class LeakageError(RuntimeError):
@@ -87,8 +102,8 @@ class State:
 
 @dataclass
 class Prepared:
-    base: str                      # library cell name (hvt)
-    variant: str
+    base: str                      # library cell name (hvt); for the kit version: our cell it stands beside
+    variant: str                   # hvt / svt / lp / kit
     cell: str                      # this version's cell name
     pex: str                       # extracted netlist
     ports: list[str]               # Magic's port order
@@ -97,23 +112,85 @@ class Prepared:
     seconds: float
 
 
+@dataclass(frozen=True)
+class Sim:
+    """One ngspice run: one cell (every version of it and its kit cell) at a sleep corner with one model
+    file at one gmin and step.  (One netlist of every cell was tried: its shared time step follows every
+    cell's events, and it ran more than 10x longer than the cells one by one.)"""
+    corner: str
+    models: str
+    gmin: float = GMIN
+    fine: bool = False
+    group: str = ""                # our cell
+
+    @property
+    def main(self) -> bool:
+        return self.gmin == GMIN and not self.fine
+
+    @property
+    def kind(self) -> str:
+        return f"{self.corner}_{self.models}_g{abs(int(round(math.log10(self.gmin))))}" + ("_fine" if self.fine else "")
+
+    @property
+    def tag(self) -> str:
+        return f"{self.group.split('__')[-1]}_{self.kind}" if self.group else self.kind
+
+
 @dataclass
 class Point:
     base: str
     state: str
     variant: str
     corner: str
+    models: str
     gmin: float
-    analysis: str                  # "tran" (the figure) or "op"
+    fine: bool
+    analysis: str                  # "tran" or "op"
+    hold: float | None             # s after the last input change (tran), None (op)
     rails: dict[str, float]        # rail -> current (A), sign as in the module doc
     inputs: float                  # A, delivered by the input sources together
     out_ok: bool
     out_volts: dict[str, float] = field(default_factory=dict)
-    drift: float = 0.0             # tran: (total(end) - total(mid-hold)) / |total(end)|
 
     @property
     def total(self) -> float:
         return self.rails["VPWR"] + self.rails["VPB"]
+
+
+@dataclass
+class Figure:
+    """The published figures of one (cell, state, version, corner), from the main runs."""
+    value: float | None            # A, the steady figure: the total at the last hold, the larger of the model
+                                   # files; None when the state is lost in either file
+    models: str                    # the file that gave `value` (or `budget` when lost)
+    budget: float                  # A, the largest total over the holds at which the state is held, the larger
+                                   # of the files (what the Liberty carries); lost before the first hold in
+                                   # every file: the largest first-hold reading
+    budget_models: str
+    budget_hold: float
+    lost: tuple | None             # (hold, model file) of the earliest loss, or None
+    moved: dict                    # model file -> relative change between the last two holds
+    per: dict                      # model file -> [(hold, total, held)]
+
+    @property
+    def settled(self) -> bool:
+        return self.lost is None and all(abs(m) <= SETTLE_TOL for m in self.moved.values())
+
+    @property
+    def status(self) -> str:
+        if self.lost:
+            return f"lost at {hold_label(self.lost[0])} ({self.lost[1]})"
+        bad = {m: x for m, x in self.moved.items() if abs(x) > SETTLE_TOL}
+        if bad:
+            m, x = max(bad.items(), key=lambda kv: abs(kv[1]))
+            return f"not settled ({x * 100:+.0f} % over the last hold, {m})"
+        return ""
+
+    def text(self) -> str:
+        """The figure as a table shows it: the steady value, or the value before the loss, marked."""
+        if self.lost:
+            return f"lost at {hold_label(self.lost[0])} ({self.lost[1]}; {fmt(self.budget)} before)"
+        return fmt(self.value) + ("" if self.settled else " (not settled)")
 
 
 # ---------------------------------------------------------------- states
@@ -279,20 +356,30 @@ def _prepare_one(args) -> list[Prepared]:
     return res
 
 
+def _prepare_kit_one(args) -> Prepared:
+    base, out = args
+    t0 = time.monotonic()
+    kcell = kit_counterpart(base)
+    gds = write_kit_gds(kcell, Path(out) / "kit" / kcell)
+    pex = extract_pex(gds, kcell, Path(out) / "pex" / kcell)
+    return Prepared(base, KIT, kcell, str(pex), subckt_ports(pex, kcell), True, "kit cell (not checked)",
+                    time.monotonic() - t0)
+
+
 def prepare(cells: list[Path], out: Path, variants=tuple(VARIANTS), jobs: int = 1,
-            nmos_l: int = NMOS_L, select: str = NMOS_SELECT) -> list[Prepared]:
-    """Build, LVS and extract every cell in every version (in parallel over cells)."""
+            nmos_l: int = NMOS_L, select: str = NMOS_SELECT, kit: bool = True) -> list[Prepared]:
+    """Build, LVS and extract every cell in every version, and extract each cell's kit counterpart
+    (in parallel over cells)."""
     lp = {"nmos_l": nmos_l, "select": select}
     args = [(str(c), str(out), tuple(variants), lp) for c in cells]
-    if jobs <= 1:
-        lists = [_prepare_one(a) for a in args]
-    else:
-        with ProcessPoolExecutor(jobs) as ex:
-            lists = list(ex.map(_prepare_one, args))
-    return [p for lst in lists for p in lst]
+    kargs = [(Path(c).stem, str(out)) for c in cells] if kit else []
+    with ProcessPoolExecutor(max(1, jobs)) as ex:
+        lists = list(ex.map(_prepare_one, args))
+        kits = list(ex.map(_prepare_kit_one, kargs))
+    return [p for lst in lists for p in lst] + kits
 
 
-# ---------------------------------------------------------------- the deck
+# ---------------------------------------------------------------- the decks
 
 @dataclass
 class Inst:
@@ -301,35 +388,66 @@ class Inst:
     state: State
 
 
-def instances(preps: list[Prepared], cell_states: dict[str, list[State]]) -> list[Inst]:
+def kit_function(cf, kit_cell: str):
+    """Our cell's function as the kit cell of the same function has it: the same ports and states;
+    a sequential kit cell is written as its own kind (dfxtp: single-edge), and no switch-level
+    analysis (the kit's schematic is not ours to read)."""
+    seq = cf.seq
+    if seq is not None:
+        func = kit_cell.split("__", 1)[1].rpartition("_")[0]
+        kind = KIT_SEQ_KIND.get(func)
+        if kind is None:
+            raise LeakageError(f"{kit_cell}: no sequential kind known for the kit's {func}")
+        seq = replace(seq, kind=kind)
+    return replace(cf, name=kit_cell, seq=seq, subckt=None)
+
+
+def instances(preps: list[Prepared], cell_states: dict[tuple[str, str], list[State]]) -> list[Inst]:
+    """cell_states: (base, 'ours' or 'kit') -> states."""
     out = []
     for p in preps:
-        for s in cell_states[p.base]:
+        for s in cell_states[(p.base, KIT if p.variant == KIT else "ours")]:
             out.append(Inst(len(out), p, s))
     return out
 
 
-def _corner_netlist(insts: list[Inst], corner: str, states_for: dict) -> str:
-    section, vdd, temp = CORNERS[corner]
-    lib = pdk_root() / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    lines = [f"* leakage, corner {corner}: {len(insts)} instances, each with its own supply sources",
-             f".lib {lib} {section}", f".temp {temp:g}"]
-    for pex in sorted({i.prep.pex for i in insts}):
-        lines.append(f".include {pex}")
+def _devices(pex_files) -> set[str]:
+    devs = set()
+    for f in pex_files:
+        devs |= set(re.findall(r"\s(sky130_fd_pr__\w+)", Path(f).read_text()))
+    return devs
+
+
+def t_end(corner: str) -> float:
+    return T_LAST + max(CORNERS[corner].holds)
+
+
+def hold_times(corner: str) -> list[float]:
+    return [T_LAST + h for h in CORNERS[corner].holds]
+
+
+def netlist(insts: list[Inst], sim: Sim, work: Path) -> str:
+    c = CORNERS[sim.corner]
+    vdd = c.vdd
+    pexs = sorted({i.prep.pex for i in insts})
+    lines = [f"* leakage, {c.label}, {sim.models} models, gmin {sim.gmin:g}{', fine step' if sim.fine else ''}: "
+             f"{len(insts)} instances, each with its own supply sources",
+             model_include(sim.models, c.process, _devices(pexs) | {"sky130_fd_pr__nfet_01v8"}, work),
+             f".temp {c.temp:g}"]
+    lines += [f".include {pex}" for pex in pexs]
     saves = []
     for i in insts:
         k = i.idx
-        st = states_for[(i.prep.base, i.state.name)][corner]
         node = {}
         for r, v in zip(RAILS, (vdd, vdd, 0.0, 0.0)):
             node[r] = f"{r.lower()}_{k}"
             lines.append(f"V{r.lower()}_{k} {node[r]} 0 DC {v:g}")
             saves.append(f"i(v{r.lower()}_{k})")
-        for port, val in st.sources.items():
+        for port, val in i.state.sources.items():
             node[port] = f"in{k}_{port}"
             lines.append(f"Vin{k}_{port} {node[port]} 0 {val}")
             saves.append(f"i(vin{k}_{port})")
-        for port in st.expect:
+        for port in i.state.expect:
             node[port] = f"out{k}_{port}"
             saves.append(f"v(out{k}_{port})")
         missing = [p for p in i.prep.ports if p not in node]
@@ -340,58 +458,100 @@ def _corner_netlist(insts: list[Inst], corner: str, states_for: dict) -> str:
         lines += [f"Vref_l{lnm} dref_l{lnm} 0 DC {vdd:g}",
                   f"Xref_l{lnm} dref_l{lnm} 0 0 0 sky130_fd_pr__nfet_01v8 w=1 l={lnm / 1000:g}"]
         saves.append(f"i(vref_l{lnm})")
+    # breakpoints: a log grid after the last edge and every hold's end exactly (a source driving nothing)
+    per = PER_DECADE * (FINE if sim.fine else 1)
+    # (times in whole picoseconds, strictly increasing: PWL refuses repeated time points)
+    bps = sorted({round(t * 1e12) for t in breakpoints(T_LAST, t_end(sim.corner), per) + hold_times(sim.corner)})
+    lines.append("Vbp bp 0 PWL(0 0 " + " ".join(f"{t}p 0" for t in bps if t > 0) + ")")
+    lines.append("Rbp bp 0 1k")
     lines += [".save " + " ".join(saves[j:j + 8]) for j in range(0, len(saves), 8)]
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
 
-def _tag(corner: str, gmin: float, analysis: str) -> str:
-    return f"{analysis}_{corner}_g{abs(int(round(math.log10(gmin))))}"
-
-
-def write_deck(insts: list[Inst], states_for: dict, work: Path, corners=tuple(CORNERS),
-               gmin: float = GMIN, gmin_check=GMIN_CHECK, gmin_default: float | None = GMIN_DEFAULT) -> Path:
-    """The corner netlists and the driver deck that runs them all in one ngspice process."""
+def deck(insts: list[Inst], sim: Sim, work: Path) -> Path:
+    """The netlist and its driver for one run, in `work` (the run's own folder)."""
     work.mkdir(parents=True, exist_ok=True)
     # one thread: ngspice's second OpenMP thread spins and takes a core from the other runs
     (work / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    ctl = ["* leakage driver: one ngspice process, every corner, every gmin", ".control",
-           "set num_threads=1", "set filetype=ascii"]
-    for c in corners:
-        (work / f"leak_{c}.cir").write_text(_corner_netlist(insts, c, states_for))
-        ctl.append(f"source leak_{c}.cir")
-        runs = [(gmin, True)] + [(g, True) for g in gmin_check]
-        for g, tran in runs:
-            ctl += [f"option gmin={g:g} abstol={ABSTOL:g} method={METHOD} klu itl1={ITL1}", "op", f"write {_tag(c, g, 'op')}.raw"]
-            if tran:
-                ctl += [f"tran 0.02n {T_END_NS:g}n {T_MID_NS - 1:g}n {TMAX_NS:g}n",
-                        f"write {_tag(c, g, 'tran')}.raw"]
-        if gmin_default:
-            ctl += [f"option gmin={gmin_default:g} abstol=1e-12", "op",
-                    f"write {_tag(c, gmin_default, 'op')}.raw"]
-    ctl += ["quit", ".endc", ".end"]
-    deck = work / "leakage_run.sp"
-    deck.write_text("\n".join(ctl) + "\n")
-    return deck
+    (work / "leak.cir").write_text(netlist(insts, sim, work))
+    hold = max(CORNERS[sim.corner].holds)
+    tmax = hold / (STEP_DIV * (FINE if sim.fine else 1))
+    opt = f"option gmin={sim.gmin:g} abstol={ABSTOL:g} method={METHOD} klu itl1={ITL1}"
+    ctl = [f"* leakage driver: {sim.tag}", ".control", "set num_threads=1", "set filetype=binary",
+           "source leak.cir", opt]
+    if sim.main:
+        ctl += ["op", "write op.raw", f"option gmin={GMIN_DEFAULT:g} abstol=1e-12", "op", "write opdef.raw", opt]
+    ctl += [f"tran {TSTEP_NS[0]:g}n {t_end(sim.corner):.6e} 0 {tmax:.6e}", "write tran.raw", "quit", ".endc", ".end"]
+    d = work / "leak_run.sp"
+    d.write_text("\n".join(ctl) + "\n")
+    return d
 
 
-def read_raw(path: Path, at: float | None = None) -> dict[str, float]:
-    """Last point (or the point nearest time `at`) of every vector of an ASCII rawfile (lower-case names)."""
-    lines = Path(path).read_text().splitlines()
-    nvars = next(int(l.split(":")[1]) for l in lines if l.startswith("No. Variables:"))
-    vi = lines.index("Variables:")
-    names = [lines[vi + 1 + j].split()[1].lower() for j in range(nvars)]
-    di = lines.index("Values:")
-    vals: list[str] = []
-    for l in lines[di + 1:]:
-        vals += l.split()
-    # points: index value, then nvars-1 values
-    npts = len(vals) // (nvars + 1)
-    k = npts - 1
-    if at is not None and names[0] == "time":
-        k = min(range(npts), key=lambda j: abs(float(vals[j * (nvars + 1) + 1]) - at))
-    last = vals[k * (nvars + 1):(k + 1) * (nvars + 1)]
-    return {n: float(v.split(",")[0]) for n, v in zip(names, last[1:])}
+def _run_sim(args) -> tuple[str, float, float]:
+    """Run one deck; on ngspice's 'timestep too small' at the first time point, again with the next
+    first step of TSTEP_NS.  Returns (deck, seconds, first step used in ns)."""
+    deck_path, = args
+    deck_path = Path(deck_path)
+    t0 = time.monotonic()
+    text = deck_path.read_text()
+    for k, tstep in enumerate(TSTEP_NS):
+        deck_path.write_text(re.sub(r"^tran \S+ ", f"tran {tstep:g}n ", text, flags=re.M))
+        for f in deck_path.parent.glob("*.raw"):
+            f.unlink()
+        # hang guard only: the longest run takes minutes
+        log = run([need("ngspice"), "-b", deck_path.name], deck_path.parent, timeout=4 * 3600)
+        bad = [l for l in log.splitlines() if re.search(r"(?i)error|valid modelname|singular|timestep too", l)]
+        if not bad:
+            return str(deck_path), time.monotonic() - t0, tstep
+        first_point = any("initial timepoint" in l for l in bad)
+        if not first_point or k == len(TSTEP_NS) - 1:
+            raise ToolError(f"ngspice reported: {bad[:3]} (see {deck_path.parent}/ngspice.log)")
+    raise AssertionError("unreachable")
+
+
+# ---------------------------------------------------------------- reading
+
+def read_raw(path: Path, times: list[float] | None = None) -> list[dict[str, float]]:
+    """Points of a binary (or ASCII) rawfile: the last point (times None), or for each time the
+    point nearest it; vector names lower-case."""
+    data = Path(path).read_bytes()
+    head_end = data.find(b"Binary:\n")
+    ascii_mode = head_end < 0
+    if ascii_mode:
+        head_end = data.find(b"Values:\n")
+    head = data[:head_end].decode(errors="replace").splitlines()
+    nvars = next(int(l.split(":")[1]) for l in head if l.startswith("No. Variables:"))
+    npts = next(int(l.split(":")[1]) for l in head if l.startswith("No. Points:"))
+    vi = head.index("Variables:")
+    names = [head[vi + 1 + j].split()[1].lower() for j in range(nvars)]
+    if ascii_mode:
+        toks = data[head_end + len(b"Values:\n"):].split()
+        vals = array.array("d")
+        j = 0
+        for _ in range(npts):
+            j += 1   # point index
+            vals.extend(float(toks[j + m].split(b",")[0]) for m in range(nvars))
+            j += nvars
+    else:
+        vals = array.array("d")
+        vals.frombytes(data[head_end + len(b"Binary:\n"):head_end + len(b"Binary:\n") + 8 * nvars * npts])
+    npts = len(vals) // nvars
+    if npts == 0:
+        raise LeakageError(f"{path}: no points")
+    if times is None:
+        rows = [npts - 1]
+    else:
+        if names[0] != "time":
+            raise LeakageError(f"{path}: not a transient")
+        t = vals[0::nvars]
+        rows = []
+        for x in times:
+            k = min(range(npts), key=lambda j: abs(t[j] - x))
+            if abs(t[k] - x) > 1e-3 * max(x - T_LAST, 1e-12):
+                raise LeakageError(f"{path}: no time point at {x:g} s (nearest {t[k]:g} s)")
+            rows.append(k)
+    return [{n: vals[k * nvars + m] for m, n in enumerate(names)} for k in rows]
 
 
 def _cur(raw: dict, src: str) -> float:
@@ -402,60 +562,133 @@ def _cur(raw: dict, src: str) -> float:
     raise LeakageError(f"no current of {src} in the results")
 
 
-def collect(insts: list[Inst], states_for: dict, work: Path, corners, gmins, gmin_default) -> list[Point]:
+def held(volts: dict[str, float], expect: dict[str, int], vdd: float) -> bool:
+    """Every output within LEVEL_TOL * VDD of its intended level."""
+    return all(abs(volts[p] - lv * vdd) <= LEVEL_TOL * vdd for p, lv in expect.items())
+
+
+def _points(raw: dict, insts: list[Inst], sim: Sim, analysis: str, hold, gmin: float) -> list[Point]:
+    vdd = CORNERS[sim.corner].vdd
     pts = []
-    for c in corners:
-        vdd = CORNERS[c][1]
-        runs = [(g, a) for g in gmins for a in ("op", "tran")] + ([(gmin_default, "op")] if gmin_default else [])
-        for g, a in runs:
-            raw = read_raw(work / f"{_tag(c, g, a)}.raw")
-            mid = read_raw(work / f"{_tag(c, g, a)}.raw", at=T_MID_NS * 1e-9) if a == "tran" else raw
-            for i in insts:
-                k = i.idx
-                st = states_for[(i.prep.base, i.state.name)][c]
-                rails = {r: _cur(raw, f"v{r.lower()}_{k}") for r in RAILS}
-                rails["VPWR"], rails["VPB"] = -rails["VPWR"], -rails["VPB"]
-                inputs = -sum(_cur(raw, f"vin{k}_{p}") for p in st.sources)
-                volts = {p: raw[f"v(out{k}_{p})".lower()]
-                         for p in st.expect}
-                ok = all(abs(volts[p] - lv * vdd) < 0.1 * vdd for p, lv in st.expect.items())
-                if a == "op" and st.stored:
-                    ok = True   # an .op does not hold a stored value; only the transient counts
-                tot_mid = -_cur(mid, f"vvpwr_{k}") - _cur(mid, f"vvpb_{k}")
-                tot = rails["VPWR"] + rails["VPB"]
-                drift = (tot - tot_mid) / abs(tot) if tot else 0.0
-                pts.append(Point(i.prep.base, i.state.name, i.prep.variant, c, g, a, rails, inputs, ok, volts,
-                                 drift))
+    for i in insts:
+        k = i.idx
+        st = i.state
+        rails = {r: _cur(raw, f"v{r.lower()}_{k}") for r in RAILS}
+        rails["VPWR"], rails["VPB"] = -rails["VPWR"], -rails["VPB"]
+        inputs = -sum(_cur(raw, f"vin{k}_{p}") for p in st.sources)
+        volts = {p: raw[f"v(out{k}_{p})".lower()] for p in st.expect}
+        ok = held(volts, st.expect, vdd)
+        if analysis == "op" and st.stored:
+            ok = True   # an .op does not hold a stored value; only the transient counts
+        pts.append(Point(i.prep.base, st.name, i.prep.variant, sim.corner, sim.models, gmin, sim.fine, analysis,
+                         hold, rails, inputs, ok, volts))
     return pts
+
+
+def collect(insts: list[Inst], sim: Sim, work: Path) -> list[Point]:
+    holds = CORNERS[sim.corner].holds
+    rows = read_raw(work / "tran.raw", hold_times(sim.corner))
+    pts = []
+    for h, raw in zip(holds, rows):
+        pts += _points(raw, insts, sim, "tran", h, sim.gmin)
+    if sim.main:
+        pts += _points(read_raw(work / "op.raw")[0], insts, sim, "op", None, sim.gmin)
+        pts += _points(read_raw(work / "opdef.raw")[0], insts, sim, "op", None, GMIN_DEFAULT)
+    return pts
+
+
+def reference(sim: Sim, work: Path) -> dict:
+    raw = read_raw(work / "op.raw")[0]
+    return {lnm: -_cur(raw, f"vref_l{lnm}") for lnm in REF_L}
+
+
+# ---------------------------------------------------------------- the run
+
+def sims(corners, models=MODEL_SETS, checks: bool = True, groups=("",)) -> list[Sim]:
+    out = []
+    for g in groups:
+        for c in corners:
+            for m in models:
+                out.append(Sim(c, m, group=g))
+                if checks:
+                    out += [Sim(c, m, gmin=GMIN_CHECK, group=g), Sim(c, m, fine=True, group=g)]
+    return out
 
 
 @dataclass
 class Run:
     preps: list[Prepared]
     points: list[Point]
-    states: dict[str, list[str]]
+    states: dict[str, list[str]]               # our cell -> state names (the kit cell has the same ones)
     stored: dict[str, list[str]]
     quiet: dict[str, list[str]]
     dynamic: dict[str, dict[str, list[str]]]   # cell -> state -> floating nets (dynamic storage)
     corners: list[str]
-    gmin: float
-    gmin_check: list[float]
-    gmin_default: float | None
+    models: list[str]
+    sims: list[Sim]
     seconds_prepare: float
     seconds_sim: float
+    sim_seconds: dict                          # tag -> s
     n_instances: int
-    deck: str
-    ref: dict = field(default_factory=dict)   # corner -> {L nm: off current of a W=1 um nfet (A)}
+    ref: dict = field(default_factory=dict)    # corner -> {L nm: off current of a W=1 um nfet (A)}
     nmos_l: int = NMOS_L
     select: str = NMOS_SELECT
+    retried: dict = field(default_factory=dict)   # run tag -> the first step (ns) it needed, when not the first
 
-    def figure(self, base, state, variant, corner, gmin=None, analysis="tran") -> Point:
-        g = self.gmin if gmin is None else gmin
+    def __post_init__(self):
+        self._index = {}
         for p in self.points:
-            if (p.base, p.state, p.variant, p.corner, p.analysis) == (base, state, variant, corner, analysis) \
-                    and abs(p.gmin - g) <= 1e-3 * g:
-                return p
-        raise KeyError((base, state, variant, corner, g, analysis))
+            self._index[(p.base, p.state, p.variant, p.corner, p.models, p.gmin, p.fine, p.analysis, p.hold)] = p
+
+    @property
+    def variants(self) -> list[str]:
+        return list(dict.fromkeys(p.variant for p in self.preps))
+
+    def kit_cell(self, base: str) -> str | None:
+        return next((p.cell for p in self.preps if p.base == base and p.variant == KIT), None)
+
+    def point(self, base, state, variant, corner, models, hold, gmin=GMIN, fine=False, analysis="tran") -> Point:
+        key = (base, state, variant, corner, models, gmin, fine, analysis, hold)
+        if key not in self._index:
+            raise KeyError(key)
+        return self._index[key]
+
+    def figure(self, base, state, variant, corner, gmin=GMIN, fine=False) -> Figure:
+        holds = CORNERS[corner].holds
+        per, best, lost, moved = {}, None, None, {}
+        for m in self.models:
+            seq = []
+            for h in holds:
+                p = self.point(base, state, variant, corner, m, h, gmin, fine)
+                seq.append((h, p.total, p.out_ok))
+            per[m] = seq
+            first_bad = next((h for h, _, ok in seq if not ok), None)
+            if first_bad is not None and (lost is None or first_bad < lost[0]):
+                lost = (first_bad, m)
+            held = [(h, x) for h, x, _ in seq if first_bad is None or h < first_bad]
+            if first_bad is None:
+                a, b = seq[-2][1], seq[-1][1]
+                moved[m] = (b - a) / abs(b) if b else 0.0
+            for h, x in held:
+                if best is None or x > best[0]:
+                    best = (x, m, h)
+        if best is None:   # lost before the first hold in every file: the first hold's largest reading
+            x, m = max((per[m][0][1], m) for m in self.models)
+            best = (x, m, holds[0])
+        if lost:
+            value, vm = None, best[1]
+        else:
+            value, vm = max((per[m][-1][1], m) for m in self.models)
+        return Figure(value, vm, best[0], best[1], best[2], lost, moved, per)
+
+    def worst(self, base, variant, corner) -> tuple[str, Figure]:
+        """The state with the largest steady figure; a lost state counts as the largest (with its
+        reading before the loss), the first lost one if several."""
+        figs = [(s, self.figure(base, s, variant, corner)) for s in self.states[base]]
+        lost = [sf for sf in figs if sf[1].lost]
+        if lost:
+            return min(lost, key=lambda sf: sf[1].lost[0])
+        return max(figs, key=lambda sf: sf[1].value)
 
 
 def cell_function(sp: Path):
@@ -464,77 +697,108 @@ def cell_function(sp: Path):
     return read_function(sp)
 
 
-def simulate(preps: list[Prepared], cells: list[Path], work: Path, corners=tuple(CORNERS), gmin: float = GMIN,
-             gmin_check=GMIN_CHECK, gmin_default: float | None = GMIN_DEFAULT) -> tuple[list[Point], dict, int, str, dict]:
-    cell_states = {}
-    states_for = {}
+def cell_states(cells: list[Path], corner: str, kit: bool = True) -> dict[tuple[str, str], list[State]]:
+    vdd = CORNERS[corner].vdd
+    out = {}
     for sp in cells:
         cf = cell_function(sp)
-        per = {c: states(cf, CORNERS[c][1]) for c in corners}
-        cell_states[Path(sp).stem] = per[corners[0]]
-        for c in corners:
-            for s in per[c]:
-                states_for.setdefault((Path(sp).stem, s.name), {})[c] = s
-    insts = instances(preps, cell_states)
-    deck = write_deck(insts, states_for, work, corners, gmin, gmin_check, gmin_default)
-    for f in work.glob("*.raw"):
-        f.unlink()
-    log = run([need("ngspice"), "-b", deck.name], work, timeout=3600)   # hang guard: the deck runs in minutes
-    if re.search(r"(?i)\berror\b|could not find a valid modelname|singular matrix|timestep too small", log):
-        bad = [l for l in log.splitlines() if re.search(r"(?i)error|valid modelname|singular|timestep too", l)]
-        raise ToolError(f"ngspice reported: {bad[:3]} (see {work}/ngspice.log)")
-    pts = collect(insts, states_for, work, corners, (gmin, *gmin_check), gmin_default)
-    ref = {}
-    for c in corners:
-        raw = read_raw(work / f"{_tag(c, gmin, 'op')}.raw")
-        ref[c] = {lnm: -_cur(raw, f"vref_l{lnm}") for lnm in REF_L}
-    return pts, cell_states, len(insts), str(deck), ref
+        base = Path(sp).stem
+        out[(base, "ours")] = states(cf, vdd)
+        if kit:
+            ks = states(kit_function(cf, kit_counterpart(base)), vdd)
+            if [s.name for s in ks] != [s.name for s in out[(base, "ours")]]:
+                raise LeakageError(f"{base}: the kit cell's states differ from ours")
+            out[(base, KIT)] = ks
+    return out
 
 
-def leakage(cells: list[Path], out: Path, corners=tuple(CORNERS), jobs: int = 1, gmin: float = GMIN,
-            gmin_check=GMIN_CHECK, gmin_default: float | None = GMIN_DEFAULT,
-            nmos_l: int = NMOS_L, select: str = NMOS_SELECT) -> Run:
-    cells = [Path(c) for c in cells]
+def simulate(preps: list[Prepared], cells: list[Path], work: Path, corners, models=MODEL_SETS, checks: bool = True,
+             jobs: int = 1, log=print) -> tuple[list[Point], dict, int, dict, list[Sim], dict]:
+    """Every run (cell x corner x model file x check) in a pool of `jobs` processes, one ngspice thread each."""
+    kit = any(p.variant == KIT for p in preps)
+    groups = [Path(c).stem for c in cells]
+    per_corner = {c: cell_states(cells, c, kit) for c in corners}
+    todo = sims(corners, models, checks, groups)
+    insts = {c: instances(preps, per_corner[c]) for c in corners}
+    mine = {(g, c): [i for i in insts[c] if i.prep.base == g] for g in groups for c in corners}
+    decks = {s.tag: deck(mine[(s.group, s.corner)], s, work / s.group.split("__")[-1] / s.kind) for s in todo}
+    # longest first: the sequential cells, the 100 ms corner, the fine steps
+    seq = {g for g in groups for s in per_corner[corners[0]][(g, "ours")] if s.stored}
+    order = sorted(todo, key=lambda s: (s.group not in seq, -max(CORNERS[s.corner].holds), not s.fine, s.tag))
+    secs, tsteps = {}, {}
     t0 = time.monotonic()
-    preps = prepare(cells, out, jobs=jobs, nmos_l=nmos_l, select=select)
+    from concurrent.futures import as_completed
+    with ProcessPoolExecutor(max(1, min(jobs, len(order)))) as ex:
+        futs = {ex.submit(_run_sim, (str(decks[s.tag]),)): s for s in order}
+        for n, f in enumerate(as_completed(futs), 1):
+            s = futs[f]
+            _, secs[s.tag], tsteps[s.tag] = f.result()
+            if n % 10 == 0 or n == len(order):
+                log(f"leakage: run {n} of {len(order)} done (last: {s.tag}, {secs[s.tag]:.0f} s; "
+                    f"{time.monotonic() - t0:.0f} s elapsed)")
+    pts = []
+    for s in todo:
+        pts += collect(mine[(s.group, s.corner)], s, Path(decks[s.tag]).parent)
+    first = {c: next(s for s in todo if s.corner == c and s.main) for c in corners}
+    ref = {c: reference(first[c], Path(decks[first[c].tag]).parent) for c in corners}
+    retried = {k: v for k, v in tsteps.items() if v != TSTEP_NS[0]}
+    return pts, per_corner[corners[0]], sum(len(v) for k, v in mine.items() if k[1] == corners[0]), ref, todo, \
+        {"seconds": secs, "retried": retried}
+
+
+def leakage(cells: list[Path], out: Path, corners=tuple(CORNERS), jobs: int = 1, models=MODEL_SETS,
+            checks: bool = True, kit: bool = True, nmos_l: int = NMOS_L, select: str = NMOS_SELECT,
+            variants=tuple(VARIANTS), log=print) -> Run:
+    cells = [Path(c) for c in cells]
+    corners, models = list(corners), list(models)
+    t0 = time.monotonic()
+    log(f"leakage: step 1 of 2: build + LVS + extraction of {len(cells)} cells x {len(variants)} versions"
+        + (" and their kit cells" if kit else ""))
+    preps = prepare(cells, out, variants=variants, jobs=jobs, nmos_l=nmos_l, select=select, kit=kit)
     t1 = time.monotonic()
     bad = [p for p in preps if not p.lvs_ok]
     if bad:
         raise LeakageError("LVS does not match: " + "; ".join(f"{p.cell}: {p.lvs_reason}" for p in bad))
-    pts, cell_states, n, deck, ref = simulate(preps, cells, Path(out) / "sim", list(corners), gmin, gmin_check,
-                                         gmin_default)
+    log(f"leakage: step 2 of 2: {len(sims(corners, models, checks, cells))} ngspice runs ({t1 - t0:.0f} s elapsed)")
+    pts, cst, n, ref, todo, info = simulate(preps, cells, Path(out) / "sim", corners, models, checks, jobs, log)
+    secs = info["seconds"]
     t2 = time.monotonic()
-    states_names = {b: [s.name for s in ss] for b, ss in cell_states.items()}
-    stored = {b: [s.name for s in ss if s.stored] for b, ss in cell_states.items()}
-    quiet = {b: [s.name for s in ss if s.quiet] for b, ss in cell_states.items()}
-    dynamic = {b: {s.name: s.floating for s in ss if s.floating} for b, ss in cell_states.items()}
-    r = Run(preps, pts, states_names, stored, quiet, dynamic, list(corners), gmin, list(gmin_check), gmin_default,
-            t1 - t0, t2 - t1, n, deck, ref, nmos_l, select)
+    ours = {b: ss for (b, who), ss in cst.items() if who == "ours"}
+    states_names = {b: [s.name for s in ss] for b, ss in ours.items()}
+    stored = {b: [s.name for s in ss if s.stored] for b, ss in ours.items()}
+    quiet = {b: [s.name for s in ss if s.quiet] for b, ss in ours.items()}
+    dynamic = {b: {s.name: s.floating for s in ss if s.floating} for b, ss in ours.items()}
+    r = Run(preps, pts, states_names, stored, quiet, dynamic, corners, models, todo, t1 - t0, t2 - t1, secs, n, ref,
+            nmos_l, select, info["retried"])
     (Path(out) / "leakage.json").write_text(json.dumps(
         {"preps": [asdict(p) for p in preps], "points": [asdict(p) for p in pts],
-         "seconds_prepare": r.seconds_prepare, "seconds_sim": r.seconds_sim}, indent=1))
+         "seconds_prepare": r.seconds_prepare, "seconds_sim": r.seconds_sim, "sim_seconds": secs,
+         "retried": r.retried}, indent=0))
     return r
 
 
 # ---------------------------------------------------------------- checks
 
 def violations(r: Run) -> list[str]:
-    """Every (cell, state, corner) where the hvt total is not below the svt total.
+    """Every (cell, state, corner) where the hvt figure is not below the svt figure.
 
-    Exception (see ties()): in a state where, at switch level, every pull-up is on or has
-    no voltage across it (e.g. nand2 with the output high), the pull-up threshold does not
-    enter the leakage; there hvt and svt need only be equal within TIE_REL."""
+    Exception (see ties()): in a state where, at switch level, every pull-up is on or has no
+    voltage across it (e.g. nand2 with the output high), the pull-up threshold does not enter the
+    leakage; there hvt and svt need only be equal within TIE_REL.  States lost in either version
+    are listed by lost_states() instead (their figures count different holds)."""
     out = []
     for base, names in r.states.items():
         for s in names:
             for c in r.corners:
                 h = r.figure(base, s, "hvt", c)
                 sv = r.figure(base, s, "svt", c)
-                if h.total < sv.total:
+                if h.lost or sv.lost:
+                    continue   # listed by lost_states()
+                if h.value < sv.value:
                     continue
-                if s in r.quiet[base] and abs(sv.total - h.total) <= TIE_REL * abs(h.total) + TIE_ABS:
+                if s in r.quiet[base] and abs(sv.value - h.value) <= TIE_REL * abs(h.value) + TIE_ABS:
                     continue
-                out.append(f"{base} [{s}] {c}: hvt {fmt(h.total)} is not below svt {fmt(sv.total)}")
+                out.append(f"{base} [{s}] {c}: hvt {fmt(h.value)} is not below svt {fmt(sv.value)}")
     return out
 
 
@@ -544,86 +808,141 @@ def ties(r: Run) -> list[tuple[str, str, str, float]]:
     for base, names in r.quiet.items():
         for s in names:
             for c in r.corners:
-                h = r.figure(base, s, "hvt", c).total
-                out.append((base, s, c, r.figure(base, s, "svt", c).total / h - 1))
+                h = r.figure(base, s, "hvt", c).value
+                out.append((base, s, c, r.figure(base, s, "svt", c).value / h - 1))
     return out
 
 
-def unsettled(r: Run) -> list[Point]:
-    """Stored states whose total still moves by more than SETTLE_TOL over the second half of the hold."""
-    return [p for p in r.points if p.analysis == "tran" and abs(p.gmin - r.gmin) <= 1e-3 * r.gmin
-            and p.state in r.stored[p.base] and abs(p.drift) > SETTLE_TOL]
+def figures(r: Run, variants=None):
+    """(base, state, variant, corner, Figure) of every state."""
+    for base, names in r.states.items():
+        for v in variants or r.variants:
+            for s in names:
+                for c in r.corners:
+                    yield base, s, v, c, r.figure(base, s, v, c)
 
 
-def lost_states(r: Run) -> list[str]:
-    return [f"{p.base}/{p.variant} [{p.state}] {p.corner}: "
-            + ", ".join(f"{k} = {v:.3f} V" for k, v in p.out_volts.items()) + " at the end of the hold"
-            for p in r.points if p.analysis == "tran" and abs(p.gmin - r.gmin) <= 1e-3 * r.gmin and not p.out_ok]
+def unsettled(r: Run, variants=None) -> list[tuple]:
+    return [x for x in figures(r, variants) if not x[4].lost and not x[4].settled]
 
 
-def gmin_change(r: Run, g_other: float, settled_only: bool = True) -> dict:
-    """Largest relative change of the totals (and largest absolute change of any rail) vs gmin g_other.
+def lost_states(r: Run, variants=None) -> list[tuple]:
+    return [x for x in figures(r, variants) if x[4].lost]
 
-    settled_only leaves out the states with dynamic storage (Run.dynamic) and those listed by
-    unsettled(): their current depends on the level a floating node was left at (charge
-    sharing, clock feed-through) and on how leakage moves it, which any perturbation changes."""
-    worst_rel, where, worst_abs, where_abs = 0.0, "", 0.0, ""
-    worst_big, where_big = 0.0, ""
-    skip = {(p.base, p.state, p.variant, p.corner) for p in unsettled(r)} if settled_only else set()
-    if settled_only:
-        skip |= {(p.base, p.state, p.variant, p.corner) for p in r.points if p.state in r.dynamic[p.base]}
+
+def change(r: Run, gmin: float = GMIN_CHECK, fine: bool = False, settled_only: bool = False) -> dict:
+    """Largest relative change of the totals of the check run (gmin, or the finer step) against the
+    main run, over every cell, version, state, corner, model file and hold at which both runs hold
+    the state; among totals of at least BIG, and the largest absolute change of any rail.
+    settled_only: only the states whose figure is settled (and not dynamic)."""
+    worst_rel, where, worst_big, where_big, worst_abs, where_abs = 0.0, "", 0.0, "", 0.0, ""
+    n = 0
+    settled: dict = {}
     for p in r.points:
-        if p.analysis != "tran" or abs(p.gmin - r.gmin) > 1e-3 * r.gmin:
+        if p.analysis != "tran" or p.gmin != GMIN or p.fine or not p.out_ok:
             continue
-        if (p.base, p.state, p.variant, p.corner) in skip:
+        if settled_only:
+            key = (p.base, p.state, p.variant, p.corner)
+            if key not in settled:
+                settled[key] = r.figure(*key).settled and (p.variant == KIT or p.state not in r.dynamic[p.base])
+            if not settled[key]:
+                continue
+        try:
+            q = r.point(p.base, p.state, p.variant, p.corner, p.models, p.hold, gmin, fine)
+        except KeyError:
             continue
-        q = r.figure(p.base, p.state, p.variant, p.corner, g_other)
-        rel = abs(q.total - p.total) / abs(p.total)
+        if not q.out_ok:
+            continue
+        n += 1
+        label = f"{p.base}/{p.variant} [{p.state}] {p.corner} {p.models} {hold_label(p.hold)}"
+        rel = abs(q.total - p.total) / abs(p.total) if p.total else 0.0
         if rel > worst_rel:
-            worst_rel, where = rel, f"{p.base}/{p.variant} [{p.state}] {p.corner}"
-        if abs(p.total) >= 1e-12 and rel > worst_big:
-            worst_big, where_big = rel, f"{p.base}/{p.variant} [{p.state}] {p.corner}"
+            worst_rel, where = rel, label
+        if abs(p.total) >= BIG and rel > worst_big:
+            worst_big, where_big = rel, label
         for rail in RAILS:
             d = abs(q.rails[rail] - p.rails[rail])
             if d > worst_abs:
-                worst_abs, where_abs = d, f"{p.base}/{p.variant} [{p.state}] {p.corner} {rail}"
-    return {"gmin": g_other, "max_rel_total": worst_rel, "where": where, "max_abs_rail": worst_abs,
-            "where_abs": where_abs, "max_rel_total_1pA": worst_big, "where_1pA": where_big}
+                worst_abs, where_abs = d, f"{label} {rail}"
+    return {"gmin": gmin, "fine": fine, "n": n, "max_rel_total": worst_rel, "where": where,
+            "max_rel_total_big": worst_big, "where_big": where_big, "max_abs_rail": worst_abs,
+            "where_abs": where_abs}
+
+
+def figure_change(r: Run, gmin: float = GMIN_CHECK, fine: bool = False) -> dict:
+    """Largest relative change of the published (steady) figures when the main runs are replaced by
+    the check runs (gmin, or the finer step), over the states settled in both; and the number of
+    states whose status (lost / not settled / settled) differs between the two."""
+    worst, where, n, flips, big, where_big = 0.0, "", 0, [], 0.0, ""
+    for base, names in r.states.items():
+        for v in r.variants:
+            for s in names:
+                for c in r.corners:
+                    a, b = r.figure(base, s, v, c), r.figure(base, s, v, c, gmin, fine)
+                    if a.settled != b.settled or bool(a.lost) != bool(b.lost):
+                        flips.append(f"{base}/{v} [{s}] {c}: {a.status or 'settled'} -> {b.status or 'settled'}")
+                    if not (a.settled and b.settled):
+                        continue
+                    n += 1
+                    rel = abs(b.value - a.value) / abs(a.value) if a.value else 0.0
+                    if rel > worst:
+                        worst, where = rel, f"{base}/{v} [{s}] {c} ({fmt(a.value)})"
+                    if abs(a.value) >= BIG and rel > big:
+                        big, where_big = rel, f"{base}/{v} [{s}] {c} ({fmt(a.value)})"
+    return {"n": n, "max_rel": worst, "where": where, "max_rel_big": big, "where_big": where_big, "flips": flips}
+
+
+def step_problems(r: Run) -> list[str]:
+    """Why the time step is not fine enough (empty when it is): a settled figure of at least BIG that
+    the FINE runs move by more than STEP_TOL, or a state whose status (lost / not settled / settled)
+    the FINE runs change.  Nothing to say when the FINE runs were not made."""
+    if not any(s.fine for s in r.sims):
+        return []
+    fc = figure_change(r, GMIN, fine=True)
+    out = [f"status changes with a {FINE}x finer step: {x}" for x in fc["flips"]]
+    if fc["max_rel_big"] > STEP_TOL:
+        out.append(f"a {FINE}x finer step moves {fc['where_big']} by {fc['max_rel_big'] * 100:.2f} % "
+                   f"(limit {STEP_TOL * 100:g} %)")
+    return out
 
 
 def tran_vs_op(r: Run) -> dict:
-    """Largest relative difference of the totals, end of transient vs .op, for combinational states."""
+    """Largest relative difference of the totals, transient at the first hold vs .op, for the
+    combinational states (both model files, every version)."""
     worst, where = 0.0, ""
     for p in r.points:
-        if p.analysis != "tran" or abs(p.gmin - r.gmin) > 1e-3 * r.gmin or p.state in r.stored[p.base]:
+        if p.analysis != "tran" or p.gmin != GMIN or p.fine or p.hold != CORNERS[p.corner].holds[0]:
             continue
-        q = r.figure(p.base, p.state, p.variant, p.corner, analysis="op")
-        rel = abs(q.total - p.total) / abs(p.total)
+        if p.state in r.stored[p.base]:
+            continue
+        q = r.point(p.base, p.state, p.variant, p.corner, p.models, None, analysis="op")
+        rel = abs(q.total - p.total) / abs(q.total)
         if rel > worst:
-            worst, where = rel, f"{p.base}/{p.variant} [{p.state}] {p.corner}"
+            worst, where = rel, f"{p.base}/{p.variant} [{p.state}] {p.corner} {p.models}"
     return {"max_rel": worst, "where": where}
 
 
 def default_gmin_inflation(r: Run) -> dict:
-    """Range of op(default gmin) / op(GMIN) over the combinational states."""
-    ratios = []
-    for p in r.points:
-        if p.analysis != "op" or r.gmin_default is None or abs(p.gmin - r.gmin_default) > 1e-3 * r.gmin_default:
-            continue
-        if p.state in r.stored[p.base]:
-            continue
-        q = r.figure(p.base, p.state, p.variant, p.corner, analysis="op")
-        ratios.append((p.total / q.total, p.corner))
+    """corner -> (min, max) of op(default gmin) / op(GMIN) over the combinational states."""
     out = {}
     for c in r.corners:
-        rs = [x for x, cc in ratios if cc == c]
+        rs = []
+        for p in r.points:
+            if p.analysis != "op" or p.gmin != GMIN_DEFAULT or p.corner != c or p.state in r.stored[p.base]:
+                continue
+            q = r.point(p.base, p.state, p.variant, p.corner, p.models, None, analysis="op")
+            rs.append(p.total / q.total)
         if rs:
             out[c] = (min(rs), max(rs))
     return out
 
 
-def fmt(i: float) -> str:
+def fmt(i: float | None) -> str:
+    if i is None:
+        return "-"
     a = abs(i)
+    if a < 1e-12:
+        return f"{i * 1e15:.3g} fA"
     if a < 1e-9:
         return f"{i * 1e12:.3g} pA"
     if a < 1e-6:
