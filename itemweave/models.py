@@ -242,11 +242,14 @@ def holds_for(temp: float) -> tuple:
     return HOT_HOLDS if temp >= HOT_C else COOL_HOLDS
 
 
-def breakpoints(t0: float, t_end: float, per_decade: int = PER_DECADE) -> list[float]:
-    """Log-spaced times from t0 + 1 ns to t_end (s), per_decade per decade, plus the holds' ends
-    are added by the caller."""
-    out, k = [], 0
-    first = 1e-9
+GRID_FROM = 10e-9     # s after the last edge where the log grid of breakpoints starts (the first hold is 100 ns)
+
+
+def breakpoints(t0: float, t_end: float, per_decade: int = PER_DECADE, first: float = GRID_FROM) -> list[float]:
+    """Log-spaced times from t0 + first to t_end (s), per_decade per decade (the caller adds the holds'
+    ends).  Starting at 1 ns put breakpoints 30 ps apart at the finer step, where ngspice's step
+    fell to 1e-16 s and the femtoampere input currents stopped converging."""
+    out = []
     n = int(math.ceil(per_decade * math.log10(max(t_end - t0, first * 10) / first)))
     for k in range(n + 1):
         t = t0 + first * 10 ** (k / per_decade)

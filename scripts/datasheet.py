@@ -330,37 +330,6 @@ def sleep_run(jobs: int) -> dict:
     return meta
 
 
-def load_run(folder: Path, cells: list) -> "L.Run":
-    """The sleep bench's Run again, from the leakage.json it wrote in `folder` (points and layouts) and
-    the cells' function headers (state names, stored / quiet / dynamic states): what --report-only needs."""
-    data = json.loads((Path(folder) / "leakage.json").read_text())
-    preps = [L.Prepared(**p) for p in data["preps"]]
-    pts = [L.Point(**p) for p in data["points"]]
-    corners = list(dict.fromkeys(p.corner for p in pts))
-    models = list(dict.fromkeys(p.models for p in pts))
-    sims = list(dict.fromkeys(L.Sim(p.corner, p.models, p.gmin, p.fine) for p in pts if p.analysis == "tran"))
-    names: dict = {}
-    for p in pts:
-        if p.variant == "hvt" and p.analysis == "tran":
-            names.setdefault(p.base, [])
-            if p.state not in names[p.base]:
-                names[p.base].append(p.state)
-    cst = L.cell_states([Path(c) for c in cells], corners[0], kit=False)
-    ours = {b: ss for (b, who), ss in cst.items() if who == "ours"}
-    for b, ss in names.items():
-        if b not in ours or [s.name for s in ours[b]] != ss:
-            raise SystemExit(f"{folder}/leakage.json: the states of {b} differ from its netlist now: run the "
-                             "whole datasheet again")
-    ours = {b: ours[b] for b in names}
-    n = sum(1 for p in pts if p.analysis == "tran" and p.corner == corners[0] and p.models == models[0]
-            and p.gmin == L.GMIN and not p.fine and p.hold == L.CORNERS[corners[0]].holds[0])
-    return L.Run(preps, pts, names, {b: [s.name for s in ss if s.stored] for b, ss in ours.items()},
-                 {b: [s.name for s in ss if s.quiet] for b, ss in ours.items()},
-                 {b: {s.name: s.floating for s in ss if s.floating} for b, ss in ours.items()},
-                 corners, models, sims, data.get("seconds_prepare", 0.0), data.get("seconds_sim", 0.0),
-                 data.get("sim_seconds", {}), n)
-
-
 def load_sleep(res: dict):
     """(Run or None, error text) of the sleep bench of this datasheet run."""
     meta = res.get("sleep")
@@ -371,7 +340,10 @@ def load_sleep(res: dict):
     f = Path(meta["dir"]) / "leakage.json"
     if not f.is_file():
         return None, f"{f} missing: run `make datasheet`"
-    return load_run(Path(meta["dir"]), meta["cells"]), ""
+    try:
+        return L.load(f), ""
+    except L.LeakageError as exc:
+        return None, f"{exc} (run `make datasheet`)"
 
 
 def corner_text(c: str) -> str:

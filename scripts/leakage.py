@@ -13,6 +13,7 @@ than STEP_TOL or change whether a state is lost or settled.
 from __future__ import annotations
 
 import argparse
+import json
 import os
 import shlex
 import sys
@@ -22,7 +23,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from itemweave.models import FINE, PER_DECADE, SETTLE_TOL, STEP_DIV, hold_label, lib_path  # noqa: E402
+from itemweave.models import FINE, GRID_FROM, PER_DECADE, SETTLE_TOL, STEP_DIV, hold_label, lib_path  # noqa: E402
 from itemweave.targets import record  # noqa: E402
 from itemweave.verify import leakage as L  # noqa: E402
 
@@ -57,6 +58,18 @@ def kit_rows(r: L.Run) -> list[dict]:
                     row["ratio"] = f.value / kf.value
             rows.append(row)
     return rows
+
+
+def order_figures(r: L.Run) -> list[dict]:
+    """Per cell and corner: the number of states where hvt is not below svt (settled or not)."""
+    figs = []
+    bad = L.violations(r) + L.drift_order(r)
+    for b in r.states:
+        for c in r.corners:
+            mine = [x for x in bad if x.startswith(f"{b} [") and x.split("]", 1)[1].split(":", 1)[0].strip() == c]
+            figs.append({"figure": "hvt_not_below_svt", "item": f"{short(b)} {c}", "value": len(mine),
+                         "text": "; ".join(x.split(" ", 1)[1] for x in mine)[:300]})
+    return figs
 
 
 def sleep_figures(r: L.Run) -> list[dict]:
@@ -120,7 +133,7 @@ def report(r: L.Run, command: str, seconds: float, models_section: list[str]) ->
           "input static. The currents and outputs are read after each hold (time since the last input change) "
           "in one transient: " + "; ".join(f"{nm[c]}: {holds_text(c)}" for c in cs) + ". The step is fine "
           f"around the edges, then at most the longest hold / {STEP_DIV} with {PER_DECADE} breakpoints per "
-          "decade of time; the check runs with a step and breakpoints "
+          f"decade of time from {GRID_FROM * 1e9:g} ns after the last edge on; the check runs with a step and breakpoints "
           f"{FINE}x finer give the same figures (Checks).",
           "- **The figure of a state** is its steady value: the total at the last hold, the larger of the two "
           "files. A state is **lost** at the first hold at which an output is more than 10 % of VDD off its "
@@ -176,8 +189,8 @@ def checks(r: L.Run) -> list[str]:
                  + (" (" + "; ".join(short(x) for x in fc["flips"]) + ")" if fc["flips"] else "") + ". Every reading "
                  f"at every hold ({ch['n']}, both files): largest relative change among totals of {L.fmt(L.BIG)} and "
                  f"more {ch['max_rel_total_big'] * 100:.2f} % ({short(ch['where_big']) if ch['where_big'] else '-'}).")
-    o.append(f"- Runs whose first time point after the operating point failed at a first step of {L.TSTEP_NS[0]:g} ns "
-             f"and were run again with the next of {', '.join(f'{x:g}' for x in L.TSTEP_NS)} ns: {len(r.retried)}"
+    o.append(f"- Runs that ngspice stopped with 'timestep too small' at a first step of {L.TSTEP_NS[0]:g} ns and that "
+             f"were run again with the next of {', '.join(f'{x:g}' for x in L.TSTEP_NS)} ns: {len(r.retried)}"
              + (" (" + ", ".join(f"{k}: {v:g} ns" for k, v in sorted(r.retried.items())) + ")" if r.retried else "")
              + ".")
     tv = L.tran_vs_op(r)
@@ -197,9 +210,17 @@ def checks(r: L.Run) -> list[str]:
                      f"as equal within {L.TIE_REL * 100:g} % + {L.TIE_ABS * 1e15:g} fA. Every other state must have "
                      "hvt strictly below svt.")
         viol = L.violations(r)
-        o.append(f"- hvt < svt in every cell, state and corner (ties as above; lost states listed above): "
+        o.append(f"- hvt < svt in every cell, state and corner where both versions are settled (ties as above): "
                  f"**{'yes' if not viol else 'NO'}**" + (":" if viol else "."))
         o += [f"  - {x}" for x in viol]
+        drift = L.drift_order(r)
+        o.append(f"- Where a version is not settled (a dynamic node still drifting at the last hold), hvt is not below "
+                 f"svt in {len(drift)} states" + (":" if drift else "."))
+        o += [f"  - {short(x)}" for x in drift]
+        if drift:
+            o.append("  The hvt cell's floating node has drifted further by the last hold than the svt cell's (why "
+                     "is not analysed here). These states are on the unmet list (targets.toml `hvt-below-svt`), "
+                     "like the flops' sleep-leakage rows; lost states are listed above.")
         for c in cs:
             good = [(b, s) for b in r.states for s in r.states[b]
                     if all(r.figure(b, s, v, c).settled for v in OURS) and s not in r.dynamic[b]]
@@ -230,7 +251,8 @@ def kit_section(r: L.Run) -> list[str]:
         f, kf = x["fig"], x.get("kit_fig")
         ratio = f"{x['ratio']:.2f}" if "ratio" in x else "-"
         ktext = f"{kf.text()} ({kf.models[0]})" if kf else "-"
-        o.append(f"| {short(x['cell'])} | {nm[x['corner']]} | {x['state']} | {f.text()} ({f.models[0]}) | "
+        mark = "" if f.lost else f" ({f.models[0]})"
+        o.append(f"| {short(x['cell'])} | {nm[x['corner']]} | {x['state']} | {f.text()}{mark} | "
                  f"{short(x['kit']) if x['kit'] else '-'} | {x.get('kit_state', '-')} | {ktext} | {ratio} |")
     o.append("")
     return o
@@ -327,6 +349,8 @@ def main(argv=None) -> int:
     ap.add_argument("--no-checks", action="store_true",
                     help="only the main runs (no gmin and finer-step runs): make test's assertion stage")
     ap.add_argument("--no-report", action="store_true")
+    ap.add_argument("--report-only", action="store_true",
+                    help="write the report and figures again from BUILD/leakage.json, without simulating")
     a = ap.parse_args(argv)
     cells = a.cells or sorted((ROOT / "cells").glob("*.sp"))
     t0 = time.monotonic()
@@ -335,19 +359,23 @@ def main(argv=None) -> int:
             print(f"leakage: no model file {lib_path(m)}", file=sys.stderr)
             return 1
     try:
-        r = L.leakage(cells, a.build, a.corners, jobs=a.jobs, nmos_l=a.nmos_l, select=a.select,
-                      checks=not a.no_checks)
+        if a.report_only:
+            r = L.load(a.build / "leakage.json")
+            cells = [Path(c) for c in json.loads((a.build / "leakage.json").read_text())["cells"]]
+        else:
+            r = L.leakage(cells, a.build, a.corners, jobs=a.jobs, nmos_l=a.nmos_l, select=a.select,
+                          checks=not a.no_checks)
         msec = models_table(r, a.build / "devtable", a.jobs) if not a.no_report else []
     except L.LeakageError as exc:
         print(f"leakage: {exc}", file=sys.stderr)
         return 1
-    seconds = time.monotonic() - t0
+    seconds = r.seconds_prepare + r.seconds_sim if a.report_only else time.monotonic() - t0
     if not a.no_report:
         cmd = "make leakage" if os.environ.get("MAKELEVEL") and a.out == ROOT / "reports" / "leakage.md" else " ".join(
             shlex.quote(x) for x in [".venv/bin/python", "scripts/leakage.py", *(argv or sys.argv[1:])])
         a.out.parent.mkdir(parents=True, exist_ok=True)
         a.out.write_text(report(r, cmd, seconds, msec))
-        f = record("leakage", sleep_figures(r), note=f"scripts/leakage.py (make leakage), {len(cells)} cells",
+        f = record("leakage", sleep_figures(r) + order_figures(r), note=f"scripts/leakage.py (make leakage), {len(cells)} cells",
                    folder=a.figures)
         print(f"wrote {a.out}, {f}")
     for b, s, v, c, f in L.lost_states(r):

@@ -228,14 +228,10 @@ def test_svg_plot_one_polyline_per_cell(tmp_path):
 
 
 def test_load_run_from_saved_points(tmp_path):
-    """--report-only: the Run rebuilt from the bench's leakage.json (layouts and points, as
-    verify.leakage.leakage writes them) and the cell's header gives the same figures and states, with
-    the dynamic states of the switch-level analysis."""
-    import json
-    from dataclasses import asdict
-
+    """--report-only: the Run rebuilt from the bench's leakage.json (verify.leakage.save / load) and
+    the cell's header gives the same figures and states, with the dynamic states of the switch-level
+    analysis."""
     from itemweave.verify import leakage as L
-    D = _ds()
     sp = ROOT / "cells" / f"{FLOP}.sp"
     names = [s.name for s in L.cell_states([sp], "tt", kit=False)[(FLOP, "ours")]]
     assert len(names) == 8
@@ -244,10 +240,8 @@ def test_load_run_from_saved_points(tmp_path):
     r = _sleep_run({(FLOP, "hvt"): {s: _both(tt=lost_tt if k == 2 else None, x=(k + 1) * 1e-12)
                                     for k, s in enumerate(names)},
                     (FLOP, L.KIT): {s: _both(x=7e-12) for s in names}})
-    (tmp_path / "leakage.json").write_text(json.dumps(
-        {"preps": [asdict(p) for p in r.preps], "points": [asdict(p) for p in r.points],
-         "seconds_prepare": 1.0, "seconds_sim": 2.0, "sim_seconds": {"tt_combined_g16": 2.0}}))
-    r2 = D.load_run(tmp_path, [str(sp)])
+    L.save(r, [sp], tmp_path / "leakage.json")
+    r2 = L.load(tmp_path / "leakage.json")
     assert r2.states == {FLOP: names} and r2.corners == ["tt", "ff"] and r2.models == ["combined", "ngspice"]
     assert r2.kit_cell(FLOP) == "sky130_fd_sc_hd__dfxtp_1"
     assert r2.dynamic[FLOP] and all(s in names for s in r2.dynamic[FLOP])

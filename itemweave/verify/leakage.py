@@ -71,10 +71,10 @@ SLEW_NS = 0.05
 T_EDGE_NS = 2.0       # capturing edge (or closing enable)
 T_D_NS = 4.0          # D moves to its final value
 T_LAST = (T_D_NS + SLEW_NS) * 1e-9   # s, the last input change: holds count from here
-TSTEP_NS = (0.02, 0.01, 0.05)   # first transient step (the edges), in the order tried: ngspice's first time
-                      # point after the operating point sometimes fails ("timestep too small; initial timepoint")
-                      # at one of them and not at the next (inv_4, tt, ngspice models, the finer step); the
-                      # figures, read 100 ns and more after the last edge, do not depend on it
+TSTEP_NS = (0.02, 0.01, 0.05)   # first transient step (the edges), in the order tried: ngspice sometimes stops
+                      # with "timestep too small" (inv_4, tt, ngspice models, the finer step: at its first time
+                      # point) with one of them and not with the next; the figures, read 100 ns and more after
+                      # the last edge, do not depend on it (the runs that needed another are named in the report)
 ITL1 = 500            # .op Newton iterations before gmin/source stepping (stepping to 1e-16 S is slow)
 METHOD = "gear"       # trapezoidal integration rings in the source currents (uA-size spikes)
 LEVEL_TOL = 0.1       # an output within this fraction of VDD of its intended level holds the state
@@ -489,8 +489,8 @@ def deck(insts: list[Inst], sim: Sim, work: Path) -> Path:
 
 
 def _run_sim(args) -> tuple[str, float, float]:
-    """Run one deck; on ngspice's 'timestep too small' at the first time point, again with the next
-    first step of TSTEP_NS.  Returns (deck, seconds, first step used in ns)."""
+    """Run one deck; on ngspice's 'timestep too small', again with the next first step of TSTEP_NS.
+    Returns (deck, seconds, first step used in ns)."""
     deck_path, = args
     deck_path = Path(deck_path)
     t0 = time.monotonic()
@@ -504,8 +504,8 @@ def _run_sim(args) -> tuple[str, float, float]:
         bad = [l for l in log.splitlines() if re.search(r"(?i)error|valid modelname|singular|timestep too", l)]
         if not bad:
             return str(deck_path), time.monotonic() - t0, tstep
-        first_point = any("initial timepoint" in l for l in bad)
-        if not first_point or k == len(TSTEP_NS) - 1:
+        too_small = any("timestep too small" in l.lower() for l in bad)
+        if not too_small or k == len(TSTEP_NS) - 1:
             raise ToolError(f"ngspice reported: {bad[:3]} (see {deck_path.parent}/ngspice.log)")
     raise AssertionError("unreachable")
 
@@ -770,22 +770,47 @@ def leakage(cells: list[Path], out: Path, corners=tuple(CORNERS), jobs: int = 1,
     dynamic = {b: {s.name: s.floating for s in ss if s.floating} for b, ss in ours.items()}
     r = Run(preps, pts, states_names, stored, quiet, dynamic, corners, models, todo, t1 - t0, t2 - t1, secs, n, ref,
             nmos_l, select, info["retried"])
-    (Path(out) / "leakage.json").write_text(json.dumps(
-        {"preps": [asdict(p) for p in preps], "points": [asdict(p) for p in pts],
-         "seconds_prepare": r.seconds_prepare, "seconds_sim": r.seconds_sim, "sim_seconds": secs,
-         "retried": r.retried}, indent=0))
+    save(r, cells, Path(out) / "leakage.json")
     return r
+
+
+def save(r: Run, cells: list[Path], path: Path) -> None:
+    """Everything load() needs to give the Run back (for a report written again without simulating)."""
+    path.write_text(json.dumps(
+        {"cells": [str(c) for c in cells], "preps": [asdict(p) for p in r.preps], "points": [asdict(p) for p in r.points],
+         "corners": r.corners, "models": r.models, "sims": [asdict(s) for s in r.sims],
+         "seconds_prepare": r.seconds_prepare, "seconds_sim": r.seconds_sim, "sim_seconds": r.sim_seconds,
+         "n_instances": r.n_instances, "ref": {c: {str(k): v for k, v in x.items()} for c, x in r.ref.items()},
+         "nmos_l": r.nmos_l, "select": r.select, "retried": r.retried}, indent=0))
+
+
+def load(path: Path) -> Run:
+    """The Run a leakage() call saved in `path` (its leakage.json), with the state lists read again from the
+    cells' function headers; LeakageError when a cell's states differ from its netlist now."""
+    data = json.loads(Path(path).read_text())
+    cells = [Path(c) for c in data["cells"]]
+    corners = data["corners"]
+    cst = cell_states(cells, corners[0], kit=False)
+    ours = {b: ss for (b, who), ss in cst.items() if who == "ours"}
+    pts = [Point(**p) for p in data["points"]]
+    names = {b: [s.name for s in ss] for b, ss in ours.items()}
+    seen = {(p.base, p.state) for p in pts if p.variant == "hvt"}
+    for b, ss in names.items():
+        if {(b, s) for s in ss} != {x for x in seen if x[0] == b}:
+            raise LeakageError(f"{path}: the states of {b} differ from its netlist now: run the bench again")
+    return Run([Prepared(**p) for p in data["preps"]], pts, names,
+               {b: [s.name for s in ss if s.stored] for b, ss in ours.items()},
+               {b: [s.name for s in ss if s.quiet] for b, ss in ours.items()},
+               {b: {s.name: s.floating for s in ss if s.floating} for b, ss in ours.items()},
+               corners, data["models"], [Sim(**s) for s in data["sims"]], data["seconds_prepare"],
+               data["seconds_sim"], data["sim_seconds"], data["n_instances"],
+               {c: {int(k): v for k, v in x.items()} for c, x in data["ref"].items()}, data["nmos_l"],
+               data["select"], data["retried"])
 
 
 # ---------------------------------------------------------------- checks
 
-def violations(r: Run) -> list[str]:
-    """Every (cell, state, corner) where the hvt figure is not below the svt figure.
-
-    Exception (see ties()): in a state where, at switch level, every pull-up is on or has no
-    voltage across it (e.g. nand2 with the output high), the pull-up threshold does not enter the
-    leakage; there hvt and svt need only be equal within TIE_REL.  States lost in either version
-    are listed by lost_states() instead (their figures count different holds)."""
+def _order(r: Run, settled: bool) -> list[str]:
     out = []
     for base, names in r.states.items():
         for s in names:
@@ -794,12 +819,32 @@ def violations(r: Run) -> list[str]:
                 sv = r.figure(base, s, "svt", c)
                 if h.lost or sv.lost:
                     continue   # listed by lost_states()
+                if (h.settled and sv.settled) != settled:
+                    continue
                 if h.value < sv.value:
                     continue
                 if s in r.quiet[base] and abs(sv.value - h.value) <= TIE_REL * abs(h.value) + TIE_ABS:
                     continue
-                out.append(f"{base} [{s}] {c}: hvt {fmt(h.value)} is not below svt {fmt(sv.value)}")
+                out.append(f"{base} [{s}] {c}: hvt {fmt(h.value)} is not below svt {fmt(sv.value)}"
+                           + ("" if settled else f" (hvt {h.status or 'settled'}; svt {sv.status or 'settled'})"))
     return out
+
+
+def violations(r: Run) -> list[str]:
+    """Every (cell, state, corner) where the settled hvt figure is not below the settled svt figure.
+
+    Exception (see ties()): in a state where, at switch level, every pull-up is on or has no
+    voltage across it (e.g. nand2 with the output high), the pull-up threshold does not enter the
+    leakage; there hvt and svt need only be equal within TIE_REL.  States lost in either version
+    are listed by lost_states(); states not settled in either version by drift_order()."""
+    return _order(r, settled=True)
+
+
+def drift_order(r: Run) -> list[str]:
+    """The same comparison where a version is not settled: a dynamic node still drifting after the last
+    hold (the dual-edge flops at tt).  Not a leakage ordering but a fault of the cell; make leakage
+    records their number per cell and corner for the unmet list (targets.toml hvt-below-svt)."""
+    return _order(r, settled=False)
 
 
 def ties(r: Run) -> list[tuple[str, str, str, float]]:
