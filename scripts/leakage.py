@@ -67,8 +67,10 @@ def order_figures(r: L.Run) -> list[dict]:
     for b in r.states:
         for c in r.corners:
             mine = [x for x in bad if x.startswith(f"{b} [") and x.split("]", 1)[1].split(":", 1)[0].strip() == c]
+            text = "; ".join(x.split(" ", 1)[1].split(" (hvt ")[0].replace(f" {c}:", "") for x in mine)
             figs.append({"figure": "hvt_not_below_svt", "item": f"{short(b)} {c}", "value": len(mine),
-                         "text": "; ".join(x.split(" ", 1)[1] for x in mine)[:300]})
+                         "text": text + (" (not settled)" if mine and not any(x in L.violations(r) for x in mine)
+                                         else "")})
     return figs
 
 
@@ -371,7 +373,7 @@ def main(argv=None) -> int:
         return 1
     seconds = r.seconds_prepare + r.seconds_sim if a.report_only else time.monotonic() - t0
     if not a.no_report:
-        cmd = "make leakage" if os.environ.get("MAKELEVEL") and a.out == ROOT / "reports" / "leakage.md" else " ".join(
+        cmd = "make leakage" if os.environ.get("MAKELEVEL") and a.out.resolve() == ROOT / "reports" / "leakage.md" else " ".join(
             shlex.quote(x) for x in [".venv/bin/python", "scripts/leakage.py", *(argv or sys.argv[1:])])
         a.out.parent.mkdir(parents=True, exist_ok=True)
         a.out.write_text(report(r, cmd, seconds, msec))

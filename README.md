@@ -44,12 +44,30 @@ ngspice runs with one thread everywhere, and every run writes into its own folde
 Every target an issue or a report has stated (area against the kit's cells, generation time,
 characterization time on 2 CPUs, the block flow time on 2 CPUs, the dual-edge flops' area, leakage,
 energy per bit and CLK-to-Q against dfxtp_1) is one entry of `targets.toml`, with its limit and the
-figure that measures it. The measuring commands (`make bench`, `make datasheet`, `make liberty-bench`,
-`make block-bench`) write their figures to `reports/figures/*.json`; `make unmet`
+figure that measures it. The measuring commands (`make bench`, `make datasheet`, `make leakage`,
+`make liberty-bench`, `make block-bench`) write their figures to `reports/figures/*.json`; `make unmet`
 (`itemweave unmet --write`) turns them into `reports/unmet.md`: one row per item not met, with the
 measured value, the limit and the command. No number there is typed by hand. `make test` checks that
 `reports/unmet.md` is current and prints the whole list (`UNMET: n` and the rows) at its very end,
 pass or fail. `make release` (version bump and tag) refuses, one line per row, while the list holds one.
+
+## Sleep leakage and the two model files
+
+The users' hub sleeps with its clock stopped for milliseconds to seconds, so a leakage figure is read
+at its steady state: `make leakage` (scripts/leakage.py, itemweave/verify/leakage.py) simulates every
+state of every cell (and of its svt and long-L versions, and of the kit's cell of the same function
+and drive) on the extracted layout, stops every input, and reads the supply current after holds of
+100 ns, 1 ms, 10 ms and 100 ms at tt 25 C and 1 us, 100 us and 10 ms at ff 125 C (one transient, a log
+grid of breakpoints; a 4x finer step and gmin 10x lower are run as checks). A state whose output
+leaves its level is reported lost, with the hold; one whose current still moves by more than 5 % over
+the last hold, not settled. The kit ships its transistor models twice (`libs.tech/combined`,
+`libs.tech/ngspice`), and they disagree on picoamperes by up to 1e6x for some geometries and corners
+(the Models table of reports/leakage.md, `itemweave/verify/devtable.py`): every figure is simulated
+with both and the larger is published. `itemweave/models.py` loads either through a reduced file of the
+devices used (0.1 s instead of 4-15 s, identical currents). The Liberty's `leakage_power` per state is
+the largest current over the holds at which the state is held, from the larger file; the datasheet's
+Sleep section shows leakage against hold time beside the kit's dfxtp and dlxtp. `make test` runs the
+main runs of `make leakage` (without the check runs) as a stage.
 
 ## Cells
 
@@ -141,6 +159,7 @@ make liberty      # characterization -> lib/*.lib, lib/*.charkeys, the benchmark
 make liberty-check      # is lib/ current? provenance keys + sampled re-simulation (a make test stage)
 make liberty-regen      # full re-characterization into build/, every number compared with lib/
 make characterize-kit   # the same code on the kit's inv_1 / dfxtp_1, against the kit's Liberty
+make leakage      # sleep leakage, both model files -> reports/leakage.md, reports/figures/leakage.json
 make datasheet    # the dual-edge flops' datasheet -> reports/datasheet_detff.md, reports/figures/datasheet_detff.json
 make bench        # generation time and area -> reports/area.md, reports/figures/area.json
 make unmet        # the figures not yet met -> reports/unmet.md (targets.toml against reports/figures/)

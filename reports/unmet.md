@@ -2,7 +2,7 @@
 
 Written by `itemweave unmet --write` (`make unmet`) from `targets.toml` (the targets) and `reports/figures/*.json` (what the measuring commands measured). Do not edit by hand: a row leaves this list only when its command measures the figure inside its limit. `make test` prints this list at its end; `make release` refuses while it holds a row.
 
-UNMET: 33 of 60 measured items
+UNMET: 63 of 115 measured items
 
 | target | item | measured | limit | what | issue | command | report |
 |---|---|---|---|---|---|---|---|
@@ -38,4 +38,34 @@ UNMET: 33 of 60 measured items
 | detff-energy | tdetff_1 | 1.053 x (93.2 fJ vs 88.5 fJ, tt, data set 01010101) | <= 0.6 x | dual-edge flop energy per captured bit / dfxtp_1 at the same data rate, worst data set, tt | 6 | `make datasheet` | reports/datasheet_detff.md |
 | detff-energy | tdetff_2 | 0.9631 x (85.3 fJ vs 88.5 fJ, tt, data set 01010101) | <= 0.6 x | dual-edge flop energy per captured bit / dfxtp_1 at the same data rate, worst data set, tt | 6 | `make datasheet` | reports/datasheet_detff.md |
 | char-time-2cpus | library | 1426 s (14 cells x 3 corners, 2 workers on 2 CPUs, cold cache, 2805 s of job time) | <= 900 s | characterization of the whole library at every corner, cold cache, 2 workers on 2 CPUs, wall time | 5 | `make liberty-bench` | reports/characterization.md |
-| sleep-leakage | - | not measured | <= 0.5 x | worst-state steady leakage / the kit's cell of the same function and drive (tt 25 C, ff 125 C), Q kept and settled | 13 | `make leakage` | reports/leakage.md |
+| sleep-leakage | aoi21_1 ff | 1.003 x ([A1=1 A2=1 B1=0] 2.83 nA (ngspice) vs a21oi_1 [A1=1 A2=1 B1=0] 2.82 nA) | <= 0.5 x | worst-state steady leakage / the kit's cell of the same function and drive (tt 25 C, ff 125 C), Q kept and settled | 13 | `make leakage` | reports/leakage.md |
+| sleep-leakage | aoi21_1 tt | 1 x ([A1=0 A2=0 B1=1] 1.5 pA (combined) vs a21oi_1 [A1=1 A2=0 B1=1] 1.5 pA) | <= 0.5 x | worst-state steady leakage / the kit's cell of the same function and drive (tt 25 C, ff 125 C), Q kept and settled | 13 | `make leakage` | reports/leakage.md |
+| sleep-leakage | buf_1 ff | 1.19 x ([A=1] 3.14 nA (ngspice) vs buf_1 [A=0] 2.64 nA) | <= 0.5 x | worst-state steady leakage / the kit's cell of the same function and drive (tt 25 C, ff 125 C), Q kept and settled | 13 | `make leakage` | reports/leakage.md |
+| sleep-leakage | buf_1 tt | 1.014 x ([A=1] 1.55 pA (combined) vs buf_1 [A=1] 1.53 pA) | <= 0.5 x | worst-state steady leakage / the kit's cell of the same function and drive (tt 25 C, ff 125 C), Q kept and settled | 13 | `make leakage` | reports/leakage.md |
+| sleep-leakage | detsff_1 ff | Q lost in 4 state(s) (first: [CLK=0 D=0 Q=1] lost at 100 us (ngspice)) | <= 0.5 x | worst-state steady leakage / the kit's cell of the same function and drive (tt 25 C, ff 125 C), Q kept and settled | 13 | `make leakage` | reports/leakage.md |
+| sleep-leakage | detsff_1 tt | 5.533e+05 x ([CLK=1 D=1 Q=0] 6.28 uA (not settled) (ngspice) vs dfxtp_1 [CLK=1 D=1 Q=0] 11.4 pA; 6 state(s) not settled) | <= 0.5 x | worst-state steady leakage / the kit's cell of the same function and drive (tt 25 C, ff 125 C), Q kept and settled | 13 | `make leakage` | reports/leakage.md |
+| sleep-leakage | detsff_2 ff | Q lost in 4 state(s) (first: [CLK=0 D=0 Q=1] lost at 100 us (ngspice)) | <= 0.5 x | worst-state steady leakage / the kit's cell of the same function and drive (tt 25 C, ff 125 C), Q kept and settled | 13 | `make leakage` | reports/leakage.md |
+| sleep-leakage | detsff_2 tt | 3.576e+05 x ([CLK=1 D=1 Q=0] 4.6 uA (not settled) (ngspice) vs dfxtp_2 [CLK=1 D=1 Q=0] 12.9 pA; 7 state(s) not settled) | <= 0.5 x | worst-state steady leakage / the kit's cell of the same function and drive (tt 25 C, ff 125 C), Q kept and settled | 13 | `make leakage` | reports/leakage.md |
+| sleep-leakage | dlxtp_1 ff | 1.13 x ([GATE=0 D=1 Q=0] 12.7 nA (ngspice) vs dlxtp_1 [GATE=0 D=1 Q=0] 11.2 nA) | <= 0.5 x | worst-state steady leakage / the kit's cell of the same function and drive (tt 25 C, ff 125 C), Q kept and settled | 13 | `make leakage` | reports/leakage.md |
+| sleep-leakage | dlxtp_1 tt | 1.433 x ([GATE=0 D=1 Q=1] 9.82 pA (ngspice) vs dlxtp_1 [GATE=0 D=1 Q=0] 6.85 pA) | <= 0.5 x | worst-state steady leakage / the kit's cell of the same function and drive (tt 25 C, ff 125 C), Q kept and settled | 13 | `make leakage` | reports/leakage.md |
+| sleep-leakage | inv_1 ff | 1.001 x ([A=1] 2.18 nA (ngspice) vs inv_1 [A=1] 2.18 nA) | <= 0.5 x | worst-state steady leakage / the kit's cell of the same function and drive (tt 25 C, ff 125 C), Q kept and settled | 13 | `make leakage` | reports/leakage.md |
+| sleep-leakage | inv_1 tt | 1 x ([A=1] 1.5 pA (combined) vs inv_1 [A=1] 1.5 pA) | <= 0.5 x | worst-state steady leakage / the kit's cell of the same function and drive (tt 25 C, ff 125 C), Q kept and settled | 13 | `make leakage` | reports/leakage.md |
+| sleep-leakage | inv_2 ff | 1.001 x ([A=1] 4.33 nA (ngspice) vs inv_2 [A=1] 4.33 nA) | <= 0.5 x | worst-state steady leakage / the kit's cell of the same function and drive (tt 25 C, ff 125 C), Q kept and settled | 13 | `make leakage` | reports/leakage.md |
+| sleep-leakage | inv_2 tt | 1 x ([A=1] 3.01 pA (combined) vs inv_2 [A=1] 3.01 pA) | <= 0.5 x | worst-state steady leakage / the kit's cell of the same function and drive (tt 25 C, ff 125 C), Q kept and settled | 13 | `make leakage` | reports/leakage.md |
+| sleep-leakage | inv_4 ff | 1.001 x ([A=1] 8.67 nA (ngspice) vs inv_4 [A=1] 8.66 nA) | <= 0.5 x | worst-state steady leakage / the kit's cell of the same function and drive (tt 25 C, ff 125 C), Q kept and settled | 13 | `make leakage` | reports/leakage.md |
+| sleep-leakage | inv_4 tt | 1 x ([A=1] 6.02 pA (combined) vs inv_4 [A=1] 6.02 pA) | <= 0.5 x | worst-state steady leakage / the kit's cell of the same function and drive (tt 25 C, ff 125 C), Q kept and settled | 13 | `make leakage` | reports/leakage.md |
+| sleep-leakage | mux2i_1 ff | 1.109 x ([A0=0 A1=1 S=1] 6.45 nA (ngspice) vs mux2i_1 [A0=0 A1=1 S=1] 5.82 nA) | <= 0.5 x | worst-state steady leakage / the kit's cell of the same function and drive (tt 25 C, ff 125 C), Q kept and settled | 13 | `make leakage` | reports/leakage.md |
+| sleep-leakage | mux2i_1 tt | 0.9846 x ([A0=1 A1=1 S=1] 4.44 pA (combined) vs mux2i_1 [A0=1 A1=1 S=1] 4.51 pA) | <= 0.5 x | worst-state steady leakage / the kit's cell of the same function and drive (tt 25 C, ff 125 C), Q kept and settled | 13 | `make leakage` | reports/leakage.md |
+| sleep-leakage | nand2_1 ff | 1.001 x ([A=1 B=1] 4.33 nA (ngspice) vs nand2_1 [A=1 B=1] 4.33 nA) | <= 0.5 x | worst-state steady leakage / the kit's cell of the same function and drive (tt 25 C, ff 125 C), Q kept and settled | 13 | `make leakage` | reports/leakage.md |
+| sleep-leakage | nand2_1 tt | 1 x ([A=1 B=1] 3.01 pA (combined) vs nand2_1 [A=1 B=1] 3.01 pA) | <= 0.5 x | worst-state steady leakage / the kit's cell of the same function and drive (tt 25 C, ff 125 C), Q kept and settled | 13 | `make leakage` | reports/leakage.md |
+| sleep-leakage | nand3_1 ff | 1.001 x ([A=1 B=1 C=1] 6.51 nA (ngspice) vs nand3_1 [A=1 B=1 C=1] 6.5 nA) | <= 0.5 x | worst-state steady leakage / the kit's cell of the same function and drive (tt 25 C, ff 125 C), Q kept and settled | 13 | `make leakage` | reports/leakage.md |
+| sleep-leakage | nand3_1 tt | 1 x ([A=1 B=1 C=1] 4.51 pA (combined) vs nand3_1 [A=1 B=1 C=1] 4.51 pA) | <= 0.5 x | worst-state steady leakage / the kit's cell of the same function and drive (tt 25 C, ff 125 C), Q kept and settled | 13 | `make leakage` | reports/leakage.md |
+| sleep-leakage | nor2_1 ff | 1.001 x ([A=0 B=1] 2.18 nA (ngspice) vs nor2_1 [A=0 B=1] 2.17 nA) | <= 0.5 x | worst-state steady leakage / the kit's cell of the same function and drive (tt 25 C, ff 125 C), Q kept and settled | 13 | `make leakage` | reports/leakage.md |
+| sleep-leakage | nor2_1 tt | 1 x ([A=0 B=1] 1.5 pA (combined) vs nor2_1 [A=0 B=1] 1.5 pA) | <= 0.5 x | worst-state steady leakage / the kit's cell of the same function and drive (tt 25 C, ff 125 C), Q kept and settled | 13 | `make leakage` | reports/leakage.md |
+| sleep-leakage | tdetff_1 ff | Q lost in 2 state(s) (first: [CLK=0 D=1 Q=0] lost at 100 us (ngspice)); 2 state(s) not settled | <= 0.5 x | worst-state steady leakage / the kit's cell of the same function and drive (tt 25 C, ff 125 C), Q kept and settled | 13 | `make leakage` | reports/leakage.md |
+| sleep-leakage | tdetff_1 tt | 7.217e+04 x ([CLK=0 D=1 Q=0] 820 nA (not settled) (ngspice) vs dfxtp_1 [CLK=1 D=1 Q=0] 11.4 pA; 4 state(s) not settled) | <= 0.5 x | worst-state steady leakage / the kit's cell of the same function and drive (tt 25 C, ff 125 C), Q kept and settled | 13 | `make leakage` | reports/leakage.md |
+| sleep-leakage | tdetff_2 ff | Q lost in 2 state(s) (first: [CLK=0 D=1 Q=0] lost at 100 us (combined)) | <= 0.5 x | worst-state steady leakage / the kit's cell of the same function and drive (tt 25 C, ff 125 C), Q kept and settled | 13 | `make leakage` | reports/leakage.md |
+| sleep-leakage | tdetff_2 tt | Q lost in 1 state(s) (first: [CLK=0 D=1 Q=0] lost at 100 ms (ngspice)); 3 state(s) not settled | <= 0.5 x | worst-state steady leakage / the kit's cell of the same function and drive (tt 25 C, ff 125 C), Q kept and settled | 13 | `make leakage` | reports/leakage.md |
+| hvt-below-svt | detsff_1 tt | 2 states ([CLK=0 D=0 Q=0] hvt 244 nA is not below svt 64.9 nA; [CLK=1 D=0 Q=0] hvt 263 nA is not below svt 73.4 nA (not settled)) | <= 0 states | states where the library's (hvt) figure is not below its svt version's, settled or still drifting (tt 25 C, ff 125 C) | 7 (at steady state since 13) | `make leakage` | reports/leakage.md |
+| hvt-below-svt | detsff_2 tt | 2 states ([CLK=0 D=0 Q=0] hvt 241 nA is not below svt 63.8 nA; [CLK=1 D=0 Q=0] hvt 247 nA is not below svt 66.8 nA (not settled)) | <= 0 states | states where the library's (hvt) figure is not below its svt version's, settled or still drifting (tt 25 C, ff 125 C) | 7 (at steady state since 13) | `make leakage` | reports/leakage.md |
+| hvt-below-svt | tdetff_2 tt | 2 states ([CLK=0 D=0 Q=0] hvt 356 nA is not below svt 125 nA; [CLK=1 D=0 Q=0] hvt 330 nA is not below svt 111 nA (not settled)) | <= 0 states | states where the library's (hvt) figure is not below its svt version's, settled or still drifting (tt 25 C, ff 125 C) | 7 (at steady state since 13) | `make leakage` | reports/leakage.md |
