@@ -143,10 +143,10 @@ def report(r: L.Run, command: str, seconds: float, models_section: list[str]) ->
           f"**not settled** when its total still moves by more than {SETTLE_TOL * 100:g} % between the last two "
           "holds. The Liberty carries the largest total over the holds at which the state is held "
           "(itemweave/charlib, measured separately).",
-          f"- One ngspice process per run, one thread each, the runs in parallel: (corner, model file) at "
-          f"gmin {L.GMIN:g} S (the figures), again at {L.GMIN_CHECK:g} S and with the finer step (checks); each "
-          "run holds every (cell, version, state) as its own instance with its own VPWR, VPB, VGND, VNB and "
-          "input sources.",
+          f"- One ngspice process per run, one thread each, the runs in parallel: a run is one cell (its versions "
+          f"and its kit cell) at one corner with one model file at gmin {L.GMIN:g} S (the figures), again at "
+          f"{L.GMIN_CHECK:g} S and with the finer step (checks); it holds every (version, state) as its own "
+          "instance with its own VPWR, VPB, VGND, VNB and input sources.",
           "- Currents: **total = I(VPWR) + I(VPB)** as delivered by the supply; VGND and VNB columns are the "
           "currents flowing out of the cell into those rails (the difference is carried by the input pins).",
           f"- Simulator: gmin = {L.GMIN:g} S, abstol = {L.ABSTOL:g} A (ngspice defaults 1e-12 S / 1e-12 A are "

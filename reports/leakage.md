@@ -13,7 +13,7 @@ Run time: 183 s on 8 cores in total (build + LVS + extraction of 56 layouts 40 s
 - **Both model files.** Every run is made with the kit's `libs.tech/combined` and with its `libs.tech/ngspice` models (section Models: they differ by far more than 2x for some geometries and corners). **Every figure is the larger of the two**; the tables name the file that gave it (c = combined, n = ngspice).
 - **Holds.** The clock of a sleeping hub stops for milliseconds to seconds. Combinational states: DC inputs. Stored states: a transient writes the state (D = Q, the capturing clock edge or the closing enable at 2 ns, D to its final value at 4 ns) and then holds every input static. The currents and outputs are read after each hold (time since the last input change) in one transient: tt 25 C: 100 ns, 1 ms, 10 ms, 100 ms; ff 125 C: 1 us, 100 us, 10 ms. The step is fine around the edges, then at most the longest hold / 200 with 20 breakpoints per decade of time from 10 ns after the last edge on; the check runs with a step and breakpoints 4x finer give the same figures (Checks).
 - **The figure of a state** is its steady value: the total at the last hold, the larger of the two files. A state is **lost** at the first hold at which an output is more than 10 % of VDD off its level in either file (the tables say when and in which file, and give the largest reading before); **not settled** when its total still moves by more than 5 % between the last two holds. The Liberty carries the largest total over the holds at which the state is held (itemweave/charlib, measured separately).
-- One ngspice process per run, one thread each, the runs in parallel: (corner, model file) at gmin 1e-16 S (the figures), again at 1e-17 S and with the finer step (checks); each run holds every (cell, version, state) as its own instance with its own VPWR, VPB, VGND, VNB and input sources.
+- One ngspice process per run, one thread each, the runs in parallel: a run is one cell (its versions and its kit cell) at one corner with one model file at gmin 1e-16 S (the figures), again at 1e-17 S and with the finer step (checks); it holds every (version, state) as its own instance with its own VPWR, VPB, VGND, VNB and input sources.
 - Currents: **total = I(VPWR) + I(VPB)** as delivered by the supply; VGND and VNB columns are the currents flowing out of the cell into those rails (the difference is carried by the input pins).
 - Simulator: gmin = 1e-16 S, abstol = 1e-16 A (ngspice defaults 1e-12 S / 1e-12 A are as large as the figures), method gear.
 
