@@ -364,19 +364,9 @@ def measure(geoms: list[Geom], work: Path, jobs: int = 1, *, reduced: bool = Tru
 # ---------------------------------------------------------------- report
 
 def fmt(i: float | None) -> str:
-    """A current as itemweave.verify.leakage.fmt does (pA / nA / uA), plus fA below 1 pA."""
-    if i is None:
-        return "no bin"
-    a = abs(i)
-    if a < 1e-12:
-        return f"{i * 1e15:.3g} fA"
-    if a < 1e-9:
-        return f"{i * 1e12:.3g} pA"
-    if a < 1e-6:
-        return f"{i * 1e9:.3g} nA"
-    if a < 1e-3:
-        return f"{i * 1e6:.3g} uA"
-    return f"{i * 1e3:.3g} mA"
+    """A current as itemweave.verify.leakage.fmt writes it (fA / pA / nA / uA / mA); "no bin" for None."""
+    from .leakage import fmt as amps
+    return "no bin" if i is None else amps(i)
 
 
 def _fr(r: float | None) -> str:

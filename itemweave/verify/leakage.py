@@ -992,4 +992,6 @@ def fmt(i: float | None) -> str:
         return f"{i * 1e12:.3g} pA"
     if a < 1e-6:
         return f"{i * 1e9:.3g} nA"
-    return f"{i * 1e6:.3g} uA"
+    if a < 1e-3:
+        return f"{i * 1e6:.3g} uA"
+    return f"{i * 1e3:.3g} mA"
