@@ -338,24 +338,119 @@ def _same_leakage(a, b, rel=0.01, floor=2e-5):
 
 
 def test_leakage_independent_of_gmin(work):
-    """Leakage (per state and the cell average) does not move when gmin drops tenfold;
-    with the ngspice default gmin (1e-12) it does, so the check can fail."""
+    """Leakage (per state and the cell average, with both model files) does not move when gmin drops
+    tenfold; with the ngspice default gmin (1e-12) it does, so the check can fail.  Sequential cells
+    (sleep holds at measure.SLEEP_GMIN, one cell of each kind): every state within 1 % and lost at the
+    same holds; a dual-edge flop's drifting states at gmin 1e-16 (the combinational cells' gmin) are
+    more than 1 % off (why the sleep benches use 1e-18)."""
+    from itemweave.models import MODEL_SETS
     kc = kit_cells()
     inv = prepare_cell(ROOT / "cells" / f"{LIBRARY}__inv_1.sp", kc)
     a = M.comb_leakage(inv, TT, work / "a", gmin=M.GMIN)
     b = M.comb_leakage(inv, TT, work / "b", gmin=M.GMIN / 10)
     _same_leakage(a, b)
+    for m in MODEL_SETS:
+        _same_leakage([dict(x, value=x["files"][m]) for x in a], [dict(x, value=x["files"][m]) for x in b])
     c = M.comb_leakage(inv, TT, work / "c", gmin=1e-12)
     assert abs(_avg(c) - _avg(a)) > 0.05 * _avg(a)
     seq = [p for p in cells_with_header() if "@seq" in p.read_text()]
     kinds = {}
-    for p in seq:        # one cell of each sequential kind (latch, dff, dff_dual)
+    for p in seq:        # one cell of each sequential kind (latch, dff_dual)
         kinds.setdefault(re.search(r"@seq\s+(\w+)", p.read_text()).group(1), p)
-    for p in kinds.values():
+    assert {"latch", "dff_dual"} <= set(kinds), kinds
+    for kind, p in kinds.items():
         s = prepare_cell(p, kc)
-        a = M.seq_leakage(s, TT, work / f"{p.stem}_a", gmin=M.GMIN)
-        b = M.seq_leakage(s, TT, work / f"{p.stem}_b", gmin=M.GMIN / 10)
+        a = M.seq_leakage(s, TT, work / f"{p.stem}_a", gmin=M.SLEEP_GMIN)
+        b = M.seq_leakage(s, TT, work / f"{p.stem}_b", gmin=M.SLEEP_GMIN / 10)
         _same_leakage(a, b)
+        for x, y in zip(a, b):
+            assert {m: f["lost_at"] for m, f in x["files"].items()} == {m: f["lost_at"] for m, f in y["files"].items()}
+        if kind == "dff_dual":
+            c = M.seq_leakage(s, TT, work / f"{p.stem}_c", gmin=M.GMIN)
+            assert any(abs(x["value"] - z["value"]) > 0.01 * x["value"] for x, z in zip(a, c)), (a, c)
+
+
+def test_comb_leakage_larger_model_file(work):
+    """A combinational state's figure is the larger of the two model files' operating points, and both
+    files' figures are the reduced files' (== the kit's whole .lib sections, 1e-6)."""
+    from itemweave.models import MODEL_SETS
+    s = prepare_cell(ROOT / "cells" / f"{LIBRARY}__nand2_1.sp", kit_cells())
+    ss = CORNERS[1]
+    a = M.comb_leakage(s, ss, work / "red")
+    b = M.comb_leakage(s, ss, work / "full", reduced=False)
+    assert len(a) == 4
+    for x, y in zip(a, b):
+        assert set(x["files"]) == set(MODEL_SETS)
+        assert x["value"] == max(x["files"].values()) and x["files"][x["from"]] == x["value"]
+        for m in MODEL_SETS:
+            assert x["files"][m] == pytest.approx(y["files"][m], rel=1e-6), (x, y)
+
+
+def test_hold_figure_rules():
+    """The largest power over the holds at which Q is held (within 10 % of VDD), over both files; a
+    file that loses the state contributes the holds before; lost before the first hold in both: the
+    first hold's figure, recorded; a figure moving more than SETTLE_TOL between the last two held holds
+    is 'not settled'."""
+    holds, vdd = [1e-7, 1e-3, 1e-2, 1e-1], 1.8
+    ok, bad = [0.0] * 4, [0.0, 0.0, 0.0, 1.8]
+    r = M.hold_figure(holds, {"combined": ([1, 2, 3, 4], ok), "ngspice": ([1, 5, 9, 1000], bad)}, 0.0, vdd)
+    assert r["value"] == 9 and r["from"] == ["ngspice", 1e-2] and not r["lost_first"]
+    assert r["files"]["ngspice"]["lost_at"] == 1e-1 and r["files"]["combined"]["lost_at"] is None
+    assert r["unsettled"] == ["combined", "ngspice"]           # 3 -> 4 (33 %), 5 -> 9
+    q = [0.0, 0.1 * vdd - 1e-9, 0.1 * vdd + 1e-9, 0.0]         # just inside, then just past 10 % (lost at 10 ms)
+    r = M.hold_figure(holds, {"combined": ([1, 2, 3, 4], q)}, 0.0, vdd)
+    assert r["value"] == 2 and r["files"]["combined"]["lost_at"] == 1e-2 and r["unsettled"] == ["combined"]
+    r = M.hold_figure(holds, {"combined": ([1, 1.04, 1.049, 1.05], ok)}, 0.0, vdd)
+    assert r["unsettled"] == [] and r["value"] == 1.05         # 1.049 -> 1.05: settled
+    r = M.hold_figure(holds, {"combined": ([7, 1, 1, 1], [1.8] * 4), "ngspice": ([6, 8, 8, 8], [1.8] * 4)}, 0.0, vdd)
+    assert r["lost_first"] and r["value"] == 7 and r["from"] == ["combined", 1e-7]
+    r = M.hold_figure(holds, {"combined": ([700, 1, 1, 1], [1.8] * 4), "ngspice": ([6, 8, 8, 8], ok)}, 0.0, vdd)
+    assert not r["lost_first"] and r["value"] == 8 and r["from"] == ["ngspice", 1e-3]   # combined: nothing
+
+
+def test_step_check_gate():
+    """The step check's gate (measure.step_differences): a figure just inside STEP_TOL passes, one
+    just past it fails, as does a state lost at another hold."""
+    def res(v, lost=None):
+        return [{"when": "D&CLK&Q", "value": v, "files": {"combined": {"lost_at": lost}}}]
+    tol = M.STEP_TOL
+    assert M.step_differences(res(1.0 * (1 + 0.99 * tol)), res(1.0)) == []
+    assert M.step_differences(res(1.0 * (1 + 1.01 * tol)), res(1.0)) != []
+    assert M.step_differences(res(1e-4 + 0.99 * M.STEP_FLOOR), res(1e-4)) == []     # below the floor
+    assert M.step_differences(res(1e-4 + 1.01 * M.STEP_FLOOR), res(1e-4)) != []
+    assert M.step_differences(res(1.0, 1e-2), res(1.0, 1e-1)) != []
+
+
+@pytest.mark.parametrize("corner", ["tt_025C_1v80", "ss_100C_1v60"])
+def test_sleep_leakage_step_check(corner, work):
+    """A dual-edge flop's sleep-hold leakage (both model files, every state) with FINE x smaller largest
+    steps and FINE x more breakpoints per decade: every figure within STEP_TOL (1 %; the largest seen
+    here: 0.19 % at tt, 0.03 % at ss; over the five sequential cells at the three corners 0.68 %) and lost
+    at the same holds."""
+    from itemweave.models import FINE, PER_DECADE, STEP_DIV
+    from itemweave.charlib.corners import corner as corner_of
+    c = corner_of(corner)
+    s = prepare_cell(ROOT / "cells" / f"{LIBRARY}__tdetff_1.sp", kit_cells())
+    a = M.seq_leakage(s, c, work / "std")
+    b = M.seq_leakage(s, c, work / "fine", step_div=STEP_DIV * FINE, per_decade=PER_DECADE * FINE)
+    assert M.step_differences(a, b) == []
+    assert max(x["value"] for x in a) > 1.0           # the check covers a drifting (dynamic) state too
+
+
+def test_lib_leakage_comments():
+    """Every cell of every committed library says in a comment how its leakage_power was found: the
+    holds of its corner for sequential cells, both model files, the states lost and not settled."""
+    from itemweave.models import hold_label, holds_for
+    for c, lib in zip(CORNERS, LIBS):
+        text = lib.read_text()
+        holds = ", ".join(hold_label(h) for h in holds_for(c.temp))
+        for p in cells_with_header():
+            m = re.search(r'cell \("' + p.stem + r'"\) \{\n((?:\s*/\*.*\*/\n)+)', text)
+            assert m, (lib.name, p.stem)
+            note = m.group(1)
+            assert "leakage_power:" in note and "combined and ngspice model files" in note, note
+            if "@seq" in p.read_text():
+                assert f"holds {holds} after" in note and "lost (" in note and "not settled (" in note, note
 
 
 def test_reduced_models_equal_full_lib(work):

@@ -25,7 +25,9 @@ from pathlib import Path
 
 from ..views.function import FunctionError, to_text
 from . import measure as M
-from .corners import CORNERS, Corner, combined_lib, corner, kit_liberty, model_text
+from .. import models as MD
+from ..models import MODEL_SETS, hold_label, holds_for, lib_path as lib_file
+from .corners import CORNERS, Corner, corner, kit_liberty, model_text
 from .liberty import cell_names, read_cell, table, write_library
 from .spice import BUILD, ROOT, CellSetup, clean_run_folders, code_bytes, prepare_cell, tool_version
 
@@ -145,12 +147,15 @@ def make_jobs(setups: list[CellSetup], corners: list[Corner], idx_of) -> list[Jo
             for i, s in enumerate(setups, 1) for c in corners for part in parts_of(s)]
 
 
-SIM_SOURCES = ("corners.py", "spice.py", "measure.py", "waveform.py", "flow.py")   # the charlib code a job result depends on
+# the code a job result depends on, relative to the itemweave package (models.py: the model files'
+# reduced text and the sleep holds of the leakage benches)
+SIM_SOURCES = ("charlib/corners.py", "charlib/spice.py", "charlib/measure.py", "charlib/waveform.py",
+               "charlib/flow.py", "models.py")
 
 
 def _charlib_hash() -> str:
     h = hashlib.sha256()
-    for p in sorted(CHARLIB / n for n in SIM_SOURCES):
+    for p in sorted(CHARLIB.parent / n for n in SIM_SOURCES):
         h.update(p.name.encode())
         h.update(code_bytes(p))
     return h.hexdigest()
@@ -160,17 +165,37 @@ def short_hash(data: str | bytes) -> str:
     return hashlib.sha256(data.encode() if isinstance(data, str) else data).hexdigest()[:16]
 
 
+def models_of(job: Job) -> tuple[str, ...]:
+    """The kit model files a job simulates with: leakage (parts comb and misc) uses every one of
+    MODEL_SETS, the delay and constraint tables the combined file."""
+    return MODEL_SETS if job.part in ("comb", "misc") else ("combined",)
+
+
 def _models_id(job: Job) -> str:
-    """The models a job simulates with, by content: the reduced model text with the kit's
-    location replaced by a name, and the bytes of every file it includes (or of the whole
-    combined library)."""
-    from ..verify.tools import pdk_root
-    kit = str(pdk_root())
-    mt = model_text(job.corner, job.setup.devices) if job.reduced else None
-    if mt is None:
-        return short_hash(str(combined_lib()).replace(kit, "$PDK_ROOT").encode() + combined_lib().read_bytes())
-    inc = sorted(l.split(None, 1)[1] for l in mt.splitlines() if l.lower().startswith(".include"))
-    return short_hash(mt.replace(kit, "$PDK_ROOT").encode() + b"".join(Path(f).read_bytes() for f in inc))
+    """The models a job simulates with, by content: per model file (models_of) the reduced model
+    text with the kit's location replaced by a name, and the bytes of every file it includes (or
+    of the whole .lib file)."""
+    h = [_model_file_id(job.corner, frozenset(job.setup.devices), m, job.reduced) for m in models_of(job)]
+    return h[0] if len(h) == 1 else short_hash(" ".join(h))
+
+
+_MODEL_IDS: dict = {}
+
+
+def _model_file_id(c: Corner, devices: frozenset, models: str, reduced: bool) -> str:
+    key = (c.process, devices, models, reduced)
+    if key not in _MODEL_IDS:
+        from ..verify.tools import pdk_root
+        kit = str(pdk_root())
+        mt = model_text(c, set(devices), models) if reduced else None
+        if mt is None:
+            lib = lib_file(models)
+            _MODEL_IDS[key] = short_hash(str(lib).replace(kit, "$PDK_ROOT").encode() + lib.read_bytes())
+        else:
+            inc = sorted(l.split(None, 1)[1] for l in mt.splitlines() if l.lower().startswith(".include"))
+            _MODEL_IDS[key] = short_hash(mt.replace(kit, "$PDK_ROOT").encode()
+                                         + b"".join(Path(f).read_bytes() for f in inc))
+    return _MODEL_IDS[key]
 
 
 # The named parts of a job's key.  The machine's: the simulator, the models, and (in regen's keys)
@@ -225,7 +250,9 @@ def run_job(job: Job, work_root: Path | None = None) -> dict:
     out: dict = {}
     if job.part == "comb":
         out["arcs"] = M.comb_arcs(s, c, work, idx["slews"], idx["loads"], log=log)
+        tl = time.monotonic()
         out["leakage"] = M.comb_leakage(s, c, work, reduced=job.reduced)
+        out["leakage_seconds"] = time.monotonic() - tl
         log("leakage")
     elif job.part == "delay":
         out["ckq"] = M.seq_delay(s, c, work, idx["slews"], idx["loads"], log=log)
@@ -238,7 +265,9 @@ def run_job(job: Job, work_root: Path | None = None) -> dict:
     elif job.part == "misc":
         out["mpw"] = M.min_pulse(s, c, work, idx["mpw"], idx["loads"][2], log=log)
         out["pinpow"] = M.seq_pin_power(s, c, work, idx["slews"], idx["loads"][0], log=log)
+        tl = time.monotonic()
         out["leakage"] = M.seq_leakage(s, c, work, reduced=job.reduced)
+        out["leakage_seconds"] = time.monotonic() - tl
         log("leakage")
     out["seconds"] = time.monotonic() - t0
     return _jsonable(out)
@@ -374,16 +403,59 @@ def assemble(setup: CellSetup, c: Corner, idx: dict, res: dict) -> dict:
     cell["pins"] = pins
     cell["leakage"] = leak
     cell["cell_leakage"] = sum(x["value"] for x in leak) / len(leak)
+    cell["comment"] = leakage_note(setup, c, leak)
     return cell
 
 
+def _files(ms) -> str:
+    return " and ".join(ms)
+
+
+def leakage_note(setup: CellSetup, c: Corner, leak: list[dict]) -> list[str]:
+    """The cell's Liberty comment on its leakage_power groups: how they were found, from which model
+    file (and hold) each came, the states lost and the states not settled."""
+    if setup.kind == "comb":
+        files = MODEL_SETS
+        n = {m: sum(1 for x in leak if x["from"] == m) for m in files}
+        return [f"leakage_power: per when-state the DC operating point (the steady state), the larger of the "
+                f"kit's {_files(files)} model files ("
+                + ", ".join(f"{m} in {n[m]} of {len(leak)}" for m in files) + "); "
+                "cell_leakage_power: the mean of the states."]
+    holds = holds_for(c.temp)
+    files = list(leak[0]["files"])
+    lines = [f"leakage_power: per when-state the largest power (VPWR and the inputs held high) over the holds "
+             f"{', '.join(hold_label(h) for h in holds)} after the last input change (clock and D static) at "
+             f"which the state still holds Q (within {M.HELD_TOL * 100:g} % of VDD), the larger of the kit's "
+             f"{_files(files)} model files (one transient each); cell_leakage_power: the mean of the states.",
+             "from: " + "; ".join(f"{x['when']} {x['from'][0]} {hold_label(x['from'][1])}" for x in leak) + "."]
+    lost = [f"{x['when']} ({', '.join(f'{m} at {hold_label(f[m])}' for m in files if f[m] is not None)})"
+            for x in leak for f in [{m: x["files"][m]["lost_at"] for m in files}] if any(f.values())]
+    lines.append("lost (Q not held; the value is the largest over the holds before): "
+                 + ("; ".join(lost) if lost else "none") + ".")
+    first = [x["when"] for x in leak if x["lost_first"]]
+    if first:
+        lines.append("lost before the first hold in every file (the value is the first hold's): "
+                     + "; ".join(first) + ".")
+    uns = [f"{x['when']} ({', '.join(x['unsettled'])})" for x in leak if x["unsettled"]]
+    lines.append(f"not settled (moved more than {MD.SETTLE_TOL * 100:g} % between the last two holds at which held): "
+                 + ("; ".join(uns) if uns else "none") + ".")
+    return lines
+
+
 def header_comment(c: Corner, setups: list[CellSetup], notes: list[str]) -> str:
-    lines = [f"{LIBRARY} at {c.name}: {c.process} models of {combined_lib().name} (kit), {c.temp:g} C, {c.vdd:g} V.",
+    holds = ", ".join(hold_label(h) for h in holds_for(c.temp))
+    lines = [f"{LIBRARY} at {c.name}: {c.process} models of the kit, {c.temp:g} C, {c.vdd:g} V.",
              "Characterized by itemweave.charlib with ngspice on the Magic-extracted R+C netlists of the "
              "generated layouts.",
              "Table indices from the kit's sky130_fd_sc_hd tt library (same kind of cell).",
-             f"gmin {M.GMIN:g} S.  Dual-edge flops: ff group clocked_on the clock, timing arcs and checks "
-             "on both clock edges."]
+             f"gmin {M.GMIN:g} S ({M.SLEEP_GMIN:g} S in the sleep-hold transients of the sequential cells).  "
+             "Dual-edge flops: ff group clocked_on the clock, timing arcs and checks on both clock edges.",
+             "Delay, transition, internal power and constraint tables: libs.tech/combined/sky130.lib.spice.",
+             f"leakage_power: the larger of libs.tech/{MODEL_SETS[0]} and libs.tech/{MODEL_SETS[1]} "
+             "(they disagree by up to 1e6x on some off currents).  Combinational cells: the DC operating point.  "
+             f"Sequential cells: the largest over the sleep holds {holds} (clock stopped) at which the state "
+             "still holds Q; each cell's comment names the file and hold of every state, the states lost "
+             "and those not settled."]
     return "\n".join(lines + notes)
 
 

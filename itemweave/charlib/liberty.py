@@ -329,6 +329,8 @@ def format_library(name: str, corner, cells: list[dict], comment: str = "") -> s
 
 def _cell(w: _W, c: dict):
     w.open(f'cell ("{c["name"]}")')
+    for line in c.get("comment", []):
+        w(f"/* {line.replace('*/', '* /')} */")
     for lk in c["leakage"]:
         w.open("leakage_power ()")
         w(f"value : {_f(lk['value'])};")

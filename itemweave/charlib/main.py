@@ -90,6 +90,68 @@ def bench_section(r: dict, jobs: int, corners, cached: bool, load0: str) -> str:
     return "\n".join(lines)
 
 
+def leakage_section(r: dict, corners) -> str:
+    """Where every leakage figure came from: per sequential cell and corner the worst state (model
+    file, hold), the states lost and not settled; per corner which model file was larger for the
+    combinational states; the time the leakage benches took."""
+    from ..models import hold_label, holds_for
+    res = r["results"]
+    lines = ["Written by `itemweave liberty` from the job results (measure.comb_leakage / seq_leakage).  "
+             "Sequential cells: per state the largest power over the holds at which Q is held, the larger "
+             "of the combined and ngspice model files; 'lost' = Q more than 10 % of VDD off the written "
+             "value at that hold (file at hold); 'not settled' = moved more than 5 % between the last two "
+             "holds at which held.", "",
+             "| cell | corner | holds | worst state | nW | file, hold | cell_leakage_power nW | lost | not settled |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    seconds = 0.0
+    for s in r["setups"]:
+        for c in corners:
+            v = res.get((s.name, c.name, "comb" if s.kind == "comb" else "misc"))
+            if v is None:
+                continue
+            seconds += v.get("leakage_seconds", 0.0)
+            if s.kind == "comb":
+                continue
+            leak = v["leakage"]
+            w = max(leak, key=lambda x: x["value"])
+            lost = []
+            for x in leak:
+                at = [f"{m} {hold_label(f['lost_at'])}" for m, f in x["files"].items() if f["lost_at"] is not None]
+                if at:
+                    lost.append(f"{x['when']} ({', '.join(at)})" + (" [before the first hold in both]"
+                                                                    if x["lost_first"] else ""))
+            uns = [x["when"] for x in leak if x["unsettled"]]
+            mean = sum(x["value"] for x in leak) / len(leak)
+            lines.append(f"| {s.name.split('__')[-1]} | {c.name} | {', '.join(hold_label(h) for h in holds_for(c.temp))} "
+                         f"| {w['when']} | {w['value']:.4g} | {w['from'][0]}, {hold_label(w['from'][1])} | {mean:.4g} "
+                         f"| {'; '.join(lost) or '-'} | {', '.join(uns) or '-'} |")
+    lines += ["", "Combinational cells (DC operating point): states in which each model file gave the larger figure, "
+              "and the largest ratio between the two files (figures below 1e-5 nW, the numerical floor, count as "
+              "1e-5 nW).", "",
+              "| corner | combined larger | ngspice larger | largest ratio (cell, state: combined / ngspice nW) |",
+              "|---|---|---|---|"]
+    for c in corners:
+        n = {"combined": 0, "ngspice": 0}
+        worst = None
+        for s in r["setups"]:
+            v = res.get((s.name, c.name, "comb"))
+            if s.kind != "comb" or v is None:
+                continue
+            for x in v["leakage"]:
+                f = x["files"]
+                n[x["from"]] = n.get(x["from"], 0) + 1
+                a, b = max(f["combined"], 1e-5), max(f["ngspice"], 1e-5)   # 1e-5 nW: the numerical floor
+                ratio = max(a / b, b / a)
+                if worst is None or ratio > worst[0]:
+                    worst = (ratio, s.name.split("__")[-1], x["when"], f["combined"], f["ngspice"])
+        if worst:
+            lines.append(f"| {c.name} | {n['combined']} | {n['ngspice']} | {worst[0]:.3g} ({worst[1]}, {worst[2]}: "
+                         f"{worst[3]:.4g} / {worst[4]:.4g}) |")
+    lines += ["", f"Leakage benches: {seconds:.0f} s of job time in all (both model files; every job's "
+              "`leakage_seconds`)."]
+    return "\n".join(lines)
+
+
 def fmt_pct(x: float) -> str:
     return f"{100 * x:+.1f} %"
 
@@ -197,6 +259,8 @@ def main(argv=None) -> int:
     if not a.no_report:
         replace_section(Path(a.report), "benchmark",
                         bench_section(r, a.jobs, corners, not a.no_cache, load0))
+        if not a.cells and len(corners) == len(CORNERS):
+            replace_section(Path(a.report), "leakage", leakage_section(r, corners))
         print(f"wrote {a.report}")
     record_time(r, a, corners)
     return 0

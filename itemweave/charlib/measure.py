@@ -13,9 +13,13 @@ Conventions (as the kit's Liberty header states them):
 * pin capacitance = charge delivered by the input source while its ramp runs
   (slew index 3, 0.053 ns in the kit's indices) / Vdd, rise and fall separately;
 * leakage = power delivered by all sources (VPWR and the inputs held high) in
-  nW, one value per state, from a DC operating point; a value below zero (only
-  ever seen at ff -40 C, |value| < 1e-5 nW: the numerical floor of the solution)
-  is written as 0.
+  nW, one value per state, the larger of the kit's two model files (combined,
+  ngspice: itemweave.models).  Combinational cells: a DC operating point (the
+  steady state).  Sequential cells: ONE transient per model file that writes every
+  state and then holds the inputs static for the corner's sleep holds
+  (models.holds_for); per state the largest power over the holds at which Q is
+  still held.  A value below zero (only ever seen at ff -40 C, |value| < 1e-5 nW:
+  the numerical floor of the solution) is written as 0.
 
 Every table is measured on ``n`` instances of the cell in one deck (one load
 each, sharing the input sources), one transient per input slew, so a 7x7 table
@@ -26,12 +30,11 @@ from __future__ import annotations
 
 import itertools
 import os
-import re
 import math
 from pathlib import Path
 
-from ..netlist import POWER_PORTS
 from ..views.function import evaluate, unateness
+from .. import models as MD
 from .corners import Corner
 from . import waveform as W
 from .spice import CHECK_OPTIONS, TRAN_OPTIONS, CellSetup, Session, SimError, deck_header, instance
@@ -63,23 +66,26 @@ class Bench:
 
     Inputs are shared PULSE (or PWL) sources ``v_<pin>``; instance k has its own
     supply ``vdd<k>`` and loads on ``o_<pin>_<k>``.  With ``own_sources`` every
-    instance k gets its own sources ``v_<pin>_<k>`` instead.
+    instance k gets its own sources ``v_<pin>_<k>`` instead.  `models`: the kit's
+    model file (itemweave.models.MODEL_SETS); `supply_ramp` (s): the supplies rise
+    from 0 over this time (a transient started from uic, every node at 0).
     """
 
     def __init__(self, setup: CellSetup, c: Corner, work: Path, tag: str, loads: list[float],
                  pwl: tuple[str, ...] = (), own_sources: bool = False, reduced: bool = True,
                  gmin: float = GMIN, options: str = "", tran_options: str | None = None,
-                 extra_lines: list[str] = ()):
+                 extra_lines: list[str] = (), models: str = "combined", supply_ramp: float = 0.0):
         self.setup, self.c, self.loads = setup, c, list(loads)
         self.fn = setup.function
         self.n = len(loads)
         self.own = own_sources
         self.work = Path(work)
         self.work.mkdir(parents=True, exist_ok=True)
-        lines = deck_header(c, setup, self.work.parent / "models", reduced, gmin, options, tran_options)
+        self.models = models
+        lines = deck_header(c, setup, self.work.parent / "models", reduced, gmin, options, tran_options, models)
         ins, outs = self.fn.inputs, self.fn.outputs
         for k in range(self.n):
-            lines.append(f"vdd{k} vdd{k} 0 {c.vdd}")
+            lines.append(f"vdd{k} vdd{k} 0 " + (f"PWL(0 0 {fmt(supply_ramp)} {c.vdd})" if supply_ramp else f"{c.vdd}"))
             nets = {"VPWR": f"vdd{k}", "VPB": f"vdd{k}", "VGND": "0", "VNB": "0"}
             for p in ins:
                 nets[p] = f"i_{p.lower()}_{k}" if own_sources else f"i_{p.lower()}"
@@ -341,28 +347,38 @@ def _when(names: list[str], vals) -> str:
 
 
 def comb_leakage(setup: CellSetup, c: Corner, work: Path, gmin: float = GMIN, tag: str = "leak",
-                 reduced: bool = True) -> list[dict]:
-    """[{'when', 'value' (nW)}] for every input combination: one op with one instance per state."""
+                 reduced: bool = True, models: tuple = MD.MODEL_SETS) -> list[dict]:
+    """[{'when', 'value' (nW), 'files': {file: nW}, 'from': file}] for every input combination:
+    the DC operating point (the steady state: a combinational cell holds no charge that a sleep
+    hold could move) with every model file in `models`, one op each with one instance per state;
+    the value is the larger (the kit's two files disagree by up to 1e6x on some off currents)."""
     fn = setup.function
     states = list(itertools.product((0, 1), repeat=len(fn.inputs)))
-    b = Bench(setup, c, Path(work), tag, [0.0] * len(states), own_sources=True, gmin=gmin, reduced=reduced,
-              options="abstol=1e-16", tran_options=DC_OPTIONS)
-    try:
-        cmds = [b.dc(p, v, k) for k, st in enumerate(states) for p, v in zip(fn.inputs, st)]
-        # power delivered by all sources (supply and the inputs held high)
-        meas = []
+    per: dict[str, list[float]] = {}
+    for m in models:
+        b = Bench(setup, c, Path(work), f"{tag}_{m}", [0.0] * len(states), own_sources=True, gmin=gmin,
+                  reduced=reduced, options="abstol=1e-16", tran_options=DC_OPTIONS, models=m)
+        try:
+            cmds = [b.dc(p, v, k) for k, st in enumerate(states) for p, v in zip(fn.inputs, st)]
+            # power delivered by all sources (supply and the inputs held high)
+            meas = []
+            for k, st in enumerate(states):
+                terms = [f"i(vdd{k})*{fmt(c.vdd)}"] + [f"i({b.src(p, k)})*{fmt(c.vdd)}"
+                                                       for p, v in zip(fn.inputs, st) if v]
+                meas.append(f"let p{k} = -({' + '.join(terms)})")
+            meas += ["print " + " ".join(f"p{k}" for k in range(len(states)))]
+            r = b.s.measure("op", meas, cmds)
+        finally:
+            b.close()
         for k, st in enumerate(states):
-            terms = [f"i(vdd{k})*{fmt(c.vdd)}"] + [f"i({b.src(p, k)})*{fmt(c.vdd)}" for p, v in zip(fn.inputs, st) if v]
-            meas.append(f"let p{k} = -({' + '.join(terms)})")
-        meas += ["print " + " ".join(f"p{k}" for k in range(len(states)))]
-        r = b.s.measure("op", meas, cmds)
-    finally:
-        b.close()
+            if f"p{k}" not in r:
+                raise SimError(f"{setup.name} ({m} models): leakage state {st} not measured")
+        per[m] = [r[f"p{k}"] * 1e9 for k in range(len(states))]
     out = []
     for k, st in enumerate(states):
-        if f"p{k}" not in r:
-            raise SimError(f"{setup.name}: leakage state {st} not measured")
-        out.append({"when": _when(fn.inputs, st), "value": max(r[f"p{k}"] * 1e9, 0.0)})
+        files = {m: per[m][k] for m in models}
+        top = max(models, key=lambda m: files[m])
+        out.append({"when": _when(fn.inputs, st), "value": max(files[top], 0.0), "files": files, "from": top})
     return out
 
 
@@ -800,192 +816,186 @@ def _state_clock(kind: str, cl: int) -> list[int] | None:
     raise KeyError(kind)
 
 
-def read_last_point(raw: Path) -> dict[str, float]:
-    """{vector name: value} at the last time point of an ASCII ngspice raw file."""
-    names, values, npts = [], [], 0
-    lines = Path(raw).read_text().splitlines()
-    i = 0
-    while i < len(lines):
-        l = lines[i]
-        if l.startswith("No. Points:"):
-            npts = int(l.split(":")[1])
-        if l.startswith("Variables:"):
-            i += 1
-            while not lines[i].startswith("Values:"):
-                names.append(lines[i].split()[1])
-                i += 1
-            break
-        i += 1
-    vals = [x.split()[-1] for x in lines[i + 1:] if x.strip()]
-    n = len(names)
-    last = vals[(npts - 1) * n:npts * n]
-    return {nm: float(v) for nm, v in zip(names, last)}
+# The sleep-hold transient: gear (trapezoidal rings in the source currents), no rshunt (1e15 ohm would
+# discharge a 1 fF floating node with a time constant of 1 s and add ~2 fA per node).  reltol 1e-5
+# stops with "timestep too small" at a largest step of hold / STEP_DIV.
+LEAK_TRAN_OPTIONS = "method=gear chgtol=1e-16 trtol=3 reltol=1e-4"
+# gmin of the sleep-hold transient: a floating node of a dual-edge flop drifts on the difference of
+# femtoampere leakages, and gmin (across every junction) takes part: detsff_1 tt, the drifting states'
+# figures at 100 ms moved by up to 3.5 % from gmin 1e-16 to 1e-18, and by 0.04 % from 1e-18 to 1e-19
+# (test_leakage_independent_of_gmin).  With the uic start no DC solution is needed at this gmin.
+SLEEP_GMIN = 1e-18
+LEAK_RAMP = 1 * NS         # supplies and inputs rise from 0 (the transient starts from uic: no DC start,
+                           # which at gmin 1e-18 often has no solution with a dynamic node floating)
+LEAK_SEG = 2 * NS          # clock segment while a state is written (the first from LEAK_RAMP)
+LEAK_EDGE = 50 * PS        # input edges while a state is written
+T_WRITE_END = LEAK_RAMP + 3 * LEAK_SEG + 1 * NS   # D moves to its final value here (every state, every kind) ...
+T_LAST = T_WRITE_END + LEAK_EDGE      # ... and this is the last input change: the holds count from it
+HELD_TOL = 0.1             # a state is held while Q is within this fraction of VDD of the written value
+SETTLE_FLOOR = 1e-5        # nW: below this change between the last two holds a state counts as settled
 
 
-def _cluster(node: str) -> str:
-    """Net of an R-network sub-node: xdut0.a_547_413.t3 -> xdut0.a_547_413."""
-    return re.sub(r"\.[tn]\d+$", "", node)
+def seq_states(kind: str) -> list[tuple[int, int, int]]:
+    """(clock level, D, stored Q) of every leakage state; a transparent latch (GATE=1) cannot hold Q != D."""
+    return [(cl, dv, qv) for cl, dv, qv in itertools.product((0, 1), repeat=3)
+            if not (kind == "latch" and cl == 1 and dv != qv)]
 
 
-class NetGraph:
-    """Devices and R-connected nets of the (extracted) subckt, for a switch-level look at a DC state."""
-
-    def __init__(self, setup: CellSetup):
-        text = Path(setup.netlist).read_text().replace("\n+", " ")
-        m = re.search(rf"^\.subckt\s+{re.escape(setup.subckt)}\s.*?^\.ends", text, re.M | re.S | re.I)
-        self.parent: dict[str, str] = {}
-        self.devices = []   # (d, g, s, polarity)
-        for line in m.group(0).splitlines()[1:]:
-            w = line.split()
-            if not w or w[0].startswith("*"):
-                continue
-            if w[0][0] in "Xx" and len(w) > 5 and "fet" in w[5]:
-                d, g, s_, _b = (x.lower() for x in w[1:5])
-                self.devices.append((d, g, s_, "n" if "nfet" in w[5] else "p"))
-                for x in (d, g, s_):
-                    self.find(x)
-            elif w[0][0] in "Rr" and len(w) >= 4:
-                self.union(w[1].lower(), w[2].lower())
-        self.ports = [p.lower() for p in setup.ports]
-
-    def find(self, x: str) -> str:
-        self.parent.setdefault(x, x)
-        while self.parent[x] != x:
-            self.parent[x] = self.parent[self.parent[x]]
-            x = self.parent[x]
-        return x
-
-    def union(self, a: str, b: str):
-        ra, rb = self.find(a), self.find(b)
-        if ra != rb:
-            self.parent[ra] = rb
-
-    def nets(self) -> dict[str, list[str]]:
-        out: dict[str, list[str]] = {}
-        for x in list(self.parent):
-            out.setdefault(self.find(x), []).append(x)
-        return out
-
-    def floating_gate_nets(self, volt: dict[str, float], vdd: float, driven_ports: list[str]) -> list[list[str]]:
-        """Nets (as node lists) that no conducting device connects to a supply or driven port,
-        and that drive a gate: the dynamic storage nodes of the state given by `volt` (node -> V)."""
-        nets = self.nets()
-        val = {r: sum(volt.get(x, 0.0) for x in nodes) / len(nodes) for r, nodes in nets.items()}
-        src = {self.find(p) for p in driven_ports if p in self.parent}
-        adj: dict[str, list[str]] = {}
-        for d, g, s_, pol in self.devices:
-            on = val[self.find(g)] > vdd / 2 if pol == "n" else val[self.find(g)] < vdd / 2
-            if on:
-                a, b = self.find(d), self.find(s_)
-                adj.setdefault(a, []).append(b)
-                adj.setdefault(b, []).append(a)
-        seen, stack = set(src), list(src)
-        while stack:
-            x = stack.pop()
-            for y in adj.get(x, []):
-                if y not in seen:
-                    seen.add(y)
-                    stack.append(y)
-        gates = {self.find(g) for _, g, _, _ in self.devices}
-        return [sorted(nets[r]) for r in sorted(nets) if r not in seen and r in gates]
+def _bp_source(times: list[float]) -> list[str]:
+    """A dummy source whose PWL corners are `times`: ngspice puts a time point on every corner."""
+    pts = [f"{t:.12g} 0" for t in times]
+    lines = ["vbp bp 0 PWL(0 0"]
+    for j in range(0, len(pts), 8):
+        lines.append("+ " + " ".join(pts[j:j + 8]))
+    lines[-1] += ")"
+    return lines + ["rbp bp 0 1"]
 
 
-def seq_leakage(setup: CellSetup, c: Corner, work: Path, gmin: float = GMIN, tag: str = "sleak",
-                settle: float = 20 * NS, reduced: bool = True, rshunt: float = RSHUNT) -> list[dict]:
-    """Leakage of every (clock, D, stored state), one instance per state, DC.
+def hold_run(setup: CellSetup, c: Corner, work: Path, models: str, holds: tuple, step_div: int = MD.STEP_DIV,
+             per_decade: int = MD.PER_DECADE, gmin: float = SLEEP_GMIN, reduced: bool = True,
+             tag: str = "sleak") -> dict:
+    """ONE transient of every leakage state of a sequential cell with one model file.
 
-    1. A transient (started with uic) writes each state (D = stored value, clock edges,
-       then D set) and lets it settle for `settle`.
-    2. Its last point is given as .nodeset to a DC operating point with the inputs at
-       their final levels: the DC solution keeps a statically held state (checked on
-       the output) and puts every stack node at its leakage equilibrium, which a
-       transient reaches only after microseconds.
-    3. Dynamic storage nodes (the dual-edge flops keep a low on a floating node) would
-       leak away in DC: every net that no conducting device ties to a supply or input
-       in the written state and that drives a gate (switch-level look at the extracted
-       netlist, NetGraph) is pinned at its written voltage by a DC source, whose power
-       (the net leakage into the node, ~fW) is counted.  This is the leakage right after
-       the state was written, with all other nodes relaxed.
-    Leakage = power delivered by all sources (VPWR, inputs held high, pins).  When the
-    DC solution does not converge at the small gmin, every node gets a 1/rshunt
-    conductance to ground (its current is counted too: < 0.2 pW per cell at 1e16 ohm).
-    States a transparent latch cannot hold (GATE=1 with Q != D) are left out.
-    Returns [{'when', 'value' nW, 'pinned': [nets], 'rshunt': bool}].
-    """
+    Every state is its own instance with its own sources.  The transient starts from uic with the
+    supplies and inputs rising from 0 over LEAK_RAMP (no DC start to fail); then D = Q, clock edges
+    (_state_clock) that leave the cell holding Q, and D to its final value at T_WRITE_END; after the last input change
+    (T_LAST) the inputs stay static for the longest hold.  The step is fine around the edges (the
+    input PWL corners are breakpoints, the truncation error control does the rest) and then grows
+    under a log grid of `per_decade` breakpoints per decade (models.breakpoints) plus one at every
+    hold, with a largest step of the longest hold / `step_div`.  At each hold (time after T_LAST)
+    the power delivered by all sources (VPWR and the inputs held high) and the output are read.
+    Returns {'states': [(cl, dv, qv)], 'power': [[nW per hold] per state], 'q': [[V per hold]],
+    'retries': n}."""
+    ro = seq_roles(setup)
+    ck, d = ro["clock"], ro["data"]
+    q, inv = ro["outputs"][0]
+    vdd = c.vdd
+    states = seq_states(ro["kind"])
+    n = len(states)
+    holds = sorted(holds)
+    t_end = T_LAST + holds[-1]
+    # the log grid without its points next to a hold (a corner closer than 0.1 % is dropped, so that
+    # the 12 digits written keep every corner increasing), plus the holds
+    at = [T_LAST + h for h in holds]
+    bps = sorted([t for t in MD.breakpoints(T_LAST, t_end, per_decade)
+                  if all(abs(t - a) > 1e-3 * (a - T_LAST) for a in at)] + at)
+    b = Bench(setup, c, Path(work), f"{tag}_{models}", [0.0] * n, pwl=(ck, d), own_sources=True, gmin=gmin,
+              reduced=reduced, options="abstol=1e-16", tran_options=LEAK_TRAN_OPTIONS,
+              extra_lines=_bp_source(bps), models=models, supply_ramp=LEAK_RAMP)
+    cmds = []
+    for k, (cl, dv, qv) in enumerate(states):
+        levels = _state_clock(ro["kind"], cl)
+        pts = [(0, 0.0), (LEAK_RAMP, vdd * levels[0])]
+        for m, lv in enumerate(levels[1:], 1):
+            t = LEAK_RAMP + m * LEAK_SEG
+            pts += [(t, vdd * levels[m - 1]), (t + LEAK_EDGE, vdd * lv)]
+        cmds.append(b.pwl(ck, pts, k))
+        cmds.append(b.pwl(d, [(0, 0.0), (LEAK_RAMP, vdd * qv), (T_WRITE_END, vdd * qv), (T_LAST, vdd * dv)], k))
+    dat = (Path(work) / f"{tag}_{models}.dat").resolve()
+    if dat.exists():
+        dat.unlink()
+    lets = []
+    for k, (cl, dv, qv) in enumerate(states):
+        terms = [f"i(vdd{k})*{fmt(vdd)}", f"i({b.src(ck, k)})*{fmt(vdd * cl)}", f"i({b.src(d, k)})*{fmt(vdd * dv)}"]
+        lets.append(f"let p{k} = -({' + '.join(terms)})")
+    vecs = [f"p{k}" for k in range(n)] + [b.out(q, k) for k in range(n)]
+    try:
+        b.s.measure(f"tran 10p {t_end:.12g} 0 {holds[-1] / step_div:.12g} uic", lets + [W.wrdata(dat, vecs)],
+                    W.WRDATA_SETUP + cmds)
+        retries = getattr(b.s, "retries", 0)   # "timestep too small": re-run with looser tolerances (Session.measure)
+    finally:
+        b.close()
+    data = W.read_wrdata(dat)
+    t = data["time"]
+    power, qs = [[] for _ in range(n)], [[] for _ in range(n)]
+    for h in holds:
+        want = T_LAST + h
+        j = min(range(len(t)), key=lambda i: (abs(t[i] - want), -i))
+        if abs(t[j] - want) > 1e-6 * h:
+            raise SimError(f"{setup.name} {c.name} {models}: no time point at the hold {MD.hold_label(h)} "
+                           f"(nearest {t[j] - T_LAST:.6g} s)")
+        for k in range(n):
+            power[k].append(data[f"p{k}"][j] * 1e9)
+            qs[k].append(data[b.out(q, k).lower()][j])
+    return {"states": states, "holds": holds, "power": power, "q": qs, "retries": retries, "points": len(t)}
+
+
+def hold_figure(holds: list[float], per_file: dict, want: float, vdd: float) -> dict:
+    """One state's leakage figure from its readings at the holds in every model file.
+
+    per_file: {file: (power nW per hold, Q volts per hold)}; `want`: the written Q level (V).  The
+    state is held at a hold while Q is within HELD_TOL x VDD of `want`; from the first hold at which
+    it is not, it is lost in that file.  Figure = the largest power over the holds at which it is
+    held, over the files; a file in which it is lost before the first hold contributes nothing; lost
+    before the first hold in every file: the largest first-hold power ('lost_first').  'unsettled':
+    the files in which the power moved more than SETTLE_TOL (and SETTLE_FLOOR) between the last two
+    holds at which the state is held.
+    Returns {'value', 'files': {file: {'power', 'q', 'lost_at'}}, 'from': [file, hold], 'lost_first',
+    'unsettled'}."""
+    files, best, unsettled = {}, None, []
+    for m, (pw, qq) in per_file.items():
+        lost = next((i for i, v in enumerate(qq) if abs(v - want) > HELD_TOL * vdd), None)
+        held = len(holds) if lost is None else lost
+        files[m] = {"power": list(pw), "q": list(qq), "lost_at": None if lost is None else holds[lost]}
+        for i in range(held):
+            if best is None or pw[i] > best[0]:
+                best = (pw[i], m, holds[i])
+        if held >= 2 and abs(pw[held - 1] - pw[held - 2]) > max(MD.SETTLE_TOL * abs(pw[held - 1]), SETTLE_FLOOR):
+            unsettled.append(m)
+    lost_first = best is None
+    if lost_first:
+        best = max(((pw[0], m, holds[0]) for m, (pw, qq) in per_file.items()), key=lambda x: x[0])
+    return {"value": max(best[0], 0.0), "files": files, "from": [best[1], best[2]], "lost_first": lost_first,
+            "unsettled": unsettled}
+
+
+def seq_leakage(setup: CellSetup, c: Corner, work: Path, gmin: float = SLEEP_GMIN, tag: str = "sleak",
+                reduced: bool = True, models: tuple = MD.MODEL_SETS, step_div: int = MD.STEP_DIV,
+                per_decade: int = MD.PER_DECADE) -> list[dict]:
+    """Leakage of every (clock, D, stored state) after the sleep holds of the corner
+    (models.holds_for(c.temp)), with every model file in `models` (hold_run: one transient each),
+    combined by hold_figure: the largest power over the holds at which the state still holds Q,
+    over the files.  Leakage = power delivered by all sources (VPWR, the inputs held high).  States
+    a transparent latch cannot hold (GATE=1 with Q != D) are left out.
+    Returns [{'when', 'value' nW, 'files': {file: {'power': [nW per hold], 'q': [V per hold],
+    'lost_at': hold s | None, 'retries'}}, 'from': [file, hold s], 'lost_first', 'unsettled': [file...],
+    'holds'}]."""
     ro = seq_roles(setup)
     ck, d = ro["clock"], ro["data"]
     fn = setup.function
     q, inv = ro["outputs"][0]
-    vdd = c.vdd
-    states = []
-    for cl, dv, qv in itertools.product((0, 1), repeat=3):
-        if ro["kind"] == "latch" and cl == 1 and dv != qv:
-            continue
-        states.append((cl, dv, qv))
-    n = len(states)
-    work = Path(work)
-    b = Bench(setup, c, work, tag, [0.0] * n, pwl=(ck, d), own_sources=True, gmin=gmin, reduced=reduced)
-    seg, tt = 2 * NS, 50 * PS
-    cmds = []
-    for k, (cl, dv, qv) in enumerate(states):
-        levels = _state_clock(ro["kind"], cl)
-        pts = [(0, vdd * levels[0])]
-        for m, lv in enumerate(levels[1:], 1):
-            pts += [(m * seg, vdd * levels[m - 1]), (m * seg + tt, vdd * lv)]
-        pts.append((settle + 10 * NS, vdd * levels[-1]))
-        cmds.append(b.pwl(ck, pts, k))
-        tdset = len(levels) * seg + 1 * NS
-        cmds.append(b.pwl(d, [(0, vdd * qv), (tdset, vdd * qv), (tdset + tt, vdd * dv), (settle + 10 * NS, vdd * dv)], k))
-    raw = (work / f"{tag}.raw").resolve()
-    try:
-        b.s.cmd(cmds + [f"tran 10p {fmt(settle)} 0 {fmt(TMAX)} uic", "set filetype=ascii", f"write {raw}",
-                        "destroy all"])
-    finally:
-        b.close()
-    vt = {nm[2:-1]: v for nm, v in read_last_point(raw).items() if nm.startswith("v(xdut")}
-    graph = NetGraph(setup)
-    driven = [p.lower() for p in POWER_PORTS] + [ck.lower(), d.lower()]
-    nodeset = [f".nodeset v({nd})={v:.6g}" for nd, v in vt.items()]
-    pins: dict[int, list[str]] = {}
-    for k in range(n):
-        pre = f"xdut{k}."
-        volt = {nd[len(pre):]: v for nd, v in vt.items() if nd.startswith(pre)}
-        pins[k] = [pre + nodes[0] for nodes in graph.floating_gate_nets(volt, vdd, driven)]
-    use_rshunt = False
-    for attempt in range(2):
-        lines = list(nodeset)
-        for k, nds in pins.items():
-            lines += [f"vpin{k}_{m} {nd} 0 {vt[nd]:.9g}" for m, nd in enumerate(nds)]
-        opts = "abstol=1e-16" + (f" rshunt={rshunt:g}" if use_rshunt else "")
-        b2 = Bench(setup, c, work, f"{tag}_op", [0.0] * n, own_sources=True, gmin=gmin, reduced=reduced,
-                   options=opts, extra_lines=lines, tran_options=DC_OPTIONS)
-        cmds = [b2.dc(p, lv, k) for k, (cl, dv, qv) in enumerate(states) for p, lv in ((ck, cl), (d, dv))]
-        meas = []
-        for k, (cl, dv, qv) in enumerate(states):
-            terms = [f"i(vdd{k})*{fmt(vdd)}", f"i({b2.src(ck, k)})*{fmt(vdd * cl)}", f"i({b2.src(d, k)})*{fmt(vdd * dv)}"]
-            terms += [f"i(vpin{k}_{m})*{vt[nd]:.9g}" for m, nd in enumerate(pins[k])]
-            meas.append(f"let p{k} = -({' + '.join(terms)})")
-            meas.append(f"let q{k} = {b2.out(q, k)}")
-        meas.append("print " + " ".join(f"p{k} q{k}" for k in range(n)))
-        try:
-            r = b2.s.measure("op", meas, cmds)
-            break
-        except SimError as e:
-            if "no DC solution" in str(e) and not use_rshunt:
-                use_rshunt = True
-                continue
-            raise
-        finally:
-            b2.close()
-    for k, (cl, dv, qv) in enumerate(states):
-        if abs(r[f"q{k}"] - vdd * (qv ^ int(inv))) > 0.1 * vdd:
-            raise SimError(f"{setup.name}: leakage state {ck}={cl} {d}={dv} Q={qv} not held in DC "
-                           f"(pinned {pins[k]}, Q={r[f'q{k}']:.3g})")
-    out = []
+    holds = sorted(MD.holds_for(c.temp))
+    runs = {m: hold_run(setup, c, work, m, holds, step_div, per_decade, gmin, reduced, tag) for m in models}
     names = [ck, d] if fn.inputs.index(ck) < fn.inputs.index(d) else [d, ck]
-    for k, (cl, dv, qv) in enumerate(states):
+    out = []
+    for k, (cl, dv, qv) in enumerate(seq_states(ro["kind"])):
+        r = hold_figure(holds, {m: (runs[m]["power"][k], runs[m]["q"][k]) for m in models},
+                        c.vdd * (qv ^ int(inv)), c.vdd)
+        for m in models:
+            r["files"][m]["retries"] = runs[m]["retries"]
         lv = {ck: cl, d: dv}
         when = _when(names, [lv[x] for x in names]) + "&" + (q if qv ^ int(inv) else f"!{q}")
-        out.append({"when": when, "value": max(r[f"p{k}"] * 1e9, 0.0),
-                    "pinned": [_cluster(x).split(".", 1)[1] for x in pins[k]], "rshunt": use_rshunt})
+        out.append({"when": when, **r, "holds": holds})
+    return out
+
+
+STEP_TOL = 0.01    # the step check: relative ...
+STEP_FLOOR = 1e-5  # ... or absolute (nW, the Liberty comparison's ABS_TOL) difference of a state's figure allowed
+
+
+def step_differences(a: list[dict], b: list[dict], rel: float = STEP_TOL, floor: float = STEP_FLOOR) -> list[str]:
+    """Differences between two seq_leakage results of the same cell and corner (the figures at
+    the standard step and at FINE x smaller steps with FINE x more breakpoints): every state's
+    figure within `rel` (or `floor` nW) and the same holds at which it is lost."""
+    out = []
+    if [x["when"] for x in a] != [x["when"] for x in b]:
+        return [f"states {[x['when'] for x in a]} vs {[x['when'] for x in b]}"]
+    for x, y in zip(a, b):
+        if abs(x["value"] - y["value"]) > max(rel * abs(y["value"]), floor):
+            out.append(f"{x['when']}: {x['value']:.6g} vs {y['value']:.6g} nW "
+                       f"({abs(x['value'] - y['value']) / max(abs(y['value']), 1e-30):.2%})")
+        la = {m: f["lost_at"] for m, f in x["files"].items()}
+        lb = {m: f["lost_at"] for m, f in y["files"].items()}
+        if la != lb:
+            out.append(f"{x['when']}: lost at {la} vs {lb}")
     return out

@@ -202,10 +202,11 @@ def devices_of(netlist: Path) -> set[str]:
 
 
 def deck_header(c: Corner, setup: CellSetup, moddir: Path, reduced: bool = True, gmin: float = 1e-16,
-                extra_options: str = "", tran_options: str | None = None) -> list[str]:
-    """Deck start.  `extra_options` must not repeat a key of the tran options."""
-    return [f"* {setup.name} at {c.name}",
-            model_file(c, setup.devices, moddir, reduced),
+                extra_options: str = "", tran_options: str | None = None, models: str = "combined") -> list[str]:
+    """Deck start.  `extra_options` must not repeat a key of the tran options; `models`: the kit's
+    model file (itemweave.models.MODEL_SETS)."""
+    return [f"* {setup.name} at {c.name}, {models} models",
+            model_file(c, setup.devices, moddir, reduced, models),
             f".include {Path(setup.netlist).resolve()}",
             f".temp {c.temp}",
             f".option gmin={gmin:g} noinit {tran_options or TRAN_OPTIONS} {extra_options}".rstrip()]

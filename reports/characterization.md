@@ -10,7 +10,7 @@ kit's Liberty.  Code: `itemweave/charlib/` (corners, spice, measure, liberty, fl
 | | |
 |---|---|
 | netlist | Magic extraction **with R and C** (`extract_pex(gds, top, work, rc=True)`) of the generated GDS, in Magic's port order (read with `subckt_ports`).  The extraction is put in a canonical element order, with the two nodes of every R and C sorted (`spice.canonical_netlist`): Magic writes the same coupling capacitors in a different order, and a capacitor's two nodes in either order, from run to run and checkout to checkout, which moved the tables (up to 0.4 % in transitions) and made the libraries irreproducible; with the canonical form two checkouts wrote byte-identical libraries.  Magic's values themselves are not always bit-stable: a later fresh clone extracted one of tdetff_1's 170 capacitors as 0.07957 fF instead of 0.07958 fF. |
-| models | kit `libs.tech/combined/sky130.lib.spice`, sections tt / ss / ff.  ngspice needs ~4 s to load the whole section, so a reduced file is written under `build/charlib/` from the kit at run time: the section's `.param` lines and `continuous/parameters_*`, `models_global` includes plus, copied out of `continuous/models_fet.spice`, only the `.subckt` blocks of the devices the netlist uses (0.2 s).  `test_reduced_models_equal_full_lib`: identical numbers (1e-6) with the full section.  A netlist with another device (the kit dfxtp_1's `special_nfet_01v8`) gets the full `.lib`. |
+| models | kit `libs.tech/combined/sky130.lib.spice`, sections tt / ss / ff, for delays, transitions, internal power, constraints and pin capacitance; leakage with **both** `libs.tech/combined` and `libs.tech/ngspice` (they disagree by up to 1e6x on some off currents, ../shared/TOOLCHAIN.md sec. 9), the larger kept.  Reduced model files (`itemweave.models.model_include`, used by `corners.model_file`): the section's `.param` lines and parameter includes plus only the devices the netlist uses, copied out of the kit at run time (0.1-0.2 s to load instead of 4 s / 15 s).  `test_reduced_models_equal_full_lib` (delays, combined) and `test_comb_leakage_larger_model_file` (leakage, both files): identical numbers (1e-6) with the full sections.  A netlist with another device (the kit dfxtp_1's `special_nfet_01v8`) gets the full `.lib`. |
 | corners | tt 25 C 1.80 V, ss 100 C 1.60 V, ff -40 C 1.95 V |
 | simulator | ngspice-45 in pipe mode (`ngspice -p`), one process per job, `set num_threads=1` (ngspice's default of 2 OpenMP threads oversubscribed the cores), models loaded once per deck, every measurement by `alter` + `tran`/`op` + `meas` |
 
@@ -51,18 +51,35 @@ kit's Liberty.  Code: `itemweave/charlib/` (corners, spice, measure, liberty, fl
   one CLK->Q internal_power group: the mean of its rising- and falling-edge tables.
 * **Leakage** for every `when` state (every input combination; sequential cells every input combination x
   stored state, without the GATE=1, Q!=D states of the latch) = power delivered by all sources (VPWR and the
-  inputs held high) in a DC operating point; `cell_leakage_power` = the average.  Sequential states are
-  written by a transient (clock edges), whose last point is given to the operating point as `.nodeset`;
-  the DC solution then holds a static state and puts every stack node at its leakage equilibrium (a
-  transient reaches that only after microseconds: 40 ns after a write (transient started with uic) the kit's dfxtp_1 showed 15-90x its
-  DC leakage).  The dual-edge flops hold a low on a floating node: a switch-level look at the extracted
-  netlist finds the floating nets that drive a gate in the written state and pins them at their written
-  voltage with a DC source, whose power (the net leakage into the node) is counted.
+  inputs held high), the **larger of the two model files** (combined, ngspice); `cell_leakage_power` = the
+  average of the states.  Combinational cells: a DC operating point per file (the steady state).
+  Sequential cells (issue 13, a sleep-heavy hub stops its clock for ms to s): **one transient per (cell,
+  corner, model file)** holding every state as its own instance (`measure.hold_run`).  It starts from `uic`
+  with supplies and inputs rising from 0 over 1 ns (no DC start: at the sleep benches' gmin an operating
+  point with a dynamic node floating often has none, and the fallback ran with loose tolerances); then D = Q,
+  the clock edges that leave the cell holding Q, D to its final value at 8 ns; from the last input change the
+  inputs stay static for the corner's longest hold (`itemweave.models.holds_for`: tt 25 C and ff -40 C 100 ns,
+  1 ms, 10 ms, 100 ms; ss 100 C 1 us, 100 us, 10 ms).  Step: fine around the edges (input corners are
+  breakpoints), then a log grid of 20 breakpoints per decade from 10 ns after the last change (`models.GRID_FROM`) plus one
+  at every hold (a dummy PWL source), largest step = longest hold / 200; `method=gear chgtol=1e-16 trtol=3 reltol=1e-4`
+  (1e-5 stops with "timestep too small"), no rshunt (1e15 ohm would discharge a 1 fF floating node in ~1 s),
+  gmin 1e-18 S.  At each hold the power and Q are read; a state is **held** while Q is within 10 % of VDD of
+  the written value, **lost** from the first hold at which it is not.  Figure per state (`measure.hold_figure`)
+  = the largest power over the holds at which it is held, over both files; a file that loses it before the
+  first hold contributes nothing; lost before the first hold in both files: the first hold's figure (recorded,
+  none happens now).  **Not settled** = the figure moved more than 5 % between the last two held holds.
+  Each cell group carries a comment naming the holds, the file and hold of every state's figure, the states
+  lost (file, hold) and those not settled (see "Leakage after sleep holds" below).  The earlier method (DC
+  operating point after a 20 ns write, floating nets pinned by sources) gave the leakage right after the
+  write; it missed the drift of the dual-edge flops' dynamic master nodes (up to 45 uW per cell after 100 ms).
 * **gmin** = 1e-16 S (`.option gmin`; leakage operating points with `abstol=1e-16`, `reltol=1e-3`:
   1e-4 did not converge at ff -40 C).  The smallest leakage figures are ~1e-6 nW (1 fW) at ff -40 C,
   ~2e-4 nW at tt; ngspice's default gmin of 1e-12 S adds ~2 pA per node and moved inv_1's tt average by
-  > 100 %.  `test_leakage_independent_of_gmin`: per state and cell average unchanged (1 %, or 2e-5 nW) at
-  gmin 1e-17 for inv_1, dlxtp_1, a dual-edge flop; and the same check fails at 1e-12.  A state below
+  > 100 %.  The sleep-hold transients use gmin 1e-18 S: a floating node drifts on the difference of
+  femtoampere leakages and gmin takes part (detsff_1 tt: drifting states up to 3.5 % apart between 1e-16 and
+  1e-18, 0.04 % between 1e-18 and 1e-19).  `test_leakage_independent_of_gmin`: per state and cell average
+  unchanged (1 %, or 2e-5 nW) at a tenth of the gmin for inv_1 (both model files), dlxtp_1 and detsff_1 (sleep
+  holds); the same check fails at 1e-12 (inv_1) and at 1e-16 (detsff_1's drifting states).  A state below
   zero (only at ff -40 C, |value| < 1e-5 nW, the numerical floor) is written as 0.
 * **Setup / hold** (3 x 3 like the kit): bisection on the data-to-clock offset, started from a
   prediction from the neighbouring entries, to 2 ps.  Flops pass when Q reaches the captured value by
@@ -106,28 +123,28 @@ simulates the Liberty function (not STA) would see a rising-edge flop.  The alte
 (`latch` groups) with a multiplexed output, is not expressible as one Liberty function either.
 
 <!-- BEGIN benchmark (itemweave liberty) -->
-Run: `itemweave liberty --jobs 2` (cache emptied first), 14 cells x 3 corners, 8 CPUs on the host, 2 worker processes; host load average 4.9 / 1.8 / 0.7 at the start, load average 2.0 / 5.3 / 6.8 at the end (the host is shared with other jobs).
+Run: `itemweave liberty --jobs 4` (cache emptied first), 14 cells x 3 corners, 8 CPUs on the host, 4 worker processes; host load average 4.9 / 6.4 / 7.1 at the start, load average 3.8 / 4.5 / 5.7 at the end (the host is shared with other jobs).
 
-**Wall time 1426 s (23.8 min)**, of which build + Magic extraction 19 s (cached builds are reused).
+**Wall time 635 s (10.6 min)**, of which build + Magic extraction 9 s (cached builds are reused).
 
 | cell | kind | area um^2 | tt_025C_1v80 s | ss_100C_1v60 s | ff_n40C_1v95 s | total s |
 |---|---|---|---|---|---|---|
-| sky130_iw_sc_hd__aoi21_1 | comb | 7.507 | 5 | 5 | 5 | 15 |
-| sky130_iw_sc_hd__buf_1 | comb | 6.256 | 1 | 1 | 1 | 3 |
-| sky130_iw_sc_hd__detsff_1 | dff_dual | 27.526 | 151 | 216 | 190 | 556 |
-| sky130_iw_sc_hd__detsff_2 | dff_dual | 30.029 | 149 | 343 | 195 | 686 |
-| sky130_iw_sc_hd__dlxtp_1 | latch | 20.019 | 54 | 63 | 68 | 184 |
+| sky130_iw_sc_hd__aoi21_1 | comb | 7.507 | 5 | 4 | 4 | 13 |
+| sky130_iw_sc_hd__buf_1 | comb | 6.256 | 1 | 1 | 1 | 4 |
+| sky130_iw_sc_hd__detsff_1 | dff_dual | 27.526 | 156 | 191 | 227 | 574 |
+| sky130_iw_sc_hd__detsff_2 | dff_dual | 30.029 | 176 | 170 | 210 | 557 |
+| sky130_iw_sc_hd__dlxtp_1 | latch | 20.019 | 59 | 61 | 62 | 182 |
 | sky130_iw_sc_hd__inv_1 | comb | 3.754 | 1 | 1 | 1 | 2 |
-| sky130_iw_sc_hd__inv_2 | comb | 6.256 | 1 | 1 | 1 | 3 |
-| sky130_iw_sc_hd__inv_4 | comb | 10.010 | 2 | 2 | 2 | 7 |
-| sky130_iw_sc_hd__mux2i_1 | comb | 13.763 | 12 | 12 | 10 | 34 |
-| sky130_iw_sc_hd__nand2_1 | comb | 6.256 | 2 | 2 | 2 | 5 |
+| sky130_iw_sc_hd__inv_2 | comb | 6.256 | 1 | 1 | 1 | 4 |
+| sky130_iw_sc_hd__inv_4 | comb | 10.010 | 2 | 2 | 3 | 7 |
+| sky130_iw_sc_hd__mux2i_1 | comb | 13.763 | 11 | 11 | 11 | 33 |
+| sky130_iw_sc_hd__nand2_1 | comb | 6.256 | 2 | 2 | 2 | 6 |
 | sky130_iw_sc_hd__nand3_1 | comb | 7.507 | 4 | 4 | 4 | 12 |
-| sky130_iw_sc_hd__nor2_1 | comb | 6.256 | 2 | 2 | 2 | 5 |
-| sky130_iw_sc_hd__tdetff_1 | dff_dual | 35.034 | 176 | 331 | 198 | 705 |
-| sky130_iw_sc_hd__tdetff_2 | dff_dual | 30.029 | 187 | 227 | 174 | 587 |
+| sky130_iw_sc_hd__nor2_1 | comb | 6.256 | 2 | 2 | 2 | 7 |
+| sky130_iw_sc_hd__tdetff_1 | dff_dual | 35.034 | 178 | 197 | 161 | 535 |
+| sky130_iw_sc_hd__tdetff_2 | dff_dual | 30.029 | 156 | 225 | 167 | 548 |
 
-Sum of job times 2805 s (simulation CPU time; single-threaded ngspice per job).
+Sum of job times 2484 s (simulation CPU time; single-threaded ngspice per job).
 
 Transient analyses run: arcs 807, ckq 378, cons 10554, mpw 918, pinpow 399.
 <!-- END benchmark -->
@@ -438,6 +455,83 @@ comparison that tests the method.  At tt against the extraction:
   The dfxtp_1 extraction at ss is -13 / -14 % on CLK->Q; inv_1 and the ff corner repeat the pull-up
   difference above (inv_1 ff cell_rise +46 %).
 
+## Leakage after sleep holds (issue 13)
+
+<!-- BEGIN leakage (itemweave liberty) -->
+Written by `itemweave liberty` from the job results (measure.comb_leakage / seq_leakage).  Sequential cells: per state the largest power over the holds at which Q is held, the larger of the combined and ngspice model files; 'lost' = Q more than 10 % of VDD off the written value at that hold (file at hold); 'not settled' = moved more than 5 % between the last two holds at which held.
+
+| cell | corner | holds | worst state | nW | file, hold | cell_leakage_power nW | lost | not settled |
+|---|---|---|---|---|---|---|---|---|
+| detsff_1 | tt_025C_1v80 | 100 ns, 1 ms, 10 ms, 100 ms | D&CLK&!Q | 1.208e+04 | ngspice, 100 ms | 2703 | - | !D&!CLK&!Q, !D&!CLK&Q, D&!CLK&!Q, !D&CLK&!Q, !D&CLK&Q, D&CLK&!Q |
+| detsff_1 | ss_100C_1v60 | 1 us, 100 us, 10 ms | D&CLK&!Q | 36.8 | combined, 10 ms | 7.219 | - | !D&!CLK&!Q, !D&!CLK&Q, D&!CLK&!Q, D&!CLK&Q, !D&CLK&!Q, !D&CLK&Q, D&CLK&!Q, D&CLK&Q |
+| detsff_1 | ff_n40C_1v95 | 100 ns, 1 ms, 10 ms, 100 ms | !D&CLK&!Q | 4.527e+04 | ngspice, 100 ms | 1.658e+04 | D&!CLK&!Q (ngspice 100 ms); D&CLK&!Q (ngspice 100 ms) | !D&!CLK&!Q, D&!CLK&!Q, !D&CLK&!Q, !D&CLK&Q, D&CLK&!Q |
+| detsff_2 | tt_025C_1v80 | 100 ns, 1 ms, 10 ms, 100 ms | D&CLK&!Q | 8668 | ngspice, 100 ms | 2206 | - | !D&!CLK&!Q, !D&!CLK&Q, D&!CLK&!Q, !D&CLK&!Q, !D&CLK&Q, D&CLK&!Q |
+| detsff_2 | ss_100C_1v60 | 1 us, 100 us, 10 ms | D&CLK&!Q | 10.63 | combined, 10 ms | 3.864 | - | !D&!CLK&!Q, !D&!CLK&Q, D&!CLK&!Q, D&!CLK&Q, !D&CLK&!Q, !D&CLK&Q, D&CLK&!Q, D&CLK&Q |
+| detsff_2 | ff_n40C_1v95 | 100 ns, 1 ms, 10 ms, 100 ms | !D&!CLK&!Q | 4.559e+04 | ngspice, 100 ms | 1.636e+04 | D&!CLK&!Q (ngspice 100 ms); D&CLK&!Q (ngspice 100 ms) | !D&!CLK&!Q, D&!CLK&!Q, !D&CLK&!Q, D&CLK&!Q |
+| dlxtp_1 | tt_025C_1v80 | 100 ns, 1 ms, 10 ms, 100 ms | D&GATE&Q | 0.01772 | ngspice, 100 ns | 0.01295 | - | - |
+| dlxtp_1 | ss_100C_1v60 | 1 us, 100 us, 10 ms | D&!GATE&!Q | 0.0286 | combined, 100 us | 0.02617 | - | - |
+| dlxtp_1 | ff_n40C_1v95 | 100 ns, 1 ms, 10 ms, 100 ms | D&GATE&Q | 0.06926 | ngspice, 1 ms | 0.04589 | - | - |
+| tdetff_1 | tt_025C_1v80 | 100 ns, 1 ms, 10 ms, 100 ms | D&!CLK&!Q | 1515 | ngspice, 100 ms | 633.6 | - | !D&!CLK&!Q, D&!CLK&!Q, !D&CLK&!Q, D&CLK&!Q |
+| tdetff_1 | ss_100C_1v60 | 1 us, 100 us, 10 ms | D&!CLK&!Q | 1458 | ngspice, 10 ms | 683.2 | !D&!CLK&!Q (combined 1 us); D&!CLK&!Q (combined 1 us); !D&CLK&!Q (combined 1 us); D&CLK&!Q (combined 1 us) | !D&!CLK&!Q, D&!CLK&!Q, !D&CLK&!Q, D&CLK&!Q |
+| tdetff_1 | ff_n40C_1v95 | 100 ns, 1 ms, 10 ms, 100 ms | D&!CLK&!Q | 1.221e+04 | combined, 100 ms | 5973 | !D&!CLK&!Q (ngspice 100 ms); D&!CLK&!Q (ngspice 100 ms); !D&CLK&!Q (ngspice 100 ms); D&CLK&!Q (ngspice 100 ms) | !D&!CLK&!Q, D&!CLK&!Q, !D&CLK&!Q, D&CLK&!Q |
+| tdetff_2 | tt_025C_1v80 | 100 ns, 1 ms, 10 ms, 100 ms | D&CLK&!Q | 7267 | ngspice, 100 ms | 1447 | D&!CLK&!Q (ngspice 100 ms) | !D&!CLK&!Q, D&!CLK&!Q, !D&CLK&!Q, D&CLK&!Q |
+| tdetff_2 | ss_100C_1v60 | 1 us, 100 us, 10 ms | D&CLK&!Q | 1486 | ngspice, 10 ms | 445.3 | !D&!CLK&!Q (combined 1 us); D&!CLK&!Q (combined 1 us, ngspice 10 ms); !D&CLK&!Q (combined 1 us); D&CLK&!Q (combined 1 us) | !D&!CLK&!Q, D&!CLK&!Q, !D&CLK&!Q, D&CLK&!Q |
+| tdetff_2 | ff_n40C_1v95 | 100 ns, 1 ms, 10 ms, 100 ms | D&!CLK&!Q | 1.928e+04 | combined, 100 ms | 9268 | !D&!CLK&!Q (ngspice 100 ms); D&!CLK&!Q (ngspice 100 ms); !D&CLK&!Q (ngspice 100 ms); D&CLK&!Q (ngspice 100 ms) | !D&!CLK&!Q, D&!CLK&!Q, !D&CLK&!Q, D&CLK&!Q |
+
+Combinational cells (DC operating point): states in which each model file gave the larger figure, and the largest ratio between the two files (figures below 1e-5 nW, the numerical floor, count as 1e-5 nW).
+
+| corner | combined larger | ngspice larger | largest ratio (cell, state: combined / ngspice nW) |
+|---|---|---|---|
+| tt_025C_1v80 | 37 | 3 | 1.9 (nor2_1, A&B: 0.002702 / 0.00142) |
+| ss_100C_1v60 | 40 | 0 | 2.72 (inv_4, !A: 0.02354 / 0.008648) |
+| ff_n40C_1v95 | 22 | 18 | 11.8 (inv_4, !A: 7.606e-06 / 0.0001185) |
+
+Leakage benches: 110 s of job time in all (both model files; every job's `leakage_seconds`).
+<!-- END leakage -->
+
+Before (pinned DC operating point right after the write, combined file only) and after (sleep holds, both
+files), worst state and `cell_leakage_power` in nW (`git show` of the previous lib/ against this one):
+
+| cell | corner | before: worst state (state) / cell_leakage | after: worst state (state) / cell_leakage |
+|---|---|---|---|
+| detsff_1 | tt_025C_1v80 | 0.01935 (D&CLK&!Q) / 0.0156 | 12080 (D&CLK&!Q) / 2703 |
+| detsff_2 | tt_025C_1v80 | 0.01995 (D&CLK&!Q) / 0.01546 | 8668 (D&CLK&!Q) / 2206 |
+| tdetff_1 | tt_025C_1v80 | 0.01502 (D&CLK&!Q) / 0.01238 | 1515 (D&!CLK&!Q) / 633.6 |
+| tdetff_2 | tt_025C_1v80 | 0.02245 (D&CLK&!Q) / 0.01737 | 7267 (D&CLK&!Q) / 1447 |
+| dlxtp_1 | tt_025C_1v80 | 0.01762 (D&!GATE&Q) / 0.01285 | 0.01772 (D&GATE&Q) / 0.01295 |
+| detsff_1 | ss_100C_1v60 | 0.03604 (!D&CLK&Q) / 0.0302 | 36.8 (D&CLK&!Q) / 7.219 |
+| detsff_2 | ss_100C_1v60 | 0.04293 (!D&CLK&Q) / 0.03457 | 10.63 (D&CLK&!Q) / 3.864 |
+| tdetff_1 | ss_100C_1v60 | 722.4 (!D&CLK&!Q) / 361.2 | 1458 (D&!CLK&!Q) / 683.2 |
+| tdetff_2 | ss_100C_1v60 | 718.6 (!D&CLK&!Q) / 358.1 | 1486 (D&CLK&!Q) / 445.3 |
+| dlxtp_1 | ss_100C_1v60 | 0.02858 (D&!GATE&!Q) / 0.02614 | 0.0286 (D&!GATE&!Q) / 0.02617 |
+| detsff_1 | ff_n40C_1v95 | 0.04792 (D&CLK&!Q) / 0.03868 | 45270 (!D&CLK&!Q) / 16580 |
+| detsff_2 | ff_n40C_1v95 | 0.0558 (D&CLK&!Q) / 0.04264 | 45590 (!D&!CLK&!Q) / 16360 |
+| tdetff_1 | ff_n40C_1v95 | 0.0376 (D&CLK&!Q) / 0.03032 | 12210 (D&!CLK&!Q) / 5973 |
+| tdetff_2 | ff_n40C_1v95 | 0.05958 (D&CLK&!Q) / 0.04416 | 19280 (D&!CLK&!Q) / 9268 |
+| dlxtp_1 | ff_n40C_1v95 | 0.04255 (D&GATE&Q) / 0.03334 | 0.06926 (D&GATE&Q) / 0.04589 |
+
+Combinational cells moved by the ngspice file only where it is larger (tt 3 of 40 states, ff -40 C 18 of 40,
+ss none; at most 1.9x / 11.8x on states of a few fW).  No state is lost before the first hold in both files.
+
+**Step check** (`test_sleep_leakage_step_check`, and once over every sequential cell at every corner):
+the same benches with `STEP_DIV` and `PER_DECADE` both 4x (`models.FINE`): largest difference of a state's
+figure 0.19 % (tdetff_1 tt), 0.03 % (tdetff_1 ss); over the five sequential cells at the three corners
+0.68 % (tdetff_2 tt, D&!CLK&Q, a 0.014 nW state), the drifting uW states 0.01-0.13 %; no state lost at
+another hold; no run needed a "timestep too small" retry.  Tolerance (`measure.STEP_TOL`, `STEP_FLOOR`):
+1 % or 1e-5 nW (the regeneration's absolute tolerance), about 1.5x the largest difference seen;
+`test_step_check_gate` has a case 0.99x and 1.01x the tolerance.  Two attempts that did not make it: reltol
+1e-5 (stops with "timestep too small" at hold/200 and fell back to loose tolerances); a DC start (at gmin 1e-18
+the operating point with a floating node failed for detsff_1, and the uic fall-back ran with `reltol=1e-3`:
+a drifting state then moved 5 % with gmin/10 instead of 0.04 %).
+
+**Cost.** One transient per (cell, corner, model file), all states in it: 5-16 s per (cell, corner) for both
+files (`leakage_seconds` in the job results; 110 s of job time for the whole library incl. the
+combinational operating points with both files), against 4-7 s for the pinned-DC method.  Measured
+side by side on 4 cores (every cell at every corner, leakage only): old 74 s, new 148 s of job time, so
++35-75 s of CPU per full characterization and the same per `itemweave liberty --check` (its sample runs
+every leakage state): about +20-40 s of wall time on 2 CPUs.  This run: full characterization 635 s wall
+on 4 workers (2484 s of job time), `itemweave liberty --check --jobs 4` 205 s (previously 432 s on 2 CPUs).
+
 ## Off-grid re-simulation (tt, `test_offgrid_resimulation`)
 
 One arc per cell, re-simulated at 70 % between the 3rd and 4th index of both axes (slew 0.1017 ns, load
@@ -464,11 +558,19 @@ grid point, weight 0.49) fails for every cell:
 
 ## Findings for the cell designers
 
-* **tdetff_1/_2 at ss 100 C 1.60 V**: cell_leakage_power 361 / 358 nW (the 4 states with D = 0: 689 to 722 nW), against
-  0.012 / 0.017 nW at tt and 0.030 / 0.044 nW at ff (tdetff_1 is drawn at L 0.18, tdetff_2 at L 0.15; tdetff_1 at L 0.15 had
-  361 nW at ss, 0.016 nW at tt and 0.040 nW at ff).  The low kept dynamically on the master node leaks up to ~0.37 V within
-  20 ns after it is written (keeper off), and the following inverter conducts.  The same cells' tt and
-  ff figures are normal; detsff_1/_2 (same idea, other structure) are 0.03 nW at ss.
+* **Sleep holds (issue 13)**: every dual-edge flop keeps a low on a floating master node.  With the clock
+  stopped the node drifts up and the following inverter conducts: after 100 ms at tt 25 C the states with
+  Q = 0 draw 0.6-12 uW (worst detsff_1 12.1 uW, tdetff_1 1.5 uW), detsff_1/_2 also 40-200 nW in Q = 1
+  states, against 0.01-0.02 nW right after the write.  At ff -40 C 1.95 V the drift is faster than at tt
+  (in both model files): up to 45 uW at 100 ms, and in the ngspice file the Q = 0 states of tdetff_1/_2 and
+  two of detsff_1/_2 are lost at 100 ms (at tt: tdetff_2 D&!CLK&!Q, ngspice, 100 ms).  At ss 100 C the combined file (its ss pfet_01v8_hvt leaks uA,
+  ../shared/TOOLCHAIN.md sec. 9) loses tdetff_1/_2's Q = 0 states before 1 us and gives ~690 nW in their
+  Q = 1, D = 0 states; with the ngspice file those states draw 0.1-1.5 uW at 10 ms (tdetff_2 D&!CLK&!Q lost at
+  10 ms).  The static latch dlxtp_1 is unchanged (0.013-0.069 nW).  The cells' `cell_leakage_power`
+  (mean of the states) is now 0.6-17 uW: a design with these flops in a sleeping hub needs a static hold
+  of the low (or a clock that parks in a state whose value is static).  Why the ff -40 C drift is faster
+  than tt 25 C was not investigated further (a temperature-insensitive junction / GIDL leakage at 1.95 V
+  is the likely cause).
 * Setup/hold of the dual-edge flops grow with the data slew faster than the kit's dfxtp (e.g. tdetff_1
   tt setup 0.15 / 0.35 / 0.56 ns for D slews 0.01 / 0.5 / 1.5 ns): the transmission-gate masters follow a slow D.
 * Setup/hold searches depended on where they started by more than their 2 ps step in a few entries: a
@@ -478,7 +580,7 @@ grid point, weight 0.49) fails for every cell:
   runs' `reltol=1e-3` (see Setup / hold above: clock-to-Q not monotonic in the setup there).  Now 1e-4.
   The check still replays the searches in their order (first row), so it compares like with like.
 
-## Tests (`tests/test_liberty.py`, 34 tests)
+## Tests (`tests/test_liberty.py`, 42 tests)
 
 * OpenSTA `sta -no_init -no_splash -exit` reads each lib/*.lib and reports every cell with no `Error`/`Warning`
   line; the same check flags a damaged copy (unknown pin in a `when`; a syntax error).
@@ -517,8 +619,18 @@ grid point, weight 0.49) fails for every cell:
   1 % leakage change, a removed state).  `make liberty-regen` re-characterizes everything into
   its run folder (build/charlib/runs/p<pid>/regen) and compares every number (`check.compare_libraries`).
 * Off-grid re-simulation per cell and the damaged copy (above).
-* Leakage independent of gmin (and dependent at 1e-12); reduced model file = full kit .lib section;
-  time-step control within 1 % of 1 ps steps; Liberty reader/writer round trip and interpolation.
+* Leakage independent of gmin (and dependent at 1e-12; the sleep benches' drifting states at 1e-16); reduced
+  model file = full kit .lib section (delays with the combined file, leakage with both); time-step control
+  within 1 % of 1 ps steps; Liberty reader/writer round trip and interpolation.
+* Sleep-hold leakage: `test_hold_figure_rules` (largest over the held holds, over both files; a file losing the
+  state contributes the holds before; lost before the first hold in one file / in both; Q just inside and just
+  past 10 % of VDD; settled / not settled around 5 %), `test_comb_leakage_larger_model_file` (a combinational
+  state = the larger file's operating point), `test_lib_leakage_comments` (every cell of every committed library
+  carries the comment with its corner's holds, both files, lost and not-settled states),
+  `test_sleep_leakage_step_check[tt, ss]` (tdetff_1, every state with FINE = 4x smaller largest steps and 4x
+  more breakpoints per decade: within 1 % and lost at the same holds) and `test_step_check_gate` (the gate of
+  that check, `measure.step_differences`: a figure 0.99x the tolerance off passes, 1.01x fails, also at the
+  1e-5 nW floor; a different lost-at hold fails).
 
 ## Wiring
 
