@@ -11,7 +11,7 @@ pull-downs (`sky130_iw_sc_hdlp`).
 
 ```sh
 make lib    # installs what is missing (a venv in .venv), builds every cell and writes the views in lib/
-            # (LEF, Verilog, and Liberty at tt/ss/ff from our own ngspice runs: 2800 s of CPU, 24 min on 2 CPUs: make liberty-bench)
+            # (LEF, Verilog, and Liberty at tt/ss/ff from our own ngspice runs: 2460 s of CPU, 21 min on 2 CPUs: make liberty-bench)
 make test   # installs what is missing, builds the cells, checks the libraries against the sources, runs every check (CI: .ci/run)
 ```
 
@@ -102,7 +102,8 @@ assumption made reconstructing the papers' circuits. Area and generation time be
 Views: `itemweave views` writes the LEF (from the drawn shapes) and the Verilog models (with specify
 blocks); `itemweave liberty` characterizes every cell with ngspice on its Magic R+C extraction at
 tt 25 C 1.80 V, ss 100 C 1.60 V and ff -40 C 1.95 V (7x7 NLDM on the kit's indices, internal power,
-setup/hold and min pulse width, leakage per state at gmin 1e-16) -> `lib/*.lib`. Method, benchmark, the
+setup/hold and min pulse width, leakage per state after the sleep holds with both model files: see above)
+-> `lib/*.lib`. Method, benchmark, the
 validation on the kit's inv_1 / dfxtp_1 and the off-grid check: `reports/characterization.md`.
 `itemweave liberty` also writes `lib/sky130_iw_sc_hd.charkeys`: per job (cell, corner, part) the hash of
 everything its numbers depend on, split into named parts - the project's (GDS, extraction scripts,

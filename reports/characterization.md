@@ -123,28 +123,28 @@ simulates the Liberty function (not STA) would see a rising-edge flop.  The alte
 (`latch` groups) with a multiplexed output, is not expressible as one Liberty function either.
 
 <!-- BEGIN benchmark (itemweave liberty) -->
-Run: `itemweave liberty --jobs 4` (cache emptied first), 14 cells x 3 corners, 8 CPUs on the host, 4 worker processes; host load average 4.9 / 6.4 / 7.1 at the start, load average 3.8 / 4.5 / 5.7 at the end (the host is shared with other jobs).
+Run: `itemweave liberty --jobs 2` (cache emptied first), 14 cells x 3 corners, 8 CPUs on the host, 2 worker processes; host load average 0.9 / 1.7 / 3.4 at the start, load average 1.9 / 2.4 / 3.3 at the end (the host is shared with other jobs).
 
-**Wall time 635 s (10.6 min)**, of which build + Magic extraction 9 s (cached builds are reused).
+**Wall time 1248 s (20.8 min)**, of which build + Magic extraction 14 s (cached builds are reused).
 
 | cell | kind | area um^2 | tt_025C_1v80 s | ss_100C_1v60 s | ff_n40C_1v95 s | total s |
 |---|---|---|---|---|---|---|
-| sky130_iw_sc_hd__aoi21_1 | comb | 7.507 | 5 | 4 | 4 | 13 |
-| sky130_iw_sc_hd__buf_1 | comb | 6.256 | 1 | 1 | 1 | 4 |
-| sky130_iw_sc_hd__detsff_1 | dff_dual | 27.526 | 156 | 191 | 227 | 574 |
-| sky130_iw_sc_hd__detsff_2 | dff_dual | 30.029 | 176 | 170 | 210 | 557 |
-| sky130_iw_sc_hd__dlxtp_1 | latch | 20.019 | 59 | 61 | 62 | 182 |
-| sky130_iw_sc_hd__inv_1 | comb | 3.754 | 1 | 1 | 1 | 2 |
-| sky130_iw_sc_hd__inv_2 | comb | 6.256 | 1 | 1 | 1 | 4 |
-| sky130_iw_sc_hd__inv_4 | comb | 10.010 | 2 | 2 | 3 | 7 |
-| sky130_iw_sc_hd__mux2i_1 | comb | 13.763 | 11 | 11 | 11 | 33 |
-| sky130_iw_sc_hd__nand2_1 | comb | 6.256 | 2 | 2 | 2 | 6 |
-| sky130_iw_sc_hd__nand3_1 | comb | 7.507 | 4 | 4 | 4 | 12 |
-| sky130_iw_sc_hd__nor2_1 | comb | 6.256 | 2 | 2 | 2 | 7 |
-| sky130_iw_sc_hd__tdetff_1 | dff_dual | 35.034 | 178 | 197 | 161 | 535 |
-| sky130_iw_sc_hd__tdetff_2 | dff_dual | 30.029 | 156 | 225 | 167 | 548 |
+| sky130_iw_sc_hd__aoi21_1 | comb | 7.507 | 6 | 5 | 6 | 17 |
+| sky130_iw_sc_hd__buf_1 | comb | 6.256 | 2 | 2 | 2 | 5 |
+| sky130_iw_sc_hd__detsff_1 | dff_dual | 27.526 | 120 | 233 | 165 | 518 |
+| sky130_iw_sc_hd__detsff_2 | dff_dual | 30.029 | 139 | 210 | 171 | 520 |
+| sky130_iw_sc_hd__dlxtp_1 | latch | 20.019 | 75 | 74 | 78 | 227 |
+| sky130_iw_sc_hd__inv_1 | comb | 3.754 | 1 | 1 | 1 | 4 |
+| sky130_iw_sc_hd__inv_2 | comb | 6.256 | 2 | 2 | 2 | 6 |
+| sky130_iw_sc_hd__inv_4 | comb | 10.010 | 4 | 4 | 4 | 12 |
+| sky130_iw_sc_hd__mux2i_1 | comb | 13.763 | 18 | 12 | 17 | 46 |
+| sky130_iw_sc_hd__nand2_1 | comb | 6.256 | 3 | 3 | 3 | 8 |
+| sky130_iw_sc_hd__nand3_1 | comb | 7.507 | 5 | 6 | 5 | 16 |
+| sky130_iw_sc_hd__nor2_1 | comb | 6.256 | 3 | 3 | 2 | 8 |
+| sky130_iw_sc_hd__tdetff_1 | dff_dual | 35.034 | 161 | 183 | 172 | 516 |
+| sky130_iw_sc_hd__tdetff_2 | dff_dual | 30.029 | 171 | 186 | 197 | 554 |
 
-Sum of job times 2484 s (simulation CPU time; single-threaded ngspice per job).
+Sum of job times 2459 s (simulation CPU time; single-threaded ngspice per job).
 
 Transient analyses run: arcs 807, ckq 378, cons 10554, mpw 918, pinpow 399.
 <!-- END benchmark -->
@@ -486,7 +486,7 @@ Combinational cells (DC operating point): states in which each model file gave t
 | ss_100C_1v60 | 40 | 0 | 2.72 (inv_4, !A: 0.02354 / 0.008648) |
 | ff_n40C_1v95 | 22 | 18 | 11.8 (inv_4, !A: 7.606e-06 / 0.0001185) |
 
-Leakage benches: 110 s of job time in all (both model files; every job's `leakage_seconds`).
+Leakage benches: 162 s of job time in all (both model files; every job's `leakage_seconds`).
 <!-- END leakage -->
 
 Before (pinned DC operating point right after the write, combined file only) and after (sleep holds, both

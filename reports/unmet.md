@@ -37,7 +37,7 @@ UNMET: 63 of 115 measured items
 | detff-energy | detsff_2 | 0.9375 x (83.0 fJ vs 88.5 fJ, tt, data set 01010101) | <= 0.6 x | dual-edge flop energy per captured bit / dfxtp_1 at the same data rate, worst data set, tt | 6 | `make datasheet` | reports/datasheet_detff.md |
 | detff-energy | tdetff_1 | 1.053 x (93.2 fJ vs 88.5 fJ, tt, data set 01010101) | <= 0.6 x | dual-edge flop energy per captured bit / dfxtp_1 at the same data rate, worst data set, tt | 6 | `make datasheet` | reports/datasheet_detff.md |
 | detff-energy | tdetff_2 | 0.9631 x (85.3 fJ vs 88.5 fJ, tt, data set 01010101) | <= 0.6 x | dual-edge flop energy per captured bit / dfxtp_1 at the same data rate, worst data set, tt | 6 | `make datasheet` | reports/datasheet_detff.md |
-| char-time-2cpus | library | 1426 s (14 cells x 3 corners, 2 workers on 2 CPUs, cold cache, 2805 s of job time) | <= 900 s | characterization of the whole library at every corner, cold cache, 2 workers on 2 CPUs, wall time | 5 | `make liberty-bench` | reports/characterization.md |
+| char-time-2cpus | library | 1248 s (14 cells x 3 corners, 2 workers on 2 CPUs, cold cache, 2459 s of job time) | <= 900 s | characterization of the whole library at every corner, cold cache, 2 workers on 2 CPUs, wall time | 5 | `make liberty-bench` | reports/characterization.md |
 | sleep-leakage | aoi21_1 ff | 1.003 x ([A1=1 A2=1 B1=0] 2.83 nA (ngspice) vs a21oi_1 [A1=1 A2=1 B1=0] 2.82 nA) | <= 0.5 x | worst-state steady leakage / the kit's cell of the same function and drive (tt 25 C, ff 125 C), Q kept and settled | 13 | `make leakage` | reports/leakage.md |
 | sleep-leakage | aoi21_1 tt | 1 x ([A1=0 A2=0 B1=1] 1.5 pA (combined) vs a21oi_1 [A1=1 A2=0 B1=1] 1.5 pA) | <= 0.5 x | worst-state steady leakage / the kit's cell of the same function and drive (tt 25 C, ff 125 C), Q kept and settled | 13 | `make leakage` | reports/leakage.md |
 | sleep-leakage | buf_1 ff | 1.19 x ([A=1] 3.14 nA (ngspice) vs buf_1 [A=0] 2.64 nA) | <= 0.5 x | worst-state steady leakage / the kit's cell of the same function and drive (tt 25 C, ff 125 C), Q kept and settled | 13 | `make leakage` | reports/leakage.md |
