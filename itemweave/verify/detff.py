@@ -8,7 +8,7 @@ and ``scripts/datasheet.py`` (Magic-extracted netlists with parasitics):
                         after every capture edge; CLK-to-Q; average power and energy.
 - :func:`setup_hold`    setup and hold time by interval subdivision (a bisection that
                         tries ``K`` points per round in one deck).
-- :func:`leakage`       supply leakage in every static state (CLK, D, Q).
+- (leakage with the clock stopped: the sleep bench, itemweave/verify/leakage.py)
 - :func:`retention`     longest clock half-period for which a dynamically held value
                         still comes out right.
 
@@ -60,7 +60,7 @@ LOAD = 5e-15           # F on Q
 READ_CAP = 0.45        # Q read at edge + READ_CAP * bit time (captured) ...
 READ_HELD = 0.97       # ... and at edge + READ_HELD * bit time (held until the next edge)
 PUSHOUT = 1.10         # setup/hold criterion: CLK-to-Q at most 10 % above its value with a long setup/hold
-GMIN_LEAK = 1e-15      # S: leakage and retention decks (ngspice default 1e-12 ~ the currents measured)
+GMIN_LEAK = 1e-15      # S: retention decks (ngspice default 1e-12 ~ the currents measured)
 GMIN_CHECK = 1e-16     # S: the same decks again, tenfold lower
 ABSTOL_LEAK = 1e-16    # A
 
@@ -480,63 +480,7 @@ def setup_hold(dut: Dut, corner: str, case: ShCase, work: Path, k: int = 10, rou
             "seconds": time.monotonic() - t0}
 
 
-# ---------------------------------------------------------------- leakage
-
-LEAK_T_EDGE = 2e-9      # last capturing edge
-LEAK_T_D = 3e-9         # D moves to its final value
-LEAK_HOLD = 100e-9      # then everything static; currents read at LEAK_T_D + LEAK_HOLD
-
-
-def leak_states(dut: Dut) -> list[tuple[int, int, int]]:
-    return [(c, d, q) for c in (0, 1) for d in (0, 1) for q in (0, 1)]
-
-
-def _leak_stimulus(dut: Dut, c: int, d: int, q: int, vdd: float):
-    hi = vdd
-    if dut.dual:
-        # CLK at c, toggles at 1 ns and back at 2 ns (both edges capture q), stays at c
-        clk = pwl(c * hi, [(1e-9, (1 - c) * hi), (LEAK_T_EDGE, c * hi)])
-    else:
-        # rising edge at 2 ns (captures q); for CLK = 0 it falls again at 2.5 ns
-        ch = [(1e-9, hi), (1.5e-9, 0.0), (LEAK_T_EDGE, hi)] + ([(2.5e-9, 0.0)] if c == 0 else [])
-        clk = pwl(0.0, ch)
-    dat = pwl(q * hi, [(LEAK_T_D, d * hi)])
-    return clk, dat
-
-
-def leakage(dut: Dut, corner: str, work: Path, hold: float = LEAK_HOLD,
-            gmins=(GMIN_LEAK, GMIN_CHECK)) -> dict:
-    """Supply current I(VPWR+VPB) in each (CLK, D, Q) state after `hold` s of static inputs,
-    at each gmin (one transient each, in one ngspice process)."""
-    vdd = CORNERS[corner][2]
-    body, vectors, states = [], [], leak_states(dut)
-    for k, (c, d, q) in enumerate(states):
-        clk, dat = _leak_stimulus(dut, c, d, q, vdd)
-        body += instance(dut, k, corner, clk, dat)
-        vectors += [f"v(q{k})", f"i(VDD{k})", f"i(VC{k})", f"i(VD{k})"]
-    tstop = LEAK_T_D + hold
-    ana = [f"option gmin={g:g} abstol={ABSTOL_LEAK:g}\ntran 0.05n {tstop:.6e} 0 {min(hold / 20, 20e-9):.4e}"
-           for g in gmins]
-    text = deck(f"leakage {dut.label} {corner}", corner, [dut], body, ana, vectors, work)
-    t0 = time.monotonic()
-    runs = run_deck(text, work)
-    out = {"dut": dut.label, "corner": corner, "vdd": vdd, "hold": hold, "gmins": list(gmins),
-           "seconds": time.monotonic() - t0, "states": []}
-    for k, (c, d, q) in enumerate(states):
-        st = {"CLK": c, "D": d, "Q": q, "I": [], "I_in": [], "q_ok": []}
-        for data in runs:
-            t = data["time"]
-            tm = t[-1]
-            # mean over the last 10 % of the hold (the figure barely moves; this smooths steps)
-            a = tm - 0.1 * hold
-            i_sup = -integral(t, vec(data, f"i(VDD{k})"), a, tm) / (tm - a)
-            i_in = -(integral(t, vec(data, f"i(VC{k})"), a, tm) + integral(t, vec(data, f"i(VD{k})"), a, tm)) / (tm - a)
-            qv = vec(data, f"v(q{k})")
-            st["I"].append(i_sup)
-            st["I_in"].append(i_in)
-            st["q_ok"].append(level(qv[-1], vdd) == str(q))
-        out["states"].append(st)
-    return out
+# (leakage: the sleep bench, itemweave/verify/leakage.py, steady state with the clock stopped)
 
 
 # ---------------------------------------------------------------- retention
