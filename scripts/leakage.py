@@ -45,32 +45,21 @@ def holds_text(c: str) -> str:
 
 def kit_rows(r: L.Run) -> list[dict]:
     """Per cell and corner: our worst steady state beside the kit cell's (the sleep-leakage figure)."""
-    rows = []
-    for b in r.states:
-        kc = r.kit_cell(b)
-        for c in r.corners:
-            s, f = r.worst(b, "hvt", c)
-            row = {"cell": b, "corner": c, "state": s, "fig": f, "kit": kc}
-            if kc:
-                ks, kf = r.worst(b, L.KIT, c)
-                row.update(kit_state=ks, kit_fig=kf)
-                if f.value is not None and kf.value:
-                    row["ratio"] = f.value / kf.value
-            rows.append(row)
-    return rows
+    return [dict(L.beside_kit(r, b, c), cell=b, corner=c) for b in r.states for c in r.corners]
 
 
 def order_figures(r: L.Run) -> list[dict]:
     """Per cell and corner: the number of states where hvt is not below svt (settled or not)."""
+    breaks = [(b, False) for b in L.order_breaks(r, settled=True)] + \
+        [(b, True) for b in L.order_breaks(r, settled=False)]
     figs = []
-    bad = L.violations(r) + L.drift_order(r)
-    for b in r.states:
+    for base in r.states:
         for c in r.corners:
-            mine = [x for x in bad if x.startswith(f"{b} [") and x.split("]", 1)[1].split(":", 1)[0].strip() == c]
-            text = "; ".join(x.split(" ", 1)[1].split(" (hvt ")[0].replace(f" {c}:", "") for x in mine)
-            figs.append({"figure": "hvt_not_below_svt", "item": f"{short(b)} {c}", "value": len(mine),
-                         "text": text + (" (not settled)" if mine and not any(x in L.violations(r) for x in mine)
-                                         else "")})
+            mine = [(b, drifting) for b, drifting in breaks if b[0] == base and b[2] == c]
+            text = "; ".join(f"[{s}] hvt {L.fmt(h.value)} is not below svt {L.fmt(sv.value)}"
+                             for (_, s, _, h, sv), _ in mine)
+            figs.append({"figure": "hvt_not_below_svt", "item": f"{short(base)} {c}", "value": len(mine),
+                         "text": text + (" (not settled)" if mine and all(d for _, d in mine) else "")})
     return figs
 
 
@@ -79,20 +68,17 @@ def sleep_figures(r: L.Run) -> list[dict]:
     for x in kit_rows(r):
         f, item = x["fig"], f"{short(x['cell'])} {x['corner']}"
         fault = []
-        nlost = sum(1 for s in r.states[x["cell"]] if r.figure(x["cell"], s, "hvt", x["corner"]).lost)
-        nuns = sum(1 for s in r.states[x["cell"]] if not r.figure(x["cell"], s, "hvt", x["corner"]).lost
-                   and not r.figure(x["cell"], s, "hvt", x["corner"]).settled)
-        if nlost:
-            fault.append(f"Q lost in {nlost} state(s) (first: [{x['state']}] {f.status})")
-        if nuns:
-            fault.append(f"{nuns} state(s) not settled")
-        if not x.get("kit"):
+        if x["lost"]:
+            fault.append(f"Q lost in {len(x['lost'])} state(s) (first: [{x['state']}] {f.status})")
+        if x["unsettled"]:
+            fault.append(f"{len(x['unsettled'])} state(s) not settled")
+        if not x["kit"]:
             fault.append("no kit cell to compare with")
-        elif "kit_fig" in x and not x["kit_fig"].settled:
+        elif not x["kit_fig"].settled:
             fault.append(f"the kit cell's worst state not settled ({x['kit_fig'].status})")
-        kit_txt = (f"{short(x['kit'])} [{x['kit_state']}] {x['kit_fig'].text()}" if "kit_fig" in x else "-")
+        kit_txt = f"{short(x['kit'])} [{x['kit_state']}] {x['kit_fig'].text()}" if x["kit"] else "-"
         figs.append({"figure": "sleep_leakage_ratio", "item": item,
-                     "value": round(x["ratio"], 4) if "ratio" in x else None,
+                     "value": round(x["ratio"], 4) if x["ratio"] is not None else None,
                      "text": f"[{x['state']}] {f.text()} ({f.models}) vs {kit_txt}",
                      "fault": "; ".join(fault)})
     return figs
@@ -250,12 +236,12 @@ def kit_section(r: L.Run) -> list[str]:
          "| cell | corner | worst state | ours | kit cell | its worst state | kit | ours / kit |",
          "|---|---|---|---|---|---|---|---|"]
     for x in rows:
-        f, kf = x["fig"], x.get("kit_fig")
-        ratio = f"{x['ratio']:.2f}" if "ratio" in x else "-"
+        f, kf = x["fig"], x["kit_fig"]
+        ratio = f"{x['ratio']:.2f}" if x["ratio"] is not None else "-"
         ktext = f"{kf.text()} ({kf.models[0]})" if kf else "-"
         mark = "" if f.lost else f" ({f.models[0]})"
         o.append(f"| {short(x['cell'])} | {nm[x['corner']]} | {x['state']} | {f.text()}{mark} | "
-                 f"{short(x['kit']) if x['kit'] else '-'} | {x.get('kit_state', '-')} | {ktext} | {ratio} |")
+                 f"{short(x['kit']) if x['kit'] else '-'} | {x['kit_state'] or '-'} | {ktext} | {ratio} |")
     o.append("")
     return o
 

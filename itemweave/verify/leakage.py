@@ -411,11 +411,18 @@ def instances(preps: list[Prepared], cell_states: dict[tuple[str, str], list[Sta
     return out
 
 
-def _devices(pex_files) -> set[str]:
-    devs = set()
-    for f in pex_files:
-        devs |= set(re.findall(r"\s(sky130_fd_pr__\w+)", Path(f).read_text()))
-    return devs
+_MODEL_LINES: dict = {}
+
+
+def model_line(models: str, corner: str, pex_files, folder: Path) -> str:
+    """The model line of a run: the reduced file of the devices its netlists use (every run also has the
+    reference nfets), written once into `folder` and computed once per (file, corner, devices)."""
+    from ..charlib.spice import devices_of
+    devs = frozenset(d for f in pex_files for d in devices_of(f)) | {"sky130_fd_pr__nfet_01v8"}
+    key = (models, CORNERS[corner].process, devs, str(folder))
+    if key not in _MODEL_LINES:
+        _MODEL_LINES[key] = model_include(models, CORNERS[corner].process, set(devs), folder)
+    return _MODEL_LINES[key]
 
 
 def t_end(corner: str) -> float:
@@ -432,7 +439,7 @@ def netlist(insts: list[Inst], sim: Sim, work: Path) -> str:
     pexs = sorted({i.prep.pex for i in insts})
     lines = [f"* leakage, {c.label}, {sim.models} models, gmin {sim.gmin:g}{', fine step' if sim.fine else ''}: "
              f"{len(insts)} instances, each with its own supply sources",
-             model_include(sim.models, c.process, _devices(pexs) | {"sky130_fd_pr__nfet_01v8"}, work),
+             model_line(sim.models, sim.corner, pexs, work.parent.parent / "models"),
              f".temp {c.temp:g}"]
     lines += [f".include {pex}" for pex in pexs]
     saves = []
@@ -810,7 +817,13 @@ def load(path: Path) -> Run:
 
 # ---------------------------------------------------------------- checks
 
-def _order(r: Run, settled: bool) -> list[str]:
+def order_breaks(r: Run, settled: bool) -> list[tuple[str, str, str, Figure, Figure]]:
+    """(cell, state, corner, hvt figure, svt figure) of every state held in both versions where the hvt
+    figure is not below the svt figure: where both versions are settled (settled=True) or where either
+    is not (settled=False).  Exception (see ties()): in a state where, at switch level, every pull-up is
+    on or has no voltage across it (e.g. nand2 with the output high), the pull-up threshold does not
+    enter the leakage; there hvt and svt need only be equal within TIE_REL.  States lost in either
+    version are listed by lost_states()."""
     out = []
     for base, names in r.states.items():
         for s in names:
@@ -818,33 +831,34 @@ def _order(r: Run, settled: bool) -> list[str]:
                 h = r.figure(base, s, "hvt", c)
                 sv = r.figure(base, s, "svt", c)
                 if h.lost or sv.lost:
-                    continue   # listed by lost_states()
+                    continue
                 if (h.settled and sv.settled) != settled:
                     continue
                 if h.value < sv.value:
                     continue
                 if s in r.quiet[base] and abs(sv.value - h.value) <= TIE_REL * abs(h.value) + TIE_ABS:
                     continue
-                out.append(f"{base} [{s}] {c}: hvt {fmt(h.value)} is not below svt {fmt(sv.value)}"
-                           + ("" if settled else f" (hvt {h.status or 'settled'}; svt {sv.status or 'settled'})"))
+                out.append((base, s, c, h, sv))
     return out
 
 
-def violations(r: Run) -> list[str]:
-    """Every (cell, state, corner) where the settled hvt figure is not below the settled svt figure.
+def order_text(b: tuple) -> str:
+    base, s, c, h, sv = b
+    tail = "" if h.settled and sv.settled else f" (hvt {h.status or 'settled'}; svt {sv.status or 'settled'})"
+    return f"{base} [{s}] {c}: hvt {fmt(h.value)} is not below svt {fmt(sv.value)}{tail}"
 
-    Exception (see ties()): in a state where, at switch level, every pull-up is on or has no
-    voltage across it (e.g. nand2 with the output high), the pull-up threshold does not enter the
-    leakage; there hvt and svt need only be equal within TIE_REL.  States lost in either version
-    are listed by lost_states(); states not settled in either version by drift_order()."""
-    return _order(r, settled=True)
+
+def violations(r: Run) -> list[str]:
+    """Every (cell, state, corner) where the settled hvt figure is not below the settled svt figure
+    (order_breaks); states not settled in either version: drift_order()."""
+    return [order_text(b) for b in order_breaks(r, settled=True)]
 
 
 def drift_order(r: Run) -> list[str]:
     """The same comparison where a version is not settled: a dynamic node still drifting after the last
     hold (the dual-edge flops at tt).  Not a leakage ordering but a fault of the cell; make leakage
     records their number per cell and corner for the unmet list (targets.toml hvt-below-svt)."""
-    return _order(r, settled=False)
+    return [order_text(b) for b in order_breaks(r, settled=False)]
 
 
 def ties(r: Run) -> list[tuple[str, str, str, float]]:
@@ -875,23 +889,46 @@ def lost_states(r: Run, variants=None) -> list[tuple]:
     return [x for x in figures(r, variants) if x[4].lost]
 
 
-def change(r: Run, gmin: float = GMIN_CHECK, fine: bool = False, settled_only: bool = False) -> dict:
+def split_states(sf: list[tuple[str, Figure]]) -> tuple[list, list]:
+    """Of [(state, Figure)]: ([(state, Figure)] of the states lost, earliest loss first; [(state,
+    Figure)] of the states held but not settled, largest figure first)."""
+    lost = sorted([x for x in sf if x[1].lost], key=lambda x: x[1].lost[0])
+    moving = sorted([x for x in sf if not x[1].lost and not x[1].settled], key=lambda x: -x[1].value)
+    return lost, moving
+
+
+def lost_and_unsettled(r: Run, base: str, variant: str, corner: str) -> tuple[list, list]:
+    """split_states of every state of one cell version at one corner."""
+    return split_states([(s, r.figure(base, s, variant, corner)) for s in r.states[base]])
+
+
+def beside_kit(r: Run, base: str, corner: str, ref: str | None = None) -> dict:
+    """Our cell's (hvt) worst state beside the worst state of the kit cell that stands beside `ref`
+    (default: beside this cell, its own kit counterpart): {'state', 'fig', 'lost', 'unsettled' (as
+    lost_and_unsettled), 'kit' (kit cell name or None), 'kit_state', 'kit_fig', 'ratio' (steady figure
+    over the kit's, or None when ours is lost or there is no kit cell)}."""
+    s, f = r.worst(base, "hvt", corner)
+    lost, moving = lost_and_unsettled(r, base, "hvt", corner)
+    out = {"state": s, "fig": f, "lost": lost, "unsettled": moving, "kit": r.kit_cell(ref or base),
+           "kit_state": None, "kit_fig": None, "ratio": None}
+    if out["kit"]:
+        ks, kf = r.worst(ref or base, KIT, corner)
+        out.update(kit_state=ks, kit_fig=kf)
+        if f.value is not None and kf.value:
+            out["ratio"] = f.value / kf.value
+    return out
+
+
+def change(r: Run, gmin: float = GMIN_CHECK, fine: bool = False) -> dict:
     """Largest relative change of the totals of the check run (gmin, or the finer step) against the
     main run, over every cell, version, state, corner, model file and hold at which both runs hold
-    the state; among totals of at least BIG, and the largest absolute change of any rail.
-    settled_only: only the states whose figure is settled (and not dynamic)."""
+    the state; among totals of at least BIG, and the largest absolute change of any rail (the
+    published figures: figure_change)."""
     worst_rel, where, worst_big, where_big, worst_abs, where_abs = 0.0, "", 0.0, "", 0.0, ""
     n = 0
-    settled: dict = {}
     for p in r.points:
         if p.analysis != "tran" or p.gmin != GMIN or p.fine or not p.out_ok:
             continue
-        if settled_only:
-            key = (p.base, p.state, p.variant, p.corner)
-            if key not in settled:
-                settled[key] = r.figure(*key).settled and (p.variant == KIT or p.state not in r.dynamic[p.base])
-            if not settled[key]:
-                continue
         try:
             q = r.point(p.base, p.state, p.variant, p.corner, p.models, p.hold, gmin, fine)
         except KeyError:
