@@ -25,7 +25,6 @@ from itemweave.targets import record  # noqa: E402
 from itemweave.verify.kit import kit_counterpart  # noqa: E402
 
 
-
 def kit_sizes() -> dict[str, tuple[float, float]]:
     lef = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
     return {n: (m.size[0] / 1000, m.size[1] / 1000) for n, m in parse_lef(lef.read_text()).items()}
