@@ -126,6 +126,36 @@ def lvs_report(rpt) -> dict:
     return {"nets": nets, "pins": pins, "final": final[-1] if final else None}
 
 
+
+def sleep_run(readings: dict, fine: dict | None = None):
+    """A sleep-bench Run (itemweave.verify.leakage) from readings, for the gates of its figures:
+    (base, version) -> state -> corner -> model file -> [(total A, held)] per hold of the corner; the
+    kit version stands beside `base`, as in the bench.  `fine`: readings of the same shape from the
+    finer-step runs."""
+    from itemweave.verify import leakage as L
+    from itemweave.verify.kit import kit_counterpart
+    preps, pts, names, corners, models, sims = [], [], {}, [], [], []
+    for step, given in ((False, readings), (True, fine or {})):
+        for (base, v), per_state in given.items():
+            if not step:
+                preps.append(L.Prepared(base, v, base if v == "hvt" else kit_counterpart(base), "", [], True, "",
+                                        0.0))
+            for s, per_corner in per_state.items():
+                if v == "hvt" and not step and s not in names.setdefault(base, []):
+                    names[base].append(s)
+                for c, per_file in per_corner.items():
+                    corners += [c] if c not in corners else []
+                    for m, seq in per_file.items():
+                        models += [m] if m not in models else []
+                        sim = L.Sim(c, m, fine=step, group=base)
+                        sims += [sim] if sim not in sims else []
+                        assert len(seq) == len(L.CORNERS[c].holds)
+                        for h, (tot, ok) in zip(L.CORNERS[c].holds, seq):
+                            pts.append(L.Point(base, s, v, c, m, L.GMIN, step, "tran", h,
+                                               {"VPWR": tot, "VPB": 0.0, "VGND": tot, "VNB": 0.0}, 0.0, ok))
+    return L.Run(preps, pts, names, dict(names), {b: [] for b in names}, {b: {} for b in names}, corners, models,
+                 sims, 0.0, 0.0, {}, len(preps))
+
 @pytest.fixture
 def work(request):
     """A fresh scratch folder under build/tests for one test."""

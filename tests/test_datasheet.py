@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import ROOT, lvs_report, require_tools
+from conftest import ROOT, lvs_report, require_tools, sleep_run
 from itemweave.verify import detff as B
 
 CELL = "sky130_iw_sc_hd__detsff_1"
@@ -90,30 +90,6 @@ def _flat(corner, x):
     return [(x, True)] * len(L.CORNERS[corner].holds)
 
 
-def _sleep_run(readings):
-    """A sleep-bench Run from readings: (base, version) -> state -> corner -> model file -> [(total A,
-    held)] per hold of the corner (the kit version stands beside `base`, as in the bench)."""
-    from itemweave.verify import leakage as L
-    from itemweave.verify.kit import kit_counterpart
-    preps, pts, names = [], [], {}
-    corners, models = [], []
-    for (base, v), per_state in readings.items():
-        preps.append(L.Prepared(base, v, base if v == "hvt" else kit_counterpart(base), "", [], True, "", 0.0))
-        for s, per_corner in per_state.items():
-            if v == "hvt":
-                names.setdefault(base, []).append(s)
-            for c, per_file in per_corner.items():
-                corners += [c] if c not in corners else []
-                for m, seq in per_file.items():
-                    models += [m] if m not in models else []
-                    assert len(seq) == len(L.CORNERS[c].holds)
-                    for h, (tot, ok) in zip(L.CORNERS[c].holds, seq):
-                        pts.append(L.Point(base, s, v, c, m, L.GMIN, False, "tran", h,
-                                           {"VPWR": tot, "VPB": 0.0, "VGND": tot, "VNB": 0.0}, 0.0, ok))
-    return L.Run(preps, pts, names, dict(names), {b: [] for b in names}, {b: {} for b in names}, corners, models,
-                 [], 0.0, 0.0, {}, len(preps))
-
-
 def _both(tt=None, ff=None, x=1e-12):
     """Readings of one state at both corners, both files: flat at x unless given (per file)."""
     out = {}
@@ -131,7 +107,7 @@ def test_sleep_sentence_held_lost_not_settled():
     still rising at the last hold (not settled)."""
     from itemweave.verify import leakage as L
     D = _ds()
-    held = _sleep_run({(FLOP, "hvt"): {s: _both() for s in STATES}})
+    held = sleep_run({(FLOP, "hvt"): {s: _both() for s in STATES}})
     assert D.sleep_sentence("detsff_1", _figs(held, FLOP)) == (
         "**detsff_1** holds its data with the clock stopped (every state held and settled at every hold up "
         "to 100 ms at tt 25 C and 10 ms at ff 125 C).")
@@ -139,7 +115,7 @@ def test_sleep_sentence_held_lost_not_settled():
     h = L.CORNERS["tt"].holds
     lost_tt = {"combined": _flat("tt", 1e-12),
                "ngspice": [(1e-12, True), (1e-12, True), (5e-7, False), (5e-7, False)]}   # lost at 10 ms
-    lost = _sleep_run({(FLOP, "hvt"): {STATES[0]: _both(), STATES[1]: _both(tt=lost_tt), STATES[2]: _both()}})
+    lost = sleep_run({(FLOP, "hvt"): {STATES[0]: _both(), STATES[1]: _both(tt=lost_tt), STATES[2]: _both()}})
     s = D.sleep_sentence("detsff_1", _figs(lost, FLOP))
     assert s.startswith(f"**detsff_1** loses Q in state {STATES[1]} after {L.hold_label(h[2])} at tt 25 C "
                         f"(ngspice; still held at {L.hold_label(h[1])})"), s
@@ -148,7 +124,7 @@ def test_sleep_sentence_held_lost_not_settled():
 
     rising = {"combined": [(1e-12, True), (1e-12, True), (1e-10, True), (2e-9, True)],
               "ngspice": _flat("tt", 1e-12)}
-    uns = _sleep_run({(FLOP, "hvt"): {STATES[0]: _both(tt=rising), STATES[1]: _both(), STATES[2]: _both()}})
+    uns = sleep_run({(FLOP, "hvt"): {STATES[0]: _both(tt=rising), STATES[1]: _both(), STATES[2]: _both()}})
     s = D.sleep_sentence("detsff_1", _figs(uns, FLOP))
     assert s.startswith(f"**detsff_1** draws {L.fmt(2e-9)} after 100 ms in state {STATES[0]} at tt 25 C and is "
                         "still rising (not settled: +95 % over the last hold, combined)"), s
@@ -157,7 +133,7 @@ def test_sleep_sentence_held_lost_not_settled():
     # both at once, one per corner: lost at ff (first hold already), falling at tt
     falling = {"combined": [(1e-9, True), (1e-9, True), (1e-9, True), (1e-10, True)], "ngspice": _flat("tt", 1e-12)}
     gone = {"combined": [(1e-9, False)] * 3, "ngspice": _flat("ff", 1e-12)}
-    both = _sleep_run({(FLOP, "hvt"): {STATES[0]: _both(tt=falling, ff=gone), STATES[1]: _both(),
+    both = sleep_run({(FLOP, "hvt"): {STATES[0]: _both(tt=falling, ff=gone), STATES[1]: _both(),
                                        STATES[2]: _both()}})
     s = D.sleep_sentence("detsff_1", _figs(both, FLOP))
     assert "still falling (not settled: -900 %" in s and \
@@ -173,7 +149,7 @@ def test_sleep_leakage_target_faults():
     kit = {s: _both(x=10e-12) for s in STATES}
 
     def run(ours):
-        return _sleep_run({(FLOP, "hvt"): ours, (FLOP, L.KIT): kit})
+        return sleep_run({(FLOP, "hvt"): ours, (FLOP, L.KIT): kit})
 
     r = run({s: _both(x=4e-12) for s in STATES})
     fig, row = D.leak_target(r, "detsff_1", "tt", 0.5)
@@ -237,7 +213,7 @@ def test_load_run_from_saved_points(tmp_path):
     assert len(names) == 8
     lost_tt = {"combined": _flat("tt", 1e-12), "ngspice": [(1e-12, True), (3e-12, True), (5e-7, False),
                                                            (5e-7, False)]}
-    r = _sleep_run({(FLOP, "hvt"): {s: _both(tt=lost_tt if k == 2 else None, x=(k + 1) * 1e-12)
+    r = sleep_run({(FLOP, "hvt"): {s: _both(tt=lost_tt if k == 2 else None, x=(k + 1) * 1e-12)
                                     for k, s in enumerate(names)},
                     (FLOP, L.KIT): {s: _both(x=7e-12) for s in names}})
     L.save(r, [sp], tmp_path / "leakage.json")

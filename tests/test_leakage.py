@@ -21,7 +21,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import BUILD, ROOT, require_tools
+from conftest import BUILD, ROOT, require_tools, sleep_run
 
 HVTP = (78, 44)
 NWELL, DIFF = (64, 20), (65, 20)
@@ -126,18 +126,7 @@ def test_hvt_leaks_less_than_svt(work):
 def _run(per: dict, corner: str = "tt", fine: dict | None = None):
     """A Run of one cell, one state, version hvt, from readings per model file: [(total A, held)] per hold
     (and of its finer-step runs, `fine`)."""
-    from itemweave.verify import leakage as L
-    holds = L.CORNERS[corner].holds
-    pts, runs = [], []
-    for f, readings in ((False, per), (True, fine or {})):
-        for m, seq in readings.items():
-            assert len(seq) == len(holds)
-            runs.append(L.Sim(corner, m, fine=f, group="c"))
-            for h, (tot, ok) in zip(holds, seq):
-                pts.append(L.Point("c", "S", "hvt", corner, m, L.GMIN, f, "tran", h,
-                                   {"VPWR": tot, "VPB": 0.0, "VGND": tot, "VNB": 0.0}, 0.0, ok))
-    return L.Run([L.Prepared("c", "hvt", "c", "", [], True, "", 0.0)], pts, {"c": ["S"]}, {"c": ["S"]}, {"c": []},
-                 {"c": {}}, [corner], list(per), runs, 0, 0, {}, 1)
+    return sleep_run({("c", "hvt"): {"S": {corner: per}}}, fine and {("c", "hvt"): {"S": {corner: fine}}})
 
 
 def _flat(x, n=4, last=None):
