@@ -13,7 +13,6 @@ for a max (the first hold's reading of a drifting state instead of the last), an
 file taken wrongly; the comparison itself is tried on damaged copies of the Liberty's numbers.
 """
 import re
-from pathlib import Path
 
 import pytest
 

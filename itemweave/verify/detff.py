@@ -26,7 +26,6 @@ source's current is positive into its + node, so a supply delivering current rea
 from __future__ import annotations
 
 import bisect
-import math
 import os
 import re
 import subprocess
