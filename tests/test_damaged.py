@@ -1,7 +1,8 @@
-"""Damaged copies of real cells must be caught (tests/cases/damaged/cases.json):
+"""Damaged copies of real cells must be caught (tests/cases/damaged/cases.json; Specification
+S8.8, and S4.8 for the latch):
 (a) li1 spacing below li.3 -> both DRC decks; (b) the only contact of an output
 diffusion removed -> LVS; (c) two inputs of an asymmetric cell swapped -> LVS and the
-post-layout simulation; (d) an inner net cut -> LVS and the simulation.
+post-layout simulation (also D with GATE on dlxtp_1, S4.8); (d) an inner net cut -> LVS and the simulation.
 Each case first runs the same checks on the undamaged cell, which must pass them; each
 failure must name the planted fault: the DRC rule, the net without its contact, the two
 swapped pins (and a vector where they differ), the one inner net cut."""
