@@ -5,9 +5,10 @@
 * Devices: pull-downs sky130_fd_pr__nfet_01v8, pull-ups sky130_fd_pr__pfet_01v8_hvt;
 * sizes in um (the sky130 models use .option scale=1.0u).
 *
-* Source: docs/references/000_81dbd6e2fe80dd5e.txt ("15 transistors", the
-* paper's 180 nm process, 1.8 V).  Figure 4 (the schematic) is not in the text; reconstructed from
-* section 2.  Instance names are X + the paper's device name where the paper
+* Source: the DETSFF paper ("A low-power double-edge triggered static flip-flop
+* (DETSFF)"), abstract ("15 transistors", the paper's 180 nm process, 1.8 V) and
+* Table 3 (15 transistors).  Figure 4 (the schematic) is not in the text; reconstructed from
+* section 2 (RESEARCH METHOD).  Instance names are X + the paper's device name where the paper
 * names the device; devices the paper does not name are XCK* (clock inverter)
 * and XT*P (PMOS partners added in SKY130, see CHANGES).
 *

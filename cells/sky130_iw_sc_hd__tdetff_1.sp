@@ -5,9 +5,10 @@
 * Devices: pull-downs sky130_fd_pr__nfet_01v8, pull-ups sky130_fd_pr__pfet_01v8_hvt;
 * sizes in um (the sky130 models use .option scale=1.0u).
 *
-* Source: docs/references/001_2fd075a3e2e4b123.txt, section 2.3 ("18"
-* transistors, the paper's 130 nm simulation, 1.2 V).  Fig. 2.3(a) is not in
-* the text; reconstructed from the description.  The paper names no devices; names here are ours.
+* Source: the T-DETFF paper ("Multi-Threshold Based Low Power Dual Edge Triggered
+* Flip-Flop"), section 2.3 (the circuit), Table 1 ("18" transistors) and section III
+* (the paper's 130 nm simulation, 1.2 V).  Fig. 2.3(a) is not in the text; reconstructed
+* from the description in section 2.3.  The paper names no devices; names here are ours.
 *
 * Reconstruction, with ASSUMPTIONS marked A:
 *   Two data paths ("dual data path"), each = input transmission gate, storage

@@ -79,8 +79,8 @@ main runs of `make leakage` (without the check runs) as a stage.
 | aoi21_1 | Y = !((A1&A2)\|B1) |
 | mux2i_1 | Y = !(S ? A1 : A0) |
 | dlxtp_1 | transmission-gate D latch, transparent while GATE = 1 |
-| detsff_1, detsff_2 | dual-edge static flip-flop with signal feed-through (paper 000, 17 T in SKY130) |
-| tdetff_1, tdetff_2 | transmission-gate dual-edge flip-flop with PMOS keepers (paper 001, 18 T; tdetff_1 at L 0.18 for low leakage) |
+| detsff_1, detsff_2 | dual-edge static flip-flop with signal feed-through (the DETSFF paper, 17 T in SKY130) |
+| tdetff_1, tdetff_2 | transmission-gate dual-edge flip-flop with PMOS keepers (the T-DETFF paper, 18 T; tdetff_1 at L 0.18 for low leakage) |
 
 Each netlist's header states its function (`* @function ...` / `* @seq ...`) and, for the flops, every
 assumption made reconstructing the papers' circuits. Area and generation time beside the kit's cells:

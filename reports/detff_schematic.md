@@ -1,7 +1,8 @@
 # Dual-edge flip-flops from the reference papers: schematics and benches (issue 6)
 
-Cells: `cells/sky130_iw_sc_hd__detsff_{1,2}.sp` (DETSFF, docs/references/000_81dbd6e2fe80dd5e.txt)
-and `cells/sky130_iw_sc_hd__tdetff_{1,2}.sp` (T_DETFF, docs/references/001_2fd075a3e2e4b123.txt).
+Cells: `cells/sky130_iw_sc_hd__detsff_{1,2}.sp` (DETSFF: the DETSFF paper, "A low-power double-edge
+triggered static flip-flop (DETSFF)", section 2) and `cells/sky130_iw_sc_hd__tdetff_{1,2}.sp` (T-DETFF: the
+T-DETFF paper, "Multi-Threshold Based Low Power Dual Edge Triggered Flip-Flop", section 2.3).
 Both papers lack their figures. The circuits below are rebuilt from the text, and every
 assumption is also listed in the netlist header. Drive 2 differs from drive 1 only in the
 output inverter (2.0/1.3 µm, 2 fingers, the same as inv_2).
