@@ -1,17 +1,27 @@
-"""Targets and the one list of figures not yet met (reports/unmet.md).
+"""Targets and the one list of items not yet built or met (reports/unmet.md).
 
-    targets.toml                  every target an issue or a report has stated: what, limit, and the
-                                  figure that measures it (one source; nothing else types a limit)
-    reports/figures/SOURCE.json   the figures a measuring command wrote (make bench, make datasheet,
-                                  make liberty-bench ...), by `record`; never typed by hand
-    reports/unmet.md              one row per target not met, written by `itemweave unmet --write`
+    docs/SPECIFICATION.md         the library's specification (a copy of ../shared's, `make references`):
+                                  one requirement per ID row (S1.1 ... S12.5)
+    targets.toml                  every target, each naming the specification item(s) it decides (`spec`)
+                                  and how: a measured figure and its limit, or a presence-and-pass check
+                                  (one source; nothing else types a limit); every ID is named by a target
+    reports/figures/SOURCE.json   the figures a measuring command wrote (make bench, make signoff,
+                                  make datasheet ...), by `record`; never typed by hand
+    reports/unmet.md              one row per item not built or not met, written by `itemweave unmet --write`
 
-A target names a figure (`source`, `figure`); every measured item of that figure (a cell, a corner)
-is compared with the limit (`max` and/or `min`).  An item is met only if its value is inside the
-limit and the measurement reported no fault (e.g. "Q lost", "fails acceptance"); a target with no
-measured item at all is unmet ("not measured").  A row leaves the list only by a measurement.
+A target is decided one of two ways:
+- by a figure (`source`, `figure`): every measured item of that figure (a cell, a cell at a corner) is
+  compared with the limit (`max` and/or `min`; `stated = true`: any measured value).  An item is met
+  only if its value is inside the limit and the measurement reported no fault (e.g. "Q lost").
+  `cells` (and `every_cell = true`: every cells/*.sp) names the items that must be there: a cell whose
+  netlist is not in cells/ is "not built", one that is but has no figure "not measured"; `views = true`
+  also asks for the cell in every view of lib/ (LEF, Verilog, each Liberty corner).  A figure whose
+  command does not exist yet (no such make target) is "not built".
+- by presence (`tests`, `files`): each named test (tests/FILE.py::FUNCTION, run by make test, where a
+  failure fails CI) must be defined and each named file must exist; each is one item.
+A row leaves the list only by a measurement or by the check being built.
 
-    itemweave unmet               print the list (UNMET: n, then the rows)
+    itemweave unmet               print the list (UNMET: n of m items, then the rows)
     itemweave unmet --write       write reports/unmet.md
     itemweave unmet --check       exit 1 if reports/unmet.md differs from the list computed now
     itemweave release [--dry-run] refuse (one line per unmet row) or bump the version and tag
@@ -19,6 +29,7 @@ measured item at all is unmet ("not measured").  A row leaves the list only by a
 from __future__ import annotations
 
 import argparse
+import ast
 import json
 import math
 import os
@@ -33,6 +44,11 @@ ROOT = Path(__file__).resolve().parent.parent
 TARGETS = ROOT / "targets.toml"
 FIGURES = ROOT / "reports" / "figures"
 UNMET = ROOT / "reports" / "unmet.md"
+SPEC = ROOT / "docs" / "SPECIFICATION.md"
+LIBRARY = "sky130_iw_sc_hd"
+SPEC_ID = re.compile(r"S\d+\.\d+")
+SPEC_ROW = re.compile(r"^\|\s*(S\d+\.\d+)\s*\|", re.M)
+TEST_NAME = re.compile(r"(tests/[\w/]+\.py)::(\w+)")
 
 
 class TargetError(ValueError):
@@ -43,14 +59,24 @@ class TargetError(ValueError):
 class Target:
     id: str
     what: str
+    spec: tuple[str, ...]
     source: str
-    figure: str
-    unit: str
-    max: float | None
-    min: float | None
-    issue: str
+    figure: str | None = None
+    unit: str = ""
+    max: float | None = None
+    min: float | None = None
+    stated: bool = False
+    cells: tuple[str, ...] = ()
+    every_cell: bool = False
+    views: bool = False
+    tests: tuple[str, ...] = ()
+    files: tuple[str, ...] = ()
 
     def limit_text(self) -> str:
+        if self.figure is None:
+            return "present, passing in make test"
+        if self.stated and self.min is None and self.max is None:
+            return "stated"
         parts = []
         if self.min is not None:
             parts.append(f">= {self.min:g}")
@@ -74,14 +100,27 @@ class Row:
 
     @property
     def met(self) -> bool:
+        if self.target.figure is None:          # a presence check: built, and make test runs it
+            return not self.fault
         return self.value is not None and not self.fault and self.target.inside(self.value)
 
     def measured(self) -> str:
+        if self.target.figure is None:
+            return self.fault or "present"
         if self.value is None:
             return self.fault or "not measured"
         v = f"{self.value:.4g}" + (f" {self.target.unit}" if self.target.unit else "")
         extra = "; ".join(x for x in (self.text, self.fault) if x)
         return v + (f" ({extra})" if extra else "")
+
+
+def _strings(path: Path, tid: str, t: dict, key: str) -> tuple[str, ...]:
+    v = t.get(key, [])
+    if isinstance(v, str):
+        v = [v]
+    if not isinstance(v, list) or not all(isinstance(x, str) and x for x in v):
+        raise TargetError(f"{path}: target {tid}: '{key}' is not a list of names")
+    return tuple(v)
 
 
 def load_targets(path: Path = TARGETS) -> tuple[list[Target], dict[str, dict]]:
@@ -101,24 +140,63 @@ def load_targets(path: Path = TARGETS) -> tuple[list[Target], dict[str, dict]]:
     out, seen = [], set()
     for i, t in enumerate(data.get("target", []), 1):
         tid = t.get("id") or f"#{i}"
-        for key in ("id", "what", "source", "figure"):
+        for key in ("id", "what", "source"):
             if not isinstance(t.get(key), str) or not t[key]:
                 raise TargetError(f"{path}: target {tid}: '{key}' missing")
         if tid in seen:
             raise TargetError(f"{path}: target {tid}: id given twice")
         seen.add(tid)
+        spec = _strings(path, tid, t, "spec")
+        if not spec:
+            raise TargetError(f"{path}: target {tid}: 'spec' missing (the specification item it decides)")
+        for s in spec:
+            if not SPEC_ID.fullmatch(s):
+                raise TargetError(f"{path}: target {tid}: '{s}' is not a specification ID (S<n>.<m>)")
         if t["source"] not in sources:
             raise TargetError(f"{path}: target {tid}: source '{t['source']}' is not a [source.*] table")
+        tests, files = _strings(path, tid, t, "tests"), _strings(path, tid, t, "files")
+        for name in tests:
+            if not TEST_NAME.fullmatch(name):
+                raise TargetError(f"{path}: target {tid}: test '{name}' is not tests/FILE.py::FUNCTION")
+        figure = t.get("figure")
+        if figure is not None and (not isinstance(figure, str) or not figure):
+            raise TargetError(f"{path}: target {tid}: 'figure' is not a name")
+        if figure is None and not (tests or files):
+            raise TargetError(f"{path}: target {tid}: neither 'figure' nor 'tests' / 'files'")
+        if figure is not None and (tests or files):
+            raise TargetError(f"{path}: target {tid}: 'figure' and 'tests' / 'files' together")
         lo, hi = t.get("min"), t.get("max")
-        if lo is None and hi is None:
+        stated = t.get("stated", False) is True
+        if figure is not None and lo is None and hi is None and not stated:
             raise TargetError(f"{path}: target {tid}: neither 'max' nor 'min'")
         for k, v in (("min", lo), ("max", hi)):
             if v is not None and not isinstance(v, (int, float)):
                 raise TargetError(f"{path}: target {tid}: '{k}' is not a number")
-        out.append(Target(tid, t["what"], t["source"], t["figure"], t.get("unit", ""),
-                          None if hi is None else float(hi), None if lo is None else float(lo),
-                          str(t.get("issue", ""))))
+        out.append(Target(tid, t["what"], spec, t["source"], figure, t.get("unit", ""),
+                          None if hi is None else float(hi), None if lo is None else float(lo), stated,
+                          _strings(path, tid, t, "cells"), t.get("every_cell", False) is True,
+                          t.get("views", False) is True, tests, files))
     return out, sources
+
+
+def spec_ids(path: Path = SPEC) -> list[str]:
+    """The IDs of the specification's requirement rows, in order."""
+    path = Path(path)
+    if not path.is_file():
+        raise TargetError(f"{path}: no such file (make references copies it from ../shared)")
+    return SPEC_ROW.findall(path.read_text())
+
+
+def spec_mapping(spec: Path = SPEC, targets_file: Path = TARGETS) -> list[str]:
+    """One line per fault of the mapping: an ID of the specification that no target names, and an ID
+    that a target names but the specification does not have."""
+    ids = spec_ids(spec)
+    targets, _ = load_targets(targets_file)
+    named = {s for t in targets for s in t.spec}
+    out = [f"{spec}: {i} is named by no target of {targets_file}" for i in ids if i not in named]
+    out += [f"{targets_file}: target {t.id}: {s} is not an item of {spec}"
+            for t in targets for s in t.spec if s not in ids]
+    return out
 
 
 def limit(target_id: str, path: Path = TARGETS) -> Target:
@@ -164,18 +242,122 @@ def _figures(folder: Path, source: str) -> list[dict]:
     return figs
 
 
+class _Tree:
+    """What the presence checks look at, under the folder of the targets file (the project's root):
+    cells/, lib/, tests/, the Makefile and mk/*.mk; files read once."""
+
+    def __init__(self, root: Path):
+        self.root = Path(root)
+        self._text: dict[Path, str] = {}
+        self._rules: set[str] | None = None
+
+    def text(self, rel: str | Path) -> str:
+        p = self.root / rel
+        if p not in self._text:
+            self._text[p] = p.read_text() if p.is_file() else ""
+        return self._text[p]
+
+    def cells(self) -> list[str]:
+        return sorted(p.stem.split("__", 1)[1] for p in (self.root / "cells").glob(f"{LIBRARY}__*.sp"))
+
+    def netlist(self, cell: str) -> str:
+        return f"cells/{LIBRARY}__{cell}.sp"
+
+    def missing_views(self, cell: str) -> list[str]:
+        """The views of lib/ that lack the cell (LEF macro, Verilog module, each Liberty corner's cell)."""
+        name = re.escape(f"{LIBRARY}__{cell}")
+        out = []
+        if not re.search(rf"^MACRO {name}\s*$", self.text(f"lib/{LIBRARY}.lef"), re.M):
+            out.append("LEF")
+        if not re.search(rf"^\s*module {name}\b", self.text(f"lib/{LIBRARY}.v"), re.M):
+            out.append("Verilog")
+        libs = sorted((self.root / "lib").glob(f"{LIBRARY}__*.lib"))
+        if not libs:
+            out.append("Liberty")
+        for lib in libs:
+            if not re.search(rf'^\s*cell\s*\(\s*"?{name}"?\s*\)', self.text(lib.relative_to(self.root)), re.M):
+                out.append(f"Liberty {lib.stem.split('__', 1)[1]}")
+        return out
+
+    def make_rules(self) -> set[str]:
+        if self._rules is None:
+            texts = [self.text("Makefile")] + [p.read_text() for p in sorted((self.root / "mk").glob("*.mk"))]
+            self._rules = {n for x in texts for m in re.finditer(r"^([\w.-]+(?:[ \t]+[\w.-]+)*)[ \t]*:(?!=)", x, re.M)
+                           for n in m.group(1).split()}
+        return self._rules
+
+    def command_missing(self, command: str) -> bool:
+        """A `make TARGET` command whose target no Makefile of the project defines (not built yet)."""
+        m = re.fullmatch(r"make ([\w.-]+)", command.strip())
+        return bool(m) and m.group(1) not in self.make_rules()
+
+    def test_defined(self, name: str) -> bool:
+        m = TEST_NAME.fullmatch(name)
+        text = self.text(m.group(1))
+        if not text:
+            return False
+        try:
+            tree = ast.parse(text)
+        except SyntaxError:
+            return False
+        return any(isinstance(n, (ast.FunctionDef, ast.AsyncFunctionDef)) and n.name == m.group(2)
+                   for n in tree.body)
+
+
+def _item_of(item: str, cell: str) -> bool:
+    return item == cell or item.startswith(cell + " ")
+
+
+def _figure_rows(t: Target, src: dict, figs: list[dict], tree: _Tree) -> list[Row]:
+    def row(item, value=None, text="", fault=""):
+        return Row(t, item, value, text, fault, src["command"], src["report"])
+
+    absent = f"not built: no `{src['command']}` yet" if tree.command_missing(src["command"]) else "not measured"
+    expected = list(t.cells) + [c for c in (tree.cells() if t.every_cell else []) if c not in t.cells]
+    rows, used = [], set()
+    for c in expected:
+        mine = [i for i, f in enumerate(figs) if _item_of(f["item"], c)]
+        used.update(mine)
+        if not (tree.root / tree.netlist(c)).is_file():
+            rows.append(row(c, fault=f"not built: no {tree.netlist(c)}"))
+            continue
+        views = tree.missing_views(c) if t.views else []
+        if views:
+            rows.append(row(c, fault=f"not in lib/: no {', '.join(views)} view"))
+        elif not mine:
+            rows.append(row(c, fault=absent))
+        else:
+            rows += [row(figs[i]["item"], figs[i].get("value"), figs[i].get("text", ""), figs[i].get("fault", ""))
+                     for i in mine]
+    rest = [f for i, f in enumerate(figs) if i not in used]
+    rows += [row(f["item"], f.get("value"), f.get("text", ""), f.get("fault", "")) for f in rest]
+    if not rows:
+        rows.append(row("-", fault=absent))
+    return rows
+
+
+def _presence_rows(t: Target, src: dict, tree: _Tree) -> list[Row]:
+    def row(item, fault=""):
+        return Row(t, item, None, "", fault, src["command"], src["report"])
+
+    rows = [row(f, "" if (tree.root / f).exists() else f"not built: {f} missing") for f in t.files]
+    rows += [row(n, "" if tree.test_defined(n) else f"not built: no test {n}") for n in t.tests]
+    return rows
+
+
 def evaluate(targets_file: Path = TARGETS, folder: Path = FIGURES) -> list[Row]:
-    """Every target's items as rows, met or not, in the order of the targets file."""
+    """Every target's items as rows, met or not, in the order of the targets file.  Cells, views,
+    tests and make targets are looked up beside the targets file."""
     targets, sources = load_targets(targets_file)
+    tree = _Tree(Path(targets_file).resolve().parent)
     rows = []
     for t in targets:
         src = sources[t.source]
-        figs = [f for f in _figures(folder, t.source) if f.get("figure") == t.figure]
-        if not figs:
-            rows.append(Row(t, "-", None, "", "not measured", src["command"], src["report"]))
-        for f in figs:
-            rows.append(Row(t, f["item"], f.get("value"), f.get("text", ""), f.get("fault", ""),
-                            src["command"], src["report"]))
+        if t.figure is None:
+            rows += _presence_rows(t, src, tree)
+        else:
+            figs = [f for f in _figures(folder, t.source) if f.get("figure") == t.figure]
+            rows += _figure_rows(t, src, figs, tree)
     return rows
 
 
@@ -184,24 +366,25 @@ def unmet(targets_file: Path = TARGETS, folder: Path = FIGURES) -> list[Row]:
 
 
 def row_line(r: Row) -> str:
-    return (f"UNMET {r.target.id} {r.item}: {r.measured()}, limit {r.target.limit_text()} "
+    return (f"UNMET {','.join(r.target.spec)} {r.target.id} {r.item}: {r.measured()}, limit {r.target.limit_text()} "
             f"({r.target.what}; `{r.command}`)")
 
 
 def render(rows: list[Row], total: int) -> str:
     """reports/unmet.md."""
-    L = ["# Figures not yet met", "",
-         "Written by `itemweave unmet --write` (`make unmet`) from `targets.toml` (the targets) and "
-         "`reports/figures/*.json` (what the measuring commands measured). Do not edit by hand: a row "
-         "leaves this list only when its command measures the figure inside its limit. `make test` "
-         "prints this list at its end; `make release` refuses while it holds a row.", "",
-         f"UNMET: {len(rows)} of {total} measured items", ""]
+    L = ["# Items not yet built or met", "",
+         "Written by `itemweave unmet --write` (`make unmet`) from `targets.toml` (every item of the "
+         "specification, docs/SPECIFICATION.md, named by a target) and `reports/figures/*.json` (what the "
+         "measuring commands measured). Do not edit by hand: a row leaves this list only when its item is "
+         "built and its command measures it inside its limit. `make test` prints this list at its end; "
+         "`make release` refuses while it holds a row.", "",
+         f"UNMET: {len(rows)} of {total} items", ""]
     if rows:
-        L += ["| target | item | measured | limit | what | issue | command | report |",
+        L += ["| target | item | measured | limit | what | spec | command | report |",
               "|---|---|---|---|---|---|---|---|"]
         for r in rows:
             L.append(f"| {r.target.id} | {r.item} | {r.measured()} | {r.target.limit_text()} | "
-                     f"{r.target.what} | {r.target.issue or '-'} | `{r.command}` | {r.report} |")
+                     f"{r.target.what} | {', '.join(r.target.spec)} | `{r.command}` | {r.report} |")
     return "\n".join(L) + "\n"
 
 
@@ -231,7 +414,7 @@ def release(root: Path = ROOT, dry_run: bool = False, targets_file: Path | None 
     if new != new2:
         raise TargetError(f"{py} and {init} disagree on the version")
     if dry_run:
-        print(f"release: all {len(rows)} measured items met; would tag v{new}")
+        print(f"release: all {len(rows)} items met; would tag v{new}")
         return 0
     py.write_text(ptext)
     init.write_text(itext)
@@ -258,22 +441,29 @@ def main(argv: list[str] | None = None) -> int:
         return 2
     bad = [r for r in rows if not r.met]
     text = render(bad, len(rows))
+    # --check also holds the mapping: the specification beside the targets file (docs/SPECIFICATION.md)
+    spec = Path(a.targets).resolve().parent / "docs" / "SPECIFICATION.md"
+    try:
+        mapping = spec_mapping(spec, Path(a.targets)) if a.check and spec.is_file() else []
+    except TargetError as exc:
+        mapping = [str(exc)]
     out = Path(a.out)
     if a.write:
         tmp = out.with_suffix(f".tmp{os.getpid()}")
         tmp.write_text(text)
         tmp.replace(out)
     stale = a.check and (not out.is_file() or out.read_text() != text)
-    print(f"UNMET: {len(bad)}")
+    print(f"UNMET: {len(bad)} of {len(rows)} items")
     for r in bad:
         print(row_line(r))
     if a.write:
         print(f"wrote {out}")
+    for m in mapping:
+        print(f"itemweave unmet: {m}", file=sys.stderr)
     if stale:
         print(f"itemweave unmet: {out} is not the list computed now from {a.targets} and {a.figures}: "
               "run `make unmet` and commit it", file=sys.stderr)
-        return 1
-    return 0
+    return 1 if stale or mapping else 0
 
 
 def release_main(argv: list[str] | None = None) -> int:

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # `make test`: build the cells, the leakage assertion, the characterization, then the test suite; each stage timed,
-# the times printed at the end, then the list of figures not yet met (UNMET: n and its rows), whatever the result.
+# the times printed at the end, then the list of items not yet built or met (UNMET: n of m items and its rows), whatever the result.
 # Exit non-zero when any stage fails.
 set -u
 IW=${IW:-.venv/bin/itemweave}
@@ -30,13 +30,14 @@ stage "leakage (scripts/leakage.py)" "$PY" scripts/leakage.py -j "$JOBS" --no-ch
 # (itemweave/charlib/regen.py; `make liberty-regen` is the full re-characterization)
 stage "liberty check (itemweave liberty --check -j $JOBS)" "$IW" liberty --check --jobs "$JOBS" --out lib || rc=1
 stage "test suite (pytest -n $JOBS)" "$PY" -m pytest -n "$JOBS" -q tests || rc=1
-# reports/unmet.md must be the list computed now from targets.toml and reports/figures/*.json
+# reports/unmet.md must be the list computed now from targets.toml and reports/figures/*.json, and every
+# item of docs/SPECIFICATION.md named by a target
 stage "unmet list current (itemweave unmet --check)" "$IW" unmet --check >/dev/null || rc=1
 echo "== stage times"
 for i in "${!NAMES[@]}"; do
     printf '  %-32s %5d s  %s\n' "${NAMES[$i]}" "${TIMES[$i]}" "$([ "${RCS[$i]}" = 0 ] && echo ok || echo FAILED)"
 done
-# the figures not yet met, at the very end of every run, pass or fail (reports/unmet.md)
-echo "== figures not yet met (targets.toml; reports/unmet.md; make release refuses while any is listed)"
+# the items not yet built or met, at the very end of every run, pass or fail (reports/unmet.md)
+echo "== items of the specification not yet built or met (targets.toml; reports/unmet.md; make release refuses while any is listed)"
 "$IW" unmet || rc=1
 exit $rc

@@ -99,3 +99,36 @@ def test_damage_keeps_the_original(work):
     damage.cut_spacing(r.gds, r.cell.name, work / "x" / "b.gds")
     assert r.gds.read_bytes() == before
     assert (work / "x" / "a.gds").read_bytes() != before
+
+
+
+def planted_missing(cases: list[dict], cells_dir: Path) -> list[str]:
+    """What the damaged cases lack of Specification S8.8 (in the layout: a spacing cut below the rule,
+    the only contact of a node removed, two inputs of an asymmetric cell swapped, an inner node cut)
+    and of S4.8 (every latch of cells_dir, @seq latch, with its D swapped with its enable, caught by
+    LVS and by the simulation against the model at tt and ss)."""
+    kinds = {c["damage"] for c in cases}
+    out = [f"no {k} case" for k in ("cut_spacing", "remove_contact", "swap_labels", "cut_net") if k not in kinds]
+    swaps = {(c["cell"], frozenset((c["args"]["a"], c["args"]["b"]))): set(c["must_fail"])
+             for c in cases if c["damage"] == "swap_labels"}
+    latches = 0
+    for sp in sorted(Path(cells_dir).glob("sky130_iw_sc_hd__*.sp")):
+        for line in sp.read_text().splitlines():
+            if line.startswith("* @seq latch"):
+                latches += 1
+                pins = dict(w.split("=", 1) for w in line.split()[3:])
+                cell = sp.stem.split("__", 1)[1]
+                if not {"lvs", "postsim tt", "postsim ss"} <= swaps.get((cell, frozenset((pins["D"], pins["enable"]))), set()):
+                    out.append(f"{cell}: no {pins['D']}/{pins['enable']} swap caught by LVS and post-layout simulation")
+    return out + ([] if latches else [f"no latch (@seq latch) in {cells_dir}"])
+
+
+def test_planted_faults_of_the_specification():
+    """The cases hold every planted fault of S8.8 made in the layout (the LEF pin and the Liberty
+    delay are damaged in tests/test_views.py, test_block.py and test_liberty.py) and the S4.8 swap
+    for every latch; without the latch's case, the latch is named."""
+    assert planted_missing(CASES, ROOT / "cells") == []
+    without = [c for c in CASES if c["id"] != "swap_D_GATE_dlxtp_1"]
+    assert planted_missing(without, ROOT / "cells") == ["dlxtp_1: no D/GATE swap caught by LVS and post-layout simulation"]
+    no_cut = [c for c in CASES if c["damage"] != "cut_net"]
+    assert planted_missing(no_cut, ROOT / "cells") == ["no cut_net case"]

@@ -61,18 +61,19 @@ def test_fixture_lists():
     bad = T.unmet(CASES / "targets.toml", CASES / "unmet" / "figures")
     assert [(r.target.id, r.item) for r in bad] == [("speed", "a")]
     text = T.render(bad, 2)
-    assert "UNMET: 1 of 2 measured items" in text and "| speed | a | 1.001 s (just past) | <= 1 s |" in text
+    assert "UNMET: 1 of 2 items" in text and "| speed | a | 1.001 s (just past) | <= 1 s |" in text
+    assert T.row_line(bad[0]).startswith("UNMET S11.4 speed a: 1.001 s")
 
 
 @pytest.mark.parametrize("body, message", [
-    ('[[target]]\nid = "a"\nwhat = "w"\nsource = "nowhere"\nfigure = "f"\nmax = 1\n',
+    ('[[target]]\nid = "a"\nspec = "S1.1"\nwhat = "w"\nsource = "nowhere"\nfigure = "f"\nmax = 1\n',
      "target a: source 'nowhere' is not a [source.*] table"),
-    ('[source.s]\ncommand = "c"\nreport = "r"\n[[target]]\nid = "a"\nwhat = "w"\nsource = "s"\nfigure = "f"\n',
+    ('[source.s]\ncommand = "c"\nreport = "r"\n[[target]]\nid = "a"\nspec = "S1.1"\nwhat = "w"\nsource = "s"\nfigure = "f"\n',
      "target a: neither 'max' nor 'min'"),
-    ('[source.s]\ncommand = "c"\nreport = "r"\n[[target]]\nid = "a"\nwhat = "w"\nsource = "s"\nfigure = "f"\n'
+    ('[source.s]\ncommand = "c"\nreport = "r"\n[[target]]\nid = "a"\nspec = "S1.1"\nwhat = "w"\nsource = "s"\nfigure = "f"\n'
      'max = "one"\n', "target a: 'max' is not a number"),
-    ('[source.s]\ncommand = "c"\nreport = "r"\n[[target]]\nid = "a"\nwhat = "w"\nsource = "s"\nfigure = "f"\nmax = 1\n'
-     '[[target]]\nid = "a"\nwhat = "w"\nsource = "s"\nfigure = "f"\nmax = 1\n', "target a: id given twice"),
+    ('[source.s]\ncommand = "c"\nreport = "r"\n[[target]]\nid = "a"\nspec = "S1.1"\nwhat = "w"\nsource = "s"\nfigure = "f"\nmax = 1\n'
+     '[[target]]\nid = "a"\nspec = "S1.1"\nwhat = "w"\nsource = "s"\nfigure = "f"\nmax = 1\n', "target a: id given twice"),
     ('[source.s]\ncommand = "c"\n', "source 's': 'report' missing"),
     ('[[target]\n', "Expected"),
 ])
@@ -154,7 +155,7 @@ def test_release_refused_with_a_row(tmp_path, capsys):
     assert T.release(repo) == 1
     err = capsys.readouterr().err.splitlines()
     assert [l for l in err if l.startswith("release refused: UNMET")] == [
-        l for l in err if "UNMET speed a: 1.001 s" in l]
+        l for l in err if "UNMET S11.4 speed a: 1.001 s" in l]
     assert len([l for l in err if "UNMET" in l]) == 1
     assert _version(repo) == before
     assert subprocess.run(["git", "-C", str(repo), "tag"], capture_output=True, text=True).stdout == ""

@@ -5,6 +5,7 @@ report = "reports/nothing.md"
 
 [[target]]
 id = "speed"
+spec = "S11.4"
 what = "a figure limited from above"
 source = "bench"
 figure = "seconds"
@@ -13,6 +14,7 @@ max = 1.0
 
 [[target]]
 id = "window"
+spec = ["S11.1", "S11.2"]
 what = "a figure limited on both sides"
 source = "bench"
 figure = "ratio"
