@@ -1,6 +1,6 @@
-# Datasheet of the dual-edge flip-flops (issue 6): build, LVS and RC-extract detsff_{1,2} and
+# Datasheet of the dual-edge flip-flops (Specification S3.5, S3.8): build, LVS and RC-extract detsff_{1,2} and
 # tdetff_{1,2}, then acceptance, CLK-to-Q, setup/hold, power, retention and a planted fault, beside
-# the kit's dfxtp_1, and the sleep bench (issue 13: steady leakage with the clock stopped, both model
+# the kit's dfxtp_1, and the sleep bench (Specification S11.2: steady leakage with the clock stopped, both model
 # files, every cell beside the kit's) -> reports/datasheet_detff.md (waveforms: build/datasheet/;
 # plots build/datasheet/sleep_tt.svg, sleep_ff.svg).
 # `make datasheet-report` only rewrites the report and the plots from build/datasheet/results.json

@@ -1,4 +1,4 @@
-# Liberty characterization (issue 5): ngspice on the Magic R+C extraction of every cell.
+# Liberty characterization (Specification S7.3): ngspice on the Magic R+C extraction of every cell.
 #   make liberty           -> lib/sky130_iw_sc_hd__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib
 #                             + benchmark section of reports/characterization.md
 #                             + lib/sky130_iw_sc_hd.charkeys (inputs of every job, hashes of the files)

@@ -1,4 +1,4 @@
-"""The kit's name is a checked input (issue 12): `itemweave --pdk NAME` or $PDK, default sky130A.
+"""The kit's name is a checked input (Specification S1.1): `itemweave --pdk NAME` or $PDK, default sky130A.
 
 A kit that is not under $PDK_ROOT, or one the project has no rule table for, stops itemweave
 with one line and exit 2 before anything is written.  `nokit` is a made-up name; ihp-sg13g2 is

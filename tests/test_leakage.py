@@ -90,7 +90,7 @@ def test_relabelled_threshold_fails_lvs(case, work):
 def test_hvt_leaks_less_than_svt(work):
     """The sleep bench on a few cells at tt 25 C with both model files and its check runs (gmin, finer
     step): hvt below svt, the step fine enough, the static latch settled and held at every hold up to
-    100 ms, the dual-edge flop's dynamic low drifting (issue 13).  `make test` runs every cell at both
+    100 ms, the dual-edge flop's dynamic low drifting (Specification S11.2).  `make test` runs every cell at both
     corners (the main runs) in its leakage stage; `make leakage` adds the check runs."""
     require_tools("magic", "netgen", "ngspice")
     from itemweave.verify import leakage as L

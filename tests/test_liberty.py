@@ -1,4 +1,4 @@
-"""Liberty of sky130_iw_sc_hd (issue 5): OpenSTA reads it, it is what the
+"""Liberty of sky130_iw_sc_hd (Specification S7.3): OpenSTA reads it, it is what the
 characterization produces (provenance keys + sampled re-simulation, charlib/regen.py),
 and its tables agree with a re-simulation off the grid.
 

@@ -1,4 +1,4 @@
-"""The Liberty's leakage against an independent bench (issue 13).
+"""The Liberty's leakage against an independent bench (Specification S11.2, S8.11).
 
 The Liberty's leakage_power per when-state (itemweave/charlib: the R+C extraction, its own decks,
 stimulus and readings) is set against the sleep bench (itemweave/verify/leakage.py: the C

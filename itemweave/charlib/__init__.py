@@ -1,4 +1,4 @@
-"""Liberty characterization of sky130_iw_sc_hd with ngspice (issue 5).
+"""Liberty characterization of sky130_iw_sc_hd with ngspice (Specification S7.3).
 
 Modules: corners (PVT corners, reduced kit models), spice (ngspice sessions, cell
 preparation: build + Magic R+C extraction), measure (NLDM tables, power, leakage,

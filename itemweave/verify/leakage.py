@@ -1,5 +1,5 @@
 """Supply leakage of every cell, from its extracted layout, in every input / stored state, at its
-steady state with the clock stopped (issue 13: what a sleep-heavy hub buys on).
+steady state with the clock stopped (Specification S11.2: what a sleep-heavy hub buys on).
 
 Pipeline (scripts/leakage.py, ``make leakage``):
 

@@ -1,4 +1,4 @@
-# Characterization of sky130_iw_sc_hd (issue 5)
+# Characterization of sky130_iw_sc_hd (Specification S7.3)
 
 `make liberty` writes `lib/sky130_iw_sc_hd__{tt_025C_1v80,ss_100C_1v60,ff_n40C_1v95}.lib`;
 `make characterize-kit` runs the same code on the kit's `inv_1` and `dfxtp_1` and compares with the
@@ -53,7 +53,7 @@ kit's Liberty.  Code: `itemweave/charlib/` (corners, spice, measure, liberty, fl
   stored state, without the GATE=1, Q!=D states of the latch) = power delivered by all sources (VPWR and the
   inputs held high), the **larger of the two model files** (combined, ngspice); `cell_leakage_power` = the
   average of the states.  Combinational cells: a DC operating point per file (the steady state).
-  Sequential cells (issue 13, a sleep-heavy hub stops its clock for ms to s): **one transient per (cell,
+  Sequential cells (Specification S11.2, a sleep-heavy hub stops its clock for ms to s): **one transient per (cell,
   corner, model file)** holding every state as its own instance (`measure.hold_run`).  It starts from `uic`
   with supplies and inputs rising from 0 over 1 ns (no DC start: at the sleep benches' gmin an operating
   point with a dynamic node floating often has none, and the fallback ran with loose tolerances); then D = Q,
@@ -455,7 +455,7 @@ comparison that tests the method.  At tt against the extraction:
   The dfxtp_1 extraction at ss is -13 / -14 % on CLK->Q; inv_1 and the ff corner repeat the pull-up
   difference above (inv_1 ff cell_rise +46 %).
 
-## Leakage after sleep holds (issue 13)
+## Leakage after sleep holds (Specification S11.2)
 
 <!-- BEGIN leakage (itemweave liberty) -->
 Written by `itemweave liberty` from the job results (measure.comb_leakage / seq_leakage).  Sequential cells: per state the largest power over the holds at which Q is held, the larger of the combined and ngspice model files; 'lost' = Q more than 10 % of VDD off the written value at that hold (file at hold); 'not settled' = moved more than 5 % between the last two holds at which held.
@@ -558,7 +558,7 @@ grid point, weight 0.49) fails for every cell:
 
 ## Findings for the cell designers
 
-* **Sleep holds (issue 13)**: every dual-edge flop keeps a low on a floating master node.  With the clock
+* **Sleep holds (Specification S11.2)**: every dual-edge flop keeps a low on a floating master node.  With the clock
   stopped the node drifts up and the following inverter conducts: after 100 ms at tt 25 C the states with
   Q = 0 draw 0.6-12 uW (worst detsff_1 12.1 uW, tdetff_1 1.5 uW), detsff_1/_2 also 40-200 nW in Q = 1
   states, against 0.01-0.02 nW right after the write.  At ff -40 C 1.95 V the drift is faster than at tt

@@ -1,6 +1,6 @@
 # Leakage study: detsff_1 and tdetff_1 (schematic netlists)
 
-> **Superseded as a source of figures (issue 13).** This study's tables give the current at the hold named in each (100 ns to 100 ms), on the schematics with the combined models only; the 100 ns figures are not steady state (section 2 shows why). The library's published leakage is the steady-state figure with both model files, from `make leakage` (reports/leakage.md) and the datasheet's Sleep section (reports/datasheet_detff.md). The study stays as the record of how the drift was found (its 100 ns bench, `detff.leakage()`, has since been removed).
+> **Superseded as a source of figures (Specification S11.2).** This study's tables give the current at the hold named in each (100 ns to 100 ms), on the schematics with the combined models only; the 100 ns figures are not steady state (section 2 shows why). The library's published leakage is the steady-state figure with both model files, from `make leakage` (reports/leakage.md) and the datasheet's Sleep section (reports/datasheet_detff.md). The study stays as the record of how the drift was found (its 100 ns bench, `detff.leakage()`, has since been removed).
 
 This is a one-off study and is not generated. It covers the **schematic** netlists `cells/sky130_iw_sc_hd__{detsff_1,tdetff_1}.sp`, which have no ad/as/pd/ps and no wiring. The absolute numbers are therefore lower than the extracted-layout numbers in `reports/datasheet_detff.md`, and they cannot be set against the layout target directly. No tracked file was changed.
 
