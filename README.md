@@ -39,17 +39,27 @@ on counts, never on the clock (`tests/test_determinism.py` builds under load and
 ngspice runs with one thread everywhere, and every run writes into its own folder
 (characterization: `build/charlib/runs/p<pid>`, the `make test` leakage stage: `build/runs/test-<pid>`).
 
-## Targets and the unmet list
+## The specification and the unmet list
 
-Every target an issue or a report has stated (area against the kit's cells, generation time,
-characterization time on 2 CPUs, the block flow time on 2 CPUs, the dual-edge flops' area, leakage,
-energy per bit and CLK-to-Q against dfxtp_1) is one entry of `targets.toml`, with its limit and the
-figure that measures it. The measuring commands (`make bench`, `make datasheet`, `make leakage`,
-`make liberty-bench`, `make block-bench`) write their figures to `reports/figures/*.json`; `make unmet`
-(`itemweave unmet --write`) turns them into `reports/unmet.md`: one row per item not met, with the
-measured value, the limit and the command. No number there is typed by hand. `make test` checks that
-`reports/unmet.md` is current and prints the whole list (`UNMET: n` and the rows) at its very end,
+`docs/SPECIFICATION.md` (copied from `../shared` by `make references`) is the whole requirement, one ID
+per row (S1.1 ... S12.5). Every ID is named by a target of `targets.toml` (`spec = "S3.4"`), which
+decides it one of two ways:
+- **a measured figure** with its limit: area, leakage, times, sign-off results, capture results. The
+  measuring commands (`make bench`, `make signoff`, `make datasheet`, `make leakage`, `make liberty-bench`)
+  write their figures to `reports/figures/*.json`. A target may name the cells it needs (`cells`, or
+  every cell of `cells/`): a cell whose netlist is not in `cells/` is *not built*, one missing from a
+  view of `lib/` is named with the view, one without a figure is *not measured*; a figure whose command
+  does not exist yet is *not built*.
+- **presence and pass**: named tests (`tests/FILE.py::FUNCTION`, run by `make test`, where a failure
+  fails CI) must be defined, named files (views, corners) must exist.
+
+`make unmet` (`itemweave unmet --write`) turns them into `reports/unmet.md`: one row per item not built
+or not met (a row for each missing cell and drive), with the measured value, the limit, the
+specification item and the command. No number there is typed by hand; the limits are the
+specification's. `make test` checks that `reports/unmet.md` is current and that every ID is named
+(`tests/test_spec.py`), and prints the whole list (`UNMET: n of m items` and the rows) at its very end,
 pass or fail. `make release` (version bump and tag) refuses, one line per row, while the list holds one.
+Cells not built yet carry the names the library will give them (`targets.toml`).
 
 ## Sleep leakage and the two model files
 
