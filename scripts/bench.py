@@ -77,6 +77,8 @@ def main() -> int:
         figs.append({"figure": "area_ratio", "item": name, "value": round(area / ka, 3) if ka else None,
                      "text": f"{area:.2f} um2 vs {short} {ka:.2f} um2" if ka else "",
                      "fault": "" if ka else f"no kit cell {short} to compare with"})
+        figs.append({"figure": "area_um2", "item": name, "value": round(area, 3),
+                     "text": f"{w:.2f} um wide, one row"})
         figs.append({"figure": "gen_seconds", "item": name, "value": round(t, 4),
                      "text": f"{ndev} devices, median CPU time of {a.repeat}"})
     f = record("area", figs, note=f"scripts/bench.py --repeat {a.repeat} (make bench)", folder=Path(a.figures))
