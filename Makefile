@@ -54,11 +54,18 @@ release: deps
 template: deps
 	$(PY) scripts/read_kit_template.py
 
-# Copy the reference documents from the seeds and regenerate their index (nothing retyped).
+# Copy the reference documents from the seeds and regenerate their index (nothing retyped; it equals the
+# seeds' INDEX.md), and the specification to docs/SPECIFICATION.md. The folder is emptied first, so it holds
+# exactly the seeds; the copies are made writable (the seeds are read-only).
 references:
+	rm -rf docs/references
 	mkdir -p docs/references
 	cp $(SHARED)/seeds/*.txt $(SHARED)/seeds/make_index.sh docs/references/
+	chmod u+w docs/references/*
 	bash docs/references/make_index.sh
+	rm -f docs/SPECIFICATION.md
+	cp $(SHARED)/SPECIFICATION.md docs/SPECIFICATION.md
+	chmod u+w docs/SPECIFICATION.md
 
 clean:
 	rm -rf build

@@ -2,12 +2,15 @@
 
 Every tracked file (git ls-files) is searched for the names of foreign processes, kits,
 simulators and EDA vendors; a hit fails naming FILE:LINE.  Where the reference papers'
-processes are meant, the project writes "the paper's 180 nm process" (DETSFF paper,
-docs/references/000_*) and "the paper's 130 nm simulation" / "... process" (T_DETFF
-paper, docs/references/001_*).
+processes are meant, the project writes "the paper's 180 nm process" (the DETSFF paper,
+"A low-power double-edge triggered static flip-flop (DETSFF)") and "the paper's 130 nm
+simulation" / "... process" (the T-DETFF paper, "Multi-Threshold Based Low Power Dual Edge
+Triggered Flip-Flop").
 
 Not searched: docs/references/, the papers themselves and their index, copied verbatim by
-`make references` from ../shared/seeds (they name their own tools; they stay untouched).
+`make references` from ../shared/seeds (they name their own tools; they stay untouched), and
+docs/SPECIFICATION.md, the specification copied verbatim by the same target (a kit file name it
+quotes holds a tool name).
 
 The names below are written with a "|" inside ("gp|dk"), removed before matching, so this
 file does not name them and is searched like every other file.  None of them is a name of
@@ -63,7 +66,7 @@ FOREIGN = [
 PATTERN = re.compile("|".join(rf"(?<![a-z0-9_])(?:{rx.replace('|', '')})(?![a-z_])" for _, rx in FOREIGN),
                      re.IGNORECASE)
 
-EXCLUDED = ("docs/references/",)
+EXCLUDED = ("docs/references/", "docs/SPECIFICATION.md")
 
 def tracked_files() -> list[str]:
     if not shutil.which("git") or not (ROOT / ".git").exists():

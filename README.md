@@ -149,7 +149,8 @@ re-characterizes everything and compares every number the same way.
 | `reports/` | short measured reports, each with the command that made it; `reports/figures/*.json` the figures the targets are checked against; `reports/unmet.md` the targets not met |
 | `targets.toml`, `itemweave/targets.py` | every target with its limit; the unmet list and `make release` |
 | `requirements.lock`, `.ci/apt-packages.txt`, `scripts/check_tools.sh` | what the venv and CI install, and the check of what comes with the machine |
-| `docs/references/` | the reference papers, copied by `make references` from `../shared/seeds` |
+| `docs/references/` | the reference papers, copied unchanged by `make references` from `../shared/seeds` with their index (`INDEX.md`: each paper's title, the name it is cited by and its sections and tables); they are cited by title and section or table, never by file name |
+| `docs/SPECIFICATION.md` | the specification, copied unchanged by `make references` from `../shared` |
 | `tests/cases/` | test inputs the project writes; `tests/fixtures/` files taken from elsewhere |
 
 Build output goes to `build/` and is never committed.
@@ -181,5 +182,5 @@ make fuzz         # random gates through generator and sign-off (SEEDS=100)
 make signoff      # all sign-off checks -> reports/signoff.md
 make block        # the OpenROAD block; make block-check -> reports/block.md
 make template     # re-read the kit template into the rule table
-make references   # copy the reference papers and regenerate their index
+make references   # copy the reference papers (and regenerate their index) and the specification
 ```
