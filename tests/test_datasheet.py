@@ -71,7 +71,7 @@ def test_detsff_1_x1_cut_fails_lvs_and_capture(work):
     assert any(r["fails"] for r in res), f"capture bench passed with X1 cut ({what}): {[r['got'] for r in res]}"
 
 
-# ---------------------------------------------------------------- the Sleep section (issue 13)
+# ---------------------------------------------------------------- the Sleep section (Specification S11.2)
 
 def _ds():
     """scripts/datasheet.py as a module (it imports no tool at load time)."""
@@ -227,3 +227,31 @@ def test_load_run_from_saved_points(tmp_path):
             for s in names:
                 assert r2.figure(FLOP, s, v, c) == r.figure(FLOP, s, v, c)
     assert r2.figure(FLOP, names[2], "hvt", "tt").lost == (L.CORNERS["tt"].holds[2], "ngspice")
+
+
+# ---------------------------------------------------------------- the published figures
+
+# where each quoted line stands in its paper, read by eye in the paper's text (in QUOTES' order)
+QUOTED_IN = ["the DETSFF paper, abstract"] + ["the DETSFF paper, Table 1"] * 2 + ["the DETSFF paper, Table 2"] * 5 + \
+    ["the DETSFF paper, Table 3"] + ["the DETSFF paper, section 3.1. Simulation Results"] * 2 + \
+    ["the T-DETFF paper, section III. RESULTS AND DISCUSSIONS"] * 4 + ["the T-DETFF paper, Table 1"] * 8
+
+
+def test_published_figures_cited_by_document_and_table():
+    """Every quote of the datasheet is found by its phrase through docs/references/INDEX.md and cited
+    by the paper's name and the section or table its line stands in, not by a file or a line number."""
+    ds = _ds()
+    got = [ds.quote(key, needle) for key, needle, *_ in ds.QUOTES]
+    assert [cite for cite, _ in got] == QUOTED_IN
+    for (key, needle, *_), (cite, text) in zip(ds.QUOTES, got):
+        assert needle in text and cite.startswith(ds.PAPER[key] + ", ")
+
+
+def test_published_figure_not_in_the_text_fails_naming_the_paper():
+    ds = _ds()
+    with pytest.raises(SystemExit) as exc:
+        ds.quote("tdetff", "Number Of Transistors 22 38 17")
+    msg = str(exc.value)
+    assert "\n" not in msg
+    assert msg.startswith('the T-DETFF paper ("Multi-Threshold Based Low Power Dual Edge Triggered Flip-Flop"): '
+                          '"Number Of Transistors 22 38 17" not found'), msg
