@@ -255,3 +255,50 @@ def test_published_figure_not_in_the_text_fails_naming_the_paper():
     assert "\n" not in msg
     assert msg.startswith('the T-DETFF paper ("Multi-Threshold Based Low Power Dual Edge Triggered Flip-Flop"): '
                           '"Number Of Transistors 22 38 17" not found'), msg
+
+
+# ---------------------------------------------------------------- the figures of S3.4-S3.6
+
+def _bench_results(D, fails=(), no_hold=(), ret_note=None):
+    """A results.json for the four cells: every capture, setup/hold and retention job present; `fails`:
+    (cell, corner) whose third data set is not captured; `no_hold`: (cell, corner) without a hold."""
+    jobs = []
+    for c in D.CELLS:
+        for cn in D.TIMING_CORNERS:
+            sets = [{"bits": f"set{i}", "fails": (c, cn) in fails and i == 2, "delays": [(0, 0, 2e-10)],
+                     "p_total": 1e-5} for i in range(5)]
+            jobs.append({"kind": "capture", "dut": c, "corner": cn, "result": sets})
+            for kind in ("setup", "hold"):
+                if kind == "hold" and (c, cn) in no_hold:
+                    continue
+                jobs.append({"kind": "setup_hold", "dut": c, "corner": cn,
+                             "result": {"kind": kind, "edge": "rise", "value": 2e-11}})
+    for c in D.RET_CELLS:
+        r = {"H": None, "note": ret_note} if ret_note else {"H": 2e-5}
+        jobs.append({"kind": "retention", "dut": c, "corner": "ff125", "result": r})
+
+    def get(kind, dut, corner, extra=None):
+        return next((j for j in jobs if j["kind"] == kind and j["dut"] == dut and j["corner"] == corner), None)
+    return {"jobs": jobs}, get
+
+
+def test_spec_figures_name_the_item():
+    """capture (S3.4), entries_missing (S3.5) and retention (S3.6): all present -> 0 and stated; one
+    data set failing at one corner of one cell, one hold missing, a cell absent from the sleep run,
+    a retention search that finds no passing half-period: each named on its own item only."""
+    D = _ds()
+    run = sleep_run({(D.full(c), "hvt"): {s: _both(x=1e-12) for s in STATES} for c in D.CELLS})
+    res, get = _bench_results(D)
+    figs = {(f["figure"], f["item"]): f for f in D.spec_figures(res, get, run)}
+    assert all(f["value"] == 0 for k, f in figs.items() if k[0] in ("capture", "entries_missing"))
+    assert len([k for k in figs if k[0] == "capture"]) == 3 * len(D.CELLS)
+    assert figs["retention", "detsff_1"]["value"] == 2e-5 and not figs["retention", "detsff_1"].get("fault")
+
+    part = sleep_run({(D.full(c), "hvt"): {s: _both(x=1e-12) for s in STATES} for c in D.CELLS if c != "tdetff_1"})
+    res, get = _bench_results(D, fails=[("tdetff_2", "ss")], no_hold=[("detsff_2", "ff")], ret_note="fails at every H")
+    figs = {(f["figure"], f["item"]): f for f in D.spec_figures(res, get, part)}
+    assert [k for k, f in figs.items() if k[0] == "capture" and f["value"]] == [("capture", "tdetff_2 ss")]
+    assert figs["capture", "tdetff_2 ss"]["value"] == 1
+    bad = {k[1]: f["text"] for k, f in figs.items() if k[0] == "entries_missing" and f["value"]}
+    assert bad == {"detsff_2": "hold ff", "tdetff_1": "leakage per state tt, leakage per state ff"}, bad
+    assert figs["retention", "detsff_1"]["value"] is None and figs["retention", "detsff_1"]["fault"] == "fails at every H"
