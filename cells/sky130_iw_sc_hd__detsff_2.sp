@@ -47,7 +47,7 @@
 *       inverter makes the slave write ratioed (hvt P1 + pass gate against N7)
 *       and fails even with both passes as transmission gates (v3: fails all
 *       corners with N7 0.42/0.5; v3b with L=2: 440 ps clk-to-Q at tt, fails ss).
-*   C4  (detsff_2 only, issue 6) the master pull-ups P1, P2 0.64 -> 0.84 and the
+*   C4  (detsff_2 only, capture at ss, S3.4) the master pull-ups P1, P2 0.64 -> 0.84 and the
 *       slave transmission-gate PMOS XT5P, XT6P 0.42 -> 0.64.  With detsff_1's sizes
 *       the 2x output inverter (P4/N8, 3.3 um of gate) on S made S rise (Q fall)
 *       too slow: RC-extracted, ss 100 C 1.6 V, 800 Mb/s, 5 fF, 3 of 5 sets

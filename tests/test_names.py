@@ -1,4 +1,4 @@
-"""The project names no process, kit or simulator that is not installed (issue 12, "Names").
+"""The project names no process, kit or simulator that is not installed (Specification S1.1, S12.5).
 
 Every tracked file (git ls-files) is searched for the names of foreign processes, kits,
 simulators and EDA vendors; a hit fails naming FILE:LINE.  Where the reference papers'

@@ -96,13 +96,39 @@ def test_every_target_names_its_item(tmp_path):
         assert str(e.value).startswith(str(f)) and message in str(e.value)
 
 
-def test_no_issue_as_the_source_of_a_limit():
-    """Limits are the specification's: targets.toml and reports/unmet.md cite items, not issues."""
-    for p in (T.TARGETS, T.UNMET):
-        for n, line in enumerate(p.read_text().splitlines(), 1):
-            assert not re.search(r"\bissues?\s*#?\d", line, re.I), f"{p}:{n}: {line.strip()}"
+ISSUE_NUMBER = re.compile(r"\bissues?\s*#?\d", re.I)
+
+
+def issue_numbers(paths: list[str]) -> list[str]:
+    """FILE:LINE of every line that gives an issue number (a limit is the specification's: cite its
+    ID); the copies under docs/ are the sources' own text."""
+    out = []
+    for p in paths:
+        if p.startswith("docs/") or not (ROOT / p).is_file():
+            continue
+        try:
+            text = (ROOT / p).read_text()
+        except UnicodeDecodeError:
+            continue
+        out += [f"{p}:{n}: {ln.strip()}" for n, ln in enumerate(text.splitlines(), 1) if ISSUE_NUMBER.search(ln)]
+    return out
+
+
+def test_no_issue_as_the_source_of_a_limit(tmp_path):
+    """Limits are the specification's: no project file cites an issue number (targets.toml and
+    reports/unmet.md name specification items); a planted one is found and named."""
+    assert issue_numbers(_tracked()) == []
     data = tomllib.loads(T.TARGETS.read_text())
     assert all("issue" not in t for t in data["target"])
+    assert "| spec |" in T.UNMET.read_text()
+    planted = ROOT / "build" / "tests" / f"issue_plant_{os.getpid()}.md"
+    planted.parent.mkdir(parents=True, exist_ok=True)
+    line = "max = 1.0  # " + "iss" + "ue 6"        # (split: this file is scanned too)
+    planted.write_text(f"a limit\n{line}\n")
+    try:
+        assert issue_numbers([str(planted.relative_to(ROOT))]) == [f"{planted.relative_to(ROOT)}:2: {line}"]
+    finally:
+        planted.unlink()
 
 
 def test_unmet_list_counts_every_item():

@@ -1,4 +1,4 @@
-# Dual-edge flip-flops from the reference papers: schematics and benches (issue 6)
+# Dual-edge flip-flops from the reference papers: schematics and benches (Specification S3.1, S3.2)
 
 Cells: `cells/sky130_iw_sc_hd__detsff_{1,2}.sp` (DETSFF: the DETSFF paper, "A low-power double-edge
 triggered static flip-flop (DETSFF)", section 2) and `cells/sky130_iw_sc_hd__tdetff_{1,2}.sp` (T-DETFF: the
