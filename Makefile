@@ -36,13 +36,14 @@ fuzz: deps
 bench: deps
 	$(PY) scripts/bench.py --out reports/area.md
 
-# The list of figures not yet met ends every run, also one stopped by a missing tool (targets.py needs no venv).
+# The list of items not yet built or met ends every run, also one stopped by a missing tool (targets.py needs no venv).
 test:
-	@$(MAKE) --no-print-directory deps || { echo "== figures not yet met (targets.toml; reports/unmet.md)"; \
+	@$(MAKE) --no-print-directory deps || { echo "== items of the specification not yet built or met (targets.toml; reports/unmet.md)"; \
 	    $(PYTHON) -m itemweave.targets; exit 1; }
 	IW=$(IW) PY=$(PY) JOBS=$(JOBS) bash scripts/test_stages.sh
 
-# The figures not yet met (targets.toml against reports/figures/*.json) -> reports/unmet.md
+# The items of the specification not yet built or met (targets.toml against reports/figures/*.json,
+# cells/, lib/ and tests/) -> reports/unmet.md
 unmet: deps
 	$(IW) unmet --write
 

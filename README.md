@@ -146,8 +146,8 @@ re-characterizes everything and compares every number the same way.
 | `lib/` | committed views: LEF, Verilog, Liberty at three corners, the characterization's input keys |
 | `flow/block/` | a block of every cell through OpenROAD-flow-scripts (sky130hd) |
 | `bench/detff/` | schematic benches of the dual-edge flops |
-| `reports/` | short measured reports, each with the command that made it; `reports/figures/*.json` the figures the targets are checked against; `reports/unmet.md` the targets not met |
-| `targets.toml`, `itemweave/targets.py` | every target with its limit; the unmet list and `make release` |
+| `reports/` | short measured reports, each with the command that made it; `reports/figures/*.json` the figures the targets are checked against; `reports/unmet.md` the items of the specification not built or not met |
+| `targets.toml`, `itemweave/targets.py` | every item of the specification named by a target (a figure and its limit, or a presence check); the unmet list and `make release` |
 | `requirements.lock`, `.ci/apt-packages.txt`, `scripts/check_tools.sh` | what the venv and CI install, and the check of what comes with the machine |
 | `docs/references/` | the reference papers, copied unchanged by `make references` from `../shared/seeds` with their index (`INDEX.md`: each paper's title, the name it is cited by and its sections and tables); they are cited by title and section or table, never by file name |
 | `docs/SPECIFICATION.md` | the specification, copied unchanged by `make references` from `../shared` |
