@@ -127,6 +127,36 @@ def lvs_report(rpt) -> dict:
 
 
 
+# -- the tracked files and the shared folder (scans of the repository; Specification S12) ------------
+
+# verbatim copies made by `make references`: the sources' own text, not the project's
+COPIES = ("docs/references/", "docs/SPECIFICATION.md")
+
+
+def tracked_files(exclude: tuple[str, ...] = COPIES) -> list[str]:
+    """The files git tracks (relative to ROOT), less those under `exclude`; a missing git fails."""
+    import subprocess
+    if not shutil.which("git") or not (ROOT / ".git").exists():
+        pytest.fail(f"{ROOT} is not a git work tree with git on PATH: the tracked files are not known")
+    out = subprocess.run(["git", "ls-files", "-z"], cwd=ROOT, capture_output=True, check=True).stdout
+    return [f for f in out.decode().split("\0") if f and not f.startswith(exclude)]
+
+
+def line_hits(path: Path, rel: str, pattern: re.Pattern) -> list[str]:
+    """FILE:LINE: match  -- text, for every match of `pattern` in one file."""
+    try:
+        text = path.read_bytes().decode("utf-8", errors="replace")
+    except OSError:                      # tracked but deleted in the work tree
+        return []
+    return [f"{rel}:{n}: {m.group(0)!r}  -- {ln.strip()[:120]}"
+            for n, ln in enumerate(text.splitlines(), 1) for m in pattern.finditer(ln)]
+
+
+def shared_dir() -> Path:
+    """$SHARED, or ../shared beside the repository, as the Makefile finds it (relative to the repository)."""
+    return (ROOT / os.environ.get("SHARED", "../shared")).resolve()
+
+
 def sleep_run(readings: dict, fine: dict | None = None):
     """A sleep-bench Run (itemweave.verify.leakage) from readings, for the gates of its figures:
     (base, version) -> state -> corner -> model file -> [(total A, held)] per hold of the corner; the

@@ -19,13 +19,9 @@ or a simulator the project runs (ngspice): test_names_are_not_installed checks t
 """
 import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
-import pytest
-
-from conftest import ROOT
+from conftest import ROOT, line_hits, tracked_files
 
 # (what it is, regex with "|" inside the name; the "|" is removed before compiling)
 FOREIGN = [
@@ -66,23 +62,10 @@ FOREIGN = [
 PATTERN = re.compile("|".join(rf"(?<![a-z0-9_])(?:{rx.replace('|', '')})(?![a-z_])" for _, rx in FOREIGN),
                      re.IGNORECASE)
 
-EXCLUDED = ("docs/references/", "docs/SPECIFICATION.md")
-
-def tracked_files() -> list[str]:
-    if not shutil.which("git") or not (ROOT / ".git").exists():
-        pytest.fail(f"{ROOT} is not a git work tree with git on PATH: the tracked files are not known")
-    out = subprocess.run(["git", "ls-files", "-z"], cwd=ROOT, capture_output=True, check=True).stdout
-    return [f for f in out.decode().split("\0") if f and not f.startswith(EXCLUDED)]
-
 
 def hits(path: Path, rel: str) -> list[str]:
     """FILE:LINE: name  -- text, for every foreign name in one file."""
-    try:
-        text = path.read_bytes().decode("utf-8", errors="replace")
-    except OSError:                      # tracked but deleted in the work tree
-        return []
-    return [f"{rel}:{n}: {m.group(0)!r}  -- {ln.strip()[:120]}"
-            for n, ln in enumerate(text.splitlines(), 1) for m in PATTERN.finditer(ln)]
+    return line_hits(path, rel, PATTERN)
 
 
 def test_no_foreign_names_in_tracked_files():

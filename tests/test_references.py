@@ -13,18 +13,14 @@
 """
 import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, line_hits, shared_dir, tracked_files
 from itemweave import references
 
 REFS = ROOT / "docs" / "references"
-# tracked files that are the documents, their index, or another verbatim copy made by `make references`
-EXCLUDED = ("docs/references/", "docs/SPECIFICATION.md")
 # the documents' old names: 000_<16 hex digits>.txt
 HASH_NAME = re.compile(r"(?<![0-9A-Za-z])\d{3}_[0-9a-f]{16}\.txt")
 
@@ -42,28 +38,11 @@ def name_pattern(names: list[str]) -> re.Pattern:
     return re.compile("|".join([re.escape(s) + r"(?:\.txt)?" for s in stems] + [HASH_NAME.pattern]), re.I)
 
 
-def tracked_files() -> list[str]:
-    if not shutil.which("git") or not (ROOT / ".git").exists():
-        pytest.fail(f"{ROOT} is not a git work tree with git on PATH: the tracked files are not known")
-    out = subprocess.run(["git", "ls-files", "-z"], cwd=ROOT, capture_output=True, check=True).stdout
-    return [f for f in out.decode().split("\0") if f and not f.startswith(EXCLUDED)]
-
-
-def hits(path: Path, rel: str, pattern: re.Pattern) -> list[str]:
-    """FILE:LINE: name  -- text, for every document file name in one file."""
-    try:
-        text = path.read_bytes().decode("utf-8", errors="replace")
-    except OSError:                      # tracked but deleted in the work tree
-        return []
-    return [f"{rel}:{n}: {m.group(0)!r}  -- {ln.strip()[:120]}"
-            for n, ln in enumerate(text.splitlines(), 1) for m in pattern.finditer(ln)]
-
-
 def test_no_document_named_by_its_file_name():
     pattern = name_pattern(document_names())
     files = tracked_files()
     assert len(files) > 50, files
-    bad = [h for f in files for h in hits(ROOT / f, f, pattern)]
+    bad = [h for f in files for h in line_hits(ROOT / f, f, pattern)]
     assert not bad, "a reference document named by its file name (cite it by title and section, table or " \
                     "figure, e.g. \"the DETSFF paper, Table 2\"; docs/references/INDEX.md):\n" + "\n".join(bad)
 
@@ -75,19 +54,14 @@ def test_scanner_finds_a_planted_file_name(tmp_path):
     pattern = name_pattern(names)
     rel = "cells/sky130_iw_sc_hd__detsff_1.sp"
     lines = (ROOT / rel).read_text().splitlines()
-    assert not hits(ROOT / rel, rel, pattern)
+    assert not line_hits(ROOT / rel, rel, pattern)
     old_style = "007_" + "0123456789abcdef" + ".txt"
     for k, planted in ((8, f"* Source: docs/references/{names[0]}"), (3, f"* see {names[-1][:-4]}"),
                        (len(lines), f"* Source: docs/references/{old_style}, line 3")):
         copy = tmp_path / Path(rel).name
         copy.write_text("\n".join(lines[:k - 1] + [planted] + lines[k - 1:]) + "\n")
-        found = hits(copy, rel, pattern)
+        found = line_hits(copy, rel, pattern)
         assert [h.split(": ")[0] for h in found] == [f"{rel}:{k}"], found
-
-
-def shared_dir() -> Path:
-    """$SHARED, or ../shared beside the repository, as the Makefile finds it (relative to the repository)."""
-    return (ROOT / os.environ.get("SHARED", "../shared")).resolve()
 
 
 def test_references_equal_the_seeds():

@@ -12,12 +12,12 @@ the repository items of Specification S12.
 import os
 import re
 import shutil
-import subprocess
 import tomllib
 from pathlib import Path
 
 import pytest
 
+from conftest import line_hits, shared_dir, tracked_files
 from itemweave import targets as T
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -26,19 +26,12 @@ SPEC = ROOT / "docs" / "SPECIFICATION.md"
 
 
 def _shared() -> Path:
-    """../shared as the Makefile finds it (SHARED, else beside the project); a missing one fails."""
-    p = Path(os.environ.get("SHARED") or ROOT.parent / "shared")
-    p = p if p.is_absolute() else ROOT / p
+    """../shared as the Makefile finds it; a missing one fails naming it."""
+    p = shared_dir()
     if not (p / "SPECIFICATION.md").is_file():
-        pytest.fail(f"missing {p / 'SPECIFICATION.md'}: the project's shared folder is not beside it "
-                    "(set SHARED)", pytrace=False)
+        pytest.fail(f"missing {p / 'SPECIFICATION.md'}: the project's shared folder is not there (set SHARED)",
+                    pytrace=False)
     return p
-
-
-def _tracked() -> list[str]:
-    r = subprocess.run(["git", "-C", str(ROOT), "ls-files"], capture_output=True, text=True)
-    assert r.returncode == 0, f"git ls-files: {r.stderr.strip()}"
-    return r.stdout.splitlines()
 
 
 # -- the specification and its mapping ---------------------------------------------------------
@@ -101,23 +94,14 @@ ISSUE_NUMBER = re.compile(r"\bissues?\s*#?\d", re.I)
 
 def issue_numbers(paths: list[str]) -> list[str]:
     """FILE:LINE of every line that gives an issue number (a limit is the specification's: cite its
-    ID); the copies under docs/ are the sources' own text."""
-    out = []
-    for p in paths:
-        if p.startswith("docs/") or not (ROOT / p).is_file():
-            continue
-        try:
-            text = (ROOT / p).read_text()
-        except UnicodeDecodeError:
-            continue
-        out += [f"{p}:{n}: {ln.strip()}" for n, ln in enumerate(text.splitlines(), 1) if ISSUE_NUMBER.search(ln)]
-    return out
+    ID); the copies under docs/ are the sources' own text and are not passed in."""
+    return [h for p in paths for h in line_hits(ROOT / p, p, ISSUE_NUMBER)]
 
 
 def test_no_issue_as_the_source_of_a_limit(tmp_path):
     """Limits are the specification's: no project file cites an issue number (targets.toml and
     reports/unmet.md name specification items); a planted one is found and named."""
-    assert issue_numbers(_tracked()) == []
+    assert issue_numbers(tracked_files()) == []
     data = tomllib.loads(T.TARGETS.read_text())
     assert all("issue" not in t for t in data["target"])
     assert "| spec |" in T.UNMET.read_text()
@@ -126,7 +110,8 @@ def test_no_issue_as_the_source_of_a_limit(tmp_path):
     line = "max = 1.0  # " + "iss" + "ue 6"        # (split: this file is scanned too)
     planted.write_text(f"a limit\n{line}\n")
     try:
-        assert issue_numbers([str(planted.relative_to(ROOT))]) == [f"{planted.relative_to(ROOT)}:2: {line}"]
+        rel = str(planted.relative_to(ROOT))
+        assert [h.split("  -- ")[1] for h in issue_numbers([rel])] == [line] and issue_numbers([rel])[0].startswith(f"{rel}:2:")
     finally:
         planted.unlink()
 
@@ -208,25 +193,6 @@ def test_unmet_rows_name_the_item(tmp_path):
     assert "| S1.2, S1.3 |" in text
 
 
-@pytest.mark.parametrize("body, message", [
-    ('[source.s]\ncommand = "c"\nreport = "r"\n[[target]]\nid = "a"\nspec = "S1.1"\nwhat = "w"\nsource = "s"\n',
-     "target a: neither 'figure' nor 'tests' / 'files'"),
-    ('[source.s]\ncommand = "c"\nreport = "r"\n[[target]]\nid = "a"\nspec = "S1.1"\nwhat = "w"\nsource = "s"\n'
-     'figure = "f"\nmax = 0\ntests = ["tests/a.py::test_b"]\n', "target a: 'figure' and 'tests' / 'files' together"),
-    ('[source.s]\ncommand = "c"\nreport = "r"\n[[target]]\nid = "a"\nspec = "S1.1"\nwhat = "w"\nsource = "s"\n'
-     'tests = ["tests/a.py"]\n', "target a: test 'tests/a.py' is not tests/FILE.py::FUNCTION"),
-    ('[source.s]\ncommand = "c"\nreport = "r"\n[[target]]\nid = "a"\nspec = "S1.1"\nwhat = "w"\nsource = "s"\n'
-     'figure = "f"\nmax = 0\ncells = "x_1"\nviews = true\nevery_cell = true\n[[target]]\nid = "b"\nspec = "S1.1"\n'
-     'what = "w"\nsource = "s"\nfigure = "f"\nmax = 0\ncells = [1]\n', "target b: 'cells' is not a list of names"),
-])
-def test_bad_presence_target(tmp_path, body, message):
-    f = tmp_path / "targets.toml"
-    f.write_text(body)
-    with pytest.raises(T.TargetError) as e:
-        T.load_targets(f)
-    assert str(e.value).startswith(str(f)) and message in str(e.value)
-
-
 # -- S12 repository ----------------------------------------------------------------------------
 
 def inputs_outside(paths: list[str]) -> list[str]:
@@ -244,7 +210,7 @@ def inputs_outside(paths: list[str]) -> list[str]:
 
 
 def test_test_inputs_live_in_cases_or_fixtures():
-    assert inputs_outside(_tracked()) == []
+    assert inputs_outside(tracked_files(exclude=())) == []
     planted = ["tests/test_x.py", "tests/cases/a.sp", "tests/fixtures/b.def", "tests/stray.sp", "tests/sub/c.py"]
     assert inputs_outside(planted) == ["tests/stray.sp", "tests/sub/c.py"]
 
@@ -258,7 +224,7 @@ def generated_committed(paths: list[str]) -> list[str]:
 
 
 def test_nothing_generated_is_committed():
-    assert generated_committed(_tracked()) == []
+    assert generated_committed(tracked_files(exclude=())) == []
     planted = ["lib/x.lef", "build/gds/a.gds", "cells/a.mag", "flow/block/6_final.def", "tests/fixtures/a.spef",
                "reports/w.raw", "lib/sky130_iw_sc_hd.spice"]
     assert generated_committed(planted) == ["build/gds/a.gds", "cells/a.mag", "flow/block/6_final.def", "reports/w.raw"]

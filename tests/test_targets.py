@@ -76,6 +76,15 @@ def test_fixture_lists():
      '[[target]]\nid = "a"\nspec = "S1.1"\nwhat = "w"\nsource = "s"\nfigure = "f"\nmax = 1\n', "target a: id given twice"),
     ('[source.s]\ncommand = "c"\n', "source 's': 'report' missing"),
     ('[[target]\n', "Expected"),
+    ('[source.s]\ncommand = "c"\nreport = "r"\n[[target]]\nid = "a"\nspec = "S1.1"\nwhat = "w"\nsource = "s"\n',
+     "target a: neither 'figure' nor 'tests' / 'files'"),
+    ('[source.s]\ncommand = "c"\nreport = "r"\n[[target]]\nid = "a"\nspec = "S1.1"\nwhat = "w"\nsource = "s"\n'
+     'figure = "f"\nmax = 0\ntests = ["tests/a.py::test_b"]\n', "target a: 'figure' and 'tests' / 'files' together"),
+    ('[source.s]\ncommand = "c"\nreport = "r"\n[[target]]\nid = "a"\nspec = "S1.1"\nwhat = "w"\nsource = "s"\n'
+     'tests = ["tests/a.py"]\n', "target a: test 'tests/a.py' is not tests/FILE.py::FUNCTION"),
+    ('[source.s]\ncommand = "c"\nreport = "r"\n[[target]]\nid = "a"\nspec = "S1.1"\nwhat = "w"\nsource = "s"\n'
+     'figure = "f"\nmax = 0\ncells = "x_1"\nviews = true\nevery_cell = true\n[[target]]\nid = "b"\nspec = "S1.1"\n'
+     'what = "w"\nsource = "s"\nfigure = "f"\nmax = 0\ncells = [1]\n', "target b: 'cells' is not a list of names"),
 ])
 def test_bad_targets_file(tmp_path, body, message):
     f = tmp_path / "targets.toml"
