@@ -11,10 +11,11 @@ build/ that holds the corner section's parameters and only the devices the netli
 text-for-text (by ``.include``) out of the kit at run time; the full ``.lib`` section otherwise.
 ``tests/test_models.py`` checks that the reduced files give the same currents as the full ones.
 
-Sleep holds (issue 13): a hub stops its clock for milliseconds to seconds, so a leakage figure is
-read after each hold of ``SleepCorner.holds`` (time since the last input change) in ONE transient
-per run; the step is fine around the edges and then grows under a log grid of breakpoints
-(:func:`breakpoints`) with a largest step of hold / ``STEP_DIV`` (../shared/TOOLCHAIN.md sec. 9).
+Sleep holds (Specification S11.2: tt 25 C after 100 ms, ff 125 C after 10 ms): a hub stops its clock
+for milliseconds to seconds, so a leakage figure is read after each hold of ``SleepCorner.holds``
+(time since the last input change) in ONE transient per run; the step is fine around the edges
+and then grows under a log grid of breakpoints (:func:`breakpoints`) with a largest step of
+hold / ``STEP_DIV`` (../shared/TOOLCHAIN.md sec. 9).
 """
 from __future__ import annotations
 
