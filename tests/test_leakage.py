@@ -190,7 +190,7 @@ def test_sleep_target_each_side(tmp_path, value, fault, met):
     from itemweave import targets as T
     T.record("leakage", [{"figure": "sleep_leakage_ratio", "item": "inv_1 tt", "value": value, "fault": fault}],
              folder=tmp_path)
-    rows = [x for x in T.evaluate(folder=tmp_path) if x.target.id == "sleep-leakage"]
+    rows = [x for x in T.evaluate(folder=tmp_path) if x.target.id == "sleep-leakage" and x.item == "inv_1 tt"]
     assert len(rows) == 1 and rows[0].met is met
 
 
