@@ -56,17 +56,16 @@ template: deps
 	$(PY) scripts/read_kit_template.py
 
 # Copy the reference documents from the seeds and regenerate their index (nothing retyped; it equals the
-# seeds' INDEX.md), and the specification to docs/SPECIFICATION.md. The folder is emptied first, so it holds
-# exactly the seeds; the copies are made writable (the seeds are read-only).
+# seeds' INDEX.md), and the specification beside them (docs/references/SPECIFICATION.md). The folder is
+# emptied first, so it holds exactly these copies; they are made writable (the seeds are read-only).
 references:
 	rm -rf docs/references
 	mkdir -p docs/references
 	cp $(SHARED)/seeds/*.txt $(SHARED)/seeds/make_index.sh docs/references/
 	chmod u+w docs/references/*
 	bash docs/references/make_index.sh
-	rm -f docs/SPECIFICATION.md
-	cp $(SHARED)/SPECIFICATION.md docs/SPECIFICATION.md
-	chmod u+w docs/SPECIFICATION.md
+	cp $(SHARED)/SPECIFICATION.md docs/references/SPECIFICATION.md
+	chmod u+w docs/references/SPECIFICATION.md
 
 clean:
 	rm -rf build

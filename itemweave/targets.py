@@ -1,6 +1,6 @@
 """Targets and the one list of items not yet built or met (reports/unmet.md).
 
-    docs/SPECIFICATION.md         the library's specification (a copy of ../shared's, `make references`):
+    docs/references/SPECIFICATION.md  the library's specification (a copy of ../shared's, `make references`):
                                   one requirement per ID row (S1.1 ... S12.5)
     targets.toml                  every target, each naming the specification item(s) it decides (`spec`)
                                   and how: a measured figure and its limit, or a presence-and-pass check
@@ -44,7 +44,7 @@ ROOT = Path(__file__).resolve().parent.parent
 TARGETS = ROOT / "targets.toml"
 FIGURES = ROOT / "reports" / "figures"
 UNMET = ROOT / "reports" / "unmet.md"
-SPEC = ROOT / "docs" / "SPECIFICATION.md"
+SPEC = ROOT / "docs" / "references" / "SPECIFICATION.md"
 LIBRARY = "sky130_iw_sc_hd"
 SPEC_ID = re.compile(r"S\d+\.\d+")
 SPEC_ROW = re.compile(r"^\|\s*(S\d+\.\d+)\s*\|", re.M)
@@ -374,7 +374,7 @@ def render(rows: list[Row], total: int) -> str:
     """reports/unmet.md."""
     L = ["# Items not yet built or met", "",
          "Written by `itemweave unmet --write` (`make unmet`) from `targets.toml` (every item of the "
-         "specification, docs/SPECIFICATION.md, named by a target) and `reports/figures/*.json` (what the "
+         "specification, docs/references/SPECIFICATION.md, named by a target) and `reports/figures/*.json` (what the "
          "measuring commands measured). Do not edit by hand: a row leaves this list only when its item is "
          "built and its command measures it inside its limit. `make test` prints this list at its end; "
          "`make release` refuses while it holds a row.", "",
@@ -441,8 +441,8 @@ def main(argv: list[str] | None = None) -> int:
         return 2
     bad = [r for r in rows if not r.met]
     text = render(bad, len(rows))
-    # --check also holds the mapping: the specification beside the targets file (docs/SPECIFICATION.md)
-    spec = Path(a.targets).resolve().parent / "docs" / "SPECIFICATION.md"
+    # --check also holds the mapping: the specification beside the targets file (docs/references/)
+    spec = Path(a.targets).resolve().parent / SPEC.relative_to(ROOT)
     try:
         mapping = spec_mapping(spec, Path(a.targets)) if a.check and spec.is_file() else []
     except TargetError as exc:

@@ -31,7 +31,7 @@ stage "leakage (scripts/leakage.py)" "$PY" scripts/leakage.py -j "$JOBS" --no-ch
 stage "liberty check (itemweave liberty --check -j $JOBS)" "$IW" liberty --check --jobs "$JOBS" --out lib || rc=1
 stage "test suite (pytest -n $JOBS)" "$PY" -m pytest -n "$JOBS" -q tests || rc=1
 # reports/unmet.md must be the list computed now from targets.toml and reports/figures/*.json, and every
-# item of docs/SPECIFICATION.md named by a target
+# item of docs/references/SPECIFICATION.md named by a target
 stage "unmet list current (itemweave unmet --check)" "$IW" unmet --check >/dev/null || rc=1
 echo "== stage times"
 for i in "${!NAMES[@]}"; do

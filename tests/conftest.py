@@ -130,7 +130,7 @@ def lvs_report(rpt) -> dict:
 # -- the tracked files and the shared folder (scans of the repository; Specification S12) ------------
 
 # verbatim copies made by `make references`: the sources' own text, not the project's
-COPIES = ("docs/references/", "docs/SPECIFICATION.md")
+COPIES = ("docs/references/",)
 
 
 def tracked_files(exclude: tuple[str, ...] = COPIES) -> list[str]:

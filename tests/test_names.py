@@ -8,9 +8,8 @@ simulation" / "... process" (the T-DETFF paper, "Multi-Threshold Based Low Power
 Triggered Flip-Flop").
 
 Not searched: docs/references/, the papers themselves and their index, copied verbatim by
-`make references` from ../shared/seeds (they name their own tools; they stay untouched), and
-docs/SPECIFICATION.md, the specification copied verbatim by the same target (a kit file name it
-quotes holds a tool name).
+`make references` from ../shared/seeds (they name their own tools; they stay untouched), with
+the specification copied verbatim beside them (a kit file name it quotes holds a tool name).
 
 The names below are written with a "|" inside ("gp|dk"), removed before matching, so this
 file does not name them and is searched like every other file.  None of them is a name of

@@ -3,12 +3,13 @@
 - No tracked file outside docs/references names a document by its file name. The names are read
   from docs/references (its *.txt and the "- file:" lines of its INDEX.md), never typed here; the
   hash-style names the documents once had (three digits, "_", 16 hex digits, ".txt") are caught by
-  a pattern. A hit fails naming FILE:LINE. Not searched: docs/references/ (the documents and their
-  index) and docs/SPECIFICATION.md, the specification's own text, copied unchanged by
-  `make references` (it names the seed files where it says which documents these are).
-- docs/references equals the seeds folder: every file of $SHARED/seeds (SHARED as in the Makefile:
-  the variable, or ../shared beside the repository) is there byte for byte, and nothing else is.
-  A missing seeds folder fails naming it.
+  a pattern. A hit fails naming FILE:LINE. Not searched: docs/references/ (the documents, their
+  index and the specification's own text, copied unchanged by `make references`; the
+  specification names the seed files where it says which documents these are).
+- docs/references equals what `make references` copies: every file of $SHARED/seeds and
+  $SHARED/SPECIFICATION.md (SHARED as in the Makefile: the variable, or ../shared beside the
+  repository) is there byte for byte, and nothing else is. A missing seeds folder or specification
+  fails naming it.
 - INDEX.md gives every document a title, the name it is cited as and its file.
 """
 import os
@@ -69,14 +70,20 @@ def test_references_equal_the_seeds():
     if not seeds.is_dir():
         pytest.fail(f"missing the seeds folder {seeds} (SHARED={os.environ.get('SHARED', '../shared')}): "
                     f"docs/references cannot be checked against it", pytrace=False)
+    spec = shared_dir() / "SPECIFICATION.md"
+    if not spec.is_file():
+        pytest.fail(f"missing {spec} (SHARED={os.environ.get('SHARED', '../shared')}): "
+                    f"docs/references cannot be checked against it", pytrace=False)
     want = {p.name: p.read_bytes() for p in seeds.iterdir() if p.is_file()}
+    want[spec.name] = spec.read_bytes()
     have = {p.name: p.read_bytes() for p in REFS.iterdir() if p.is_file()} if REFS.is_dir() else {}
     assert want, f"{seeds} holds no file"
-    problems = [f"docs/references/{n}: missing (in {seeds})" for n in sorted(set(want) - set(have))]
-    problems += [f"docs/references/{n}: differs from {seeds / n}" for n in sorted(set(want) & set(have))
+    source = {n: spec if n == spec.name else seeds / n for n in want}
+    problems = [f"docs/references/{n}: missing (in {source[n].parent})" for n in sorted(set(want) - set(have))]
+    problems += [f"docs/references/{n}: differs from {source[n]}" for n in sorted(set(want) & set(have))
                  if want[n] != have[n]]
-    problems += [f"docs/references/{n}: not in {seeds}" for n in sorted(set(have) - set(want))]
-    assert not problems, "docs/references is not a copy of the seeds (run `make references`):\n" + \
+    problems += [f"docs/references/{n}: not in {seeds} nor the specification" for n in sorted(set(have) - set(want))]
+    assert not problems, "docs/references is not the copy make references makes:\n" + \
         "\n".join(problems)
 
 

@@ -1,7 +1,6 @@
-"""The specification as the measure (docs/SPECIFICATION.md, targets.toml, itemweave/targets.py) and
+"""The specification as the measure (docs/references/SPECIFICATION.md, targets.toml, itemweave/targets.py) and
 the repository items of Specification S12.
 
-- docs/SPECIFICATION.md is the copy `make references` makes of ../shared/SPECIFICATION.md;
 - every ID row of the specification is named by a target, and no target names an ID it lacks
   (tried on copies: one ID added to the specification, one removed from the targets, one made up);
 - the presence checks of the unmet list ("not built", "not in lib/", "not measured", a missing test,
@@ -17,30 +16,12 @@ from pathlib import Path
 
 import pytest
 
-from conftest import line_hits, shared_dir, tracked_files
+from conftest import line_hits, tracked_files
 from itemweave import targets as T
 
 ROOT = Path(__file__).resolve().parent.parent
 TREE = ROOT / "tests" / "cases" / "targets" / "tree"
-SPEC = ROOT / "docs" / "SPECIFICATION.md"
-
-
-def _shared() -> Path:
-    """../shared as the Makefile finds it; a missing one fails naming it."""
-    p = shared_dir()
-    if not (p / "SPECIFICATION.md").is_file():
-        pytest.fail(f"missing {p / 'SPECIFICATION.md'}: the project's shared folder is not there (set SHARED)",
-                    pytrace=False)
-    return p
-
-
-# -- the specification and its mapping ---------------------------------------------------------
-
-def test_specification_copy_is_current():
-    """docs/SPECIFICATION.md is ../shared/SPECIFICATION.md, byte for byte (make references)."""
-    theirs = _shared() / "SPECIFICATION.md"
-    assert SPEC.is_file(), f"{SPEC} missing: run make references"
-    assert SPEC.read_bytes() == theirs.read_bytes(), f"{SPEC} differs from {theirs}: run make references"
+SPEC = T.SPEC
 
 
 def test_spec_ids_read():

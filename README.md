@@ -41,7 +41,7 @@ ngspice runs with one thread everywhere, and every run writes into its own folde
 
 ## The specification and the unmet list
 
-`docs/SPECIFICATION.md` (copied from `../shared` by `make references`) is the whole requirement, one ID
+`docs/references/SPECIFICATION.md` (copied from `../shared` by `make references`) is the whole requirement, one ID
 per row (S1.1 ... S12.5). Every ID is named by a target of `targets.toml` (`spec = "S3.4"`), which
 decides it one of two ways:
 - **a measured figure** with its limit: area, leakage, times, sign-off results, capture results. The
@@ -150,7 +150,7 @@ re-characterizes everything and compares every number the same way.
 | `targets.toml`, `itemweave/targets.py` | every item of the specification named by a target (a figure and its limit, or a presence check); the unmet list and `make release` |
 | `requirements.lock`, `.ci/apt-packages.txt`, `scripts/check_tools.sh` | what the venv and CI install, and the check of what comes with the machine |
 | `docs/references/` | the reference papers, copied unchanged by `make references` from `../shared/seeds` with their index (`INDEX.md`: each paper's title, the name it is cited by and its sections and tables); they are cited by title and section or table, never by file name |
-| `docs/SPECIFICATION.md` | the specification, copied unchanged by `make references` from `../shared` |
+| `docs/references/SPECIFICATION.md` | the specification, copied unchanged by `make references` from `../shared` |
 | `tests/cases/` | test inputs the project writes; `tests/fixtures/` files taken from elsewhere |
 
 Build output goes to `build/` and is never committed.

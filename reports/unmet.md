@@ -1,8 +1,8 @@
 # Items not yet built or met
 
-Written by `itemweave unmet --write` (`make unmet`) from `targets.toml` (every item of the specification, docs/SPECIFICATION.md, named by a target) and `reports/figures/*.json` (what the measuring commands measured). Do not edit by hand: a row leaves this list only when its item is built and its command measures it inside its limit. `make test` prints this list at its end; `make release` refuses while it holds a row.
+Written by `itemweave unmet --write` (`make unmet`) from `targets.toml` (every item of the specification, docs/references/SPECIFICATION.md, named by a target) and `reports/figures/*.json` (what the measuring commands measured). Do not edit by hand: a row leaves this list only when its item is built and its command measures it inside its limit. `make test` prints this list at its end; `make release` refuses while it holds a row.
 
-UNMET: 184 of 621 items
+UNMET: 184 of 620 items
 
 | target | item | measured | limit | what | spec | command | report |
 |---|---|---|---|---|---|---|---|
