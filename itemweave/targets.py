@@ -250,6 +250,8 @@ class _Tree:
         self.root = Path(root)
         self._text: dict[Path, str] = {}
         self._rules: set[str] | None = None
+        self._views: dict[str, set[str]] | None = None
+        self._tests: dict[str, set[str]] = {}
 
     def text(self, rel: str | Path) -> str:
         p = self.root / rel
@@ -263,21 +265,23 @@ class _Tree:
     def netlist(self, cell: str) -> str:
         return f"cells/{LIBRARY}__{cell}.sp"
 
+    def views(self) -> dict[str, set[str]]:
+        """The cells each view of lib/ holds, read once with the project's own readers: 'LEF' (its
+        macros), 'Verilog' (its modules), 'Liberty CORNER' per Liberty file ('Liberty' with none)."""
+        if self._views is None:
+            from .charlib.liberty import cell_names
+            from .views.lef import parse_lef
+            lib = self.root / "lib"
+            self._views = {"LEF": set(parse_lef(self.text(f"lib/{LIBRARY}.lef"))),
+                           "Verilog": set(re.findall(r"^\s*module\s+(\w+)", self.text(f"lib/{LIBRARY}.v"), re.M))}
+            libs = sorted(lib.glob(f"{LIBRARY}__*.lib"))
+            self._views.update({f"Liberty {p.stem.split('__', 1)[1]}": set(cell_names(p)) for p in libs}
+                               or {"Liberty": set()})
+        return self._views
+
     def missing_views(self, cell: str) -> list[str]:
         """The views of lib/ that lack the cell (LEF macro, Verilog module, each Liberty corner's cell)."""
-        name = re.escape(f"{LIBRARY}__{cell}")
-        out = []
-        if not re.search(rf"^MACRO {name}\s*$", self.text(f"lib/{LIBRARY}.lef"), re.M):
-            out.append("LEF")
-        if not re.search(rf"^\s*module {name}\b", self.text(f"lib/{LIBRARY}.v"), re.M):
-            out.append("Verilog")
-        libs = sorted((self.root / "lib").glob(f"{LIBRARY}__*.lib"))
-        if not libs:
-            out.append("Liberty")
-        for lib in libs:
-            if not re.search(rf'^\s*cell\s*\(\s*"?{name}"?\s*\)', self.text(lib.relative_to(self.root)), re.M):
-                out.append(f"Liberty {lib.stem.split('__', 1)[1]}")
-        return out
+        return [v for v, names in self.views().items() if f"{LIBRARY}__{cell}" not in names]
 
     def make_rules(self) -> set[str]:
         if self._rules is None:
@@ -292,16 +296,16 @@ class _Tree:
         return bool(m) and m.group(1) not in self.make_rules()
 
     def test_defined(self, name: str) -> bool:
+        """tests/FILE.py::FUNCTION names a function at the top of that file (each file parsed once)."""
         m = TEST_NAME.fullmatch(name)
-        text = self.text(m.group(1))
-        if not text:
-            return False
-        try:
-            tree = ast.parse(text)
-        except SyntaxError:
-            return False
-        return any(isinstance(n, (ast.FunctionDef, ast.AsyncFunctionDef)) and n.name == m.group(2)
-                   for n in tree.body)
+        if m.group(1) not in self._tests:
+            try:
+                tree = ast.parse(self.text(m.group(1)))
+            except SyntaxError:
+                tree = ast.Module(body=[], type_ignores=[])
+            self._tests[m.group(1)] = {n.name for n in tree.body
+                                       if isinstance(n, (ast.FunctionDef, ast.AsyncFunctionDef))}
+        return m.group(2) in self._tests[m.group(1)]
 
 
 def _item_of(item: str, cell: str) -> bool:
@@ -311,6 +315,9 @@ def _item_of(item: str, cell: str) -> bool:
 def _figure_rows(t: Target, src: dict, figs: list[dict], tree: _Tree) -> list[Row]:
     def row(item, value=None, text="", fault=""):
         return Row(t, item, value, text, fault, src["command"], src["report"])
+
+    def measured(f):
+        return row(f["item"], f.get("value"), f.get("text", ""), f.get("fault", ""))
 
     absent = f"not built: no `{src['command']}` yet" if tree.command_missing(src["command"]) else "not measured"
     expected = list(t.cells) + [c for c in (tree.cells() if t.every_cell else []) if c not in t.cells]
@@ -327,10 +334,8 @@ def _figure_rows(t: Target, src: dict, figs: list[dict], tree: _Tree) -> list[Ro
         elif not mine:
             rows.append(row(c, fault=absent))
         else:
-            rows += [row(figs[i]["item"], figs[i].get("value"), figs[i].get("text", ""), figs[i].get("fault", ""))
-                     for i in mine]
-    rest = [f for i, f in enumerate(figs) if i not in used]
-    rows += [row(f["item"], f.get("value"), f.get("text", ""), f.get("fault", "")) for f in rest]
+            rows += [measured(figs[i]) for i in mine]
+    rows += [measured(f) for i, f in enumerate(figs) if i not in used]
     if not rows:
         rows.append(row("-", fault=absent))
     return rows
