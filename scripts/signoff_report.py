@@ -51,7 +51,7 @@ def _progress(i: int, n: int, name: str, step: str, t0: float) -> None:
 
 
 def check_one(sp: str, version: str, i: int, n: int, out: str, work: str, t0: float):
-    """All checks of one cell in one version; returns (name, [CheckResult], seconds)."""
+    """All checks of one cell in one version; returns (cell, version, [CheckResult], seconds)."""
     from itemweave.build import build
     from itemweave.verify.kitxor import check_kitxor
     from itemweave.verify.postsim import check_postsim
@@ -96,6 +96,7 @@ def figures(rows) -> list[dict]:
         if version == "hd":
             out.append(fig("signoff", cell, results))
             for kind, pick in KINDS.items():
+                # a kind that did not run (the build failed) carries the build's failure
                 out.append(fig(kind, cell, [r for r in results if pick(r.check)] or results[:1]))
         elif version == "svt":
             out.append(fig("signoff_svt", cell, results))
