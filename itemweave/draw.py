@@ -101,6 +101,7 @@ class Drawn:
     npos: int = 0
     gate_pos: list[int] = field(default_factory=list)
     fingers: list = field(default_factory=list)
+    joined: list[tuple[int, int]] = field(default_factory=list)  # terminals joined by diffusion
 
 
 def half_steps(l: int, g: "Geometry") -> int:
@@ -139,7 +140,11 @@ def positions(pl: Placement, g: "Geometry", widen: frozenset = frozenset()) -> t
 
 
 def draw_devices(pl: Placement, cell: Cell, g: Geometry, ports: set[str],
-                 widen: frozenset = frozenset()) -> Drawn:
+                 widen: frozenset = frozenset(), join: bool = False) -> Drawn:
+    """Draw the devices and list the terminals to route. With `join`, two contacted
+    nodes of one net that a strip's diffusion already joins (across an empty slot or a
+    widened boundary) are listed in `Drawn.joined`, so that the router need not join
+    them again, and a node whose net reaches nothing beyond such diffusion gets no contact."""
     t, r = g.t, g.t.rule
     lic = r("licon.1")
     gates, hw, npos = positions(pl, g, widen)
@@ -187,16 +192,21 @@ def draw_devices(pl: Placement, cell: Cell, g: Geometry, ports: set[str],
                 lo, hi = (g.n_bot, g.n_bot + w) if rname == "n" else (g.p_top - w, g.p_top)
                 cell.rect("diff", g.x(p) - ci, lo, g.x(p) + ci, hi)
         # diffusion continuing through empty slots and across 4-step boundaries inside a strip
+        bridges = []   # (left node, right node) of one net joined by that diffusion
         for a, b in zip(filled, filled[1:]):
             if strip_of[a] == strip_of[b]:
+                if gates[a] + hw[a] != gates[b] - hw[b]:
+                    bridges.append((gates[a] + hw[a], gates[b] - hw[b]))
                 w = min(row[a].finger.w, row[b].finger.w)
                 lo, hi = (g.n_bot, g.n_bot + w) if rname == "n" else (g.p_top - w, g.p_top)
                 cell.rect("diff", g.x(gates[a]), lo, g.x(gates[b]), hi)
                 if row[a].right != row[b].left:
                     raise LayoutError(f"strip in row {rname} joins {row[a].right} and {row[b].left}")
         # contacts at nodes that connect elsewhere
+        same = _bridged(bridges) if join else {}
+        contacted: dict[int, int] = {}   # node -> index of its terminal
         for p, (net, w) in sorted(nodes.items()):
-            if not _needs_contact(net, p, rname, rows, gates, hw, ports):
+            if not _needs_contact(net, p, rname, rows, gates, hw, ports, same.get(p, {p})):
                 continue
             lo, hi = (g.n_bot, g.n_bot + w) if rname == "n" else (g.p_top - w, g.p_top)
             rail = "VGND" if net == "VGND" else "VPWR" if net == "VPWR" else ""
@@ -225,7 +235,10 @@ def draw_devices(pl: Placement, cell: Cell, g: Geometry, ports: set[str],
             if rail == "VPWR":
                 li_hi = t.template("rails.VPWR.li1_y")[1]
             cuts = tuple((y + k * (lic + r("licon.2")), y + k * (lic + r("licon.2")) + lic) for k in range(n))
+            contacted[p] = len(out.terminals)
             out.terminals.append(Terminal(net, p, li_lo, li_hi, "diff", rail, cuts))
+        if join:
+            out.joined += [(contacted[a], contacted[b]) for a, b in bridges if a in contacted and b in contacted]
     # poly contacts, one per column gate (P and N of a column share the gate net)
     for c, (ps, ns) in enumerate(pl.columns):
         nets = {s.gate for s in (ps, ns) if s is not None}
@@ -245,8 +258,20 @@ def _down(v: int, g: int) -> int:
     return (v // g) * g
 
 
-def _needs_contact(net: str, p: int, rname: str, rows, gates, hw, ports) -> bool:
-    """A node needs a contact unless its net is internal and touches nothing but this node."""
+def _bridged(bridges: list[tuple[int, int]]) -> dict[int, set[int]]:
+    """Node -> every node of its row joined to it through diffusion bridges (itself included)."""
+    same: dict[int, set[int]] = {}
+    for a, b in bridges:
+        group = same.get(a, {a}) | same.get(b, {b})
+        for p in group:
+            same[p] = group
+    return same
+
+
+def _needs_contact(net: str, p: int, rname: str, rows, gates, hw, ports, here: set[int] | None = None) -> bool:
+    """A node needs a contact unless its net is internal and touches nothing but this node
+    (or the nodes `here` that diffusion joins to it)."""
+    here = here or {p}
     if net in ports:
         return True
     for rr in ("p", "n"):
@@ -256,6 +281,6 @@ def _needs_contact(net: str, p: int, rname: str, rows, gates, hw, ports) -> bool
             if s.gate == net:
                 return True
             for side, n2 in ((-1, s.left), (1, s.right)):
-                if n2 == net and (rr != rname or gates[c] + side * hw[c] != p):
+                if n2 == net and (rr != rname or gates[c] + side * hw[c] not in here):
                     return True
     return False

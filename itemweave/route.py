@@ -87,15 +87,16 @@ def route(d: Drawn, g: Geometry, iters: int = 60, access: set[str] = frozenset()
             blocked[(p, k)] = near
             if len(near) == 1:
                 owner[(p, k)] = next(iter(near))
-    terms: dict[str, list[set]] = {}
-    for term in d.terminals:
+    reach: dict[int, set] = {}
+    for i, term in enumerate(d.terminals):
         if term.rail:
             continue
         nodes = {(LI, p, k) for (p, k), n in owner.items() if n == term.net and p == term.pos
                  and not (ys[k] + half <= term.lo - space or term.hi + space <= ys[k] - half)}
         if not nodes:
             raise RouteError(f"terminal of {term.net} at position {term.pos} reaches no routing node")
-        terms.setdefault(term.net, []).append(nodes)
+        reach[i] = nodes
+    terms = _terminal_groups(d, reach)
     # Magic cannot stack an mcon on a licon: no via where the mcon would overlap a cut
     m = r("ct.1") // 2
     novia = {(p, k) for p in range(d.npos) for k, y in enumerate(ys)
@@ -108,6 +109,31 @@ def route(d: Drawn, g: Geometry, iters: int = 60, access: set[str] = frozenset()
         raise RouteError(f"net {worst} cannot be routed on li1/met1 in {d.npos} positions "
                          f"({len(ys)} tracks): still in conflict after {iters} rounds")
     return Routed(ys, d.npos, nets, owner, fixed)
+
+
+def _terminal_groups(d: Drawn, reach: dict[int, set]) -> dict[str, list[set]]:
+    """Net -> the node sets its route must join: one per terminal, except that terminals
+    diffusion already joins (`Drawn.joined`) form one set."""
+    root = {i: i for i in reach}
+
+    def find(i):
+        while root[i] != i:
+            i = root[i]
+        return i
+
+    for a, b in d.joined:
+        if a in root and b in root:
+            root[max(find(a), find(b))] = min(find(a), find(b))
+    terms: dict[str, list[set]] = {}
+    first: dict[int, set] = {}
+    for i, nodes in reach.items():
+        r = find(i)
+        if r in first:
+            first[r] |= nodes
+        else:
+            first[r] = set(nodes)
+            terms.setdefault(d.terminals[i].net, []).append(first[r])
+    return terms
 
 
 def _negotiate(order, terms, blocked, novia, npos, nlev, pins, access, iters: int):
