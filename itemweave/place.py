@@ -599,6 +599,7 @@ def order(
     max_candidates: int = 10000,
     seed: int = 1,
     max_rounds: int = 60,
+    density_first: bool = False,
 ) -> Placement:
     """Order fingers into aligned P/N rows minimising ``(breaks, columns, density)``.
 
@@ -606,6 +607,8 @@ def order(
     and ``max_rounds`` the guided refinement rounds: the search stops on these counts
     only, never on elapsed time.
     ``rails``: nets ignored by the density estimate (case-insensitive).
+    ``density_first``: rank candidates by ``(breaks, density, columns)`` instead, for
+    cells that do not route in their narrowest placement.
     ``split_gates``: allow a column to hold a P and an N finger with different gates
     (poly cut between rows, e.g. a transmission gate); listed in ``split_columns``.  The minimum number of
     breaks is always reached (every candidate is a minimum trail cover of each row).
@@ -627,6 +630,9 @@ def order(
     next_i = {"p": 0, "n": 0}  # pool items before these indices are fully paired
     lcs_cache: dict[tuple, int] = {}
 
+    def rank(c: tuple[int, int, int]) -> tuple[int, int, int]:
+        return (c[0], c[2], c[1]) if density_first else c
+
     def out_of_candidates() -> bool:
         return evaluated >= max_candidates
 
@@ -642,12 +648,12 @@ def order(
         nonlocal best, evaluated, aligned
         evaluated += 1
         ncols = len(ps) + len(ns) - pairs_of(ps, ns)
-        if best is not None and ncols > best[0][1]:
+        if best is not None and ncols > best[0][1] and not density_first:
             return  # cannot win: breaks are minimal for every candidate
         for cols in _align(ps, ns, split_gates):
             aligned += 1
             c = cost(cols, rails)
-            if best is None or c < best[0]:
+            if best is None or rank(c) < rank(best[0]):
                 best = (c, cols)
 
     def evaluate_new() -> bool:
@@ -711,6 +717,62 @@ def order(
         candidates=evaluated,
         alignments=aligned,
     )
+
+
+# --------------------------------------------------------------------------- halves
+
+
+def bisect(fingers: Sequence[Finger], rails: Iterable[str] = DEFAULT_RAILS, seed: int = 1) -> tuple[list[Finger], list[Finger]]:
+    """Split the devices in two halves of (nearly) equal count that share few nets.
+
+    Kernighan-Lin bisection (networkx, seeded) of the device graph in which every
+    non-rail net of ``k`` devices adds ``1 / (k - 1)`` between each two of them, so that
+    nets reaching many devices (clocks) weigh little; the fingers of a device stay together.
+    """
+    rails = frozenset(r.lower() for r in rails)
+    devices = sorted({f.device for f in fingers})
+    reach: dict[str, set[str]] = {}
+    for f in fingers:
+        for net in (f.d, f.g, f.s):
+            if net.lower() not in rails:
+                reach.setdefault(net, set()).add(f.device)
+    g = nx.Graph()
+    g.add_nodes_from(devices)
+    for net in sorted(reach):
+        ds = sorted(reach[net])
+        for a, b in itertools.combinations(ds, 2):
+            w = g.get_edge_data(a, b, {}).get("weight", 0.0)
+            g.add_edge(a, b, weight=w + 1 / (len(ds) - 1))
+    left, _ = nx.algorithms.community.kernighan_lin_bisection(g, weight="weight", seed=seed)
+    return [f for f in fingers if f.device in left], [f for f in fingers if f.device not in left]
+
+
+def reverse(columns: Sequence[Column]) -> list[Column]:
+    """The columns mirrored left to right (every finger flipped)."""
+    return [tuple(None if s is None else Slot(s.finger, not s.flipped) for s in col) for col in reversed(columns)]
+
+
+def order_halves(fingers: Sequence[Finger], *, rails: Iterable[str] = DEFAULT_RAILS, seed: int = 1) -> Placement:
+    """A placement for cells that do not route in their narrowest one: each half of
+    :func:`bisect` is ordered on its own for the least density, and the two are set
+    side by side (either order, either mirrored) for the least ``(density, breaks,
+    columns)`` of the whole, the first found on ties. The rows usually break between
+    the halves, which gives the router room where the two meet."""
+    rails = frozenset(r.lower() for r in rails)
+    halves = [order(h, rails=rails, seed=seed, density_first=True).columns
+              for h in bisect(fingers, rails, seed) if h]
+    if len(halves) < 2:
+        return order(fingers, rails=rails, seed=seed, density_first=True)
+    a, b = halves
+    best: Optional[tuple[tuple[int, int, int], list[Column]]] = None
+    for ca in (a, reverse(a)):
+        for cb in (b, reverse(b)):
+            for cols in (ca + cb, cb + ca):
+                c = cost(cols, rails)
+                if best is None or (c[2], c[0], c[1]) < (best[0][2], best[0][0], best[0][1]):
+                    best = (c, cols)
+    c, cols = best
+    return Placement(columns=cols, strips={"p": _row_strips(cols, "p"), "n": _row_strips(cols, "n")}, cost=c)
 
 
 # --------------------------------------------------------------------------- debug dump
