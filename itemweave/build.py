@@ -12,7 +12,7 @@ from .draw import Geometry, LayoutError, draw_devices, positions
 from .frame import POWER_PORTS, frame
 from .geometry import Cell
 from .netlist import PFET_SVT, Subckt, check_library_rules, read_spice
-from .place import Placement, fold, order
+from .place import Placement, fold, order, order_halves
 from .route import RouteError, draw_routes, route
 from . import variants
 from .rules import RuleTable, load
@@ -36,18 +36,33 @@ def generate(sub: Subckt, table: RuleTable | None = None, max_widen: int = 6) ->
     """Draw and route a cell; when routing fails, give the placement more room.
 
     Each failure widens (by one routing column pair) the column boundary crossed by the
-    most nets that is not yet widened, the cell edges counting as boundaries; after
-    `max_widen` widenings the cell is refused as unroutable.
+    most nets that is not yet widened, the cell edges counting as boundaries. After
+    `max_widen` widenings the cell is placed again in two halves (place.order_halves),
+    with terminals that diffusion already joins left unrouted, and widened the same
+    way; when that fails too the cell is refused as unroutable.
     """
     t = table or load()
     g = Geometry(t)
     fingers = fold(sub, g.max_w_n, g.max_w_p)
     pl = order(fingers, rails=set(POWER_PORTS))
+    try:
+        return _widened(sub, pl, g, t, max_widen), pl
+    except RouteError as exc:
+        narrow = exc
+    halves = order_halves(fingers, rails=set(POWER_PORTS))
+    try:
+        return _widened(sub, halves, g, t, max_widen, join=True), halves
+    except RouteError:
+        raise RouteError(f"{narrow}; placed in two halves it does not route either") from None
+
+
+def _widened(sub: Subckt, pl: Placement, g: Geometry, t: RuleTable, max_widen: int, join: bool = False) -> Cell:
+    """The cell drawn and routed, widening up to `max_widen` boundaries until it routes."""
     crossing = _crossings(pl)
     widen: frozenset = frozenset()
     while True:
         try:
-            return _draw(sub, pl, g, t, widen), pl
+            return _draw(sub, pl, g, t, widen, join)
         except RouteError as exc:
             free = [b for b in crossing if b not in widen]
             if len(widen) >= max_widen or not free:
@@ -70,7 +85,7 @@ def _crossings(pl: Placement) -> dict[int, int]:
     return {b: sum(1 for lo, hi in span.values() if lo < b <= hi) for b in range(n + 1)}
 
 
-def _draw(sub: Subckt, pl: Placement, g: Geometry, t: RuleTable, widen: frozenset) -> Cell:
+def _draw(sub: Subckt, pl: Placement, g: Geometry, t: RuleTable, widen: frozenset, join: bool = False) -> Cell:
     _, _, npos = positions(pl, g, widen)
     site = t.template("site_width")
     need = g.x(npos - 1) + g.margin
@@ -80,7 +95,7 @@ def _draw(sub: Subckt, pl: Placement, g: Geometry, t: RuleTable, widen: frozense
         raise LayoutError(f"pull-ups mix {sorted(pmodels)}: one hvtp band serves the whole row")
     cell = frame(n_sites, sub.name, t, ports=sub.ports, hvt=PFET_SVT not in pmodels)
     ports = set(sub.ports)
-    d = draw_devices(pl, cell, g, ports, widen)
+    d = draw_devices(pl, cell, g, ports, widen, join)
     res = route(d, g, access={n for n in sub.ports if n not in POWER_PORTS})
     net_li = draw_routes(d, g, res)
     for net in sub.ports:
