@@ -21,6 +21,9 @@ from .writers.gds import gds_bytes
 from .writers.mag import mag_text
 
 
+HALF_SEEDS = (1, 2, 3)   # bisections tried when the narrowest placement does not route
+
+
 @dataclass
 class Result:
     cell: Cell
@@ -37,9 +40,10 @@ def generate(sub: Subckt, table: RuleTable | None = None, max_widen: int = 6) ->
 
     Each failure widens (by one routing column pair) the column boundary crossed by the
     most nets that is not yet widened, the cell edges counting as boundaries. After
-    `max_widen` widenings the cell is placed again in two halves (place.order_halves),
-    with terminals that diffusion already joins left unrouted, and widened the same
-    way; when that fails too the cell is refused as unroutable.
+    `max_widen` widenings the cell is placed again in two halves (place.order_halves,
+    one placement per seed of HALF_SEEDS, narrowest first), with terminals that
+    diffusion already joins left unrouted, and each widened the same way; when none
+    routes the cell is refused as unroutable.
     """
     t = table or load()
     g = Geometry(t)
@@ -49,11 +53,22 @@ def generate(sub: Subckt, table: RuleTable | None = None, max_widen: int = 6) ->
         return _widened(sub, pl, g, t, max_widen), pl
     except RouteError as exc:
         narrow = exc
-    halves = order_halves(fingers, rails=set(POWER_PORTS))
-    try:
-        return _widened(sub, halves, g, t, max_widen, join=True), halves
-    except RouteError:
-        raise RouteError(f"{narrow}; placed in two halves it does not route either") from None
+    for halves in _halves(fingers, g):
+        try:
+            return _widened(sub, halves, g, t, max_widen, join=True), halves
+        except RouteError:
+            continue
+    raise RouteError(f"{narrow}; placed in two halves it does not route either") from None
+
+
+def _halves(fingers: list, g: Geometry) -> list[Placement]:
+    """Placements in two halves, one per bisection seed (HALF_SEEDS), distinct ones
+    only, narrowest (fewest positions) first, then least dense; seed order on ties."""
+    out: dict[tuple, Placement] = {}
+    for seed in HALF_SEEDS:
+        pl = order_halves(fingers, rails=set(POWER_PORTS), seed=seed)
+        out.setdefault(tuple(pl.columns), pl)
+    return sorted(out.values(), key=lambda pl: (positions(pl, g)[2], pl.density))
 
 
 def _widened(sub: Subckt, pl: Placement, g: Geometry, t: RuleTable, max_widen: int, join: bool = False) -> Cell:
