@@ -35,7 +35,8 @@ class Result:
     schematic: Path | None = None   # the LVS reference: cells/NAME.sp or a derived variant
 
 
-def generate(sub: Subckt, table: RuleTable | None = None, max_widen: int = 6) -> tuple[Cell, Placement]:
+def generate(sub: Subckt, table: RuleTable | None = None, max_widen: int = 6,
+             halves: bool = True) -> tuple[Cell, Placement]:
     """Draw and route a cell; when routing fails, give the placement more room.
 
     Each failure widens (by one routing column pair) the column boundary crossed by the
@@ -43,7 +44,7 @@ def generate(sub: Subckt, table: RuleTable | None = None, max_widen: int = 6) ->
     `max_widen` widenings the cell is placed again in two halves (place.order_halves,
     one placement per seed of HALF_SEEDS, narrowest first), with terminals that
     diffusion already joins left unrouted, and each widened the same way; when none
-    routes the cell is refused as unroutable.
+    routes (or with `halves` false) the cell is refused as unroutable.
     """
     t = table or load()
     g = Geometry(t)
@@ -52,10 +53,12 @@ def generate(sub: Subckt, table: RuleTable | None = None, max_widen: int = 6) ->
     try:
         return _widened(sub, pl, g, t, max_widen), pl
     except RouteError as exc:
+        if not halves:
+            raise
         narrow = exc
-    for halves in _halves(fingers, g):
+    for split in _halves(fingers, g):
         try:
-            return _widened(sub, halves, g, t, max_widen, join=True), halves
+            return _widened(sub, split, g, t, max_widen, join=True), split
         except RouteError:
             continue
     raise RouteError(f"{narrow}; placed in two halves it does not route either") from None

@@ -42,7 +42,20 @@ def test_unroutable_cell_refused(work):
     sub = read_spice(CASES / "crossbar.sp")
     check_library_rules(sub)
     with pytest.raises(RouteError, match=r"net \S+ cannot be routed on li1/met1"):
-        generate(sub, max_widen=0)
+        generate(sub, max_widen=0, halves=False)
+    # placed in two halves (the fallback) it routes even without widening
+    cell, pl = generate(sub, max_widen=0)
+    assert pl.breaks > 0
+
+
+def test_cell_routes_in_halves_when_narrowest_does_not(work):
+    # a static dual-edge flip-flop of 24 transistors: its narrowest placement (14 columns,
+    # no break) does not route; the fallback places it in two halves
+    sub = read_spice(ROOT / "tests" / "cases" / "halves" / "sdetsff_24t.sp")
+    check_library_rules(sub)
+    cell, pl = generate(sub)
+    assert pl.breaks > 0 and len(pl.columns) == 14
+    assert cell.width <= 13800
 
 
 def test_build_writes_both_views(work):

@@ -452,3 +452,23 @@ def test_dump_text():
     assert txt.splitlines()[0] == "cost breaks=0 columns=1 density=0"
     assert "A:MP.0" in txt and "A:MN.0" in txt
     assert "strip p cols=[0]" in txt and "strip n cols=[0]" in txt
+
+
+def test_halves_hold_every_finger_once():
+    fs = fingers_of(*LATCH, *[
+        P("MPO", "Q", "Q_N", "VPWR"), N("MNO", "Q", "Q_N", "VGND"),
+    ])
+    a, b = place.bisect(fs)
+    assert sorted(a + b) == sorted(fs) and abs(len(a) - len(b)) <= 1
+    assert not {f.device for f in a} & {f.device for f in b}
+    pl = place.order_halves(fs)
+    check_consistent(pl, fs)
+    assert _key(place.order_halves(fs)) == _key(pl)
+
+
+def test_reverse_mirrors_the_rows():
+    pl = order(fingers_of(*LATCH))
+    back = place.reverse(pl.columns)
+    assert cost(back) == pl.cost
+    assert [(s.left, s.right) for s in (c[0] for c in back) if s] == \
+        [(s.right, s.left) for s in reversed([c[0] for c in pl.columns]) if s]
