@@ -106,7 +106,10 @@ assumption made reconstructing the papers' circuits. Area and generation time be
    all numbers from the rule table.
 4. **route** (`itemweave/route.py`): li1 and met1 maze router (negotiated congestion), nothing above met1,
    every signal pin keeps a free mcon spot for the block router; when a cell does not route, the most
-   crossed column boundary is widened.
+   crossed column boundary is widened. When six widenings do not suffice, the cell is placed again in
+   two halves (a seeded Kernighan-Lin bisection of its devices, each half ordered for the least density,
+   usually a diffusion break where they meet), nodes that diffusion already joins are not routed again,
+   and the widening starts over; the cells of `cells/` all route before that step.
 5. **write** (`itemweave/writers/`): GDSII and Magic `.mag` from the same core objects (atomic writes).
 
 Views: `itemweave views` writes the LEF (from the drawn shapes) and the Verilog models (with specify
