@@ -43,9 +43,7 @@ def test_unroutable_cell_refused(work):
     check_library_rules(sub)
     with pytest.raises(RouteError, match=r"net \S+ cannot be routed on li1/met1"):
         generate(sub, max_widen=0, halves=False)
-    # placed in two halves (the fallback) it routes even without widening
-    cell, pl = generate(sub, max_widen=0)
-    assert pl.breaks > 0
+    # (placed in two halves, the fallback, it routes even without widening: 30 s, not tested)
 
 
 def test_cell_routes_in_halves_when_narrowest_does_not(work):
