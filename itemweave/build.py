@@ -4,6 +4,7 @@
 """
 from __future__ import annotations
 
+import heapq
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -42,9 +43,10 @@ def generate(sub: Subckt, table: RuleTable | None = None, max_widen: int = 6,
     Each failure widens (by one routing column pair) the column boundary crossed by the
     most nets that is not yet widened, the cell edges counting as boundaries. After
     `max_widen` widenings the cell is placed again in two halves (place.order_halves,
-    one placement per seed of HALF_SEEDS, narrowest first), with terminals that
-    diffusion already joins left unrouted, and each widened the same way; when none
-    routes (or with `halves` false) the cell is refused as unroutable.
+    one placement per seed of HALF_SEEDS), with terminals that diffusion already joins
+    left unrouted; of these the narrowest that routes wins: the narrowest attempt so far
+    is tried next, and each failure widens that placement as above (_narrowest_halves).
+    When none routes (or with `halves` false) the cell is refused as unroutable.
     """
     t = table or load()
     g = Geometry(t)
@@ -56,12 +58,10 @@ def generate(sub: Subckt, table: RuleTable | None = None, max_widen: int = 6,
         if not halves:
             raise
         narrow = exc
-    for split in _halves(fingers, g):
-        try:
-            return _widened(sub, split, g, t, max_widen, join=True), split
-        except RouteError:
-            continue
-    raise RouteError(f"{narrow}; placed in two halves it does not route either") from None
+    found = _narrowest_halves(sub, fingers, g, t, max_widen)
+    if found is None:
+        raise RouteError(f"{narrow}; placed in two halves it does not route either") from None
+    return found
 
 
 def _halves(fingers: list, g: Geometry) -> list[Placement]:
@@ -74,18 +74,47 @@ def _halves(fingers: list, g: Geometry) -> list[Placement]:
     return sorted(out.values(), key=lambda pl: (positions(pl, g)[2], pl.density))
 
 
+def _narrowest_halves(sub: Subckt, fingers: list, g: Geometry, t: RuleTable,
+                      max_widen: int) -> tuple[Cell, Placement] | None:
+    """The narrowest routable cell of the placements in halves: attempts in order of their width
+    (positions with the boundaries widened so far; the order of _halves on ties), each failure
+    queued again one widening wider, up to `max_widen` widenings a placement."""
+    pls = _halves(fingers, g)
+    queue = [(positions(pl, g)[2], i, frozenset()) for i, pl in enumerate(pls)]
+    heapq.heapify(queue)
+    while queue:
+        _, i, widen = heapq.heappop(queue)
+        pl = pls[i]
+        try:
+            return _draw(sub, pl, g, t, widen, True), pl
+        except RouteError:
+            nxt = _next_widen(pl, widen)
+            if len(widen) < max_widen and nxt is not None:
+                heapq.heappush(queue, (positions(pl, g, widen | {nxt})[2], i, widen | {nxt}))
+    return None
+
+
+def _next_widen(pl: Placement, widen: frozenset) -> int | None:
+    """The boundary to widen next: the most crossed one not yet widened (nearer the middle, then
+    leftmost, on ties); None when every boundary is widened."""
+    crossing = _crossings(pl)
+    free = [b for b in crossing if b not in widen]
+    if not free:
+        return None
+    return max(free, key=lambda b: (crossing[b], -abs(2 * b - len(pl.columns)), -b))
+
+
 def _widened(sub: Subckt, pl: Placement, g: Geometry, t: RuleTable, max_widen: int, join: bool = False) -> Cell:
     """The cell drawn and routed, widening up to `max_widen` boundaries until it routes."""
-    crossing = _crossings(pl)
     widen: frozenset = frozenset()
     while True:
         try:
             return _draw(sub, pl, g, t, widen, join)
         except RouteError as exc:
-            free = [b for b in crossing if b not in widen]
-            if len(widen) >= max_widen or not free:
+            nxt = _next_widen(pl, widen)
+            if len(widen) >= max_widen or nxt is None:
                 raise RouteError(f"{exc} (after widening {len(widen)} column boundaries)") from None
-            widen = widen | {max(free, key=lambda b: (crossing[b], -abs(2 * b - len(pl.columns)), -b))}
+            widen = widen | {nxt}
 
 
 def _crossings(pl: Placement) -> dict[int, int]:

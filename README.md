@@ -109,7 +109,9 @@ assumption made reconstructing the papers' circuits. Area and generation time be
    crossed column boundary is widened. When six widenings do not suffice, the cell is placed again in
    two halves (a seeded Kernighan-Lin bisection of its devices, each half ordered for the least density,
    usually a diffusion break where they meet), nodes that diffusion already joins are not routed again,
-   and the widening starts over; the cells of `cells/` all route before that step.
+   and the narrowest of these that routes is kept (the narrowest attempt is tried next, each failure
+   widened again). The 24-transistor flops (sdetsff) and stdetff_2 are placed this way; every other cell
+   of `cells/` routes before that step.
 5. **write** (`itemweave/writers/`): GDSII and Magic `.mag` from the same core objects (atomic writes).
 
 Views: `itemweave views` writes the LEF (from the drawn shapes) and the Verilog models (with specify
