@@ -28,7 +28,7 @@ __all__ = ["DEFAULT_PDK", "KIT_LIBRARY", "KitError", "pdk_name", "check_kit", "K
 
 # our function name -> the kit's name for the same function, where they differ (the kit cell a cell of ours
 # is compared with: the same function at the same drive)
-KIT_FUNCTION = {"aoi21": "a21oi", "detsff": "dfxtp", "tdetff": "dfxtp"}
+KIT_FUNCTION = {"aoi21": "a21oi", "detsff": "dfxtp", "tdetff": "dfxtp", "sdetsff": "dfxtp", "stdetff": "dfxtp"}
 # the kit's sequential cells we compare with, by the sequential kind of views/function.py
 KIT_SEQ_KIND = {"dfxtp": "dff", "dlxtp": "latch"}
 
