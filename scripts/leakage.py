@@ -84,6 +84,22 @@ def sleep_figures(r: L.Run) -> list[dict]:
     return figs
 
 
+def lost_figures(r: L.Run) -> list[dict]:
+    """Per sequential cell (one with stored states) and sleep corner: the states of the library's (hvt)
+    version that lose Q within the corner's holds (Specification S3.3: data held 100 ms at tt 25 C,
+    10 ms at ff 125 C), each named with the hold and model file that lost it."""
+    figs = []
+    for base in r.states:
+        if not r.stored.get(base):
+            continue
+        for c in r.corners:
+            lost, _ = L.lost_and_unsettled(r, base, "hvt", c)
+            figs.append({"figure": "states_lost", "item": f"{short(base)} {c}", "value": len(lost),
+                         "text": "; ".join(f"[{s}] {f.status}" for s, f in lost) if lost else
+                         f"every one of {len(r.states[base])} states held to {hold_label(L.CORNERS[c].holds[-1])}"})
+    return figs
+
+
 def report(r: L.Run, command: str, seconds: float, models_section: list[str]) -> str:
     cs = r.corners
     nm = names(r)
@@ -363,7 +379,7 @@ def main(argv=None) -> int:
             shlex.quote(x) for x in [".venv/bin/python", "scripts/leakage.py", *(argv or sys.argv[1:])])
         a.out.parent.mkdir(parents=True, exist_ok=True)
         a.out.write_text(report(r, cmd, seconds, msec))
-        f = record("leakage", sleep_figures(r) + order_figures(r), note=f"scripts/leakage.py (make leakage), {len(cells)} cells",
+        f = record("leakage", sleep_figures(r) + order_figures(r) + lost_figures(r), note=f"scripts/leakage.py (make leakage), {len(cells)} cells",
                    folder=a.figures)
         print(f"wrote {a.out}, {f}")
     for b, s, v, c, f in L.lost_states(r):

@@ -215,3 +215,38 @@ def test_step_gate_status_change():
     # and below 1 pA a change of the figure alone does not count (solver noise of femtoampere figures)
     r = _run({"combined": _flat(2e-13), "ngspice": _flat(1e-13)}, fine={"combined": _flat(3e-13), "ngspice": _flat(1e-13)})
     assert not L.step_problems(r)
+
+
+@pytest.mark.parametrize("lost_at", [None, 3, 0])
+def test_states_lost_gate_names_the_state(tmp_path, lost_at):
+    """Specification S3.3 (targets.toml static-detff-hold): a static flop holds Q in every state to the last
+    hold of each sleep corner.  Every state held to the last hold: 0 (met); one state of three lost at the last
+    hold (just past) or at the first, the others held: 1, naming that state, its hold and file, at that corner
+    only (not met)."""
+    import sys
+    sys.path.insert(0, str(ROOT / "scripts"))
+    import leakage as script
+    from itemweave import targets as T
+    from itemweave.verify import leakage as L
+    states = ["CLK=0 D=0 Q=0", "CLK=0 D=1 Q=1", "CLK=1 D=1 Q=1"]
+
+    def seq(c, bad):
+        n = len(L.CORNERS[c].holds)
+        return [(1e-12, not (bad and k >= (n - 1 if lost_at == 3 else 0))) for k in range(n)]
+
+    readings = {("sky130_iw_sc_hd__stdetff_1", "hvt"): {
+        s: {c: {"combined": seq(c, lost_at is not None and s == states[1] and c == "ff"),
+                "ngspice": seq(c, False)} for c in ("tt", "ff")} for s in states}}
+    figs = {f["item"]: f for f in script.lost_figures(sleep_run(readings))}
+    assert set(figs) == {"stdetff_1 tt", "stdetff_1 ff"}
+    assert figs["stdetff_1 tt"]["value"] == 0
+    if lost_at is None:
+        assert figs["stdetff_1 ff"]["value"] == 0 and "every one of 3 states held to 10 ms" in figs["stdetff_1 ff"]["text"]
+    else:
+        hold = L.CORNERS["ff"].holds[-1 if lost_at == 3 else 0]
+        assert figs["stdetff_1 ff"]["value"] == 1
+        assert figs["stdetff_1 ff"]["text"] == f"[{states[1]}] lost at {L.hold_label(hold)} (combined)"
+    T.record("leakage", list(figs.values()), folder=tmp_path)
+    rows = [x for x in T.evaluate(folder=tmp_path) if x.target.id == "static-detff-hold" and x.item.startswith("stdetff_1")]
+    assert rows and all(x.met is (lost_at is None) for x in rows if x.item == "stdetff_1 ff")
+    assert all(x.met for x in rows if x.item == "stdetff_1 tt")
