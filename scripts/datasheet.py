@@ -7,7 +7,8 @@
                                                               # the last results.json, then the report
     .venv/bin/python scripts/datasheet.py --only sleep [-j N] # the sleep bench only, likewise
 
-1. Build detsff_{1,2} and tdetff_{1,2} (itemweave.build), LVS against cells/*.sp, and
+1. Build the dual-edge flops (CELLS: the papers' detsff_{1,2}, tdetff_{1,2}; the static sdetsff_{1,2},
+   stdetff_{1,2}) with itemweave.build, LVS against cells/*.sp, and
    extract each with Magic with parasitic R and C (itemweave.verify.lvs.extract_pex rc=True).
    The kit's dfxtp_1 is simulated twice: its spice netlist, read at run time from
    $PDK_ROOT/.../sky130_fd_sc_hd.spice (never copied), and its layout (the cell copied out
@@ -51,7 +52,9 @@ from itemweave.verify import detff as B  # noqa: E402
 from itemweave.verify import leakage as L  # noqa: E402
 
 OUT = ROOT / "build" / "datasheet"
-CELLS = ["detsff_1", "detsff_2", "tdetff_1", "tdetff_2"]
+PAPER_CELLS = ["detsff_1", "detsff_2", "tdetff_1", "tdetff_2"]     # the papers' circuits (S3.1, S3.2)
+STATIC_CELLS = ["sdetsff_1", "sdetsff_2", "stdetff_1", "stdetff_2"]     # held statically in every state (S3.3)
+CELLS = PAPER_CELLS + STATIC_CELLS
 PREFIX = "sky130_iw_sc_hd__"
 KIT_CELL = "sky130_fd_sc_hd__dfxtp_1"
 KIT_NET = "dfxtp_1 (kit netlist)"
@@ -653,7 +656,8 @@ def ps(x):
 
 # the targets of Specification S3.8 against dfxtp_1 (ratio = ours / dfxtp_1 must be at most the limit): their limits
 # live in targets.toml; the figures measured here go to reports/figures/datasheet_detff.json
-TARGET_IDS = {"area": "detff-area", "leakage": "detff-leakage", "energy": "detff-energy", "clkq": "detff-clkq"}
+TARGET_IDS = {"area": "detff-area", "leakage": "detff-leakage", "energy": "detff-energy", "clkq": "detff-clkq",
+              "energy_static": "static-detff-energy"}
 
 
 def devices(netlist: Path, cell: str) -> dict:
@@ -765,7 +769,7 @@ def report(res: dict, sleep: tuple | None = None) -> str:
         for c in RET_CORNERS:
             j = get("retention", lab, c)
             if j is None or "error" in j:
-                rt.append("static" if lab.startswith("dfxtp") else
+                rt.append("static" if lab.startswith("dfxtp") or lab in STATIC_CELLS else
                           f"as {lab[:-2]}_1" if lab[:-2] + "_1" in RET_CELLS else "–")
             else:
                 r = j["result"]
@@ -1007,6 +1011,16 @@ def report(res: dict, sleep: tuple | None = None) -> str:
           "- **T-DETFF** (`cells/sky130_iw_sc_hd__tdetff_*.sp`): the topology is as published (18 T, the paper's "
           "count only adds up with the clock inverter). The keepers are 0.42 × L 0.5. Figure 2.3(a) is missing, "
           "so assumptions A1–A3 apply.",
+          "- **Static DETSFF** (`cells/sky130_iw_sc_hd__sdetsff_*.sp`, CHANGES S1–S2; Specification S3.3): "
+          "detsff with a **clocked feedback inverter** on each master (XF1P/XF1PC/XF1NC/XF1N from Y1 back to X1, "
+          "on while CLK = 1; XF2* for X2, on while CLK = 0): off whenever its master is written, so nothing "
+          "fights a write, and both levels are driven while the master holds. The slave restorer P3 is gone (S "
+          "is always driven from Y1 or Y2). 24 T, every device at L 0.18.",
+          "- **Static T-DETFF** (`cells/sky130_iw_sc_hd__stdetff_*.sp`, CHANGE S1; Specification S3.3): tdetff "
+          "with a **clocked pull-down keeper** on each storage node (XK1N gate X1B in series with XK1C gate CLK, "
+          "XK2N / XK2C gate CLKB): on only while the path holds, so it never fights the path's write, and with "
+          "the paper's PMOS keeper it holds both levels statically. 22 T, every device at L 0.18 (keepers XK1, "
+          "XK2 at L 0.5). Retention is therefore static; the Sleep section holds every state to its last hold.",
           "- **Length:** tdetff_1 draws every device the papers' sizing leaves at minimum length at **L 0.18** "
           "instead of SKY130's 0.15 (the `Length:` note in its netlist header): the off-state channel leakage of "
           "the hvt pfets, which dominates at ff 125 °C, falls several times, at the cost of CLK-to-Q "
@@ -1014,7 +1028,7 @@ def report(res: dict, sleep: tuple | None = None) -> str:
           "change made the ss acceptance fail late, so they stay at 0.15 (their netlist headers give the figures).",
           "- **Drive 2** against drive 1, read from `cells/*.sp` (w and l in µm, nf fingers): " + "; ".join(
               f"{fam}_2: " + ", ".join(ph) + (" (the output inverter only)" if only else "")
-              for fam, (ph, only) in ((f, drive_diff(f)) for f in ("detsff", "tdetff"))) +
+              for fam, (ph, only) in ((f, drive_diff(f)) for f in ("detsff", "tdetff", "sdetsff", "stdetff"))) +
           ". The detsff_2 changes beyond the output inverter are CHANGES C4 in its netlist.", ""]
     return "\n".join(L)
 
@@ -1234,23 +1248,24 @@ def targets(res: dict, get, run=None, sleep_err: str = "") -> list[str]:
             rows.append(row)
             okc &= row[7]
         met[c]["leakage"] = okc
-        # energy per captured bit, same data set, worst ratio over the sets
+        # energy per captured bit, same data set, worst ratio over the sets (the static cells' own limit)
+        e_lim = lim["energy_static"] if c in STATIC_CELLS else lim["energy"]
         o, kl, kn = ebit(c), ebit(KIT_LAY), ebit(KIT_NET)
         if o is None or kl is None:
             met[c]["energy"] = False
-            rows.append([c, f"energy/bit ≤ {lim['energy']:g} ×", "tt", "ERROR", "", "–", "–", False])
+            rows.append([c, f"energy/bit ≤ {e_lim:g} ×", "tt", "ERROR", "", "–", "–", False])
             figs.append({"figure": "energy", "item": c, "value": None,
                          "fault": "the capture bench failed (see the report)"})
         else:
             s = max(o, key=lambda k: o[k] / kl[k])
             r = o[s] / kl[s]
-            met[c]["energy"] = r <= lim["energy"]
+            met[c]["energy"] = r <= e_lim
             figs.append({"figure": "energy", "item": c, "value": round(r, 4),
                          "text": f"{o[s] * 1e15:.1f} fJ vs {kl[s] * 1e15:.1f} fJ, tt, data set {s}"})
             sn = max(o, key=lambda k: o[k] / kn[k]) if kn else None
-            rows.append([c, f"energy/bit ≤ {lim['energy']:g} ×", f"tt, set {s}", f"{o[s] * 1e15:.1f} fJ",
+            rows.append([c, f"energy/bit ≤ {e_lim:g} ×", f"tt, set {s}", f"{o[s] * 1e15:.1f} fJ",
                          f"{kl[s] * 1e15:.1f} fJ", f"{r:.2f}",
-                         "–" if sn is None else f"{o[sn] / kn[sn]:.2f} ({sn})", r <= lim["energy"]])
+                         "–" if sn is None else f"{o[sn] / kn[sn]:.2f} ({sn})", r <= e_lim])
         # CLK-to-Q per corner
         okc = True
         for cn in TIMING_CORNERS:

@@ -302,3 +302,38 @@ def test_spec_figures_name_the_item():
     bad = {k[1]: f["text"] for k, f in figs.items() if k[0] == "entries_missing" and f["value"]}
     assert bad == {"detsff_2": "hold ff", "tdetff_1": "leakage per state tt, leakage per state ff"}, bad
     assert figs["retention", "detsff_1"]["value"] is None and figs["retention", "detsff_1"]["fault"] == "fails at every H"
+
+
+@pytest.mark.parametrize("paper, static", [(0.5999, 0.7999), (0.6001, 0.8001)])
+def test_energy_limit_is_the_cells_own(monkeypatch, paper, static):
+    """Specification S3.8: energy per captured bit at most 0.6x dfxtp_1 for the papers' flops and 0.8x for the
+    static ones (targets.toml detff-energy, static-detff-energy): each just inside and just past its own limit,
+    the other cells of the datasheet far inside; the verdict and the recorded figure on that cell only."""
+    D = _ds()
+    recorded = {}
+    monkeypatch.setattr(D, "record", lambda src, figs, note="": recorded.setdefault(src, figs))
+    kit = 1e-13
+    ratio = {c: 0.1 for c in D.CELLS}
+    ratio.update({"detsff_1": paper, "stdetff_1": static})
+    jobs, prep = [], {}
+    for lab, e in [(c, ratio[c] * kit) for c in D.CELLS] + [(D.KIT_LAY, kit), (D.KIT_NET, kit)]:
+        for cn in D.TIMING_CORNERS:
+            jobs.append({"kind": "capture", "dut": lab, "corner": cn,
+                         "result": [{"bits": "01010101", "fails": False, "delays": [(0, 0, 2e-10)], "p_total": 1e-5,
+                                     "e_bit": e}]})
+    for c in D.CELLS + ["dfxtp_1"]:
+        prep[c] = {"width": 7.36, "height": 2.72}
+
+    def get(kind, dut, corner, extra=None):
+        return next((j for j in jobs if j["kind"] == kind and j["dut"] == dut and j["corner"] == corner), None)
+    lines = D.targets({"jobs": jobs, "prep": prep}, get, None)
+    energy = {f["item"]: f for f in recorded["datasheet_detff"] if f["figure"] == "energy"}
+    assert energy["detsff_1"]["value"] == round(paper, 4) and energy["stdetff_1"]["value"] == round(static, 4)
+    inside = paper < 0.6
+    rows = {r.split(" | ")[0][2:]: r for r in lines if r.startswith("| ") and "energy/bit" in r}
+    assert "energy/bit ≤ 0.6 ×" in rows["detsff_1"] and "energy/bit ≤ 0.8 ×" in rows["stdetff_1"]
+    for c in ("detsff_1", "stdetff_1"):
+        assert ("**NOT MET**" not in rows[c]) is inside, rows[c]
+    assert all("**NOT MET**" not in rows[c] for c in D.CELLS if c not in ("detsff_1", "stdetff_1"))
+    from itemweave import targets as T
+    assert T.limit("detff-energy").max == 0.6 and T.limit("static-detff-energy").max == 0.8
