@@ -29,30 +29,32 @@
 *   Count: 18 + 4 = 22 transistors.
 * Length: every device L 0.18 (the PMOS keepers L 0.5), as tdetff_1: the hvt pull-ups'
 *   subthreshold leakage at ff 125 C falls several times from L 0.15 (reports/leakage.md).
-* Sizes: transmission gates 0.42/0.42; path inverters 0.64/0.42; pull-down keepers
-*   0.42/0.42 in series; output inverter inv_1 drive (1.0/0.65).
+* Sizes: transmission gates 0.42/0.42 except the output gates' pfets XTG3P, XTG4P 0.64;
+*   path inverters 0.84/0.55; clock inverter 0.84/0.55 (faster at ss than 0.64/0.42, and lower
+*   GIDL in the kit's models); pull-down keepers 0.42/0.42 in series;
+*   output inverter inv_1 drive (1.0/0.65).
 * @seq dff_dual D=D clk=CLK Q=Q
 .subckt sky130_iw_sc_hd__stdetff_1 D CLK VGND VNB VPB VPWR Q
-XCKP CLKB CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.18
-XCKN CLKB CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XCKP CLKB CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.18
+XCKN CLKB CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.18
 XTG1N X1 CLKB D VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
 XTG1P X1 CLK D VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.18
-XI1P X1B X1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.18
-XI1N X1B X1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XI1P X1B X1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.18
+XI1N X1B X1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.18
 XK1 X1 X1B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5
 XK1C X1 CLK K1N VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
 XK1N K1N X1B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
 XTG3N QB CLK X1B VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
-XTG3P QB CLKB X1B VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.18
+XTG3P QB CLKB X1B VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.18
 XTG2N X2 CLK D VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
 XTG2P X2 CLKB D VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.18
-XI2P X2B X2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.18
-XI2N X2B X2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XI2P X2B X2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.18
+XI2N X2B X2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.18
 XK2 X2 X2B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5
 XK2C X2 CLKB K2N VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
 XK2N K2N X2B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
 XTG4N QB CLKB X2B VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
-XTG4P QB CLK X2B VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.18
+XTG4P QB CLK X2B VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.18
 XOP Q QB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.18
 XON Q QB VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.18
 .ends

@@ -27,32 +27,36 @@
 *   QB is always driven through one of the output gates TG3 / TG4 from a static node, and
 *   Q by the output inverter: with S1 every node is driven in every CLK / D state.
 *   Count: 18 + 4 = 22 transistors.
-* Length: every device L 0.18 (the PMOS keepers L 0.5), as tdetff_1: the hvt pull-ups'
-*   subthreshold leakage at ff 125 C falls several times from L 0.15 (reports/leakage.md).
-* Sizes: transmission gates 0.42/0.42; path inverters 0.64/0.42; pull-down keepers
-*   0.42/0.42 in series; output inverter inv_2 drive (2.0/1.3, two fingers each).
+* Length: every pull-up L 0.18 (the PMOS keepers L 0.5), as tdetff_1: the hvt pull-ups'
+*   subthreshold leakage at ff 125 C falls several times from L 0.15 (reports/leakage.md);
+*   the nfets L 0.15 for speed (off current tens of pA each at ff 125 C, against nA for a pull-up).
+* Sizes: transmission gates 0.42/0.42 except the output gates' pfets XTG3P, XTG4P 0.64;
+*   path inverters 1.0/0.65 (QB drives the drive-2 output inverter: with 0.64/0.42, L 0.18
+*   nfets and 0.42 output pfets the layout missed the ss 100 C 1.6 V capture read, late,
+*   CLK-to-Q 679 ps); clock inverter 0.64/0.42; pull-down keepers 0.42/0.42 in series;
+*   output inverter inv_2 drive (2.0/1.3, two fingers each).
 * @seq dff_dual D=D clk=CLK Q=Q
 .subckt sky130_iw_sc_hd__stdetff_2 D CLK VGND VNB VPB VPWR Q
 XCKP CLKB CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.18
-XCKN CLKB CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
-XTG1N X1 CLKB D VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XCKN CLKB CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XTG1N X1 CLKB D VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XTG1P X1 CLK D VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.18
-XI1P X1B X1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.18
-XI1N X1B X1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XI1P X1B X1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.18
+XI1N X1B X1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XK1 X1 X1B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5
-XK1C X1 CLK K1N VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
-XK1N K1N X1B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
-XTG3N QB CLK X1B VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
-XTG3P QB CLKB X1B VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.18
-XTG2N X2 CLK D VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XK1C X1 CLK K1N VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XK1N K1N X1B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XTG3N QB CLK X1B VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XTG3P QB CLKB X1B VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.18
+XTG2N X2 CLK D VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XTG2P X2 CLKB D VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.18
-XI2P X2B X2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.18
-XI2N X2B X2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XI2P X2B X2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.18
+XI2N X2B X2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XK2 X2 X2B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5
-XK2C X2 CLKB K2N VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
-XK2N K2N X2B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
-XTG4N QB CLKB X2B VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
-XTG4P QB CLK X2B VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.18
+XK2C X2 CLKB K2N VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XK2N K2N X2B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XTG4N QB CLKB X2B VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XTG4P QB CLK X2B VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.18
 XOP Q QB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=2.0 l=0.18 nf=2
-XON Q QB VGND VNB sky130_fd_pr__nfet_01v8 w=1.3 l=0.18 nf=2
+XON Q QB VGND VNB sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=2
 .ends

@@ -1019,8 +1019,9 @@ def report(res: dict, sleep: tuple | None = None) -> str:
           "- **Static T-DETFF** (`cells/sky130_iw_sc_hd__stdetff_*.sp`, CHANGE S1; Specification S3.3): tdetff "
           "with a **clocked pull-down keeper** on each storage node (XK1N gate X1B in series with XK1C gate CLK, "
           "XK2N / XK2C gate CLKB): on only while the path holds, so it never fights the path's write, and with "
-          "the paper's PMOS keeper it holds both levels statically. 22 T, every device at L 0.18 (keepers XK1, "
-          "XK2 at L 0.5). Retention is therefore static; the Sleep section holds every state to its last hold.",
+          "the paper's PMOS keeper it holds both levels statically. 22 T, every pull-up at L 0.18 (keepers XK1, "
+          "XK2 at L 0.5), the nfets at L 0.18 in stdetff_1 and L 0.15 in stdetff_2 (speed at ss). The static "
+          "cells' retention is therefore static; the Sleep section holds every state to its last hold.",
           "- **Length:** tdetff_1 draws every device the papers' sizing leaves at minimum length at **L 0.18** "
           "instead of SKY130's 0.15 (the `Length:` note in its netlist header): the off-state channel leakage of "
           "the hvt pfets, which dominates at ff 125 °C, falls several times, at the cost of CLK-to-Q "

@@ -1,7 +1,8 @@
 """The generator's result does not depend on the machine's load: the placer and the router stop on
 counts, never on the clock, so the GDS and .mag are byte-identical whether the machine is idle, busy
-on every core, or its clock runs wild.  tdetff_1 is the cell that needs router widenings (the
-longest search), mux2i_1 and dlxtp_1 have split gates and transmission gates.
+on every core, or its clock runs wild.  tdetff_1 is a cell that needs router widenings, sdetsff_1 one
+whose narrowest placement does not route and is placed again in two halves (the longest search),
+mux2i_1 and dlxtp_1 have split gates and transmission gates.
 """
 import multiprocessing as mp
 import os
@@ -18,7 +19,7 @@ from itemweave.writers.mag import mag_text
 
 from conftest import ROOT
 
-CELLS = ["tdetff_1", "mux2i_1", "dlxtp_1"]
+CELLS = ["tdetff_1", "sdetsff_1", "mux2i_1", "dlxtp_1"]
 
 
 def _files(name: str) -> tuple[bytes, str]:
