@@ -335,7 +335,11 @@ def _figure_rows(t: Target, src: dict, figs: list[dict], tree: _Tree) -> list[Ro
             rows.append(row(c, fault=absent))
         else:
             rows += [measured(figs[i]) for i in mine]
-    rows += [measured(f) for i, f in enumerate(figs) if i not in used]
+    # a target that names its cells leaves a figure of another cell of the library to another target (the same
+    # figure, another limit, as the papers' and the static flops' energy); a figure of no cell counts here
+    others = [c for c in tree.cells() if c not in expected] if expected else []
+    rows += [measured(f) for i, f in enumerate(figs)
+             if i not in used and not any(_item_of(f["item"], c) for c in others)]
     if not rows:
         rows.append(row("-", fault=absent))
     return rows
