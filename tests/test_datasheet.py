@@ -314,7 +314,7 @@ def test_energy_limit_is_the_cells_own(monkeypatch, paper, static):
     monkeypatch.setattr(D, "record", lambda src, figs, note="": recorded.setdefault(src, figs))
     kit = 1e-13
     ratio = {c: 0.1 for c in D.CELLS}
-    ratio.update({"detsff_1": paper, "stdetff_1": static})
+    ratio.update({"detsff_1": paper, "sdetsff_1": static})
     jobs, prep = [], {}
     for lab, e in [(c, ratio[c] * kit) for c in D.CELLS] + [(D.KIT_LAY, kit), (D.KIT_NET, kit)]:
         for cn in D.TIMING_CORNERS:
@@ -328,12 +328,12 @@ def test_energy_limit_is_the_cells_own(monkeypatch, paper, static):
         return next((j for j in jobs if j["kind"] == kind and j["dut"] == dut and j["corner"] == corner), None)
     lines = D.targets({"jobs": jobs, "prep": prep}, get, None)
     energy = {f["item"]: f for f in recorded["datasheet_detff"] if f["figure"] == "energy"}
-    assert energy["detsff_1"]["value"] == round(paper, 4) and energy["stdetff_1"]["value"] == round(static, 4)
+    assert energy["detsff_1"]["value"] == round(paper, 4) and energy["sdetsff_1"]["value"] == round(static, 4)
     inside = paper < 0.6
     rows = {r.split(" | ")[0][2:]: r for r in lines if r.startswith("| ") and "energy/bit" in r}
-    assert "energy/bit ≤ 0.6 ×" in rows["detsff_1"] and "energy/bit ≤ 0.8 ×" in rows["stdetff_1"]
-    for c in ("detsff_1", "stdetff_1"):
+    assert "energy/bit ≤ 0.6 ×" in rows["detsff_1"] and "energy/bit ≤ 0.8 ×" in rows["sdetsff_1"]
+    for c in ("detsff_1", "sdetsff_1"):
         assert ("**NOT MET**" not in rows[c]) is inside, rows[c]
-    assert all("**NOT MET**" not in rows[c] for c in D.CELLS if c not in ("detsff_1", "stdetff_1"))
+    assert all("**NOT MET**" not in rows[c] for c in D.CELLS if c not in ("detsff_1", "sdetsff_1"))
     from itemweave import targets as T
     assert T.limit("detff-energy").max == 0.6 and T.limit("static-detff-energy").max == 0.8

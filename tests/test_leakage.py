@@ -234,19 +234,19 @@ def test_states_lost_gate_names_the_state(tmp_path, lost_at):
         n = len(L.CORNERS[c].holds)
         return [(1e-12, not (bad and k >= (n - 1 if lost_at == 3 else 0))) for k in range(n)]
 
-    readings = {("sky130_iw_sc_hd__stdetff_1", "hvt"): {
+    readings = {("sky130_iw_sc_hd__sdetsff_1", "hvt"): {
         s: {c: {"combined": seq(c, lost_at is not None and s == states[1] and c == "ff"),
                 "ngspice": seq(c, False)} for c in ("tt", "ff")} for s in states}}
     figs = {f["item"]: f for f in script.lost_figures(sleep_run(readings))}
-    assert set(figs) == {"stdetff_1 tt", "stdetff_1 ff"}
-    assert figs["stdetff_1 tt"]["value"] == 0
+    assert set(figs) == {"sdetsff_1 tt", "sdetsff_1 ff"}
+    assert figs["sdetsff_1 tt"]["value"] == 0
     if lost_at is None:
-        assert figs["stdetff_1 ff"]["value"] == 0 and "every one of 3 states held to 10 ms" in figs["stdetff_1 ff"]["text"]
+        assert figs["sdetsff_1 ff"]["value"] == 0 and "every one of 3 states held to 10 ms" in figs["sdetsff_1 ff"]["text"]
     else:
         hold = L.CORNERS["ff"].holds[-1 if lost_at == 3 else 0]
-        assert figs["stdetff_1 ff"]["value"] == 1
-        assert figs["stdetff_1 ff"]["text"] == f"[{states[1]}] lost at {L.hold_label(hold)} (combined)"
+        assert figs["sdetsff_1 ff"]["value"] == 1
+        assert figs["sdetsff_1 ff"]["text"] == f"[{states[1]}] lost at {L.hold_label(hold)} (combined)"
     T.record("leakage", list(figs.values()), folder=tmp_path)
-    rows = [x for x in T.evaluate(folder=tmp_path) if x.target.id == "static-detff-hold" and x.item.startswith("stdetff_1")]
-    assert rows and all(x.met is (lost_at is None) for x in rows if x.item == "stdetff_1 ff")
-    assert all(x.met for x in rows if x.item == "stdetff_1 tt")
+    rows = [x for x in T.evaluate(folder=tmp_path) if x.target.id == "static-detff-hold" and x.item.startswith("sdetsff_1")]
+    assert rows and all(x.met is (lost_at is None) for x in rows if x.item == "sdetsff_1 ff")
+    assert all(x.met for x in rows if x.item == "sdetsff_1 tt")

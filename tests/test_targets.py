@@ -190,10 +190,10 @@ def test_figure_of_another_cell_is_another_targets(tmp_path):
     """One figure, two limits by cell (Specification S3.8: energy per bit 0.6x for the papers' flops, 0.8x for
     the static ones): each target reads the items of its own cells, not those of a cell of the library it does
     not list; an item of no cell counts for both.  0.7x is past the first limit and inside the second."""
-    folder = _figs(tmp_path, [{"figure": "energy", "item": c, "value": 0.7} for c in ("detsff_1", "stdetff_1")]
+    folder = _figs(tmp_path, [{"figure": "energy", "item": c, "value": 0.7} for c in ("detsff_1", "sdetsff_1")]
                    + [{"figure": "energy", "item": "mean of the set", "value": 0.7}], source="datasheet_detff")
     rows = T.evaluate(ROOT / "targets.toml", folder)
     paper = {r.item: r.met for r in rows if r.target.id == "detff-energy"}
     static = {r.item: r.met for r in rows if r.target.id == "static-detff-energy"}
-    assert paper["detsff_1"] is False and "stdetff_1" not in paper and paper["mean of the set"] is False
-    assert static["stdetff_1"] is True and "detsff_1" not in static and static["mean of the set"] is True
+    assert paper["detsff_1"] is False and "sdetsff_1" not in paper and paper["mean of the set"] is False
+    assert static["sdetsff_1"] is True and "detsff_1" not in static and static["mean of the set"] is True

@@ -2,6 +2,11 @@
 *   (the T-DETFF family, every storage node held statically), drive 1.  Q takes the
 *   value D had at every rising AND every falling edge of CLK, and keeps it for as long
 *   as the clock is stopped, at either level (Specification S3.3).
+* NOT IN THE LIBRARY YET (a study netlist beside the others of bench/detff/variants): built, signed off,
+* capturing at tt/ss/ff and holding every state on its extracted layout, but a check of make test fails:
+* (1) its Liberty leakage in the D=1, Q=0 states is 2.4-6.7x the sleep bench's (the characterizer's
+*     reading 100 ns after D rises still carries a settling current, 0.03 nW from VPWR and 0.04 nW from
+*     the D pin at tt, gone by 1 ms; the sleep bench's write leaves no such transient);
 * Library sky130_iw_sc_hd (item-weave).  Hand-written transistor netlist.
 * Devices: pull-downs sky130_fd_pr__nfet_01v8, pull-ups sky130_fd_pr__pfet_01v8_hvt;
 * sizes in um (the sky130 models use .option scale=1.0u).

@@ -2,6 +2,13 @@
 *   (the T-DETFF family, every storage node held statically), drive 2.  Q takes the
 *   value D had at every rising AND every falling edge of CLK, and keeps it for as long
 *   as the clock is stopped, at either level (Specification S3.3).
+* NOT IN THE LIBRARY YET (a study netlist beside the others of bench/detff/variants): built, signed off,
+* capturing at tt/ss/ff and holding every state on its extracted layout, but two checks of make test fail:
+* (1) its Liberty leakage in the D=1, Q=0 states is 2.4-6.7x the sleep bench's (the characterizer's
+*     reading 100 ns after D rises still carries a settling current, 0.03 nW from VPWR and 0.04 nW from
+*     the D pin at tt, gone by 1 ms; the sleep bench's write leaves no such transient);
+* (2) stdetff_2: the re-simulated ss hold constraint D rise at [0.01][0.5] gives -0.1127 ns against the
+*     characterized -0.1164 ns.
 * Library sky130_iw_sc_hd (item-weave).  Hand-written transistor netlist.
 * Devices: pull-downs sky130_fd_pr__nfet_01v8, pull-ups sky130_fd_pr__pfet_01v8_hvt;
 * sizes in um (the sky130 models use .option scale=1.0u).

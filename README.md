@@ -92,7 +92,6 @@ main runs of `make leakage` (without the check runs) as a stage.
 | detsff_1, detsff_2 | dual-edge static flip-flop with signal feed-through (the DETSFF paper, 17 T in SKY130) |
 | tdetff_1, tdetff_2 | transmission-gate dual-edge flip-flop with PMOS keepers (the T-DETFF paper, 18 T; tdetff_1 at L 0.18 for low leakage) |
 | sdetsff_1, sdetsff_2 | static DETSFF: detsff with a clocked feedback inverter on each master, every node held with the clock stopped (24 T, L 0.18) |
-| stdetff_1, stdetff_2 | static T-DETFF: tdetff with a clocked pull-down keeper on each storage node, every node held with the clock stopped (22 T, L 0.18) |
 
 Each netlist's header states its function (`* @function ...` / `* @seq ...`) and, for the flops, every
 assumption made reconstructing the papers' circuits. Area and generation time beside the kit's cells:
@@ -112,7 +111,7 @@ assumption made reconstructing the papers' circuits. Area and generation time be
    two halves (a seeded Kernighan-Lin bisection of its devices, each half ordered for the least density,
    usually a diffusion break where they meet), nodes that diffusion already joins are not routed again,
    and the narrowest of these that routes is kept (the narrowest attempt is tried next, each failure
-   widened again). sdetsff_1, sdetsff_2 and stdetff_2 are placed this way; every other cell
+   widened again). sdetsff_1 and sdetsff_2 are placed this way; every other cell
    of `cells/` routes before that step.
 5. **write** (`itemweave/writers/`): GDSII and Magic `.mag` from the same core objects (atomic writes).
 
