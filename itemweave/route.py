@@ -227,28 +227,45 @@ def _negotiated_net(net, groups, blocked, novia, fixed_li, li_use, m1_use, via_u
     rest = [set(s) for s in groups[1:]]
     own_vias: set = set()
 
+    # the prices do not change while one net is routed (only its own vias do): each node's and
+    # via spot's price is worked out once per net, the same sum in the same order
+    near = _pin_neighbours(pins, net)
+    node_memo: dict = {}
+    via_memo: dict = {}
+    own_near: set = set()          # spots beside a via of this net (not the via itself)
+
     def node_cost(node) -> float | None:
+        w = node_memo.get(node, _UNSET)
+        if w is not _UNSET:
+            return w
         layer, p, k = node
         if not (0 <= p < npos and 0 <= k < nlev):
-            return None
-        if layer == LI:
-            if fixed_li.get((p, k), net) != net:
-                return None
-            b = blocked[(p, k)]
-            if b and b != {net}:
-                return None
-            others = len(li_use.get((p, k), set()) - {net})
-            return STEP_COST + hist.get(("li", p, k), 0) + pres * others * 4
-        others = sum(len(m1_use.get((q, k), set()) - {net}) for q in (p - 1, p, p + 1))
-        return STEP_COST + hist.get(("m1", p, k), 0) + pres * others * 4 + PIN_PENALTY * _near_pin(pins, net, p, k, 0)
+            w = None
+        elif layer == LI:
+            if fixed_li.get((p, k), net) != net or (blocked[(p, k)] and blocked[(p, k)] != {net}):
+                w = None
+            else:
+                others = len(li_use.get((p, k), set()) - {net})
+                w = STEP_COST + hist.get(("li", p, k), 0) + pres * others * 4
+        else:
+            others = sum(len(m1_use.get((q, k), set()) - {net}) for q in (p - 1, p, p + 1))
+            w = STEP_COST + hist.get(("m1", p, k), 0) + pres * others * 4 + PIN_PENALTY * ((p, k) in near[0])
+        node_memo[node] = w
+        return w
 
     def via_cost(p, k) -> float | None:
+        if (p, k) in own_near:
+            return None
+        w = via_memo.get((p, k), _UNSET)
+        if w is not _UNSET:
+            return w
         if (p, k) in novia:
-            return None
-        if any((p + dp, k + dk) in own_vias for dp in (-1, 0, 1) for dk in (-1, 0, 1) if (dp, dk) != (0, 0)):
-            return None
-        others = sum(len(via_use.get((p + dp, k + dk), set()) - {net}) for dp in (-1, 0, 1) for dk in (-1, 0, 1))
-        return VIA_COST + hist.get(("via", p, k), 0) + pres * others * 4 + PIN_PENALTY * _near_pin(pins, net, p, k, 1)
+            w = None
+        else:
+            others = sum(len(via_use.get((p + dp, k + dk), set()) - {net}) for dp in (-1, 0, 1) for dk in (-1, 0, 1))
+            w = VIA_COST + hist.get(("via", p, k), 0) + pres * others * 4 + PIN_PENALTY * ((p, k) in near[1])
+        via_memo[(p, k)] = w
+        return w
 
     while rest:
         goal = set().union(*rest)
@@ -265,6 +282,7 @@ def _negotiated_net(net, groups, blocked, novia, fixed_li, li_use, m1_use, via_u
             nr.edges.add(frozenset((a, b)))
             if a[0] != b[0]:
                 own_vias.add((a[1], a[2]))
+                own_near.update((a[1] + dp, a[2] + dk) for dp in (-1, 0, 1) for dk in (-1, 0, 1) if (dp, dk) != (0, 0))
         hit = next(i for i, s in enumerate(rest) if path[-1] in s)
         nr.nodes |= set(path) | rest[hit]
         tree |= set(path) | rest[hit]
@@ -379,9 +397,20 @@ def _no_access(nets: dict[str, NetRoute], access, novia, blocked=None, npos=0, n
     return None
 
 
-def _near_pin(pins: dict, net: str, p: int, k: int, dk: int) -> int:
-    """1 if (p, k) is beside (within one column, and `dk` tracks) a terminal node of another pin net."""
-    return int(any(pins.get((p + a, k + b), net) != net for a in (-1, 0, 1) for b in range(-dk, dk + 1)))
+_UNSET = object()
+
+
+def _pin_neighbours(pins: dict, net: str) -> tuple[set, set]:
+    """The spots beside a terminal node of another pin net: within one column on the same track
+    ([0], met1 nodes) and within one column and one track ([1], vias)."""
+    same, around = set(), set()
+    for (p, k), n in pins.items():
+        if n != net:
+            for a in (-1, 0, 1):
+                same.add((p - a, k))
+                for b in (-1, 0, 1):
+                    around.add((p - a, k - b))
+    return same, around
 
 
 def _via_clash(path, vias):
