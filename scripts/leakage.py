@@ -143,8 +143,9 @@ def report(r: L.Run, command: str, seconds: float, models_section: list[str]) ->
           "files. A state is **lost** at the first hold at which an output is more than 10 % of VDD off its "
           "level in either file (the tables say when and in which file, and give the largest reading before); "
           f"**not settled** when its total still moves by more than {SETTLE_TOL * 100:g} % between the last two "
-          "holds. The Liberty carries the largest total over the holds at which the state is held "
-          "(itemweave/charlib, measured separately).",
+          "holds. The Liberty carries the same steady value for a state held at every hold and settled, and "
+          "for any other state the largest total over the holds at which it is held (itemweave/charlib, "
+          "measured separately).",
           f"- One ngspice process per run, one thread each, the runs in parallel: a run is one cell (its versions "
           f"and its kit cell) at one corner with one model file at gmin {L.GMIN:g} S (the figures), again at "
           f"{L.GMIN_CHECK:g} S and with the finer step (checks); it holds every (version, state) as its own "

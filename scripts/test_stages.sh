@@ -28,6 +28,8 @@ stage "leakage (scripts/leakage.py)" "$PY" scripts/leakage.py -j "$JOBS" --no-ch
     --out "$RUN/leakage/leakage.md" --figures "$RUN/leakage/figures" || rc=1
 # is lib/ current? provenance keys of every characterization job + sampled re-simulation
 # (itemweave/charlib/regen.py; `make liberty-regen` is the full re-characterization)
+# tests/test_sleep_liberty.py compares the Liberty with this run's sleep bench instead of simulating it again
+export IW_LEAKAGE_RUN="$PWD/$RUN/leakage/leakage.json"
 stage "liberty check (itemweave liberty --check -j $JOBS)" "$IW" liberty --check --jobs "$JOBS" --out lib || rc=1
 stage "test suite (pytest -n $JOBS)" "$PY" -m pytest -n "$JOBS" -q tests || rc=1
 # reports/unmet.md must be the list computed now from targets.toml and reports/figures/*.json, and every

@@ -387,7 +387,7 @@ def test_comb_leakage_larger_model_file(work):
 
 
 def test_hold_figure_rules():
-    """The largest power over the holds at which Q is held (within 10 % of VDD), over both files; a
+    """Not steady (lost or moving): the largest power over the holds at which Q is held (within 10 % of VDD), over both files; a
     file that loses the state contributes the holds before; lost before the first hold in both: the
     first hold's figure, recorded; a figure moving more than SETTLE_TOL between the last two held holds
     is 'not settled'."""
@@ -406,6 +406,30 @@ def test_hold_figure_rules():
     assert r["lost_first"] and r["value"] == 7 and r["from"] == ["combined", 1e-7]
     r = M.hold_figure(holds, {"combined": ([700, 1, 1, 1], [1.8] * 4), "ngspice": ([6, 8, 8, 8], ok)}, 0.0, vdd)
     assert not r["lost_first"] and r["value"] == 8 and r["from"] == ["ngspice", 1e-3]   # combined: nothing
+
+
+@pytest.mark.parametrize("last, steady", [(1 / (1 - 0.049), True), (1 / (1 - 0.051), False)])
+def test_hold_figure_steady_state(last, steady):
+    """A state held at every hold and settled in both files (the last two holds within SETTLE_TOL, 5 %)
+    is a steady leakage: its power at the last hold, the larger file, not the write's settling current
+    at the first hold (700); moved just past SETTLE_TOL in one file, it is not steady and the largest
+    reading over the holds counts.  Tried just inside and just past the limit, and with the moving file
+    each of the two."""
+    holds, vdd, ok = [1e-7, 1e-3, 1e-2, 1e-1], 1.8, [0.0] * 4
+    for moving in ("combined", "ngspice"):
+        other = "ngspice" if moving == "combined" else "combined"
+        r = M.hold_figure(holds, {moving: ([700, 1, 1, last], ok), other: ([6, 0.9, 0.9, 0.9], ok)}, 0.0, vdd)
+        assert r["steady"] is steady and r["unsettled"] == ([] if steady else [moving])
+        if steady:
+            assert r["value"] == last and r["from"] == [moving, 1e-1]
+        else:
+            assert r["value"] == 700 and r["from"] == [moving, 1e-7]
+    # the larger file at the last hold, whichever it is
+    r = M.hold_figure(holds, {"combined": ([700, 1, 1, 1], ok), "ngspice": ([6, 8, 8, 8], ok)}, 0.0, vdd)
+    assert r["steady"] and r["value"] == 8 and r["from"] == ["ngspice", 1e-1]
+    # lost in one file at the last hold: not steady, the largest over the holds at which held
+    r = M.hold_figure(holds, {"combined": ([700, 1, 1, 1], ok), "ngspice": ([6, 8, 8, 8], [0, 0, 0, 1.8])}, 0.0, vdd)
+    assert not r["steady"] and r["value"] == 700
 
 
 def test_step_check_gate():
@@ -559,3 +583,23 @@ def test_run_folders_are_per_process():
         theirs = set(ex.map(_run_folder_of_worker, range(4)))
     assert str(mine) not in theirs and 1 <= len(theirs) <= 2
     assert all(Path(t).parent == CHAR_BUILD / "runs" for t in theirs)
+
+
+def test_canonical_netlist_is_one_for_magics_two_outcomes(tmp_path):
+    """Magic writes the same extraction with its elements in another order, the nodes of an R or C
+    swapped and a value differing in its sixth digit (stdetff_2: 1.04121f or 1.0412f); the canonical
+    netlist is the same text for all of them, and a value that differs in the third digit stays
+    different."""
+    head = ".subckt top A Y VGND\n"
+    a = head + "C3 VGND a_27_369.n4 1.04121f\nR1 A A.n1 21.0829\nX0 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n.ends\n"
+    b = head + "R7 A.n1 A 21.0829\nX0 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\nC0 a_27_369.n4 VGND 1.0412f\n.ends\n"
+    c = a.replace("1.04121f", "1.05121f")
+    out = []
+    for n, text in enumerate((a, b, c)):
+        src = tmp_path / f"{n}.spice"
+        src.write_text(text)
+        out.append(S.canonical_netlist(src, tmp_path / f"{n}.canon.spice", "top").read_text().split("\n", 1)[1])
+    assert out[0] == out[1] and out[0] != out[2]
+    assert "C0 VGND a_27_369.n4 1.04f" in out[0] and "R0 A A.n1 21.1" in out[0]
+    with pytest.raises(S.SimError, match="not a number"):
+        S._round_value("1.2.3f")

@@ -3,16 +3,19 @@
 The Liberty's leakage_power per when-state (itemweave/charlib: the R+C extraction, its own decks,
 stimulus and readings) is set against the sleep bench (itemweave/verify/leakage.py: the C
 extraction, its own decks, stimulus and readings) at tt 25 C: for every cell and state, the
-Liberty's value must be VDD times the bench's budget (the largest total over the holds at which
-the state is held, the larger of the two model files) within a factor RATIO, or both below FLOOR.
-States the bench finds still drifting at the last hold (the dual-edge flops' dynamic lows at tt)
-have no steady value and are left out; every other state is compared.
+Liberty's value must be VDD times the bench's steady figure (the total at the last hold, the larger
+of the two model files) within a factor RATIO, or both below FLOOR.  The first hold's reading of a
+static cell can still carry the write settling (a node between two off devices charging by
+leakage), which neither side counts as leakage.  States the bench finds still drifting at the last
+hold (the dual-edge flops' dynamic lows at tt) have no steady value and are left out; every other
+state is compared.
 The two share no measuring code (only the hold schedule and the model files, itemweave/models.py).
 RATIO catches a factor of 2, a swapped state (the states of a cell differ by more), a min reported
-for a max (the first hold's reading of a drifting state instead of the last), and a corner or model
-file taken wrongly; the comparison itself is tried on damaged copies of the Liberty's numbers.
+for a max (the smaller model file's reading instead of the larger), the first hold's reading of a
+settling state instead of its steady one, and a corner or model file taken wrongly; the comparison itself is tried on damaged copies of the Liberty's numbers.
 """
 import re
+from pathlib import Path
 
 import pytest
 
@@ -105,6 +108,36 @@ def test_compare_floor_and_latch_names():
     assert not compare({"D&GATE&Q": 0.02}, {"GATE=1 D=1 (transparent)": 0.02}, ["Q"])
 
 
+def stage_run(cells):
+    """The sleep bench's run of `make test`'s leakage stage (scripts/test_stages.sh names its leakage.json in
+    IW_LEAKAGE_RUN): the same bench, on every cell of cells/ at tt with both model files, read again instead of
+    simulated twice; None (simulate here) when the variable is unset or the run covers other cells."""
+    import json
+    import os
+    from itemweave.verify import leakage as L
+    path = os.environ.get("IW_LEAKAGE_RUN")
+    if not path or not Path(path).is_file():
+        return None
+    if sorted(Path(c).resolve() for c in json.loads(Path(path).read_text())["cells"]) != [c.resolve() for c in cells]:
+        return None
+    r = L.load(Path(path))
+    if "tt" not in r.corners or sorted(r.models) != sorted(L.MODEL_SETS):
+        return None
+    return r
+
+
+def test_stage_run_is_used_only_when_it_covers_the_cells(tmp_path, monkeypatch):
+    """A leakage.json of other cells (or none) is not used: the test then simulates itself."""
+    import json
+    cells = sorted((ROOT / "cells").glob("*.sp"))
+    monkeypatch.delenv("IW_LEAKAGE_RUN", raising=False)
+    assert stage_run(cells) is None
+    f = tmp_path / "leakage.json"
+    f.write_text(json.dumps({"cells": [str(c) for c in cells[:-1]]}))
+    monkeypatch.setenv("IW_LEAKAGE_RUN", str(f))
+    assert stage_run(cells) is None
+
+
 def test_liberty_leakage_matches_the_sleep_bench(work):
     """Every cell and state of the committed tt Liberty against the sleep bench at tt 25 C."""
     require_tools("magic", "netgen", "ngspice")
@@ -112,23 +145,22 @@ def test_liberty_leakage_matches_the_sleep_bench(work):
     from itemweave.views.function import read_function
     cells = sorted((ROOT / "cells").glob("*.sp"))
     lib = liberty_leakage(LIB.read_text())
-    r = L.leakage(cells, work, corners=("tt",), jobs=4, checks=False, kit=False, variants=("hvt",))
+    r = stage_run(cells) or L.leakage(cells, work, corners=("tt",), jobs=4, checks=False, kit=False, variants=("hvt",))
     vdd = L.CORNERS["tt"].vdd
     bad, compared, drifting = [], 0, []
     for sp in cells:
         b = sp.stem
         assert b in lib, f"{LIB}: no leakage_power of {b}"
-        bench = {s: r.figure(b, s, "hvt", "tt").budget * vdd * 1e9 for s in r.states[b]}
         # a state the bench finds still drifting (or lost) has no steady value: its reading at a hold
         # follows the trajectory of a floating node, which the R+C and the C extraction and the two
         # benches' write sequences move differently; it is named in both reports instead
         moving = {s for s in r.states[b] if not r.figure(b, s, "hvt", "tt").settled}
+        bench = {s: r.figure(b, s, "hvt", "tt").value * vdd * 1e9 for s in r.states[b] if s not in moving}
         drifting += [f"{b} [{s}]" for s in sorted(moving)]
         keep = {w: v for w, v in lib[b].items()
                 if not any(when_levels(w) == state_levels(s, read_function(sp).outputs) for s in moving)}
         compared += len(keep)
-        bad += [f"{b} {x}" for x in compare(keep, {s: v for s, v in bench.items() if s not in moving},
-                                             read_function(sp).outputs)]
+        bad += [f"{b} {x}" for x in compare(keep, bench, read_function(sp).outputs)]
     assert not bad, "\n".join(bad)
     # every combinational state and every settled stored state was compared: only the dual-edge flops'
     # drifting states are left out

@@ -423,10 +423,11 @@ def leakage_note(setup: CellSetup, c: Corner, leak: list[dict]) -> list[str]:
                 "cell_leakage_power: the mean of the states."]
     holds = holds_for(c.temp)
     files = list(leak[0]["files"])
-    lines = [f"leakage_power: per when-state the largest power (VPWR and the inputs held high) over the holds "
-             f"{', '.join(hold_label(h) for h in holds)} after the last input change (clock and D static) at "
-             f"which the state still holds Q (within {M.HELD_TOL * 100:g} % of VDD), the larger of the kit's "
-             f"{_files(files)} model files (one transient each); cell_leakage_power: the mean of the states.",
+    lines = [f"leakage_power: per when-state the power (VPWR and the inputs held high) at the holds "
+             f"{', '.join(hold_label(h) for h in holds)} after the last input change (clock and D static), the "
+             f"larger of the kit's {_files(files)} model files (one transient each): a state that holds Q (within "
+             f"{M.HELD_TOL * 100:g} % of VDD) at every hold and has settled, its power at the last hold; any other, "
+             f"the largest over the holds at which it still holds Q; cell_leakage_power: the mean of the states.",
              "from: " + "; ".join(f"{x['when']} {x['from'][0]} {hold_label(x['from'][1])}" for x in leak) + "."]
     lost = [f"{x['when']} ({', '.join(f'{m} at {hold_label(f[m])}' for m in files if f[m] is not None)})"
             for x in leak for f in [{m: x["files"][m]["lost_at"] for m in files}] if any(f.values())]

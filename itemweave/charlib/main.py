@@ -97,7 +97,8 @@ def leakage_section(r: dict, corners) -> str:
     from ..models import hold_label, holds_for
     res = r["results"]
     lines = ["Written by `itemweave liberty` from the job results (measure.comb_leakage / seq_leakage).  "
-             "Sequential cells: per state the largest power over the holds at which Q is held, the larger "
+             "Sequential cells: per state the power at the last hold where Q is held at every hold and "
+             "settled, otherwise the largest power over the holds at which Q is held, the larger "
              "of the combined and ngspice model files; 'lost' = Q more than 10 % of VDD off the written "
              "value at that hold (file at hold); 'not settled' = moved more than 5 % between the last two "
              "holds at which held.", "",

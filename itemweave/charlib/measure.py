@@ -17,8 +17,9 @@ Conventions (as the kit's Liberty header states them):
   ngspice: itemweave.models).  Combinational cells: a DC operating point (the
   steady state).  Sequential cells: ONE transient per model file that writes every
   state and then holds the inputs static for the corner's sleep holds
-  (models.holds_for); per state the largest power over the holds at which Q is
-  still held.  A value below zero (only ever seen at ff -40 C, |value| < 1e-5 nW:
+  (models.holds_for); per state held at every hold and settled in both files its
+  power at the last hold (steady), otherwise the largest power over the holds at
+  which Q is still held (hold_figure).  A value below zero (only ever seen at ff -40 C, |value| < 1e-5 nW:
   the numerical floor of the solution) is written as 0.
 
 Every table is measured on ``n`` instances of the cell in one deck (one load
@@ -925,13 +926,18 @@ def hold_figure(holds: list[float], per_file: dict, want: float, vdd: float) -> 
 
     per_file: {file: (power nW per hold, Q volts per hold)}; `want`: the written Q level (V).  The
     state is held at a hold while Q is within HELD_TOL x VDD of `want`; from the first hold at which
-    it is not, it is lost in that file.  Figure = the largest power over the holds at which it is
-    held, over the files; a file in which it is lost before the first hold contributes nothing; lost
-    before the first hold in every file: the largest first-hold power ('lost_first').  'unsettled':
-    the files in which the power moved more than SETTLE_TOL (and SETTLE_FLOOR) between the last two
-    holds at which the state is held.
+    it is not, it is lost in that file.  'unsettled': the files in which the power moved more than
+    SETTLE_TOL (and SETTLE_FLOOR) between the last two holds at which the state is held.
+    Figure ('steady' True): a state held at every hold and settled in every file has a steady
+    leakage, its power at the last hold, the larger of the files; the earlier holds only show the
+    write settling (a node left between two off devices charging by leakage: stdetff_1 tt, 0.54 nW
+    at 100 ns, 0.0097 nW from 1 ms on), which is not what the cell draws while it sleeps.
+    Otherwise ('steady' False: a dynamic node drifts or loses the state) the largest power over the
+    holds at which it is held, over the files; a file in which it is lost before the first hold
+    contributes nothing; lost before the first hold in every file: the largest first-hold power
+    ('lost_first').
     Returns {'value', 'files': {file: {'power', 'q', 'lost_at'}}, 'from': [file, hold], 'lost_first',
-    'unsettled'}."""
+    'unsettled', 'steady'}."""
     files, best, unsettled = {}, None, []
     for m, (pw, qq) in per_file.items():
         lost = next((i for i, v in enumerate(qq) if abs(v - want) > HELD_TOL * vdd), None)
@@ -942,11 +948,14 @@ def hold_figure(holds: list[float], per_file: dict, want: float, vdd: float) -> 
                 best = (pw[i], m, holds[i])
         if held >= 2 and abs(pw[held - 1] - pw[held - 2]) > max(MD.SETTLE_TOL * abs(pw[held - 1]), SETTLE_FLOOR):
             unsettled.append(m)
+    steady = not unsettled and all(f["lost_at"] is None for f in files.values())
+    if steady:
+        best = max(((pw[-1], m, holds[-1]) for m, (pw, qq) in per_file.items()), key=lambda x: x[0])
     lost_first = best is None
     if lost_first:
         best = max(((pw[0], m, holds[0]) for m, (pw, qq) in per_file.items()), key=lambda x: x[0])
     return {"value": max(best[0], 0.0), "files": files, "from": [best[1], best[2]], "lost_first": lost_first,
-            "unsettled": unsettled}
+            "unsettled": unsettled, "steady": steady}
 
 
 def seq_leakage(setup: CellSetup, c: Corner, work: Path, gmin: float = SLEEP_GMIN, tag: str = "sleak",
@@ -954,12 +963,12 @@ def seq_leakage(setup: CellSetup, c: Corner, work: Path, gmin: float = SLEEP_GMI
                 per_decade: int = MD.PER_DECADE) -> list[dict]:
     """Leakage of every (clock, D, stored state) after the sleep holds of the corner
     (models.holds_for(c.temp)), with every model file in `models` (hold_run: one transient each),
-    combined by hold_figure: the largest power over the holds at which the state still holds Q,
-    over the files.  Leakage = power delivered by all sources (VPWR, the inputs held high).  States
+    combined by hold_figure: a state held at every hold and settled, its power at the last hold;
+    any other, the largest power over the holds at which it still holds Q; the larger file.  Leakage = power delivered by all sources (VPWR, the inputs held high).  States
     a transparent latch cannot hold (GATE=1 with Q != D) are left out.
     Returns [{'when', 'value' nW, 'files': {file: {'power': [nW per hold], 'q': [V per hold],
     'lost_at': hold s | None, 'retries'}}, 'from': [file, hold s], 'lost_first', 'unsettled': [file...],
-    'holds'}]."""
+    'steady', 'holds'}]."""
     ro = seq_roles(setup)
     ck, d = ro["clock"], ro["data"]
     fn = setup.function

@@ -164,7 +164,8 @@ class Figure:
                                    # files; None when the state is lost in either file
     models: str                    # the file that gave `value` (or `budget` when lost)
     budget: float                  # A, the largest total over the holds at which the state is held, the larger
-                                   # of the files (what the Liberty carries); lost before the first hold in
+                                   # of the files (what the Liberty carries for a state that is lost or not
+                                   # settled; a settled one it gives its steady value); lost before the first hold in
                                    # every file: the largest first-hold reading
     budget_models: str
     budget_hold: float
