@@ -329,6 +329,17 @@ def extraction_fingerprint() -> str:
     return magic_fingerprint() + xscripts_fingerprint()
 
 
+RC_DIGITS = 3     # significant digits of an extracted R or C value (canonical_netlist)
+
+
+def _round_value(v: str) -> str:
+    """'1.04121f' -> '1.04f', '21.0829' -> '21.1' (RC_DIGITS significant digits, unit suffix kept)."""
+    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)", v)
+    if not m:
+        raise SimError(f"extracted R/C value '{v}' is not a number")
+    return f"{float(m.group(1)):.{RC_DIGITS}g}{m.group(2)}"
+
+
 def canonical_netlist(src: Path, dst: Path, top: str) -> Path:
     """The .subckt of `src` with its elements in a canonical order and renumbered.
 
@@ -337,6 +348,12 @@ def canonical_netlist(src: Path, dst: Path, top: str) -> Path:
     same matrix in another order and the tables move.  Sorting the nodes of every R and C
     and then the element lines (by their text without the element name) makes the
     simulated netlist a function of the extracted circuit alone.
+    Magic also writes an R or C value that differs in its sixth digit from run to run
+    (stdetff_2: one of 231 capacitors 1.04121f or 1.0412f, two outcomes in eight runs);
+    ngspice's time steps then differ, and a setup/hold search that meets its limit where
+    the delay hardly moves lands 2-4 ps apart (stdetff_2 ss hold, 2 ps search).  Every R
+    and C value is written to RC_DIGITS significant digits, far below what the
+    extraction itself can tell (0.5 % at most), so both outcomes give the same netlist.
     """
     text = Path(src).read_text().replace("\n+", " ")
     m = re.search(rf"^\.subckt\s+{re.escape(top)}\s.*?^\.ends", text, re.M | re.S | re.I)
@@ -354,7 +371,7 @@ def canonical_netlist(src: Path, dst: Path, top: str) -> Path:
             # a resistor or capacitor is symmetric: Magic writes its two nodes in either
             # order from run to run (and checkout to checkout); put them in sorted order
             f = rest.split()
-            rest = " ".join(sorted(f[:2]) + f[2:])
+            rest = " ".join(sorted(f[:2]) + [_round_value(f[2])] + f[3:])
         elems.setdefault(kind, []).append(rest)
     out = [f"* canonical form of {Path(src).name} (elements sorted and renumbered)", head]
     for kind in sorted(elems):
