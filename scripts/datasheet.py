@@ -7,8 +7,8 @@
                                                               # the last results.json, then the report
     .venv/bin/python scripts/datasheet.py --only sleep [-j N] # the sleep bench only, likewise
 
-1. Build the dual-edge flops (CELLS: the papers' detsff_{1,2}, tdetff_{1,2}; the static sdetsff_{1,2}) with
-   itemweave.build, LVS against cells/*.sp, and
+1. Build the dual-edge flops (CELLS: the papers' detsff_{1,2}, tdetff_{1,2}; the static sdetsff_{1,2},
+   stdetff_{1,2}) with itemweave.build, LVS against cells/*.sp, and
    extract each with Magic with parasitic R and C (itemweave.verify.lvs.extract_pex rc=True).
    The kit's dfxtp_1 is simulated twice: its spice netlist, read at run time from
    $PDK_ROOT/.../sky130_fd_sc_hd.spice (never copied), and its layout (the cell copied out
@@ -53,7 +53,7 @@ from itemweave.verify import leakage as L  # noqa: E402
 
 OUT = ROOT / "build" / "datasheet"
 PAPER_CELLS = ["detsff_1", "detsff_2", "tdetff_1", "tdetff_2"]     # the papers' circuits (S3.1, S3.2)
-STATIC_CELLS = ["sdetsff_1", "sdetsff_2"]     # held statically in every state (S3.3)
+STATIC_CELLS = ["sdetsff_1", "sdetsff_2", "stdetff_1", "stdetff_2"]     # held statically in every state (S3.3)
 CELLS = PAPER_CELLS + STATIC_CELLS
 PREFIX = "sky130_iw_sc_hd__"
 KIT_CELL = "sky130_fd_sc_hd__dfxtp_1"
@@ -1016,6 +1016,12 @@ def report(res: dict, sleep: tuple | None = None) -> str:
           "on while CLK = 1; XF2* for X2, on while CLK = 0): off whenever its master is written, so nothing "
           "fights a write, and both levels are driven while the master holds. The slave restorer P3 is gone (S "
           "is always driven from Y1 or Y2). 24 T, every device at L 0.18.",
+          "- **Static T-DETFF** (`cells/sky130_iw_sc_hd__stdetff_*.sp`, CHANGE S1; Specification S3.3): tdetff "
+          "with a **clocked pull-down keeper** on each storage node (XK1N gate X1B in series with XK1C gate CLK, "
+          "XK2N / XK2C gate CLKB): on only while the path holds, so it never fights the path's write, and with "
+          "the paper's PMOS keeper it holds both levels statically. 22 T, every pull-up at L 0.18 (keepers XK1, "
+          "XK2 at L 0.5), the nfets at L 0.18 in stdetff_1 and L 0.15 in stdetff_2 (speed at ss). The static "
+          "cells' retention is therefore static; the Sleep section holds every state to its last hold.",
           "- **Length:** tdetff_1 draws every device the papers' sizing leaves at minimum length at **L 0.18** "
           "instead of SKY130's 0.15 (the `Length:` note in its netlist header): the off-state channel leakage of "
           "the hvt pfets, which dominates at ff 125 °C, falls several times, at the cost of CLK-to-Q "
@@ -1023,7 +1029,7 @@ def report(res: dict, sleep: tuple | None = None) -> str:
           "change made the ss acceptance fail late, so they stay at 0.15 (their netlist headers give the figures).",
           "- **Drive 2** against drive 1, read from `cells/*.sp` (w and l in µm, nf fingers): " + "; ".join(
               f"{fam}_2: " + ", ".join(ph) + (" (the output inverter only)" if only else "")
-              for fam, (ph, only) in ((f, drive_diff(f)) for f in ("detsff", "tdetff", "sdetsff"))) +
+              for fam, (ph, only) in ((f, drive_diff(f)) for f in ("detsff", "tdetff", "sdetsff", "stdetff"))) +
           ". The detsff_2 changes beyond the output inverter are CHANGES C4 in its netlist.", ""]
     return "\n".join(L)
 

@@ -75,7 +75,9 @@ the last hold, not settled. The kit ships its transistor models twice (`libs.tec
 (the Models table of reports/leakage.md, `itemweave/verify/devtable.py`): every figure is simulated
 with both and the larger is published. `itemweave/models.py` loads either through a reduced file of the
 devices used (0.1 s instead of 4-15 s, identical currents). The Liberty's `leakage_power` per state is
-the largest current over the holds at which the state is held, from the larger file; the datasheet's
+its steady value (the last hold, the larger file) where it is held at every hold and settled, and
+otherwise the largest current over the holds at which it is held (the first hold of a static cell can
+still carry the write settling, which is not sleep leakage); the datasheet's
 Sleep section shows leakage against hold time beside the kit's dfxtp and dlxtp. `make test` runs the
 main runs of `make leakage` (without the check runs) as a stage.
 
@@ -92,6 +94,7 @@ main runs of `make leakage` (without the check runs) as a stage.
 | detsff_1, detsff_2 | dual-edge static flip-flop with signal feed-through (the DETSFF paper, 17 T in SKY130) |
 | tdetff_1, tdetff_2 | transmission-gate dual-edge flip-flop with PMOS keepers (the T-DETFF paper, 18 T; tdetff_1 at L 0.18 for low leakage) |
 | sdetsff_1, sdetsff_2 | static DETSFF: detsff with a clocked feedback inverter on each master, every node held with the clock stopped (24 T, L 0.18) |
+| stdetff_1, stdetff_2 | static T-DETFF: tdetff with a clocked pull-down keeper on each storage node, every node held with the clock stopped (22 T, L 0.18) |
 
 Each netlist's header states its function (`* @function ...` / `* @seq ...`) and, for the flops, every
 assumption made reconstructing the papers' circuits. Area and generation time beside the kit's cells:
@@ -111,7 +114,7 @@ assumption made reconstructing the papers' circuits. Area and generation time be
    two halves (a seeded Kernighan-Lin bisection of its devices, each half ordered for the least density,
    usually a diffusion break where they meet), nodes that diffusion already joins are not routed again,
    and the narrowest of these that routes is kept (the narrowest attempt is tried next, each failure
-   widened again). sdetsff_1 and sdetsff_2 are placed this way; every other cell
+   widened again). sdetsff_1, sdetsff_2 and stdetff_2 are placed this way; every other cell
    of `cells/` routes before that step.
 5. **write** (`itemweave/writers/`): GDSII and Magic `.mag` from the same core objects (atomic writes).
 
