@@ -496,6 +496,94 @@ module sky130_iw_sc_hd__sdetsff_2 (
 endmodule
 `endcelldefine
 
+// sky130_iw_sc_hd__stdetff_1
+//   dual-edge D flip-flop, captures on both edges of CLK
+//   @seq dff_dual D=D clk=CLK Q=Q
+`celldefine
+module sky130_iw_sc_hd__stdetff_1 (
+    output Q,
+    input  D,
+    input  CLK
+`ifdef USE_POWER_PINS
+   ,input  VPWR
+   ,input  VGND
+   ,input  VPB
+   ,input  VNB
+`endif
+);
+`ifndef USE_POWER_PINS
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    wire pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
+    reg notifier;
+    reg state;
+
+    always @(posedge CLK or negedge CLK)
+        state <= D;
+    always @(notifier)
+        state <= 1'bx;
+    assign Q = pwrgood ? state : 1'bx;
+
+    specify
+        (posedge CLK => (Q +: D)) = (0:0:0, 0:0:0);
+        (negedge CLK => (Q +: D)) = (0:0:0, 0:0:0);
+        $setuphold(posedge CLK, posedge D, 0:0:0, 0:0:0, notifier);
+        $setuphold(posedge CLK, negedge D, 0:0:0, 0:0:0, notifier);
+        $setuphold(negedge CLK, posedge D, 0:0:0, 0:0:0, notifier);
+        $setuphold(negedge CLK, negedge D, 0:0:0, 0:0:0, notifier);
+        $width(posedge CLK, 0:0:0, 0, notifier);
+        $width(negedge CLK, 0:0:0, 0, notifier);
+    endspecify
+endmodule
+`endcelldefine
+
+// sky130_iw_sc_hd__stdetff_2
+//   dual-edge D flip-flop, captures on both edges of CLK
+//   @seq dff_dual D=D clk=CLK Q=Q
+`celldefine
+module sky130_iw_sc_hd__stdetff_2 (
+    output Q,
+    input  D,
+    input  CLK
+`ifdef USE_POWER_PINS
+   ,input  VPWR
+   ,input  VGND
+   ,input  VPB
+   ,input  VNB
+`endif
+);
+`ifndef USE_POWER_PINS
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+    wire pwrgood = (VPWR === 1'b1) && (VGND === 1'b0);
+    reg notifier;
+    reg state;
+
+    always @(posedge CLK or negedge CLK)
+        state <= D;
+    always @(notifier)
+        state <= 1'bx;
+    assign Q = pwrgood ? state : 1'bx;
+
+    specify
+        (posedge CLK => (Q +: D)) = (0:0:0, 0:0:0);
+        (negedge CLK => (Q +: D)) = (0:0:0, 0:0:0);
+        $setuphold(posedge CLK, posedge D, 0:0:0, 0:0:0, notifier);
+        $setuphold(posedge CLK, negedge D, 0:0:0, 0:0:0, notifier);
+        $setuphold(negedge CLK, posedge D, 0:0:0, 0:0:0, notifier);
+        $setuphold(negedge CLK, negedge D, 0:0:0, 0:0:0, notifier);
+        $width(posedge CLK, 0:0:0, 0, notifier);
+        $width(negedge CLK, 0:0:0, 0, notifier);
+    endspecify
+endmodule
+`endcelldefine
+
 // sky130_iw_sc_hd__tdetff_1
 //   dual-edge D flip-flop, captures on both edges of CLK
 //   @seq dff_dual D=D clk=CLK Q=Q

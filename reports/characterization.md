@@ -64,10 +64,14 @@ kit's Liberty.  Code: `itemweave/charlib/` (corners, spice, measure, liberty, fl
   at every hold (a dummy PWL source), largest step = longest hold / 200; `method=gear chgtol=1e-16 trtol=3 reltol=1e-4`
   (1e-5 stops with "timestep too small"), no rshunt (1e15 ohm would discharge a 1 fF floating node in ~1 s),
   gmin 1e-18 S.  At each hold the power and Q are read; a state is **held** while Q is within 10 % of VDD of
-  the written value, **lost** from the first hold at which it is not.  Figure per state (`measure.hold_figure`)
-  = the largest power over the holds at which it is held, over both files; a file that loses it before the
-  first hold contributes nothing; lost before the first hold in both files: the first hold's figure (recorded,
-  none happens now).  **Not settled** = the figure moved more than 5 % between the last two held holds.
+  the written value, **lost** from the first hold at which it is not.  **Not settled** = the power moved more
+  than 5 % between the last two held holds.  Figure per state (`measure.hold_figure`): a state held at every
+  hold and settled in both files has a **steady** leakage, its power at the last hold, the larger file (the
+  first hold can still carry the write settling: a node left between two off devices charges by leakage, as
+  in the static dual-edge flops, 0.3-0.55 nW at 100 ns against 0.005-0.013 nW from 1 ms on at tt; that is
+  not what the cell draws asleep); any other state = the largest power over the holds at which it is held,
+  over both files; a file that loses it before the first hold contributes nothing; lost before the first
+  hold in both files: the first hold's figure (recorded, none happens now).
   Each cell group carries a comment naming the holds, the file and hold of every state's figure, the states
   lost (file, hold) and those not settled (see "Leakage after sleep holds" below).  The earlier method (DC
   operating point after a 20 ns write, floating nets pinned by sources) gave the leakage right after the
@@ -458,35 +462,47 @@ comparison that tests the method.  At tt against the extraction:
 ## Leakage after sleep holds (Specification S11.2)
 
 <!-- BEGIN leakage (itemweave liberty) -->
-Written by `itemweave liberty` from the job results (measure.comb_leakage / seq_leakage).  Sequential cells: per state the largest power over the holds at which Q is held, the larger of the combined and ngspice model files; 'lost' = Q more than 10 % of VDD off the written value at that hold (file at hold); 'not settled' = moved more than 5 % between the last two holds at which held.
+Written by `itemweave liberty` from the job results (measure.comb_leakage / seq_leakage).  Sequential cells: per state the power at the last hold where Q is held at every hold and settled, otherwise the largest power over the holds at which Q is held, the larger of the combined and ngspice model files; 'lost' = Q more than 10 % of VDD off the written value at that hold (file at hold); 'not settled' = moved more than 5 % between the last two holds at which held.
 
 | cell | corner | holds | worst state | nW | file, hold | cell_leakage_power nW | lost | not settled |
 |---|---|---|---|---|---|---|---|---|
-| detsff_1 | tt_025C_1v80 | 100 ns, 1 ms, 10 ms, 100 ms | D&CLK&!Q | 1.208e+04 | ngspice, 100 ms | 2703 | - | !D&!CLK&!Q, !D&!CLK&Q, D&!CLK&!Q, !D&CLK&!Q, !D&CLK&Q, D&CLK&!Q |
-| detsff_1 | ss_100C_1v60 | 1 us, 100 us, 10 ms | D&CLK&!Q | 36.8 | combined, 10 ms | 7.219 | - | !D&!CLK&!Q, !D&!CLK&Q, D&!CLK&!Q, D&!CLK&Q, !D&CLK&!Q, !D&CLK&Q, D&CLK&!Q, D&CLK&Q |
-| detsff_1 | ff_n40C_1v95 | 100 ns, 1 ms, 10 ms, 100 ms | !D&CLK&!Q | 4.527e+04 | ngspice, 100 ms | 1.658e+04 | D&!CLK&!Q (ngspice 100 ms); D&CLK&!Q (ngspice 100 ms) | !D&!CLK&!Q, D&!CLK&!Q, !D&CLK&!Q, !D&CLK&Q, D&CLK&!Q |
-| detsff_2 | tt_025C_1v80 | 100 ns, 1 ms, 10 ms, 100 ms | D&CLK&!Q | 8668 | ngspice, 100 ms | 2206 | - | !D&!CLK&!Q, !D&!CLK&Q, D&!CLK&!Q, !D&CLK&!Q, !D&CLK&Q, D&CLK&!Q |
-| detsff_2 | ss_100C_1v60 | 1 us, 100 us, 10 ms | D&CLK&!Q | 10.63 | combined, 10 ms | 3.864 | - | !D&!CLK&!Q, !D&!CLK&Q, D&!CLK&!Q, D&!CLK&Q, !D&CLK&!Q, !D&CLK&Q, D&CLK&!Q, D&CLK&Q |
+| detsff_1 | tt_025C_1v80 | 100 ns, 1 ms, 10 ms, 100 ms | D&CLK&!Q | 1.207e+04 | ngspice, 100 ms | 2704 | - | !D&!CLK&!Q, !D&!CLK&Q, D&!CLK&!Q, !D&CLK&!Q, !D&CLK&Q, D&CLK&!Q |
+| detsff_1 | ss_100C_1v60 | 1 us, 100 us, 10 ms | D&CLK&!Q | 36.76 | combined, 10 ms | 7.221 | - | !D&!CLK&!Q, !D&!CLK&Q, D&!CLK&!Q, D&!CLK&Q, !D&CLK&!Q, !D&CLK&Q, D&CLK&!Q, D&CLK&Q |
+| detsff_1 | ff_n40C_1v95 | 100 ns, 1 ms, 10 ms, 100 ms | !D&CLK&!Q | 4.526e+04 | ngspice, 100 ms | 1.658e+04 | D&!CLK&!Q (ngspice 100 ms); D&CLK&!Q (ngspice 100 ms) | !D&!CLK&!Q, D&!CLK&!Q, !D&CLK&!Q, !D&CLK&Q, D&CLK&!Q |
+| detsff_2 | tt_025C_1v80 | 100 ns, 1 ms, 10 ms, 100 ms | D&CLK&!Q | 8665 | ngspice, 100 ms | 2206 | - | !D&!CLK&!Q, !D&!CLK&Q, D&!CLK&!Q, !D&CLK&!Q, !D&CLK&Q, D&CLK&!Q |
+| detsff_2 | ss_100C_1v60 | 1 us, 100 us, 10 ms | D&CLK&!Q | 10.61 | combined, 10 ms | 3.859 | - | !D&!CLK&!Q, !D&!CLK&Q, D&!CLK&!Q, D&!CLK&Q, !D&CLK&!Q, !D&CLK&Q, D&CLK&!Q, D&CLK&Q |
 | detsff_2 | ff_n40C_1v95 | 100 ns, 1 ms, 10 ms, 100 ms | !D&!CLK&!Q | 4.559e+04 | ngspice, 100 ms | 1.636e+04 | D&!CLK&!Q (ngspice 100 ms); D&CLK&!Q (ngspice 100 ms) | !D&!CLK&!Q, D&!CLK&!Q, !D&CLK&!Q, D&CLK&!Q |
-| dlxtp_1 | tt_025C_1v80 | 100 ns, 1 ms, 10 ms, 100 ms | D&GATE&Q | 0.01772 | ngspice, 100 ns | 0.01295 | - | - |
-| dlxtp_1 | ss_100C_1v60 | 1 us, 100 us, 10 ms | D&!GATE&!Q | 0.0286 | combined, 100 us | 0.02617 | - | - |
-| dlxtp_1 | ff_n40C_1v95 | 100 ns, 1 ms, 10 ms, 100 ms | D&GATE&Q | 0.06926 | ngspice, 1 ms | 0.04589 | - | - |
-| tdetff_1 | tt_025C_1v80 | 100 ns, 1 ms, 10 ms, 100 ms | D&!CLK&!Q | 1515 | ngspice, 100 ms | 633.6 | - | !D&!CLK&!Q, D&!CLK&!Q, !D&CLK&!Q, D&CLK&!Q |
-| tdetff_1 | ss_100C_1v60 | 1 us, 100 us, 10 ms | D&!CLK&!Q | 1458 | ngspice, 10 ms | 683.2 | !D&!CLK&!Q (combined 1 us); D&!CLK&!Q (combined 1 us); !D&CLK&!Q (combined 1 us); D&CLK&!Q (combined 1 us) | !D&!CLK&!Q, D&!CLK&!Q, !D&CLK&!Q, D&CLK&!Q |
-| tdetff_1 | ff_n40C_1v95 | 100 ns, 1 ms, 10 ms, 100 ms | D&!CLK&!Q | 1.221e+04 | combined, 100 ms | 5973 | !D&!CLK&!Q (ngspice 100 ms); D&!CLK&!Q (ngspice 100 ms); !D&CLK&!Q (ngspice 100 ms); D&CLK&!Q (ngspice 100 ms) | !D&!CLK&!Q, D&!CLK&!Q, !D&CLK&!Q, D&CLK&!Q |
-| tdetff_2 | tt_025C_1v80 | 100 ns, 1 ms, 10 ms, 100 ms | D&CLK&!Q | 7267 | ngspice, 100 ms | 1447 | D&!CLK&!Q (ngspice 100 ms) | !D&!CLK&!Q, D&!CLK&!Q, !D&CLK&!Q, D&CLK&!Q |
-| tdetff_2 | ss_100C_1v60 | 1 us, 100 us, 10 ms | D&CLK&!Q | 1486 | ngspice, 10 ms | 445.3 | !D&!CLK&!Q (combined 1 us); D&!CLK&!Q (combined 1 us, ngspice 10 ms); !D&CLK&!Q (combined 1 us); D&CLK&!Q (combined 1 us) | !D&!CLK&!Q, D&!CLK&!Q, !D&CLK&!Q, D&CLK&!Q |
-| tdetff_2 | ff_n40C_1v95 | 100 ns, 1 ms, 10 ms, 100 ms | D&!CLK&!Q | 1.928e+04 | combined, 100 ms | 9268 | !D&!CLK&!Q (ngspice 100 ms); D&!CLK&!Q (ngspice 100 ms); !D&CLK&!Q (ngspice 100 ms); D&CLK&!Q (ngspice 100 ms) | !D&!CLK&!Q, D&!CLK&!Q, !D&CLK&!Q, D&CLK&!Q |
+| dlxtp_1 | tt_025C_1v80 | 100 ns, 1 ms, 10 ms, 100 ms | D&GATE&Q | 0.01771 | ngspice, 100 ms | 0.01294 | - | - |
+| dlxtp_1 | ss_100C_1v60 | 1 us, 100 us, 10 ms | D&!GATE&!Q | 0.0286 | combined, 10 ms | 0.02616 | - | - |
+| dlxtp_1 | ff_n40C_1v95 | 100 ns, 1 ms, 10 ms, 100 ms | D&GATE&Q | 0.06923 | ngspice, 100 ms | 0.04587 | - | - |
+| sdetsff_1 | tt_025C_1v80 | 100 ns, 1 ms, 10 ms, 100 ms | !D&CLK&!Q | 0.01256 | combined, 100 ms | 0.01002 | - | - |
+| sdetsff_1 | ss_100C_1v60 | 1 us, 100 us, 10 ms | !D&!CLK&!Q | 0.06879 | combined, 10 ms | 0.05443 | - | - |
+| sdetsff_1 | ff_n40C_1v95 | 100 ns, 1 ms, 10 ms, 100 ms | !D&CLK&!Q | 0.04389 | ngspice, 100 ms | 0.03167 | - | - |
+| sdetsff_2 | tt_025C_1v80 | 100 ns, 1 ms, 10 ms, 100 ms | !D&CLK&!Q | 0.01324 | combined, 100 ms | 0.01048 | - | - |
+| sdetsff_2 | ss_100C_1v60 | 1 us, 100 us, 10 ms | !D&!CLK&Q | 0.07852 | combined, 10 ms | 0.05816 | - | - |
+| sdetsff_2 | ff_n40C_1v95 | 100 ns, 1 ms, 10 ms, 100 ms | !D&CLK&!Q | 0.04625 | ngspice, 100 ms | 0.03291 | - | - |
+| stdetff_1 | tt_025C_1v80 | 100 ns, 1 ms, 10 ms, 100 ms | !D&CLK&!Q | 0.01164 | combined, 100 ms | 0.009581 | - | - |
+| stdetff_1 | ss_100C_1v60 | 1 us, 100 us, 10 ms | !D&!CLK&!Q | 0.069 | combined, 10 ms | 0.05265 | - | - |
+| stdetff_1 | ff_n40C_1v95 | 100 ns, 1 ms, 10 ms, 100 ms | !D&CLK&!Q | 0.03994 | ngspice, 100 ms | 0.02972 | - | - |
+| stdetff_2 | tt_025C_1v80 | 100 ns, 1 ms, 10 ms, 100 ms | !D&CLK&!Q | 0.01254 | combined, 100 ms | 0.009297 | - | - |
+| stdetff_2 | ss_100C_1v60 | 1 us, 100 us, 10 ms | !D&!CLK&Q | 0.05105 | combined, 10 ms | 0.04068 | - | - |
+| stdetff_2 | ff_n40C_1v95 | 100 ns, 1 ms, 10 ms, 100 ms | !D&CLK&!Q | 0.04699 | ngspice, 100 ms | 0.03257 | - | - |
+| tdetff_1 | tt_025C_1v80 | 100 ns, 1 ms, 10 ms, 100 ms | D&!CLK&!Q | 1517 | ngspice, 100 ms | 633.8 | - | !D&!CLK&!Q, D&!CLK&!Q, !D&CLK&!Q, D&CLK&!Q |
+| tdetff_1 | ss_100C_1v60 | 1 us, 100 us, 10 ms | D&!CLK&!Q | 1464 | ngspice, 10 ms | 684.2 | !D&!CLK&!Q (combined 1 us); D&!CLK&!Q (combined 1 us); !D&CLK&!Q (combined 1 us); D&CLK&!Q (combined 1 us) | !D&!CLK&!Q, D&!CLK&!Q, !D&CLK&!Q, D&CLK&!Q |
+| tdetff_1 | ff_n40C_1v95 | 100 ns, 1 ms, 10 ms, 100 ms | D&!CLK&!Q | 1.222e+04 | combined, 100 ms | 5974 | !D&!CLK&!Q (ngspice 100 ms); D&!CLK&!Q (ngspice 100 ms); !D&CLK&!Q (ngspice 100 ms); D&CLK&!Q (ngspice 100 ms) | !D&!CLK&!Q, D&!CLK&!Q, !D&CLK&!Q, D&CLK&!Q |
+| tdetff_2 | tt_025C_1v80 | 100 ns, 1 ms, 10 ms, 100 ms | D&CLK&!Q | 7269 | ngspice, 100 ms | 1447 | D&!CLK&!Q (ngspice 100 ms) | !D&!CLK&!Q, D&!CLK&!Q, !D&CLK&!Q, D&CLK&!Q |
+| tdetff_2 | ss_100C_1v60 | 1 us, 100 us, 10 ms | D&CLK&!Q | 1485 | ngspice, 10 ms | 445.1 | !D&!CLK&!Q (combined 1 us); D&!CLK&!Q (combined 1 us, ngspice 10 ms); !D&CLK&!Q (combined 1 us); D&CLK&!Q (combined 1 us) | !D&!CLK&!Q, D&!CLK&!Q, !D&CLK&!Q, D&CLK&!Q |
+| tdetff_2 | ff_n40C_1v95 | 100 ns, 1 ms, 10 ms, 100 ms | D&!CLK&!Q | 1.928e+04 | combined, 100 ms | 9269 | !D&!CLK&!Q (ngspice 100 ms); D&!CLK&!Q (ngspice 100 ms); !D&CLK&!Q (ngspice 100 ms); D&CLK&!Q (ngspice 100 ms) | !D&!CLK&!Q, D&!CLK&!Q, !D&CLK&!Q, D&CLK&!Q |
 
 Combinational cells (DC operating point): states in which each model file gave the larger figure, and the largest ratio between the two files (figures below 1e-5 nW, the numerical floor, count as 1e-5 nW).
 
 | corner | combined larger | ngspice larger | largest ratio (cell, state: combined / ngspice nW) |
 |---|---|---|---|
-| tt_025C_1v80 | 37 | 3 | 1.9 (nor2_1, A&B: 0.002702 / 0.00142) |
-| ss_100C_1v60 | 40 | 0 | 2.72 (inv_4, !A: 0.02354 / 0.008648) |
-| ff_n40C_1v95 | 22 | 18 | 11.8 (inv_4, !A: 7.606e-06 / 0.0001185) |
+| tt_025C_1v80 | 38 | 2 | 1.9 (nor2_1, A&B: 0.002702 / 0.001421) |
+| ss_100C_1v60 | 40 | 0 | 2.72 (inv_2, !A: 0.01179 / 0.004334) |
+| ff_n40C_1v95 | 22 | 18 | 13.4 (inv_4, !A: -4.886e-06 / 0.0001337) |
 
-Leakage benches: 162 s of job time in all (both model files; every job's `leakage_seconds`).
+Leakage benches: 522 s of job time in all (both model files; every job's `leakage_seconds`).
 <!-- END leakage -->
 
 Before (pinned DC operating point right after the write, combined file only) and after (sleep holds, both
