@@ -2,7 +2,7 @@
 
 Written by `itemweave unmet --write` (`make unmet`) from `targets.toml` (every item of the specification, docs/references/SPECIFICATION.md, named by a target) and `reports/figures/*.json` (what the measuring commands measured). Do not edit by hand: a row leaves this list only when its item is built and its command measures it inside its limit. `make test` prints this list at its end; `make release` refuses while it holds a row.
 
-UNMET: 173 of 468 items
+UNMET: 169 of 512 items
 
 | target | item | measured | limit | what | spec | command | report |
 |---|---|---|---|---|---|---|---|
@@ -11,14 +11,6 @@ UNMET: 173 of 468 items
 | bad-input-one-line | tests/test_build.py::test_unroutable_netlist_one_line_no_output | not built: no test tests/test_build.py::test_unroutable_netlist_one_line_no_output | present, passing in make test | bad input (syntax, unknown device, rule violation, unroutable net, missing file): one line naming file, line and problem; nothing half-written | S2.5 | `make test` | tests/ |
 | bad-input-one-line | tests/test_build.py::test_missing_file_one_line_no_output | not built: no test tests/test_build.py::test_missing_file_one_line_no_output | present, passing in make test | bad input (syntax, unknown device, rule violation, unroutable net, missing file): one line naming file, line and problem; nothing half-written | S2.5 | `make test` | tests/ |
 | byte-identical | tests/test_liberty.py::test_liberty_regenerates_byte_identical | not built: no test tests/test_liberty.py::test_liberty_regenerates_byte_identical | present, passing in make test | the same inputs give byte-identical GDS, .mag, LEF and Liberty on any machine load | S2.6 | `make test` | tests/ |
-| static-detff | stdetff_1 | not built: no cells/sky130_iw_sc_hd__stdetff_1.sp | <= 0 checks | failing sign-off checks of the static dual-edge flops (every storage node held in every CLK/D state; with views) | S3.3 | `make signoff` | reports/signoff.md |
-| static-detff | stdetff_2 | not built: no cells/sky130_iw_sc_hd__stdetff_2.sp | <= 0 checks | failing sign-off checks of the static dual-edge flops (every storage node held in every CLK/D state; with views) | S3.3 | `make signoff` | reports/signoff.md |
-| static-detff-hold | stdetff_1 | not built: no cells/sky130_iw_sc_hd__stdetff_1.sp | <= 0 states | states of a static dual-edge flop that lose Q within 100 ms at tt 25 C or 10 ms at ff 125 C (sleep bench) | S3.3 | `make leakage` | reports/leakage.md |
-| static-detff-hold | stdetff_2 | not built: no cells/sky130_iw_sc_hd__stdetff_2.sp | <= 0 states | states of a static dual-edge flop that lose Q within 100 ms at tt 25 C or 10 ms at ff 125 C (sleep bench) | S3.3 | `make leakage` | reports/leakage.md |
-| detff-capture | stdetff_1 | not built: no cells/sky130_iw_sc_hd__stdetff_1.sp | <= 0 sets | data sets (of the five) not captured on both edges, RC extraction, 25 ps edges, per corner (tt, ss, ff) | S3.4 | `make datasheet` | reports/datasheet_detff.md |
-| detff-capture | stdetff_2 | not built: no cells/sky130_iw_sc_hd__stdetff_2.sp | <= 0 sets | data sets (of the five) not captured on both edges, RC extraction, 25 ps edges, per corner (tt, ss, ff) | S3.4 | `make datasheet` | reports/datasheet_detff.md |
-| detff-datasheet | stdetff_1 | not built: no cells/sky130_iw_sc_hd__stdetff_1.sp | <= 0 entries | datasheet entries missing (CLK-to-Q, setup, hold at tt/ss/ff; power; leakage per state at tt and ff) beside dfxtp_1 | S3.5 | `make datasheet` | reports/datasheet_detff.md |
-| detff-datasheet | stdetff_2 | not built: no cells/sky130_iw_sc_hd__stdetff_2.sp | <= 0 entries | datasheet entries missing (CLK-to-Q, setup, hold at tt/ss/ff; power; leakage per state at tt and ff) beside dfxtp_1 | S3.5 | `make datasheet` | reports/datasheet_detff.md |
 | detsff-retention | detsff_2 | not measured | stated | retention of the DETSFF's dynamic node X1: the longest clock half-period that still holds at ff 125 C, stated | S3.6 | `make datasheet` | reports/datasheet_detff.md |
 | detff-area | detsff_1 | 1.375 x (27.53 um2 vs 20.02 um2) | <= 1 x | dual-edge flop area / dfxtp_1 | S3.8 | `make datasheet` | reports/datasheet_detff.md |
 | detff-area | detsff_2 | 1.5 x (30.03 um2 vs 20.02 um2) | <= 1 x | dual-edge flop area / dfxtp_1 | S3.8 | `make datasheet` | reports/datasheet_detff.md |
@@ -26,8 +18,8 @@ UNMET: 173 of 468 items
 | detff-area | tdetff_2 | 1.5 x (30.03 um2 vs 20.02 um2) | <= 1 x | dual-edge flop area / dfxtp_1 | S3.8 | `make datasheet` | reports/datasheet_detff.md |
 | detff-area | sdetsff_1 | 1.75 x (35.03 um2 vs 20.02 um2) | <= 1 x | dual-edge flop area / dfxtp_1 | S3.8 | `make datasheet` | reports/datasheet_detff.md |
 | detff-area | sdetsff_2 | 1.875 x (37.54 um2 vs 20.02 um2) | <= 1 x | dual-edge flop area / dfxtp_1 | S3.8 | `make datasheet` | reports/datasheet_detff.md |
-| detff-area | stdetff_1 | not built: no cells/sky130_iw_sc_hd__stdetff_1.sp | <= 1 x | dual-edge flop area / dfxtp_1 | S3.8 | `make datasheet` | reports/datasheet_detff.md |
-| detff-area | stdetff_2 | not built: no cells/sky130_iw_sc_hd__stdetff_2.sp | <= 1 x | dual-edge flop area / dfxtp_1 | S3.8 | `make datasheet` | reports/datasheet_detff.md |
+| detff-area | stdetff_1 | 1.75 x (35.03 um2 vs 20.02 um2) | <= 1 x | dual-edge flop area / dfxtp_1 | S3.8 | `make datasheet` | reports/datasheet_detff.md |
+| detff-area | stdetff_2 | 1.75 x (35.03 um2 vs 20.02 um2) | <= 1 x | dual-edge flop area / dfxtp_1 | S3.8 | `make datasheet` | reports/datasheet_detff.md |
 | detff-leakage | detsff_1 ff | Q lost in [CLK=0 D=0 Q=1] at 100 us (ngspice), 4 of 8 states lost | <= 0.5 x | dual-edge flop worst-state steady leakage / dfxtp_1 (tt 25 C, ff 125 C), Q kept | S3.8 | `make datasheet` | reports/datasheet_detff.md |
 | detff-leakage | detsff_1 tt | 5.533e+05 x (tt 25 C: [CLK=1 D=1 Q=0] 6.28 uA (not settled) (ngspice) vs dfxtp_1 (kit layout) [CLK=1 D=1 Q=0] 11.4 pA (combined); steady with the clock stopped, larger of the two model files; [CLK=1 D=1 Q=0] not settled (+100 % over the last hold, ngspice); 6 of 8 states not settled) | <= 0.5 x | dual-edge flop worst-state steady leakage / dfxtp_1 (tt 25 C, ff 125 C), Q kept | S3.8 | `make datasheet` | reports/datasheet_detff.md |
 | detff-leakage | detsff_2 ff | Q lost in [CLK=0 D=0 Q=1] at 100 us (ngspice), 4 of 8 states lost | <= 0.5 x | dual-edge flop worst-state steady leakage / dfxtp_1 (tt 25 C, ff 125 C), Q kept | S3.8 | `make datasheet` | reports/datasheet_detff.md |
@@ -38,18 +30,16 @@ UNMET: 173 of 468 items
 | detff-leakage | tdetff_2 tt | Q lost in [CLK=0 D=1 Q=0] at 100 ms (ngspice); [CLK=1 D=1 Q=0] not settled (+100 % over the last hold, ngspice); 3 of 8 states not settled | <= 0.5 x | dual-edge flop worst-state steady leakage / dfxtp_1 (tt 25 C, ff 125 C), Q kept | S3.8 | `make datasheet` | reports/datasheet_detff.md |
 | detff-leakage | sdetsff_1 tt | 0.6145 x (tt 25 C: [CLK=1 D=0 Q=0] 6.98 pA (combined) vs dfxtp_1 (kit layout) [CLK=1 D=1 Q=0] 11.4 pA (combined); steady with the clock stopped, larger of the two model files) | <= 0.5 x | dual-edge flop worst-state steady leakage / dfxtp_1 (tt 25 C, ff 125 C), Q kept | S3.8 | `make datasheet` | reports/datasheet_detff.md |
 | detff-leakage | sdetsff_2 tt | 0.6435 x (tt 25 C: [CLK=1 D=0 Q=0] 7.31 pA (combined) vs dfxtp_1 (kit layout) [CLK=1 D=1 Q=0] 11.4 pA (combined); steady with the clock stopped, larger of the two model files) | <= 0.5 x | dual-edge flop worst-state steady leakage / dfxtp_1 (tt 25 C, ff 125 C), Q kept | S3.8 | `make datasheet` | reports/datasheet_detff.md |
-| detff-leakage | stdetff_1 | not built: no cells/sky130_iw_sc_hd__stdetff_1.sp | <= 0.5 x | dual-edge flop worst-state steady leakage / dfxtp_1 (tt 25 C, ff 125 C), Q kept | S3.8 | `make datasheet` | reports/datasheet_detff.md |
-| detff-leakage | stdetff_2 | not built: no cells/sky130_iw_sc_hd__stdetff_2.sp | <= 0.5 x | dual-edge flop worst-state steady leakage / dfxtp_1 (tt 25 C, ff 125 C), Q kept | S3.8 | `make datasheet` | reports/datasheet_detff.md |
+| detff-leakage | stdetff_1 tt | 0.5672 x (tt 25 C: [CLK=1 D=0 Q=0] 6.44 pA (combined) vs dfxtp_1 (kit layout) [CLK=1 D=1 Q=0] 11.4 pA (combined); steady with the clock stopped, larger of the two model files) | <= 0.5 x | dual-edge flop worst-state steady leakage / dfxtp_1 (tt 25 C, ff 125 C), Q kept | S3.8 | `make datasheet` | reports/datasheet_detff.md |
+| detff-leakage | stdetff_2 tt | 0.6163 x (tt 25 C: [CLK=1 D=0 Q=0] 7 pA (combined) vs dfxtp_1 (kit layout) [CLK=1 D=1 Q=0] 11.4 pA (combined); steady with the clock stopped, larger of the two model files) | <= 0.5 x | dual-edge flop worst-state steady leakage / dfxtp_1 (tt 25 C, ff 125 C), Q kept | S3.8 | `make datasheet` | reports/datasheet_detff.md |
 | detff-energy | detsff_1 | 0.8309 x (73.6 fJ vs 88.5 fJ, tt, data set 01010101) | <= 0.6 x | paper flop energy per captured bit / dfxtp_1 at the same data rate, worst data set, tt | S3.8 | `make datasheet` | reports/datasheet_detff.md |
 | detff-energy | detsff_2 | 0.9375 x (83.0 fJ vs 88.5 fJ, tt, data set 01010101) | <= 0.6 x | paper flop energy per captured bit / dfxtp_1 at the same data rate, worst data set, tt | S3.8 | `make datasheet` | reports/datasheet_detff.md |
 | detff-energy | tdetff_1 | 1.053 x (93.2 fJ vs 88.5 fJ, tt, data set 01010101) | <= 0.6 x | paper flop energy per captured bit / dfxtp_1 at the same data rate, worst data set, tt | S3.8 | `make datasheet` | reports/datasheet_detff.md |
 | detff-energy | tdetff_2 | 0.9631 x (85.3 fJ vs 88.5 fJ, tt, data set 01010101) | <= 0.6 x | paper flop energy per captured bit / dfxtp_1 at the same data rate, worst data set, tt | S3.8 | `make datasheet` | reports/datasheet_detff.md |
 | static-detff-energy | sdetsff_1 | 1.093 x (96.7 fJ vs 88.5 fJ, tt, data set 01010101) | <= 0.8 x | static flop energy per captured bit / dfxtp_1 at the same data rate, worst data set, tt | S3.8 | `make datasheet` | reports/datasheet_detff.md |
 | static-detff-energy | sdetsff_2 | 1.197 x (105.9 fJ vs 88.5 fJ, tt, data set 01010101) | <= 0.8 x | static flop energy per captured bit / dfxtp_1 at the same data rate, worst data set, tt | S3.8 | `make datasheet` | reports/datasheet_detff.md |
-| static-detff-energy | stdetff_1 | not built: no cells/sky130_iw_sc_hd__stdetff_1.sp | <= 0.8 x | static flop energy per captured bit / dfxtp_1 at the same data rate, worst data set, tt | S3.8 | `make datasheet` | reports/datasheet_detff.md |
-| static-detff-energy | stdetff_2 | not built: no cells/sky130_iw_sc_hd__stdetff_2.sp | <= 0.8 x | static flop energy per captured bit / dfxtp_1 at the same data rate, worst data set, tt | S3.8 | `make datasheet` | reports/datasheet_detff.md |
-| detff-clkq | stdetff_1 | not built: no cells/sky130_iw_sc_hd__stdetff_1.sp | <= 1.2 x | dual-edge flop worst CLK-to-Q / dfxtp_1 per corner, acceptance passed | S3.8 | `make datasheet` | reports/datasheet_detff.md |
-| detff-clkq | stdetff_2 | not built: no cells/sky130_iw_sc_hd__stdetff_2.sp | <= 1.2 x | dual-edge flop worst CLK-to-Q / dfxtp_1 per corner, acceptance passed | S3.8 | `make datasheet` | reports/datasheet_detff.md |
+| static-detff-energy | stdetff_1 | 1.17 x (103.6 fJ vs 88.5 fJ, tt, data set 01010101) | <= 0.8 x | static flop energy per captured bit / dfxtp_1 at the same data rate, worst data set, tt | S3.8 | `make datasheet` | reports/datasheet_detff.md |
+| static-detff-energy | stdetff_2 | 1.208 x (106.9 fJ vs 88.5 fJ, tt, data set 01010101) | <= 0.8 x | static flop energy per captured bit / dfxtp_1 at the same data rate, worst data set, tt | S3.8 | `make datasheet` | reports/datasheet_detff.md |
 | positive-latch | dlxtp_2 | not built: no cells/sky130_iw_sc_hd__dlxtp_2.sp | <= 0 checks | failing sign-off checks of the positive latch (with its views in lib/) | S4.1 | `make signoff` | reports/signoff.md |
 | enable-latch | edlxtp_1 | not built: no cells/sky130_iw_sc_hd__edlxtp_1.sp | <= 0 checks | failing sign-off checks of the enable latch, transparent while GATE and DE (with its views in lib/) | S4.2 | `make signoff` | reports/signoff.md |
 | enable-latch | edlxtp_2 | not built: no cells/sky130_iw_sc_hd__edlxtp_2.sp | <= 0 checks | failing sign-off checks of the enable latch, transparent while GATE and DE (with its views in lib/) | S4.2 | `make signoff` | reports/signoff.md |
@@ -121,6 +111,8 @@ UNMET: 173 of 468 items
 | cell-area | nor2_1 | 1.667 x (6.26 um2 vs nor2_1 3.75 um2) | <= 1 x | cell area / the kit's cell of the same function and drive (kit LEF SIZE) | S11.1 | `make bench` | reports/area.md |
 | cell-area | sdetsff_1 | 1.75 x (35.03 um2 vs dfxtp_1 20.02 um2) | <= 1 x | cell area / the kit's cell of the same function and drive (kit LEF SIZE) | S11.1 | `make bench` | reports/area.md |
 | cell-area | sdetsff_2 | 1.765 x (37.54 um2 vs dfxtp_2 21.27 um2) | <= 1 x | cell area / the kit's cell of the same function and drive (kit LEF SIZE) | S11.1 | `make bench` | reports/area.md |
+| cell-area | stdetff_1 | 1.75 x (35.03 um2 vs dfxtp_1 20.02 um2) | <= 1 x | cell area / the kit's cell of the same function and drive (kit LEF SIZE) | S11.1 | `make bench` | reports/area.md |
+| cell-area | stdetff_2 | 1.647 x (35.03 um2 vs dfxtp_2 21.27 um2) | <= 1 x | cell area / the kit's cell of the same function and drive (kit LEF SIZE) | S11.1 | `make bench` | reports/area.md |
 | cell-area | tdetff_1 | 1.75 x (35.03 um2 vs dfxtp_1 20.02 um2) | <= 1 x | cell area / the kit's cell of the same function and drive (kit LEF SIZE) | S11.1 | `make bench` | reports/area.md |
 | cell-area | tdetff_2 | 1.412 x (30.03 um2 vs dfxtp_2 21.27 um2) | <= 1 x | cell area / the kit's cell of the same function and drive (kit LEF SIZE) | S11.1 | `make bench` | reports/area.md |
 | sleep-leakage | aoi21_1 ff | 1.003 x ([A1=1 A2=1 B1=0] 2.83 nA (ngspice) vs a21oi_1 [A1=1 A2=1 B1=0] 2.82 nA) | <= 0.5 x | worst-state steady leakage / the kit's cell of the same function and drive (tt 25 C, ff 125 C), Q kept and settled | S11.2 | `make leakage` | reports/leakage.md |
@@ -149,6 +141,8 @@ UNMET: 173 of 468 items
 | sleep-leakage | nor2_1 tt | 1 x ([A=0 B=1] 1.5 pA (combined) vs nor2_1 [A=0 B=1] 1.5 pA) | <= 0.5 x | worst-state steady leakage / the kit's cell of the same function and drive (tt 25 C, ff 125 C), Q kept and settled | S11.2 | `make leakage` | reports/leakage.md |
 | sleep-leakage | sdetsff_1 tt | 0.6145 x ([CLK=1 D=0 Q=0] 6.98 pA (combined) vs dfxtp_1 [CLK=1 D=1 Q=0] 11.4 pA) | <= 0.5 x | worst-state steady leakage / the kit's cell of the same function and drive (tt 25 C, ff 125 C), Q kept and settled | S11.2 | `make leakage` | reports/leakage.md |
 | sleep-leakage | sdetsff_2 tt | 0.5683 x ([CLK=1 D=0 Q=0] 7.31 pA (combined) vs dfxtp_2 [CLK=1 D=1 Q=0] 12.9 pA) | <= 0.5 x | worst-state steady leakage / the kit's cell of the same function and drive (tt 25 C, ff 125 C), Q kept and settled | S11.2 | `make leakage` | reports/leakage.md |
+| sleep-leakage | stdetff_1 tt | 0.5672 x ([CLK=1 D=0 Q=0] 6.44 pA (combined) vs dfxtp_1 [CLK=1 D=1 Q=0] 11.4 pA) | <= 0.5 x | worst-state steady leakage / the kit's cell of the same function and drive (tt 25 C, ff 125 C), Q kept and settled | S11.2 | `make leakage` | reports/leakage.md |
+| sleep-leakage | stdetff_2 tt | 0.5443 x ([CLK=1 D=0 Q=0] 7 pA (combined) vs dfxtp_2 [CLK=1 D=1 Q=0] 12.9 pA) | <= 0.5 x | worst-state steady leakage / the kit's cell of the same function and drive (tt 25 C, ff 125 C), Q kept and settled | S11.2 | `make leakage` | reports/leakage.md |
 | sleep-leakage | tdetff_1 ff | Q lost in 2 state(s) (first: [CLK=0 D=1 Q=0] lost at 100 us (ngspice)); 2 state(s) not settled | <= 0.5 x | worst-state steady leakage / the kit's cell of the same function and drive (tt 25 C, ff 125 C), Q kept and settled | S11.2 | `make leakage` | reports/leakage.md |
 | sleep-leakage | tdetff_1 tt | 7.217e+04 x ([CLK=0 D=1 Q=0] 820 nA (not settled) (ngspice) vs dfxtp_1 [CLK=1 D=1 Q=0] 11.4 pA; 4 state(s) not settled) | <= 0.5 x | worst-state steady leakage / the kit's cell of the same function and drive (tt 25 C, ff 125 C), Q kept and settled | S11.2 | `make leakage` | reports/leakage.md |
 | sleep-leakage | tdetff_2 ff | Q lost in 2 state(s) (first: [CLK=0 D=1 Q=0] lost at 100 us (combined)) | <= 0.5 x | worst-state steady leakage / the kit's cell of the same function and drive (tt 25 C, ff 125 C), Q kept and settled | S11.2 | `make leakage` | reports/leakage.md |
@@ -167,13 +161,15 @@ UNMET: 173 of 468 items
 | delay-vs-kit | nor2_1 | not built: no `make sizing` yet | <= 1.2 x | worst arc's delay (mid-table) / the kit's same-function cell, at the S11.2 leakage | S11.3 | `make sizing` | reports/leakage_sizing.md |
 | delay-vs-kit | sdetsff_1 | not built: no `make sizing` yet | <= 1.2 x | worst arc's delay (mid-table) / the kit's same-function cell, at the S11.2 leakage | S11.3 | `make sizing` | reports/leakage_sizing.md |
 | delay-vs-kit | sdetsff_2 | not built: no `make sizing` yet | <= 1.2 x | worst arc's delay (mid-table) / the kit's same-function cell, at the S11.2 leakage | S11.3 | `make sizing` | reports/leakage_sizing.md |
+| delay-vs-kit | stdetff_1 | not built: no `make sizing` yet | <= 1.2 x | worst arc's delay (mid-table) / the kit's same-function cell, at the S11.2 leakage | S11.3 | `make sizing` | reports/leakage_sizing.md |
+| delay-vs-kit | stdetff_2 | not built: no `make sizing` yet | <= 1.2 x | worst arc's delay (mid-table) / the kit's same-function cell, at the S11.2 leakage | S11.3 | `make sizing` | reports/leakage_sizing.md |
 | delay-vs-kit | tdetff_1 | not built: no `make sizing` yet | <= 1.2 x | worst arc's delay (mid-table) / the kit's same-function cell, at the S11.2 leakage | S11.3 | `make sizing` | reports/leakage_sizing.md |
 | delay-vs-kit | tdetff_2 | not built: no `make sizing` yet | <= 1.2 x | worst arc's delay (mid-table) / the kit's same-function cell, at the S11.2 leakage | S11.3 | `make sizing` | reports/leakage_sizing.md |
-| gen-time | detsff_2 | 2.516 s (17 devices, median CPU time of 3) | <= 1 s | generation time of one cell (up to 24 transistors), median CPU time of 3 runs on one core | S11.4 | `make bench` | reports/area.md |
-| gen-time | sdetsff_1 | 24.37 s (24 devices, median CPU time of 3) | <= 1 s | generation time of one cell (up to 24 transistors), median CPU time of 3 runs on one core | S11.4 | `make bench` | reports/area.md |
-| gen-time | sdetsff_2 | 43.94 s (24 devices, median CPU time of 3) | <= 1 s | generation time of one cell (up to 24 transistors), median CPU time of 3 runs on one core | S11.4 | `make bench` | reports/area.md |
-| gen-time | tdetff_1 | 10.56 s (18 devices, median CPU time of 3) | <= 1 s | generation time of one cell (up to 24 transistors), median CPU time of 3 runs on one core | S11.4 | `make bench` | reports/area.md |
-| gen-time | tdetff_2 | 2.42 s (18 devices, median CPU time of 3) | <= 1 s | generation time of one cell (up to 24 transistors), median CPU time of 3 runs on one core | S11.4 | `make bench` | reports/area.md |
+| gen-time | sdetsff_1 | 6.637 s (24 devices, median CPU time of 3) | <= 1 s | generation time of one cell (up to 24 transistors), median CPU time of 3 runs on one core | S11.4 | `make bench` | reports/area.md |
+| gen-time | sdetsff_2 | 10.09 s (24 devices, median CPU time of 3) | <= 1 s | generation time of one cell (up to 24 transistors), median CPU time of 3 runs on one core | S11.4 | `make bench` | reports/area.md |
+| gen-time | stdetff_1 | 2.028 s (22 devices, median CPU time of 3) | <= 1 s | generation time of one cell (up to 24 transistors), median CPU time of 3 runs on one core | S11.4 | `make bench` | reports/area.md |
+| gen-time | stdetff_2 | 7.211 s (22 devices, median CPU time of 3) | <= 1 s | generation time of one cell (up to 24 transistors), median CPU time of 3 runs on one core | S11.4 | `make bench` | reports/area.md |
+| gen-time | tdetff_1 | 2.96 s (18 devices, median CPU time of 3) | <= 1 s | generation time of one cell (up to 24 transistors), median CPU time of 3 runs on one core | S11.4 | `make bench` | reports/area.md |
 | char-time-2cpus | library | 1248 s (14 cells x 3 corners, 2 workers on 2 CPUs, cold cache, 2459 s of job time) | <= 900 s | characterization of the whole library at every corner, cold cache, 2 workers on 2 CPUs, wall time | S11.5 | `make liberty-bench` | reports/characterization.md |
 | blocks-share | - | not built: no `make blocks` yet | >= 0.5 x | real synthesized blocks, nothing dont_use: share of standard-cell instances from this library | S11.6 | `make blocks` | reports/blocks.md |
 | blocks-area | - | not built: no `make blocks` yet | <= 1 x | real synthesized blocks: area / the same block on the kit alone | S11.6 | `make blocks` | reports/blocks.md |
