@@ -121,6 +121,48 @@ def test_sta_dual_edge(work):
     assert "clock clk (fall edge)" in out and "clock clk (rise edge)" in out
 
 
+def _single_edge_form(text: str, cell: str) -> str:
+    """The Liberty text with `cell` written as a plain rising-edge flop (one ff group, Q = IQ): the form
+    every tool takes for a single-edge flop."""
+    i = text.index(f'cell ("{cell}")')
+    j = text.find("\n    cell (", i + 1)
+    j = len(text) if j < 0 else j
+    body = text[i:j]
+    body = re.sub(r'ff \("IQ1","IQ1_N"\) \{[^}]*\}\s*ff \("IQ2","IQ2_N"\) \{[^}]*\}',
+                  'ff ("IQ","IQ_N") { clocked_on : "CLK"; next_state : "D"; }', body)
+    body = body.replace('function : "(CLK&IQ1)|(!CLK&IQ2)"', 'function : "IQ"')
+    return text[:i] + body + text[j:]
+
+
+@pytest.mark.parametrize("form", ["library", "single-edge"])
+def test_dfflibmap_never_maps_a_flop_to_a_dual_edge_cell(work, form):
+    """Specification S7.4: yosys's dfflibmap, given the Liberty, maps no rising- or falling-edge flop
+    ($_DFF_P_, $_DFF_N_) onto a dual-edge cell (two ff groups, one per clock edge, Q picking the one of
+    the clock's level).  The same cell written as a one-edge flop (the damaged case) is mapped: the test
+    sees what it checks for."""
+    require_tools("yosys")
+    dual = sorted(p.stem for p in cells_with_header() if "@seq dff_dual" in p.read_text())
+    text = LIBS[0].read_text()
+    if form == "single-edge":
+        text = _single_edge_form(text, dual[0])
+    lib = work / "lib.lib"
+    lib.write_text(text)
+    v = work / "flops.v"
+    v.write_text("module top(input clk, input d, output reg qp, output reg qn);\n"
+                 "  always @(posedge clk) qp <= d;\n  always @(negedge clk) qn <= d;\nendmodule\n")
+    out = work / "mapped.v"
+    p = subprocess.run(["yosys", "-q", "-p", f"read_verilog {v}; proc; opt; dfflibmap -liberty {lib}; "
+                        f"write_verilog -noattr {out}"], capture_output=True, text=True, timeout=300,
+                       env={**os.environ, "TMPDIR": "/tmp"})   # timeout: hang guard only
+    if form == "library":
+        # the library has no single-edge flop: dfflibmap finds no cell and says so (never a dual-edge one)
+        assert p.returncode != 0 and "cannot be legalized" in p.stdout + p.stderr, p.stdout + p.stderr
+        assert not out.exists()
+    else:
+        assert p.returncode == 0, p.stdout + p.stderr
+        assert [c for c in dual if c in out.read_text()] == [dual[0]], out.read_text()
+
+
 # --------------------------------------------------------------------------
 # contents
 
@@ -559,3 +601,19 @@ def test_run_folders_are_per_process():
         theirs = set(ex.map(_run_folder_of_worker, range(4)))
     assert str(mine) not in theirs and 1 <= len(theirs) <= 2
     assert all(Path(t).parent == CHAR_BUILD / "runs" for t in theirs)
+
+
+@pytest.mark.parametrize("cell, pin, vectors", [
+    ("aoi21_1", "B1", [("!A1&!A2", "negative"), ("!A1&A2", "negative"), ("A1&!A2", "negative")]),
+    ("aoi21_1", "A1", [("A2&!B1", "negative")]),
+    ("mux2i_1", "A0", [("!A1&!S", "negative"), ("A1&!S", "negative")]),
+    ("mux2i_1", "S", [("!A0&A1", "negative"), ("A0&!A1", "positive")]),
+])
+def test_every_sensitizing_vector(cell, pin, vectors):
+    """comb_arcs simulates every side-input vector that sensitizes an arc (not only the first, which for
+    aoi21_1 B1 is the fastest) and writes the worst of them."""
+    from itemweave.views.function import read_function
+    fn = read_function(ROOT / "cells" / f"{LIBRARY}__{cell}.sp")
+    setup = S.CellSetup(fn.name, fn.name, Path("x"), fn.ports, fn, 1.0, "")
+    out = fn.outputs[0]
+    assert [(M._when_of(env), s) for env, s in M.arc_vectors(setup, pin, out)] == vectors

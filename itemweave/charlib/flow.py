@@ -318,8 +318,13 @@ def _max2(*tabs) -> float:
     return max(max(max(r) for r in t) for t in tabs)
 
 
-def _avg_tables(a, b):
-    return [[(x + y) / 2 for x, y in zip(ra, rb)] for ra, rb in zip(a, b)]
+def _max_tables(a, b):
+    return [[max(x, y) for x, y in zip(ra, rb)] for ra, rb in zip(a, b)]
+
+
+# the output of a dual-edge flop: the register of the rising edge (IQ1) while the clock is high, that of
+# the falling edge (IQ2) while it is low (liberty.py writes the two ff groups)
+DUAL_FUNCTION = "({ck}&IQ1)|(!{ck}&IQ2)"
 
 
 def assemble(setup: CellSetup, c: Corner, idx: dict, res: dict) -> dict:
@@ -388,17 +393,24 @@ def assemble(setup: CellSetup, c: Corner, idx: dict, res: dict) -> dict:
                                "type": "rising_edge" if e == "rise" else "falling_edge",
                                "index_1": slews, "index_2": loads, **{k: t[k] for k in M._TABS[:4]}})
                 trans += [t["rise_transition"], t["fall_transition"]]
-            # one internal_power per related pin: the clock's is the mean over the active edges
+            # one internal_power per related pin (Liberty has no power group per clock edge): the
+            # clock's is the larger over the active edges, entry by entry (the dual-edge flops' two
+            # edges differ by up to 2x; a mean would under-state the worse edge)
             rp = [ckq[e][o]["rise_power"] for e in edges]
             fp = [ckq[e][o]["fall_power"] for e in edges]
             power = [{"related": ck, "index_1": slews, "index_2": loads,
-                      "rise": rp[0] if len(rp) == 1 else _avg_tables(*rp),
-                      "fall": fp[0] if len(fp) == 1 else _avg_tables(*fp)}]
+                      "rise": rp[0] if len(rp) == 1 else _max_tables(*rp),
+                      "fall": fp[0] if len(fp) == 1 else _max_tables(*fp)}]
             if "arcs" in dl:
                 t = dl["arcs"][f"{d}|{o}"]
                 power.append({"related": d, "index_1": slews, "index_2": loads, "rise": t["rise_power"],
                               "fall": t["fall_power"]})
-            pins.append({"name": o, "direction": "output", "function": "IQ_N" if inv else "IQ",
+            if kind == "dff_dual":
+                func = DUAL_FUNCTION.format(ck=ck)
+                func = f"!({func})" if inv else func
+            else:
+                func = "IQ_N" if inv else "IQ"
+            pins.append({"name": o, "direction": "output", "function": func,
                          "max_cap": loads[-1], "max_transition": _max2(*trans), "timing": timing, "power": power})
     cell["pins"] = pins
     cell["leakage"] = leak

@@ -346,6 +346,14 @@ def _cell(w: _W, c: dict):
             w(f'data_in : "{seq["data"]}";')
             w(f'enable : "{seq["clock"]}";')
             w.close()
+        elif seq["kind"] == "dff_dual":
+            # one register per clock edge; the output pin's function picks the one of the level the
+            # clock is at (assemble: DUAL_FUNCTION), which no single-edge flop has: dfflibmap skips it
+            for var, clk in (("IQ1", seq["clock"]), ("IQ2", f'!{seq["clock"]}')):
+                w.open(f'ff ("{var}","{var}_N")')
+                w(f'clocked_on : "{clk}";')
+                w(f'next_state : "{seq["data"]}";')
+                w.close()
         else:
             w.open('ff ("IQ","IQ_N")')
             w(f'clocked_on : "{seq["clock"]}";')

@@ -90,6 +90,34 @@ def bench_section(r: dict, jobs: int, corners, cached: bool, load0: str) -> str:
     return "\n".join(lines)
 
 
+def vectors_section(r: dict, corners) -> str:
+    """Every arc with more than one sensitizing side-input vector: each vector's mid-table cell_rise and
+    cell_fall (slew and load index 3) at every corner, and the vector the written arc takes (the worst,
+    entry by entry; the mark is at the mid-table entry)."""
+    res = r["results"]
+    lines = ["Written by `itemweave liberty` from the job results (measure.comb_arcs).  Arcs whose output "
+             "depends on a side input: every sensitizing vector was simulated; the Liberty's arc is the "
+             "largest over them, entry by entry.  Mid-table (slew and load index 3) cell_rise / cell_fall "
+             "in ns; * = the largest at that entry.", "",
+             "| cell | corner | arc | vector | sense | cell_rise | cell_fall |", "|---|---|---|---|---|---|---|"]
+    for s in r["setups"]:
+        if s.kind != "comb":
+            continue
+        for c in corners:
+            arcs = res[(s.name, c.name, "comb")]["arcs"]
+            for key in sorted(k for k in arcs if "|" in k):
+                vs = arcs[key].get("vectors", [])
+                if len(vs) < 2:
+                    continue
+                m = min(3, len(vs[0]["cell_rise"]) - 1)
+                top = {t: max(v[t][m][m] for v in vs) for t in ("cell_rise", "cell_fall")}
+                for v in vs:
+                    cells = [f"{v[t][m][m]:.4f}" + (" *" if v[t][m][m] == top[t] else "") for t in top]
+                    lines.append(f"| {s.name.split('__')[-1]} | {c.name} | {key.replace('|', '->')} | {v['when']} "
+                                 f"| {v['sense']} | {cells[0]} | {cells[1]} |")
+    return "\n".join(lines)
+
+
 def leakage_section(r: dict, corners) -> str:
     """Where every leakage figure came from: per sequential cell and corner the worst state (model
     file, hold), the states lost and not settled; per corner which model file was larger for the
@@ -256,11 +284,15 @@ def main(argv=None) -> int:
     if not a.cells and len(corners) == len(CORNERS):
         from .regen import write_keys
         print(f"wrote {write_keys(r, corners, Path(a.out))}")
+    # the sections read off the results go with the library; the benchmark section (this run's times)
+    # only when asked for (--no-report: `make lib`, a run whose times are not the benchmark's)
+    if not a.cells and len(corners) == len(CORNERS):
+        replace_section(Path(a.report), "leakage", leakage_section(r, corners))
+        replace_section(Path(a.report), "vectors", vectors_section(r, corners))
+        print(f"wrote the leakage and vectors sections of {a.report}")
     if not a.no_report:
         replace_section(Path(a.report), "benchmark",
                         bench_section(r, a.jobs, corners, not a.no_cache, load0))
-        if not a.cells and len(corners) == len(CORNERS):
-            replace_section(Path(a.report), "leakage", leakage_section(r, corners))
         print(f"wrote {a.report}")
     record_time(r, a, corners)
     return 0

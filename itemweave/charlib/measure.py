@@ -171,12 +171,14 @@ class Bench:
 # combinational arcs
 
 def arc_vectors(setup: CellSetup, pin: str, out: str, fixed: dict | None = None) -> list[tuple[dict, str]]:
-    """[(side-input levels, 'positive'|'negative')]: the first sensitizing vector of each polarity."""
+    """[(side-input levels, 'positive'|'negative')]: every side-input vector that sensitizes the arc, in
+    counting order (comb_arcs writes the worst of them: the first is often the fastest, aoi21_1 B1->Y
+    with A1 = A2 = 0 is 0.57-0.73x the slowest vector's)."""
     fn = setup.function
     fixed = fixed or {}
     others = [i for i in fn.inputs if i != pin and i not in fixed]
     expr = fn.function_of(out).expr if not fn.sequential else None
-    found = {}
+    found = []
     for vals in itertools.product((0, 1), repeat=len(others)):
         env = {**dict(zip(others, vals)), **fixed}
         if expr is None:          # latch transparent: Q = D
@@ -184,9 +186,8 @@ def arc_vectors(setup: CellSetup, pin: str, out: str, fixed: dict | None = None)
         else:
             lo, hi = evaluate(expr, {**env, pin: 0}), evaluate(expr, {**env, pin: 1})
         if lo != hi:
-            sense = "positive" if hi > lo else "negative"
-            found.setdefault(sense, env)
-    return [(env, s) for s, env in sorted(found.items())]
+            found.append((env, "positive" if hi > lo else "negative"))
+    return found
 
 
 def _settle_window(slew_max_ns: float, cmax_pf: float, c: Corner) -> float:
@@ -261,12 +262,13 @@ def comb_arcs(setup: CellSetup, c: Corner, work: Path, slews: list[float], loads
                 senses = {s for _, s in vecs}
                 sense = "non_unate" if len(senses) > 1 else f"{senses.pop()}_unate"
                 t = {"sense": sense}
-                for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                # the worst vector, entry by entry: an unconditional arc must bound every state
+                # STA may meet (the kit writes one arc per input, no `when`)
+                for key in _TABS:
                     t[key] = [[max(v[key][i][j] for v in per_vec) for j in range(len(loads))]
                               for i in range(len(slews))]
-                for key in ("rise_power", "fall_power"):
-                    t[key] = [[sum(v[key][i][j] for v in per_vec) / len(per_vec) for j in range(len(loads))]
-                              for i in range(len(slews))]
+                t["vectors"] = [{"when": _when_of(env), "sense": sn, **{k: v[k] for k in _TABS}}
+                                for (env, sn), v in zip(vecs, per_vec)]
                 res[(pin, out)] = t
     finally:
         res["runs"] = sum(b.runs for b in benches)
@@ -276,6 +278,11 @@ def comb_arcs(setup: CellSetup, c: Corner, work: Path, slews: list[float], loads
 
 
 _TABS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
+
+
+def _when_of(env: dict) -> str:
+    """{'A1': 0, 'A2': 1} -> '!A1&A2' (a side-input vector as a Liberty when-expression)."""
+    return "&".join(("" if v else "!") + p for p, v in sorted(env.items())) or "1"
 
 
 def _arc(b: Bench, pin, out, env, sense, slews, res, log) -> dict:

@@ -23,8 +23,11 @@ kit's Liberty.  Code: `itemweave/charlib/` (corners, spice, measure, liberty, fl
 * Thresholds as in the kit header: delays 50 %-50 %, transitions 20 %-80 % (`slew_derate_from_library 1`).
   An input of slew *s* is a linear ramp of 0-100 % time *s*/0.6, the kit's `normalized_driver_waveform`.
 * **cell_rise/cell_fall/rise_transition/fall_transition** with `timing_sense` from the `@function`
-  (`unateness`): for every input the first sensitizing side-input vector of each polarity is
-  simulated; a binate arc (mux2i S) gets `non_unate` and the worse of its vectors.
+  (`unateness`): for every input **every** sensitizing side-input vector is simulated and the arc is
+  written at the **worst** of them, entry by entry (one unconditional arc per input, as the kit writes
+  them, with no `when`: STA must be bounded in every state; the first vector in counting order was often
+  the fastest, aoi21_1 B1->Y at A1 = A2 = 0 0.57-0.73x the slowest).  A binate arc (mux2i S) gets
+  `non_unate`.  The vectors and which one is worst: "Arcs with side inputs" below.
 * **Batching**: the 7 loads are 7 instances in one deck (two benches of 4+3, because a small load needs
   fine steps over a short window and a large one a long window), sharing the input source, each with its
   own supply source (for its energy); one transient per slew gives the input rise and fall.  The window is
@@ -44,11 +47,12 @@ kit's Liberty.  Code: `itemweave/charlib/` (corners, spice, measure, liberty, fl
   `test_reproducible_across_math_libraries` asks 0.02 % on a sample (the old method: 0.08 %).
 * **Input capacitance** = charge from the input source during its ramp / Vdd, rise and fall separately
   (slew index 3), sequential pins averaged over the states of the other input.
-* **internal_power** (pJ = pF.V^2): output tables = energy drawn from VPWR over the event's window minus
-  C_load.Vdd^2/2 (the kit's convention: its inv_1 `fall_power` goes to -C.Vdd^2/2 at large loads).
-  Sequential input pins: energy from VPWR for an input edge that does not change Q (clock with D held 0
+* **internal_power** (pJ = pF.V^2): output tables = energy drawn from VPWR and VPB (one source feeds
+  both) over the event's window minus C_load.Vdd^2/2, the largest over the sensitizing vectors (the kit's convention: its inv_1 `fall_power` goes to -C.Vdd^2/2 at large loads).
+  Sequential input pins: energy from VPWR and VPB for an input edge that does not change Q (clock with D held 0
   and 1; D with the clock held 0 and 1 for flops, GATE=0 for the latch), averaged.  Before a data pin toggles, the clock (gate) is pulsed to the other level and back with D = 0, so that the storage node D cannot reach while the clock is held is at a rail: left to the DC start it floated to an arbitrary level (the dual-edge flops' frozen master), its inverter conducted through the window, and detsff_1's D rise_power came out 0.013 or 0.035 pJ from two checkouts of the same layout.  A dual-edge flop has
-  one CLK->Q internal_power group: the mean of its rising- and falling-edge tables.
+  one CLK->Q internal_power group (Liberty has none per clock edge): the larger of its rising- and
+  falling-edge tables, entry by entry (they differ by up to 2x; the mean under-stated the worse edge).
 * **Leakage** for every `when` state (every input combination; sequential cells every input combination x
   stored state, without the GATE=1, Q!=D states of the latch) = power delivered by all sources (VPWR and the
   inputs held high), the **larger of the two model files** (combined, ngspice); `cell_leakage_power` = the
@@ -102,15 +106,19 @@ kit's Liberty.  Code: `itemweave/charlib/` (corners, spice, measure, liberty, fl
 
 Liberty has no dual-edge storage element: `ff` has one `clocked_on` expression, and `clocked_on_also` is
 the second clock of a master-slave pair (readers treat it so), not "capture on both edges".  OpenSTA takes
-timing from the `timing` groups only; the `ff` group marks the cell as a register.  Chosen (and checked
-with OpenSTA):
+timing from the `timing` groups only; the `ff` groups mark the cell as a register.  A single `ff`
+clocked on CLK (the earlier form) makes every Liberty-driven tool see a rising-edge flop, and yosys's
+`dfflibmap` maps ordinary flops onto it whenever it is the only or the smallest flop.  Chosen (Specification
+S7.4; checked with OpenSTA and yosys): one register per clock edge, the output picking the one of the level
+the clock is at, which is exactly what the cell does and which no single-edge flop matches:
 
 ```
-ff ("IQ","IQ_N") { clocked_on : "CLK"; next_state : "D"; }
+ff ("IQ1","IQ1_N") { clocked_on : "CLK";  next_state : "D"; }
+ff ("IQ2","IQ2_N") { clocked_on : "!CLK"; next_state : "D"; }
 pin (CLK) { clock : true; timing () { timing_type : min_pulse_width; rise_constraint (high), fall_constraint (low) } }
 pin (D)   { timing () { timing_type : setup_rising; ... }   timing () { timing_type : hold_rising; ... }
             timing () { timing_type : setup_falling; ... }  timing () { timing_type : hold_falling; ... } }
-pin (Q)   { function : "IQ";
+pin (Q)   { function : "(CLK&IQ1)|(!CLK&IQ2)";
             timing () { related_pin : "CLK"; timing_type : rising_edge;  timing_sense : non_unate; ... }
             timing () { related_pin : "CLK"; timing_type : falling_edge; timing_sense : non_unate; ... } }
 ```
@@ -118,9 +126,11 @@ pin (Q)   { function : "IQ";
 OpenSTA (`report_lib_cell`) lists two Reg Clk to Q arcs (^ and v) and setup/hold on both edges;
 on a two-flop netlist `report_checks` finds paths launched on the falling edge and captured on the rising
 edge and the reverse (half-cycle paths), with the falling-edge setup/hold values
-(`test_sta_dual_edge`).  The `ff` group's single `clocked_on` is the one approximation: a tool that
-simulates the Liberty function (not STA) would see a rising-edge flop.  The alternative, a pair of latches
-(`latch` groups) with a multiplexed output, is not expressible as one Liberty function either.
+(`test_sta_dual_edge`).  yosys's `dfflibmap` finds no cell for a `$_DFF_P_` or `$_DFF_N_` in this
+library (Q is neither IQ nor IQ_N of one register) and stops with "cannot be legalized"; the same
+Liberty with a dual-edge cell rewritten in the one-`ff` form maps both flops onto it
+(`test_dfflibmap_never_maps_a_flop_to_a_dual_edge_cell`, both forms).  yosys cannot infer a dual-edge
+flop from RTL: a design instantiates the cell by name.
 
 <!-- BEGIN benchmark (itemweave liberty) -->
 Run: `itemweave liberty --jobs 2` (cache emptied first), 14 cells x 3 corners, 8 CPUs on the host, 2 worker processes; host load average 0.9 / 1.7 / 3.4 at the start, load average 1.9 / 2.4 / 3.3 at the end (the host is shared with other jobs).
@@ -454,6 +464,11 @@ comparison that tests the method.  At tt against the extraction:
 * **ss and ff**: the kit's ss/ff libraries use other index values; they are interpolated at our points.
   The dfxtp_1 extraction at ss is -13 / -14 % on CLK->Q; inv_1 and the ff corner repeat the pull-up
   difference above (inv_1 ff cell_rise +46 %).
+
+## Arcs with side inputs
+
+<!-- BEGIN vectors (itemweave liberty) -->
+<!-- END vectors -->
 
 ## Leakage after sleep holds (Specification S11.2)
 
