@@ -135,7 +135,7 @@ def _single_edge_form(text: str, cell: str) -> str:
 
 
 @pytest.mark.parametrize("form", ["library", "single-edge"])
-def test_dfflibmap_never_maps_a_flop_to_a_dual_edge_cell(work, form):
+def test_dfflibmap_never_picks_a_dual_edge_cell(work, form):
     """Specification S7.4: yosys's dfflibmap, given the Liberty, maps no rising- or falling-edge flop
     ($_DFF_P_, $_DFF_N_) onto a dual-edge cell (two ff groups, one per clock edge, Q picking the one of
     the clock's level).  The same cell written as a one-edge flop (the damaged case) is mapped: the test

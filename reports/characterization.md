@@ -129,7 +129,7 @@ edge and the reverse (half-cycle paths), with the falling-edge setup/hold values
 (`test_sta_dual_edge`).  yosys's `dfflibmap` finds no cell for a `$_DFF_P_` or `$_DFF_N_` in this
 library (Q is neither IQ nor IQ_N of one register) and stops with "cannot be legalized"; the same
 Liberty with a dual-edge cell rewritten in the one-`ff` form maps both flops onto it
-(`test_dfflibmap_never_maps_a_flop_to_a_dual_edge_cell`, both forms).  yosys cannot infer a dual-edge
+(`test_dfflibmap_never_picks_a_dual_edge_cell`, both forms).  yosys cannot infer a dual-edge
 flop from RTL: a design instantiates the cell by name.
 
 <!-- BEGIN benchmark (itemweave liberty) -->
