@@ -11,8 +11,8 @@ setup / hold / pulse width by pass-fail runs at the Liberty value +- m, every le
 2. every kind of damaged copy (libbench.DAMAGES) caught, planted on one item among good ones;
 3. unit tests of the reader and of the comparison just inside and just past each tolerance.
 
-The bench runs once per test session (a file lock: the run's parallel workers share it) into the
-session's build folder; LIBBENCH_JOBS worker processes (default 2).
+The bench runs once per test run (a file lock: the run's parallel workers share it) into the run's
+build folder (conftest.BUILD / libbench); LIBBENCH_JOBS worker processes (default 2).
 """
 import copy
 import fcntl
@@ -212,10 +212,13 @@ def test_reader_tables_and_header():
     ('cell ("x") {\n}\n', 1, "expected 'library (NAME) {'"),
     ('library ("x") {\n  t ("1, 2" {\n}\n', 2, "unclosed '('"),
     ('library ("x") {\n  a : "open;\n}\n', 2, "unexpected character"),
+    ('library ("x") {\n  t () {\n    index_1("1, 2");\n    values("1, 2", "3");\n  }\n}\n', 2,
+     "t table is not 2 x 0"),
 ])
 def test_reader_errors_name_file_and_line(text, line, words):
     with pytest.raises(LB.LibertyError) as e:
-        LB.parse_liberty(text, "bad.lib")
+        lib = LB.parse_liberty(text, "bad.lib")
+        LB.table(lib.one("t"))
     msg = str(e.value)
     assert "\n" not in msg and msg.startswith(f"bad.lib:{line}: ") and words in msg, msg
 

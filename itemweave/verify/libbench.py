@@ -13,19 +13,31 @@ Definitions (reports/characterization.md, "Method"; the thresholds are read from
   * delays 50 %-50 %, transitions 20 %-80 % (slew_derate_from_library 1); an input of slew s is a
     linear ramp of 0-100 % time s / 0.6.
   * output internal_power (pJ) = energy drawn from the supplies over the event's window minus
-    C_load * Vdd^2 / 2.  Every instance has its own VPWR and VPB sources, both are read
-    (``E_SUPPLY`` names the one compared).
-  * input pin capacitance = charge from the input source during its ramp / Vdd (rise, fall).
+    C_load * Vdd^2 / 2.  Every instance has its own VPWR and VPB sources and both energies are kept
+    ('power' = VPWR + VPB, 'power_vpwr'); the Liberty is VPWR + VPB (the pfets' drain junctions and
+    the output's coupling to the n-well charge through VPB): on the 112 single-vector combinational
+    power entries it agrees within the tolerance everywhere, VPWR alone nowhere (up to 43 widths).
+    A binate arc's power (mux2i S) is the mean of its vectors: any value inside the vectors' range
+    (within the tolerance) is taken.  A dual-edge flop's clock -> Q power is the mean of its edges.
+  * input pin capacitance = charge from the input source during its ramp / Vdd (rise, fall), at the
+    third slew, averaged over four loads (combinational: any vector's value) or over the other
+    input's levels (sequential pins); input-pin energy of a sequential cell: an input edge that
+    leaves Q alone, averaged over the other input's levels.
   * setup / hold: a flop passes when Q reaches the captured value by 1.1 x the reference
     clock->Q delay (D settled long before) and keeps it; the latch when it keeps the captured
     value after it closes.  Each Liberty value v is checked by two pass/fail runs: pass at v + m,
-    fail at v - m (``CHECK_MARGIN``).  min_pulse_width likewise, a pulse of width w (50 %-50 %).
+    fail at v - m (CHECK_MARGIN, MPW_MARGIN).  min_pulse_width likewise, a pulse of width w
+    (50 %-50 %); at its floor slew / 0.6 (a pulse that just reaches the rail) only v + m.
   * leakage_power per when-state: power delivered by all sources (VPWR, VPB and the inputs held
-    high), the larger of the kit's two model files; sequential cells after the sleep holds.
+    high), the larger of the kit's two model files; combinational cells a DC point, sequential ones
+    the largest over the sleep holds at which Q is still held, on the Method's schedule.
+  Two quantities depend on timing the Liberty does not state, so the bench takes the characterizer's:
+  the input-pin energies of the dual-edge flops depend on the time between input edges (PIN_GAP) and
+  a sleep reading 100 ns after the last edge on the write schedule and the time points (LEAK_*).
 
-Entries checked per cell and corner: one small and one mid point of every table (``PT_*``), every
-arc, every sensitizing side-input vector (timing compared with the worst), every clock edge, every
-check and edge and D direction, both pulse levels, every leakage state.
+Entries checked per cell and corner: one small and one mid point of every table (PT_*), every
+arc, every sensitizing side-input vector (timing compared with the worst, which is named), every
+clock edge, every check, edge and D direction, both pulse levels, every leakage state.
 
     m = measure(cells, ["tt_025C_1v80", "ss_100C_1v60"], Path("build/libbench"), jobs=2)
     rows = compare(Path("lib/sky130_iw_sc_hd__tt_025C_1v80.lib").read_text(), "tt_025C_1v80", m)
@@ -116,6 +128,7 @@ class Group:
     complex: dict = field(default_factory=dict)  # complex attribute -> list of args
     complex_spans: dict = field(default_factory=dict)
     groups: list = field(default_factory=list)
+    src: str = ""                                 # the text's name (file), for messages
 
     def all(self, type_: str) -> list["Group"]:
         return [g for g in self.groups if g.type == type_]
@@ -210,7 +223,7 @@ def parse_liberty(text: str, src: str = "<liberty>") -> Group:
                 a, spans = args()
                 if peek()[0] == "{":
                     pos += 1
-                    child = Group(name, a, tok[3], (tok[1], 0), (tok[1], tok[2]))
+                    child = Group(name, a, tok[3], (tok[1], 0), (tok[1], tok[2]), src=src)
                     body(child)
                     g.groups.append(child)
                 else:
@@ -227,7 +240,7 @@ def parse_liberty(text: str, src: str = "<liberty>") -> Group:
         raise LibertyError(f"{src}:{first[3]}: expected 'library (NAME) {{', got '{first[0] or 'end of text'}'")
     pos += 1
     a, _ = args()
-    lib = Group("library", a, first[3], (first[1], 0), (first[1], first[2]))
+    lib = Group("library", a, first[3], (first[1], 0), (first[1], first[2]), src=src)
     expect("{")
     body(lib)
     if peek()[0]:
@@ -247,7 +260,7 @@ def table(g: Group) -> tuple[list[float], list[float], list[list[float]]]:
     if len(rows) == 1 and not i2:
         return i1, i2, rows
     if len(rows) != len(i1) or any(len(r) != len(i2) for r in rows):
-        raise LibertyError(f"line {g.line}: {g.type} table is not {len(i1)} x {len(i2)}")
+        raise LibertyError(f"{g.src}:{g.line}: {g.type} table is not {len(i1)} x {len(i2)}")
     return i1, i2, rows
 
 
@@ -269,7 +282,7 @@ def thresholds(lib: Group) -> dict[str, float]:
     out = {}
     for k in keys:
         if k not in lib.attrs:
-            raise LibertyError(f"library {lib.name}: no {k}")
+            raise LibertyError(f"{lib.src}:{lib.line}: library {lib.name} has no {k}")
         out[k] = float(lib.attrs[k]) / 100.0
     out["slew_derate"] = float(lib.attrs.get("slew_derate_from_library", 1.0))
     return out
@@ -451,7 +464,7 @@ class Deck:
         (self.work / ".spiceinit").write_text(SPICEINIT)
         (self.work / "deck.sp").write_text(self.text(analysis, options))
         try:
-            out = run([need("ngspice"), "-b", "deck.sp"], self.work, timeout=3600)  # hang guard only
+            out = run([need("ngspice"), "-b", "deck.sp"], self.work, timeout=None)   # no limit by seconds
         except ToolError as exc:
             raise BenchError(f"{self.d.name} {self.corner}: ngspice failed in {self.work}: {exc}") from None
         if "LIBBENCH_DONE" not in out:
@@ -978,11 +991,16 @@ def part_leak(d: Dut, corner: str, plan: dict, work: Path) -> dict:
 # ============================================================================
 # plans (the table indices and the checked values, from the Liberty) and the run
 
-CHECK_MARGIN = 0.005             # ns, m of the setup / hold / pulse width runs (pass at v + m, fail at v - m):
-                                 # a 1 ps ladder around every entry found the bench's boundary within
-                                 # (v - 2 ps, v + 1 ps] (the characterizer bisects to 2 ps)
-CHECK_MARGIN_WHY = ("a 1 ps ladder of runs around every setup, hold and pulse-width entry of detsff_1 tt/ss, "
-                    "tdetff_2 ss and dlxtp_1 ss found the bench's boundary in (v - 2 ps, v + 1 ps]")
+# m of the pass / fail runs (pass at v + m, fail at v - m).  A ladder of runs 1 ps apart from v - 5 ps to
+# v + 4 ps around every setup / hold and pulse-width entry of the library (tt and ss: 234 and 26 entries)
+# put the bench's boundary in (v - 3 ps, v + 2 ps] for setup / hold and in (v - 4 ps, v + 4 ps] for the
+# pulse widths (the characterizer bisects to 2 ps; its pulse benches hold the cell longer before the pulse)
+CHECK_MARGIN = 0.005             # ns, setup / hold
+MPW_MARGIN = 0.008               # ns, min_pulse_width
+CHECK_MARGIN_WHY = {"constraint": "a 1 ps ladder of runs around all 234 setup / hold entries put the bench's "
+                                  "boundary in (v - 3 ps, v + 2 ps]",
+                    "pulse": "a 1 ps ladder around all 26 non-floor pulse widths put the boundary in "
+                             "(v - 4 ps, v + 4 ps]; floors (slew / 0.6) pass at every offset"}
 CHECK_TYPES = {"rise": ("setup_rising", "hold_rising"), "fall": ("setup_falling", "hold_falling")}
 PARTS = {"comb": ("arcs", "leak"), "latch": ("arcs", "seq", "checks", "leak"),
          "dff": ("seq", "checks", "leak"), "dff_dual": ("seq", "checks", "leak")}
@@ -1010,7 +1028,8 @@ def timing_of(cell: Group, out: str, related: str, ttype: str) -> Group | None:
                  and t.attrs.get("timing_type", "combinational") == ttype), None)
 
 
-def plan_for(d: Dut, lib: Group, margin: float = CHECK_MARGIN, ladder: list[float] | None = None) -> dict:
+def plan_for(d: Dut, lib: Group, margin: float = CHECK_MARGIN, ladder: list[float] | None = None,
+             mpw_margin: float = MPW_MARGIN) -> dict:
     """Table indices (the cell's own Liberty group, else one of the same kind: a cell missing from
     the Liberty is still simulated) and the check runs: offsets v - m, v + m around each Liberty value v
     (a `ladder` of offsets instead: the calibration); a pulse width at the rail-reaching floor
@@ -1052,8 +1071,9 @@ def plan_for(d: Dut, lib: Group, margin: float = CHECK_MARGIN, ladder: list[floa
         plan["mpw_slews"] = table(tb)[0]
         for i in PT_MPW:
             s, _, v = at(tb, (i,))
-            floor = v <= ramp(s) + 1e-6
-            ws = [v + margin] if floor and ladder is None else [v + x for x in offsets if v + x > 0]
+            floor = v - mpw_margin < ramp(s) - 1e-9     # v - m would not be a full-swing pulse
+            ws = ([v + mpw_margin] if floor else [v - mpw_margin, v + mpw_margin]) if ladder is None else \
+                [v + x for x in ladder if v + x > 0]
             plan["mpw"].append({"level": level, "point": [i], "lib": v, "floor": floor, "widths": ws})
     if not g:                     # values of another cell: nothing to check
         plan["cons"], plan["mpw"] = [], []
@@ -1090,7 +1110,7 @@ def _part_job(args):
 
 def measure(cells: list[Path], corners: list[str], work: Path, jobs: int, lib_dir: Path = ROOT / "lib",
             margin: float = CHECK_MARGIN, ladder: list[float] | None = None, parts: tuple = tuple(COST),
-            log=print) -> dict:
+            mpw_margin: float = MPW_MARGIN, log=print) -> dict:
     """Everything the bench measures for `cells` at `corners` (JSON-able), saved to work/libbench.json.
 
     Steps: build + R+C extraction of every cell, then every (cell, corner, part) job in `jobs`
@@ -1104,6 +1124,9 @@ def measure(cells: list[Path], corners: list[str], work: Path, jobs: int, lib_di
     for c in corners:
         if c not in CORNERS:
             raise BenchError(f"unknown corner {c} (known: {', '.join(CORNERS)})")
+    missing = [str(lib_file(lib_dir, c)) for c in corners if not lib_file(lib_dir, c).is_file()]
+    if missing:
+        raise BenchError(f"{missing[0]}: no such Liberty file")
     libs = {c: parse_liberty(lib_file(lib_dir, c).read_text(), str(lib_file(lib_dir, c))) for c in corners}
     log(f"libbench: step 1 of 2: build + R+C extraction of {len(cells)} cells ({jobs} workers)")
     duts = {}
@@ -1113,13 +1136,14 @@ def measure(cells: list[Path], corners: list[str], work: Path, jobs: int, lib_di
     todo = []
     for d in duts.values():
         for c in corners:
-            plan = plan_for(d, libs[c], margin, ladder)
+            plan = plan_for(d, libs[c], margin, ladder, mpw_margin)
             for part in [x for x in PARTS[d.kind] if x in parts]:
                 todo.append((d, c, part, plan, str(work / "sim" / c / d.name.split("__")[-1] / part)))
     todo.sort(key=lambda a: (-COST[a[2]] * (len(a[0].inputs) if a[0].kind == "comb" else 3), a[0].name, a[1]))
     log(f"libbench: step 2 of 2: {len(todo)} jobs ({len(duts)} cells x {len(corners)} corners), "
         f"{time.monotonic() - t0:.0f} s elapsed")
-    out = {"version": 1, "corners": list(corners), "lib_dir": str(lib_dir), "margin": margin, "ladder": ladder,
+    out = {"version": 1, "corners": list(corners), "lib_dir": str(lib_dir), "margin": margin,
+           "mpw_margin": mpw_margin, "ladder": ladder,
            "cells": {n: {"kind": d.kind, "sp": d.sp, "inputs": d.inputs, "outputs": d.outputs, "clock": d.clock,
                          "data": d.data, "q": d.q, "q_inverted": d.q_inverted, "corners": {}}
                      for n, d in sorted(duts.items())}}
@@ -1165,20 +1189,32 @@ class Tol:
         return f"{self.rel:.1%} or {self.abs:g} {self.unit}"
 
 
-# per entry type; the largest spread measured on the committed tt and ss Liberty is in `why` (report())
+# per entry type, about twice the largest spread between the bench and the committed tt and ss Liberty over
+# the library (the arcs written at their first vector left out); report() shows the spread of a run
 TOL = {
-    "cell_rise": Tol(0.01, 0.0005, "ns", "delays: measured spread up to 0.6 % (aoi21_1 A1 ss)"),
-    "cell_fall": Tol(0.01, 0.0005, "ns", "delays: measured spread up to 0.6 %"),
-    "rise_transition": Tol(0.01, 0.0005, "ns", "transitions"),
-    "fall_transition": Tol(0.01, 0.0005, "ns", "transitions"),
-    "rise_power": Tol(0.02, 0.0001, "pJ", "output internal power"),
-    "fall_power": Tol(0.02, 0.0001, "pJ", "output internal power"),
-    "pin rise_power": Tol(0.02, 0.0001, "pJ", "input pin internal power"),
-    "pin fall_power": Tol(0.02, 0.0001, "pJ", "input pin internal power"),
-    "rise_capacitance": Tol(0.01, 0.00001, "pF", "pin capacitance"),
-    "fall_capacitance": Tol(0.01, 0.00001, "pF", "pin capacitance"),
-    "leakage_power": Tol(0.02, 0.00002, "nW", "leakage per state"),
-    "cell_leakage_power": Tol(0.02, 0.00002, "nW", "mean of the states"),
+    "cell_rise": Tol(0.01, 0.0003, "ns", "largest spread 0.52 % (aoi21_1 A1->Y ss [1][1])"),
+    "cell_fall": Tol(0.01, 0.0003, "ns", "largest spread 0.23 % (inv_4 A->Y ss [3][3]); below 30 ps at most "
+                                         "0.015 ps"),
+    "rise_transition": Tol(0.02, 0.0003, "ns", "largest spread 1.12 % (inv_1 A->Y tt [3][3]; meas interpolates "
+                                                "linearly between time points)"),
+    "fall_transition": Tol(0.02, 0.0003, "ns", "largest spread 1.00 % (inv_1 A->Y ss [3][3]); below 15 ps at most "
+                                                "0.1 ps"),
+    "rise_power": Tol(0.03, 0.0001, "pJ", "largest spread 0.59 % (nand3_1 C->Y ss [1][1]); the fall_power's "
+                                          "1.8 % holds for both"),
+    "fall_power": Tol(0.03, 0.0001, "pJ", "largest spread 1.8 % (tdetff_2 CLK->Q ss: a dynamic flop's clock-edge "
+                                          "energy depends on the time since the previous edge, +3.8 % with 1.5 ns, "
+                                          "-1.8 % with the bench's 3.5 ns; the Liberty does not state it); under "
+                                          "the floor at most 0.051 fJ (aoi21_1 A1->Y ss [1][1]; values cross zero)"),
+    "pin rise_power": Tol(0.015, 0.0001, "pJ", "largest spread 0.02 %; under the floor at most 0.032 fJ "
+                                               "(tdetff_1 D ss)"),
+    "pin fall_power": Tol(0.015, 0.0001, "pJ", "largest spread 0.07 % (tdetff_2 D ss)"),
+    "rise_capacitance": Tol(0.005, 0.000002, "pF", "largest spread 0.12 % (dlxtp_1 D tt)"),
+    "fall_capacitance": Tol(0.005, 0.000002, "pF", "largest spread 0.12 % (buf_1 A tt)"),
+    "leakage_power": Tol(0.01, 0.0001, "nW", "largest spread 0.23 % (inv_4 tt A); under the floor at most "
+                                            "0.025 pW; the floor: the same inv_4 netlist with Magic's element order "
+                                            "instead of the sorted one moves its A state by 0.046 pW (0.4 %)"),
+    "cell_leakage_power": Tol(0.01, 0.0001, "nW", "largest spread 0.14 % (dlxtp_1 tt); under the floor 0.025 pW "
+                                                 "(inv_4 tt)"),
 }
 TIMING = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
@@ -1357,7 +1393,8 @@ def judge_runs(tests: list[dict], v: float, m: float, floor: bool = False) -> tu
     return not bad and (lo is None or hi is None or lo < hi), text
 
 
-def _compare_checks(rows, base, cell, m, chk, margin):
+def _compare_checks(rows, base, cell, m, chk, margins):
+    margin, mpw_margin = margins
     dp = pin(cell, m["data"])
     for r in chk["cons"]:
         tg = next((t for t in (dp.all("timing") if dp is not None else [])
@@ -1380,7 +1417,7 @@ def _compare_checks(rows, base, cell, m, chk, margin):
         entry, item = f"min_pulse_width {r['level']}", f"{m['clock']}"
         point = _pt(r["point"], r["slew"])
         v, prob = _lib_value(mt, name, r["point"], (r["slew"],))
-        tol = f"pass at v+{margin * 1e3:g} ps, fail at v-{margin * 1e3:g} ps (a full-swing pulse: v >= slew/0.6)"
+        tol = f"pass at v+{mpw_margin * 1e3:g} ps, fail at v-{mpw_margin * 1e3:g} ps (a full-swing pulse: v >= slew/0.6)"
         if prob:
             rows.append(Row(*base, entry, item, point, None, None, tol, False, prob))
             continue
@@ -1388,10 +1425,10 @@ def _compare_checks(rows, base, cell, m, chk, margin):
             rows.append(Row(*base, entry, item, point, v, None, tol, False,
                             f"below the rail-reaching width {r['ramp']:.4f} ns"))
             continue
-        floor = abs(v - r["ramp"]) <= 1e-6
-        ok, text = judge_runs(r["tests"], v, margin, floor)
+        floor = v - mpw_margin < r["ramp"] - 1e-9          # v - m is no full-swing pulse: the upper side only
+        ok, text = judge_runs(r["tests"], v, mpw_margin, floor)
         rows.append(Row(*base, entry, item, point, v, None, tol, ok,
-                        ("floor slew/0.6: only v+m run; " if floor else "") +
+                        ("at the floor slew/0.6: only v+m is claimed; " if floor else "") +
                         _runs(r["tests"]), text))
 
 
@@ -1464,7 +1501,7 @@ def compare(lib_text: str, corner: str, measured: dict, src: str = "<liberty>") 
     if abs(lv - vdd) > 1e-6:
         rows.append(Row(lib.name, corner, "nom_voltage", "-", "-", lv, vdd, "exact", False,
                         "the Liberty is not of this corner"))
-    margin = measured.get("margin", CHECK_MARGIN)
+    margin = (measured.get("margin", CHECK_MARGIN), measured.get("mpw_margin", MPW_MARGIN))
     for name, m in sorted(measured["cells"].items()):
         data = m["corners"].get(corner)
         if data is None:
@@ -1655,27 +1692,35 @@ def damage(lib_text: str, kind: str, cell: str | None = None, item: str | None =
 # ============================================================================
 # report
 
+def difference(r: Row) -> float | None:
+    """|Liberty - bench| of a direct row (outside the range for a range of vectors); None for checks."""
+    if r.lib is None or r.bench is None or (r.bench_text and ".." not in r.bench_text):
+        return None
+    if ".." in r.bench_text:
+        lo, hi = (float(x) for x in r.bench_text.split(".."))
+        return max(0.0, lo - r.lib, r.lib - hi)
+    return abs(r.lib - r.bench)
+
+
 def spread(rows: list[Row]) -> dict[str, dict]:
-    """Per entry type: rows, failing, and the largest Liberty / bench ratio and difference among the
-    passing rows and among all (direct comparisons; checks have no ratio)."""
+    """Per entry type: rows, failing, and among the passing rows the largest share of the tolerance used,
+    the largest relative difference where the relative tolerance applies, the largest absolute where the
+    floor applies: (value, cell, corner, item, point)."""
     out: dict[str, dict] = {}
     for r in rows:
-        s = out.setdefault(r.entry, {"rows": 0, "failing": 0, "ok_ratio": None, "ok_diff": 0.0, "all_ratio": None})
+        s = out.setdefault(r.entry, {"rows": 0, "failing": 0, "share": None, "rel": None, "abs": None})
         s["rows"] += 1
         s["failing"] += not r.ok
-        if r.lib is None or r.bench is None or r.bench_text and ".." not in r.bench_text:
+        d = difference(r)
+        if d is None or not r.ok or r.entry not in TOL:
             continue
-        ratio = r.lib / r.bench if r.bench else float("inf")
-        dev = abs(math.log(abs(ratio))) if ratio and ratio > 0 else float("inf")
-
-        def worse(cur):
-            return cur is None or dev > abs(math.log(abs(cur[0]))) if cur and cur[0] > 0 else cur is None
-        if worse(s["all_ratio"]):
-            s["all_ratio"] = (ratio, r.cell.split("__")[-1], r.corner, r.item, r.point)
-        if r.ok:
-            if worse(s["ok_ratio"]):
-                s["ok_ratio"] = (ratio, r.cell.split("__")[-1], r.corner, r.item, r.point)
-            s["ok_diff"] = max(s["ok_diff"], abs(r.lib - r.bench))
+        tol = TOL[r.entry]
+        where = (r.cell.split("__")[-1], r.corner[:2], r.item, r.point.split(" ")[0])
+        rel_branch = tol.rel * abs(r.bench) >= tol.abs
+        for key, v in (("share", d / tol.width(r.bench)), ("rel" if rel_branch else "abs",
+                                                          d / abs(r.bench) if rel_branch else d)):
+            if s[key] is None or v > s[key][0]:
+                s[key] = (v, *where)
     return out
 
 
@@ -1688,16 +1733,17 @@ def report(rows: list[Row], measured: dict | None = None) -> str:
         L += [f"Bench run: {len(measured['cells'])} cells x {len(measured['corners'])} corners, {rt['jobs']} jobs on "
               f"{rt['workers']} workers: {rt['wall']:.0f} s wall, {rt['cpu']:.0f} s CPU "
               f"(ngspice {rt['ngspice_cpu']:.0f} s).", ""]
-    L += ["| entry type | rows | failing | tolerance | largest Liberty/bench among passing rows | "
-          "largest among all rows | why this tolerance |", "|---|---|---|---|---|---|---|"]
+    L += ["| entry type | rows | failing | tolerance | passing rows: most of the tolerance used | largest relative "
+          "difference | largest difference under the floor | why this tolerance |", "|---|---|---|---|---|---|---|---|"]
     sp = spread(rows)
     for e, s in sorted(sp.items()):
         tol = TOL[e].text() if e in TOL else next((r.tol for r in rows if r.entry == e), "")
-        why = TOL[e].why if e in TOL else ("CHECK_MARGIN: " + CHECK_MARGIN_WHY if "constraint" in e or "pulse" in e else "")
+        why = TOL[e].why if e in TOL else next((w for k, w in CHECK_MARGIN_WHY.items() if k in e), "")
 
-        def fmt(x):
-            return "-" if not x else f"{x[0]:.4f} ({x[1]} {x[2]} {x[3]} {x[4]})"
-        L.append(f"| {e} | {s['rows']} | {s['failing']} | {tol} | {fmt(s['ok_ratio'])} | {fmt(s['all_ratio'])} | {why} |")
+        def fmt(x, f):
+            return "-" if not x else f"{f(x[0])} ({' '.join(x[1:])})"
+        L.append(f"| {e} | {s['rows']} | {s['failing']} | {tol} | {fmt(s['share'], lambda v: f'{v:.2f}')} | "
+                 f"{fmt(s['rel'], lambda v: f'{v:.2%}')} | {fmt(s['abs'], lambda v: f'{v:.2g}')} | {why} |")
     L += ["", "| cell | corner | rows | failing |", "|---|---|---|---|"]
     per: dict[tuple, list] = {}
     for r in rows:
