@@ -83,7 +83,7 @@ def test_committed_liberty_against_the_bench(corner, measured, baseline):
 def test_every_entry_type_is_compared(measured, baseline):
     """Every cell at both corners has rows of every entry type its kind carries."""
     want = {"comb": {"cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power",
-                     "rise_capacitance", "fall_capacitance", "leakage_power", "cell_leakage_power"}}
+                     "rise_capacitance", "fall_capacitance", "leakage_power", "cell_leakage_power", "timing_sense"}}
     seq = want["comb"] | {"pin rise_power", "pin fall_power", "setup rise_constraint", "setup fall_constraint",
                           "hold rise_constraint", "hold fall_constraint", "min_pulse_width high"}
     want.update({"latch": seq, "dff": seq | {"min_pulse_width low"}, "dff_dual": seq | {"min_pulse_width low"}})
@@ -122,6 +122,7 @@ PLANTED.update({
     "swap:rise_capacitance:fall_capacitance": ("aoi21_1", "B1", "tt_025C_1v80"),
     "edges": ("tdetff_1", "Q", "tt_025C_1v80"),
     "setup_hold": ("sdetsff_2", "D", "ss_100C_1v60"),
+    "sense": ("nor2_1", "B", "tt_025C_1v80"),
     "fastest_vector": ("mux2i_1", "S", "tt_025C_1v80"),
     "leak_min": ("detsff_2", None, "ss_100C_1v60"),
 })
@@ -273,7 +274,7 @@ def test_compare_equal_is_all_ok():
     assert rows and all(r.ok for r in rows), [r.text() for r in rows if not r.ok]
     assert {r.entry for r in rows} == {"cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power",
                                        "fall_power", "rise_capacitance", "fall_capacitance", "leakage_power",
-                                       "cell_leakage_power"}
+                                       "cell_leakage_power", "timing_sense"}
 
 
 @pytest.mark.parametrize("entry", ["cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power",
@@ -333,6 +334,9 @@ def test_damage_edits_only_the_named_item():
     s = LB.damage(text, "swap:cell_rise:cell_fall", "t_1")
     tg = LB.timing_of(LB.cells_of(LB.parse_liberty(s))["sky130_iw_sc_hd__t_1"], "Y", "A", "combinational")
     assert LB.table(tg.one("cell_rise")) == LB.table(tg0.one("cell_fall"))
+    sense = LB.damage(text, "sense", "t_1")
+    bad = [r for r in LB.compare(sense, "tt_025C_1v80", _tiny_measured()) if not r.ok]
+    assert [(r.entry, r.item, r.bench_text) for r in bad] == [("timing_sense", "A->Y", "negative_unate")]
     low = LB.damage(text, "leak_min", "t_1")
     assert re.search(r"cell_leakage_power : 0\.0020000000;", low)
     with pytest.raises(ValueError):

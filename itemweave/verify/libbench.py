@@ -1281,6 +1281,12 @@ def _compare_arcs(rows, base, cell, recs):
     groups: dict[tuple, list] = {}
     for r in recs:
         groups.setdefault((r["pin"], r["out"], tuple(r["point"])), []).append(r)
+    senses: dict[tuple, set] = {}
+    for r in recs:
+        senses.setdefault((r["pin"], r["out"]), set()).add(r["sense"])
+    for (p, o), ss in senses.items():
+        _sense_row(rows, base, timing_of(cell, o, p, "combinational"), f"{p}->{o}",
+                   "non_unate" if len(ss) > 1 else f"{ss.pop()}_unate")
     for (p, o, pt), vs in groups.items():
         tg = timing_of(cell, o, p, "combinational")
         pw = next((g for g in (pin(cell, o).all("internal_power") if pin(cell, o) else [])
@@ -1309,6 +1315,13 @@ def _compare_arcs(rows, base, cell, recs):
                         f"any of {len(vs)} vectors" if len(vs) > 1 else "", envelope=(min(vals), max(vals)))
 
 
+def _sense_row(rows, base, tg: Group | None, item: str, want: str):
+    """The arc's timing_sense against the one its sensitizing vectors show (both ways: non_unate)."""
+    got = tg.attrs.get("timing_sense") if tg is not None else None
+    rows.append(Row(*base, "timing_sense", item, "-", None, None, "exact", got == want,
+                    f"Liberty {got or 'has no such arc'}", want))
+
+
 def _compare_caps(rows, base, cell, caps, slew):
     for p, per_vec in caps.items():
         pg = pin(cell, p)
@@ -1323,6 +1336,9 @@ def _compare_caps(rows, base, cell, caps, slew):
 def _compare_seq(rows, base, cell, m, seq):
     q, ck = m["q"], m["clock"]
     per_edge = {}
+    for e in sorted({r["edge"] for r in seq["ckq"]}):
+        tt = "rising_edge" if e == "rise" else "falling_edge"      # Q shows D: neither sense (the kit's way)
+        _sense_row(rows, base, timing_of(cell, q, ck, tt), f"{ck}({tt})->{q}", "non_unate")
     for r in seq["ckq"]:
         per_edge.setdefault(tuple(r["point"]), []).append(r)
         tt = "rising_edge" if r["edge"] == "rise" else "falling_edge"
@@ -1532,7 +1548,7 @@ SWAPS = (("cell_rise", "cell_fall"), ("rise_transition", "fall_transition"), ("r
          ("rise_constraint", "fall_constraint"), ("rise_capacitance", "fall_capacitance"))
 EDGE_SWAP = {"rising_edge": "falling_edge", "setup_rising": "setup_falling", "hold_rising": "hold_falling"}
 DAMAGES = ([f"scale:{e}:{f}" for e in SCALED for f in (2, 0.5)] + [f"swap:{a}:{b}" for a, b in SWAPS]
-           + ["edges", "setup_hold", "fastest_vector", "leak_min"])
+           + ["edges", "setup_hold", "sense", "fastest_vector", "leak_min"])
 
 
 def _cells(lib: Group, cell: str | None) -> list[Group]:
@@ -1605,15 +1621,16 @@ def _swap_edits(lib: Group, a: str, b: str, cell, item) -> list[tuple[int, int, 
     return edits
 
 
-def _timing_type_edits(lib: Group, swap: dict, cell, item) -> list[tuple[int, int, str]]:
+def _timing_attr_edits(lib: Group, swap: dict, cell, item, attr: str = "timing_type") -> list[tuple[int, int, str]]:
+    """Timing groups' `attr` values exchanged pairwise (swap: value -> value)."""
     both = {**swap, **{v: k for k, v in swap.items()}}
     edits = []
     for c in _cells(lib, cell):
         for p in c.all("pin"):
             for t in p.all("timing"):
-                tt = t.attrs.get("timing_type")
-                if tt in both and _hit(item, p.name, t.attrs.get("related_pin"), tt):
-                    edits.append((*t.attr_spans["timing_type"], both[tt]))
+                v = t.attrs.get(attr)
+                if v in both and _hit(item, p.name, t.attrs.get("related_pin"), t.attrs.get("timing_type")):
+                    edits.append((*t.attr_spans[attr], both[v]))
     return edits
 
 
@@ -1655,6 +1672,7 @@ def damage(lib_text: str, kind: str, cell: str | None = None, item: str | None =
       swap:A:B            the two tables (or pin attributes) A and B exchanged
       edges               rising_edge <-> falling_edge, setup/hold_rising <-> _falling (dual-edge flops)
       setup_hold          setup_X <-> hold_X
+      sense               timing_sense positive_unate <-> negative_unate
       fastest_vector      multi-vector arcs at the measured points: the fastest vector (needs `measured`)
       leak_min            cell_leakage_power = the smallest when-state's leakage_power
     """
@@ -1666,9 +1684,11 @@ def damage(lib_text: str, kind: str, cell: str | None = None, item: str | None =
         _, a, b = kind.split(":")
         edits = _swap_edits(lib, a, b, cell, item)
     elif kind == "edges":
-        edits = _timing_type_edits(lib, EDGE_SWAP, cell, item)
+        edits = _timing_attr_edits(lib, EDGE_SWAP, cell, item)
     elif kind == "setup_hold":
-        edits = _timing_type_edits(lib, {"setup_rising": "hold_rising", "setup_falling": "hold_falling"}, cell, item)
+        edits = _timing_attr_edits(lib, {"setup_rising": "hold_rising", "setup_falling": "hold_falling"}, cell, item)
+    elif kind == "sense":
+        edits = _timing_attr_edits(lib, {"positive_unate": "negative_unate"}, cell, item, "timing_sense")
     elif kind == "fastest_vector":
         if measured is None:
             raise ValueError("damage fastest_vector needs the measured vectors")
