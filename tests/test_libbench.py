@@ -341,3 +341,32 @@ def test_damage_edits_only_the_named_item():
     assert re.search(r"cell_leakage_power : 0\.0020000000;", low)
     with pytest.raises(ValueError):
         LB.damage(text, "edges", "t_1")          # no clock edges in t_1: nothing to change
+
+
+def test_canonical_netlist_is_one_text(tmp_path):
+    """Magic's element order, a capacitor's node order and a sixth-digit value difference give one netlist."""
+    a = ".subckt c A Y VPWR VGND\nX0 Y A VGND VGND nfet w=1\nC0 A Y 1.04121f\nR0 Y Y.n0 585.754\nC1 VGND Y 0.5f\n.ends\n"
+    b = ".subckt c A Y VPWR VGND\nX0 Y A VGND VGND nfet w=1\nC3 VGND Y 0.5f\nR1 Y.n0 Y 585.7541\nC2 Y A 1.0412f\n.ends\n"
+    out = []
+    for n, text in enumerate((a, b)):
+        (tmp_path / f"{n}.spice").write_text(text)
+        LB.canonical(tmp_path / f"{n}.spice", tmp_path / f"{n}.out")
+        out.append((tmp_path / f"{n}.out").read_text())
+    assert out[0] == out[1] and out[0].rstrip().endswith(".ends") and "C0 A Y 1.041f" in out[0]
+
+
+@pytest.mark.parametrize("last, rule, want", [
+    (1.0525, "largest", 2.0),                 # the largest over the held holds (the first carries the write)
+    (1.0525, "steady", 1.0525),               # moved 4.99 % of the last reading: settled, its last hold
+    (1.053, "steady", 2.0),                   # moved 5.03 %: still moving, the largest
+])
+def test_leak_figure_rules(last, rule, want):
+    m = {"q_inverted": False}
+    recs = {f: [{"state": {"CLK": 0, "D": 1, "Q": 1}, "power": [2.0, 1.0, last], "power_novpb": [2.0, 1.0, last],
+                 "q": [1.8, 1.8, 1.8]}] for f in LB.MODEL_FILES}
+    fig = LB.leak_figures(m, {"files": recs}, 1.8, rule)[0]
+    assert fig["value"] == pytest.approx(want)
+    # Q lost at the second hold: only the first hold counts, whichever rule
+    for f in recs:
+        recs[f][0]["q"] = [1.8, 0.3, 0.3]
+    assert LB.leak_figures(m, {"files": recs}, 1.8, rule)[0]["value"] == pytest.approx(2.0)

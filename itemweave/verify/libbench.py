@@ -317,16 +317,26 @@ class Dut:
     devices: list[str] = field(default_factory=list)
 
 
+RC_DIGITS = 4                    # significant digits of the extracted R and C values (Magic writes some differently
+                                 # in the sixth digit from run to run: 1.04121f / 1.0412f)
+
+
+def _rounded(value: str) -> str:
+    m = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", value)
+    return f"{float(m.group(1)):.{RC_DIGITS}g}{m.group(2)}" if m else value
+
+
 def canonical(src: Path, dst: Path) -> None:
-    """The extraction with its R and C lines sorted and each element's two nodes in order: Magic
-    writes the same elements in a different order from run to run, which moves ngspice's steps."""
+    """The extraction with its R and C lines sorted, each element's two nodes in order and its value to
+    RC_DIGITS digits: Magic writes the same elements in another order and some values differently from run
+    to run, which moves ngspice's steps (and a pass / fail run near its boundary)."""
     lines = src.read_text().replace("\n+", " ").splitlines()
     head, rc, tail = [], [], []
     for ln in lines:
         w = ln.split()
         if w and w[0][0] in "RC" and len(w) == 4:
             a, b = sorted(w[1:3])
-            rc.append((w[0][0], a, b, w[3]))
+            rc.append((w[0][0], a, b, _rounded(w[3])))
         elif not rc:
             head.append(ln)
         else:
@@ -869,6 +879,10 @@ LEAK_SEG = 2.0                   # ns: clock segments of the write, the first fr
 LEAK_LAST = 8.0                  # ns: D moves to its final value; the holds count from the end of this edge
 LEAK_EDGE = 0.05                 # ns: input edges of the write
 LEAK_STEPS = 100                 # largest step = longest hold / this
+SETTLE_TOL, SETTLE_FLOOR = 0.05, 1e-5   # settled: moved at most 5 % (or 1e-5 nW) between the last two held holds
+# which hold reading is the figure of a stored state (leak_figures): "largest" over the held holds (the Method of
+# this library's Liberty), or "steady" (the last hold for a state held and settled in both files, else the largest)
+LEAK_RULE = "largest"
 LEAK_GRID = (10e-9, 20)          # s, per decade: time points on a log grid from 10 ns after the last input
                                  # change (and one at every hold): the 100 ns readings sit in a decay
 
@@ -1448,32 +1462,39 @@ def _compare_checks(rows, base, cell, m, chk, margins):
                         _runs(r["tests"]), text))
 
 
-def leak_figures(m: dict, leak: dict, vdd: float) -> list[dict]:
-    """Per state the Liberty's figure: the largest power over the holds at which Q is still held (within
-    HELD_TOL of the written value), over the model files; lost before the first hold in every file: the
-    largest first-hold power.  'settled': moved at most 5 % between the last two held holds."""
+def leak_figures(m: dict, leak: dict, vdd: float, rule: str = LEAK_RULE) -> list[dict]:
+    """Per state the Liberty's figure from the readings at the holds in both model files.  Held: Q within
+    HELD_TOL of the written value; settled: at most SETTLE_TOL (or SETTLE_FLOOR) change between the last two
+    held holds.  rule "largest": the largest power over the holds at which Q is held, over the files;
+    rule "steady": a state held at every hold and settled in both files takes its last-hold power (the
+    larger file), any other the largest.  Lost before the first hold in every file: the largest first-hold
+    power."""
     files = leak["files"]
     n = len(next(iter(files.values())))
     out = []
     for j in range(n):
         st = files[MODEL_FILES[0]][j]["state"]
         want = vdd * (st["Q"] ^ int(m["q_inverted"])) if "Q" in st else None
-        best, best_novpb, settled, where = None, None, True, ""
+        best, best_novpb, where, steady = None, None, "", []
         for f, recs in files.items():
             r = recs[j]
-            held = len(r["power"]) if r["q"] is None else next(
+            p = r["power"]
+            held = len(p) if r["q"] is None else next(
                 (i for i, q in enumerate(r["q"]) if abs(q - want) > HELD_TOL * vdd), len(r["q"]))
             for i in range(held):
-                if best is None or r["power"][i] > best:
-                    best, best_novpb, where = r["power"][i], r["power_novpb"][i], f"{f}, hold {i}"
-            if held >= 2 and abs(r["power"][held - 1] - r["power"][held - 2]) > 0.05 * abs(r["power"][held - 1]):
-                settled = False
+                if best is None or p[i] > best:
+                    best, best_novpb, where = p[i], r["power_novpb"][i], f"{f}, hold {i}"
+            settled = held < 2 or abs(p[held - 1] - p[held - 2]) <= max(SETTLE_TOL * abs(p[held - 1]), SETTLE_FLOOR)
+            if held == len(p) and settled:
+                steady.append((p[-1], r["power_novpb"][-1], f"{f}, last hold (steady)"))
+        if rule == "steady" and len(steady) == len(files):
+            best, best_novpb, where = max(steady)
         if best is None:
             best = max(files[f][j]["power"][0] for f in files)
             best_novpb = max(files[f][j]["power_novpb"][0] for f in files)
             where = "lost before the first hold"
-        out.append({"state": st, "value": max(best, 0.0), "novpb": max(best_novpb, 0.0), "settled": settled,
-                    "from": where})
+        out.append({"state": st, "value": max(best, 0.0), "novpb": max(best_novpb, 0.0),
+                    "settled": len(steady) == len(files), "from": where})
     return out
 
 
@@ -1485,8 +1506,8 @@ def when_levels(when: str, q: str) -> dict[str, int]:
     return out
 
 
-def _compare_leak(rows, base, cell, m, leak, vdd):
-    figs = leak_figures(m, leak, vdd)
+def _compare_leak(rows, base, cell, m, leak, vdd, rule=LEAK_RULE):
+    figs = leak_figures(m, leak, vdd, rule)
     lib = {}
     for g in cell.all("leakage_power"):
         if "when" in g.attrs:
@@ -1507,8 +1528,9 @@ def _compare_leak(rows, base, cell, m, leak, vdd):
     _direct(rows, base, "cell_leakage_power", "-", "-", v, mean, f"mean of {len(figs)} states")
 
 
-def compare(lib_text: str, corner: str, measured: dict, src: str = "<liberty>") -> list[Row]:
-    """Rows for every measured entry of every measured cell at `corner` against the Liberty text."""
+def compare(lib_text: str, corner: str, measured: dict, src: str = "<liberty>", leak_rule: str = LEAK_RULE) -> list[Row]:
+    """Rows for every measured entry of every measured cell at `corner` against the Liberty text
+    (leak_rule: how a stored state's hold readings make its figure, see leak_figures)."""
     lib = parse_liberty(lib_text, src)
     cells = cells_of(lib)
     vdd = CORNERS[corner][1]
@@ -1535,7 +1557,7 @@ def compare(lib_text: str, corner: str, measured: dict, src: str = "<liberty>") 
         if "checks" in data:
             _compare_checks(rows, base, cell, m, data["checks"], margin)
         if "leak" in data:
-            _compare_leak(rows, base, cell, m, data["leak"], vdd)
+            _compare_leak(rows, base, cell, m, data["leak"], vdd, leak_rule)
     return rows
 
 
