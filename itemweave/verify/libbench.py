@@ -1223,11 +1223,13 @@ TOL = {
                                                "(tdetff_1 D ss)"),
     "pin fall_power": Tol(0.015, 0.0001, "pJ", "largest spread 0.07 % (tdetff_2 D ss)"),
     "rise_capacitance": Tol(0.005, 0.000002, "pF", "largest spread 0.12 % (dlxtp_1 D tt)"),
-    "fall_capacitance": Tol(0.005, 0.000002, "pF", "largest spread 0.12 % (buf_1 A tt)"),
-    "leakage_power": Tol(0.01, 0.0001, "nW", "largest spread 0.23 % (inv_4 tt A); under the floor at most "
-                                            "0.025 pW; the floor: the same inv_4 netlist with Magic's element order "
-                                            "instead of the sorted one moves its A state by 0.046 pW (0.4 %)"),
-    "cell_leakage_power": Tol(0.01, 0.0001, "nW", "largest spread 0.14 % (dlxtp_1 tt); under the floor 0.025 pW "
+    "fall_capacitance": Tol(0.005, 0.000002, "pF", "largest spread 0.24 % (dlxtp_1 D ss)"),
+    "leakage_power": Tol(0.01, 0.0001, "nW", "largest spread 0.48 % (inv_4 tt A); under the floor at most "
+                                            "0.076 pW (inv_4 tt !A).  The floor: sub-pW DC readings move with the "
+                                            "netlist's numbers, inv_4 tt !A by 0.051 pW (6 %) when the extracted "
+                                            "values are rounded to four digits, A by 0.046 pW with Magic's element "
+                                            "order"),
+    "cell_leakage_power": Tol(0.01, 0.0001, "nW", "largest spread 0.31 % (inv_4 ss); under the floor 0.064 pW "
                                                  "(inv_4 tt)"),
 }
 TIMING = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
