@@ -345,8 +345,9 @@ def test_damage_edits_only_the_named_item():
 
 def test_canonical_netlist_is_one_text(tmp_path):
     """Magic's element order, a capacitor's node order and a sixth-digit value difference give one netlist."""
-    a = ".subckt c A Y VPWR VGND\nX0 Y A VGND VGND nfet w=1\nC0 A Y 1.04121f\nR0 Y Y.n0 585.754\nC1 VGND Y 0.5f\n.ends\n"
-    b = ".subckt c A Y VPWR VGND\nX0 Y A VGND VGND nfet w=1\nC3 VGND Y 0.5f\nR1 Y.n0 Y 585.7541\nC2 Y A 1.0412f\n.ends\n"
+    head = ".subckt c A Y VPWR VGND\nX0 Y A VGND VGND nfet w=1\n"
+    a = head + "C0 A Y 1.04121f\nR0 Y Y.n0 585.754\nC1 VGND Y 0.5f\n.ends\n"
+    b = head + "C3 VGND Y 0.5f\nR1 Y.n0 Y 585.7541\nC2 Y A 1.0412f\n.ends\n"
     out = []
     for n, text in enumerate((a, b)):
         (tmp_path / f"{n}.spice").write_text(text)

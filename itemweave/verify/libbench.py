@@ -48,7 +48,6 @@ from __future__ import annotations
 import itertools
 import json
 import math
-import os
 import re
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
@@ -79,7 +78,7 @@ PIN_GAP, PIN_GAP_RAMPS = 1.0, 2.5  # ns and ramps between input-pin edges (the c
 CHECK_LOAD = 2                   # setup / hold / pulse width: output load index
 SLEW_TO_RAMP = 1 / 0.6           # 0-100 % ramp time per 20-80 % slew (the kit's normalized_driver_waveform)
 T_D = 0.05                       # ns, D slew while clock->Q is measured (the Method)
-DEGRADE = 1.1                    # a captured Q may come at most 10 % later than the reference (violation_delay_degrade_pct 10)
+DEGRADE = 1.1                    # a captured Q may come 10 % after the reference (violation_delay_degrade_pct 10)
 HELD_TOL = 0.1                   # Q within this fraction of VDD of its level: held / captured
 SETTLED = 0.02                   # an output within this fraction of VDD of its rail at a window's end has settled
 
@@ -1030,6 +1029,13 @@ def lib_kind(g: Group) -> str:
     return "comb"
 
 
+def pulse_timing(cell: Group, clock: str) -> Group | None:
+    """The clock pin's min_pulse_width group."""
+    ck = pin(cell, clock)
+    return next((t for t in (ck.all("timing") if ck is not None else [])
+                 if t.attrs.get("timing_type") == "min_pulse_width"), None)
+
+
 def check_types(kind: str) -> list[str]:
     return [t for e in check_edges(kind) for t in CHECK_TYPES[e]]
 
@@ -1076,8 +1082,7 @@ def plan_for(d: Dut, lib: Group, margin: float = CHECK_MARGIN, ladder: list[floa
                 v = at(tb, pt)[2]
                 plan["cons"].append({"type": t.attrs["timing_type"], "dir": dirn, "point": list(pt), "lib": v,
                                      "offsets": [v + x for x in offsets]})
-    mt = next((t for t in (ck.all("timing") if ck is not None else []) if t.attrs.get("timing_type") == "min_pulse_width"),
-              None)
+    mt = pulse_timing(ref, d.clock)
     for level in pulse_levels(d.kind):
         tb = mt.one("rise_constraint" if level == "high" else "fall_constraint") if mt is not None else None
         if tb is None:
@@ -1288,7 +1293,8 @@ def _lib_value(g: Group | None, name: str, point, want: tuple) -> tuple[float | 
     if g is None or g.one(name) is None:
         return None, "not in the Liberty"
     a, b, v = at(g.one(name), point)
-    if abs(a - want[0]) > 1e-9 or (b is not None and len(want) > 1 and want[1] is not None and abs(b - want[1]) > 1e-12):
+    moved = abs(a - want[0]) > 1e-9 or (b is not None and len(want) > 1 and abs(b - want[1]) > 1e-12)
+    if moved:
         return None, f"index differs from the one measured ({a:g}, {b} vs {want})"
     return v, ""
 
@@ -1439,17 +1445,16 @@ def _compare_checks(rows, base, cell, m, chk, margins):
             rows.append(Row(*base, entry, item, point, None, None, f"±{margin * 1e3:g} ps", False, prob))
             continue
         ok, text = judge_runs(r["tests"], v, margin)
-        rows.append(Row(*base, entry, item, point, v, None, f"pass at v+{margin * 1e3:g} ps, fail at v-{margin * 1e3:g} ps",
-                        ok, _runs(r["tests"]), text))
-    cp = pin(cell, m["clock"])
-    mt = next((t for t in (cp.all("timing") if cp is not None else []) if t.attrs.get("timing_type") == "min_pulse_width"),
-              None)
+        rows.append(Row(*base, entry, item, point, v, None,
+                        f"pass at v+{margin * 1e3:g} ps, fail at v-{margin * 1e3:g} ps", ok, _runs(r["tests"]), text))
+    mt = pulse_timing(cell, m["clock"])
     for r in chk["mpw"]:
         name = "rise_constraint" if r["level"] == "high" else "fall_constraint"
         entry, item = f"min_pulse_width {r['level']}", f"{m['clock']}"
         point = _pt(r["point"], r["slew"])
         v, prob = _lib_value(mt, name, r["point"], (r["slew"],))
-        tol = f"pass at v+{mpw_margin * 1e3:g} ps, fail at v-{mpw_margin * 1e3:g} ps (a full-swing pulse: v >= slew/0.6)"
+        tol = (f"pass at v+{mpw_margin * 1e3:g} ps, fail at v-{mpw_margin * 1e3:g} ps "
+               "(a full-swing pulse: v >= slew/0.6)")
         if prob:
             rows.append(Row(*base, entry, item, point, None, None, tol, False, prob))
             continue
@@ -1530,7 +1535,8 @@ def _compare_leak(rows, base, cell, m, leak, vdd, rule=LEAK_RULE):
     _direct(rows, base, "cell_leakage_power", "-", "-", v, mean, f"mean of {len(figs)} states")
 
 
-def compare(lib_text: str, corner: str, measured: dict, src: str = "<liberty>", leak_rule: str = LEAK_RULE) -> list[Row]:
+def compare(lib_text: str, corner: str, measured: dict, src: str = "<liberty>",
+            leak_rule: str = LEAK_RULE) -> list[Row]:
     """Rows for every measured entry of every measured cell at `corner` against the Liberty text
     (leak_rule: how a stored state's hold readings make its figure, see leak_figures)."""
     lib = parse_liberty(lib_text, src)
