@@ -5,9 +5,8 @@ with its own Liberty reader, decks, stimulus and meas statements (none of itemwe
 a small and a mid point of every table, every arc and sensitizing vector, every clock edge,
 setup / hold / pulse width by pass-fail runs at the Liberty value +- m, every leakage state.
 
-1. the committed lib/ files against the bench: every row ok (KNOWN lists the arcs the
-   characterizer still writes at their first sensitizing vector: they must keep failing until it
-   is fixed, then leave the list);
+1. the committed lib/ files against the bench: every row ok (KNOWN would list arcs the
+   characterizer is known to write wrongly: they must keep failing until fixed; none now);
 2. every kind of damaged copy (libbench.DAMAGES) caught, planted on one item among good ones;
 3. unit tests of the reader and of the comparison just inside and just past each tolerance.
 
@@ -30,10 +29,10 @@ CASES = ROOT / "tests" / "cases" / "libbench"
 WORK = BUILD / "libbench"
 JOBS = int(os.environ.get("LIBBENCH_JOBS", "2"))
 
-# (cell, arc): the characterizer writes these combinational arcs at their first sensitizing vector,
-# not the worst (their cell_rise / transitions are 0.58-0.96 x the worst vector's); flagged until fixed
-KNOWN = {("sky130_iw_sc_hd__aoi21_1", "B1->Y"), ("sky130_iw_sc_hd__mux2i_1", "A0->Y"),
-         ("sky130_iw_sc_hd__mux2i_1", "A1->Y")}
+# (cell, arc) pairs the characterizer is known to write wrongly, flagged until fixed: none now (the arcs with
+# side inputs were written at their first sensitizing vector, 0.58-0.96 x the worst vector's, until the
+# characterizer took the worst of every vector)
+KNOWN: set = set()
 
 
 @pytest.fixture(scope="module")

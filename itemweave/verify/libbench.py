@@ -879,9 +879,10 @@ LEAK_LAST = 8.0                  # ns: D moves to its final value; the holds cou
 LEAK_EDGE = 0.05                 # ns: input edges of the write
 LEAK_STEPS = 100                 # largest step = longest hold / this
 SETTLE_TOL, SETTLE_FLOOR = 0.05, 1e-5   # settled: moved at most 5 % (or 1e-5 nW) between the last two held holds
-# which hold reading is the figure of a stored state (leak_figures): "largest" over the held holds (the Method of
-# this library's Liberty), or "steady" (the last hold for a state held and settled in both files, else the largest)
-LEAK_RULE = "largest"
+# which hold reading is the figure of a stored state (leak_figures): "steady" (the Method of this library's
+# Liberty: the last hold for a state held and settled in both files, else the largest over the held holds), or
+# "largest" over the held holds (the earlier Method; kept to show the bench tells the two apart)
+LEAK_RULE = "steady"
 LEAK_GRID = (10e-9, 20)          # s, per decade: time points on a log grid from 10 ns after the last input
                                  # change (and one at every hold): the 100 ns readings sit in a decay
 
