@@ -288,16 +288,17 @@ def test_compare_just_inside_and_past(entry):
         assert all(r.ok for r in others), [r.text() for r in others if not r.ok]
 
 
-def test_compare_worst_vector_and_envelope():
-    """Timing is compared with the worst vector (named), power with any vector's value."""
+def test_compare_worst_vector():
+    """Timing and power are compared with the worst vector (named): a second vector 1.5x slower and 1.5x
+    costlier makes both the cell_rise and the rise_power rows fail, naming it."""
     m = _tiny_measured()
     arcs = m["cells"]["sky130_iw_sc_hd__t_1"]["corners"]["tt_025C_1v80"]["arcs"]["arcs"]
     slow = [dict(a, vector="B=1", cell_rise=a["cell_rise"] * 1.5, rise_power=a["rise_power"] * 1.5) for a in arcs]
     arcs += slow
     rows = LB.compare(_tiny(), "tt_025C_1v80", m)
     bad = [r for r in rows if not r.ok]
-    assert {r.entry for r in bad} == {"cell_rise"} and all("worst of 2 vectors: B=1" in r.note for r in bad)
-    assert all(r.ok for r in rows if r.entry == "rise_power")
+    assert {r.entry for r in bad} == {"cell_rise", "rise_power"}
+    assert all("worst of 2 vectors: B=1" in r.note for r in bad)
 
 
 def test_compare_missing_cell_is_a_failing_row():

@@ -17,8 +17,9 @@ Definitions (reports/characterization.md, "Method"; the thresholds are read from
     ('power' = VPWR + VPB, 'power_vpwr'); the Liberty is VPWR + VPB (the pfets' drain junctions and
     the output's coupling to the n-well charge through VPB): on the 112 single-vector combinational
     power entries it agrees within the tolerance everywhere, VPWR alone nowhere (up to 43 widths).
-    A binate arc's power (mux2i S) is the mean of its vectors: any value inside the vectors' range
-    (within the tolerance) is taken.  A dual-edge flop's clock -> Q power is the mean of its edges.
+    An arc with several sensitizing vectors: the largest power over them (the Liberty writes every
+    arc at its worst vector, entry by entry).  A dual-edge flop's clock -> Q power: the larger of its
+    two edges (Liberty has no power group per clock edge).
   * input pin capacitance = charge from the input source during its ramp / Vdd (rise, fall), at the
     third slew, averaged over four loads (combinational: any vector's value) or over the other
     input's levels (sequential pins); input-pin energy of a sequential cell: an input edge that
@@ -1330,12 +1331,12 @@ def _compare_arcs(rows, base, cell, recs):
                 _direct(rows, base, q, f"{p}->{o}", point, v, worst[q], note)
         for q in ("rise_power", "fall_power"):
             v, prob = _lib_value(pw, q, pt, (vs[0]["slew"], vs[0]["load"]))
-            vals = [r[q] for r in vs]
+            worst = max(vs, key=lambda r: r[q])
             if prob:
-                rows.append(Row(*base, q, f"{p}->{o}", point, None, vals[0], TOL[q].text(), False, prob))
+                rows.append(Row(*base, q, f"{p}->{o}", point, None, worst[q], TOL[q].text(), False, prob))
             else:
-                _direct(rows, base, q, f"{p}->{o}", point, v, vals[0],
-                        f"any of {len(vs)} vectors" if len(vs) > 1 else "", envelope=(min(vals), max(vals)))
+                _direct(rows, base, q, f"{p}->{o}", point, v, worst[q],
+                        f"worst of {len(vs)} vectors: {worst['vector']}" if len(vs) > 1 else "")
 
 
 def _sense_row(rows, base, tg: Group | None, item: str, want: str):
@@ -1377,9 +1378,9 @@ def _compare_seq(rows, base, cell, m, seq):
                if g.attrs.get("related_pin") == ck), None)
     for pt, rs in per_edge.items():
         for x in ("rise_power", "fall_power"):
-            b = sum(r[q][x] for r in rs) / len(rs)
+            b = max(r[q][x] for r in rs)
             v, prob = _lib_value(pw, x, pt, (rs[0]["slew"], rs[0]["load"]))
-            note = "mean of the rising- and falling-edge events" if len(rs) > 1 else ""
+            note = "the larger of the rising- and falling-edge events" if len(rs) > 1 else ""
             if prob:
                 rows.append(Row(*base, x, f"{ck}->{q}", _pt(pt, rs[0]["slew"], rs[0]["load"]), None, b,
                                 TOL[x].text(), False, prob))
