@@ -1,0 +1,565 @@
+"""Every reported figure beside a second, independent measurement (Specification S8.11).
+
+The committed reports against measurements already committed (itemweave/verify/crosscheck.py):
+
+- reports/datasheet_detff.md and reports/figures/datasheet_detff.json (the datasheet's benches)
+  against lib/*.lib (the characterizer's benches): CLK-to-Q per clock edge and Q direction, setup
+  and hold per clock edge at tt / ss / ff, power per data set, energy per bit, sleep leakage at tt;
+  every area against the LEF;
+- reports/leakage.md and reports/figures/leakage.json (the sleep bench) against the tt Liberty's
+  leakage_power per when-state, lost and not-settled states as "both say so";
+- reports/area.md and reports/figures/area.json against the LEF SIZE, and the LEF SIZE against the
+  areaid.standardc (81/4) box of the GDS built from cells/;
+- reports/block.md: the cells it names, and the worst-slack function (its own OpenSTA run) on a
+  three-cell netlist against the same slack worked out by hand from the Liberty tables.
+
+A cell of cells/ that a report lacks fails, naming it.  Each tolerance (crosscheck.TOL, with the
+spread it rests on) is tried just inside and just past its limit on a real entry; a copy of a
+report (or of the Liberty, the LEF) with ONE entry damaged (x2, rise/fall or clock edges swapped,
+a minimum written for a maximum, a corner's figure at another, a status changed) must fail with
+exactly that entry named, beside the failures the undamaged files already give.
+"""
+import fcntl
+import json
+import os
+import re
+import shutil
+import time
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from conftest import BUILD, ROOT, require_tools
+from itemweave.verify import crosscheck as X
+
+LIB = ROOT / "lib"
+LEF = LIB / "sky130_iw_sc_hd.lef"
+TT = LIB / "sky130_iw_sc_hd__tt_025C_1v80.lib"
+CELLS = ROOT / "cells"
+REP = ROOT / "reports"
+DS, DS_JSON = REP / "datasheet_detff.md", REP / "figures" / "datasheet_detff.json"
+LEAK, LEAK_JSON = REP / "leakage.md", REP / "figures" / "leakage.json"
+AREA, AREA_JSON = REP / "area.md", REP / "figures" / "area.json"
+BLOCK = REP / "block.md"
+CASES = ROOT / "tests" / "cases" / "crosscheck"
+
+
+# ------------------------------------------------------------------------------------ helpers
+
+def datasheet(md=DS, js=DS_JSON, lib_dir=LIB, lef=LEF):
+    return X.check_datasheet(md, lib_dir, CELLS, X.read_lef_sizes(lef), js)
+
+
+def leakage(md=LEAK, js=LEAK_JSON, tt=TT):
+    return X.check_leakage(md, js, X.read_liberty(tt), CELLS)
+
+
+def area(gds, md=AREA, js=AREA_JSON, lef=LEF):
+    return X.check_area(md, js, X.read_lef_sizes(lef), gds, CELLS)
+
+
+def key(e) -> tuple:
+    """An entry by report and item (unique in a report; its line moves when a copy drops a row)."""
+    return (Path(e.source).name, e.item)
+
+
+def failed(entries) -> dict:
+    return {key(e): e for e in entries if not e.ok}
+
+
+def find(entries, item: str, source: str | None = None):
+    got = [e for e in entries if e.item == item and (source is None or Path(e.source).name == source)]
+    assert len(got) == 1, f"{len(got)} entries '{item}' ({[e.item for e in entries if item[:12] in e.item][:6]})"
+    return got[0]
+
+
+def copy(src: Path, tmp: Path) -> Path:
+    dst = tmp / src.name
+    dst.write_text(src.read_text())
+    return dst
+
+
+def replace_once(path: Path, old: str, new: str) -> None:
+    text = path.read_text()
+    assert text.count(old) == 1, f"{path.name}: '{old}' occurs {text.count(old)} times"
+    path.write_text(text.replace(old, new))
+
+
+def set_cell(path: Path, heading: str, row_key: tuple, col: str, new: str, first_col: str = "cell") -> str:
+    """Write `new` into one cell of a markdown table (row: its first cells == row_key); return the old text."""
+    t = X.md_table(path, heading, first_col)
+    k = t.col(col)
+    lines = path.read_text().split("\n")
+    rows = [(ln, cells) for ln, cells in t.rows if tuple(cells[:len(row_key)]) == tuple(row_key)]
+    assert len(rows) == 1, f"{path.name}: {len(rows)} rows {row_key} under '{heading}'"
+    ln, cells = rows[0]
+    old = cells[k]
+    cells = list(cells)
+    cells[k] = new
+    lines[ln - 1] = "| " + " | ".join(cells) + " |"
+    path.write_text("\n".join(lines))
+    return old
+
+
+def new_failures(base: list, damaged: list) -> dict:
+    b = failed(base)
+    return {k: e for k, e in failed(damaged).items() if k not in b}
+
+
+@pytest.fixture(scope="module")
+def base_ds():
+    return datasheet()
+
+
+@pytest.fixture(scope="module")
+def base_leak():
+    return leakage()
+
+
+def _build_one(sp: str, out: str):
+    from itemweave.build import build
+    r = build(Path(sp), Path(out))
+    return Path(sp).stem[len(X.PREFIX):], X.gds_boundary(r.gds, r.cell.name)
+
+
+@pytest.fixture(scope="module")
+def gds():
+    """{cell: (w, h)} of the areaid.standardc box of every cell of cells/, built now (2 processes)
+    into this test run's folder; the run's parallel workers build once (a file lock) and share it."""
+    out = BUILD / "xchk_gds"
+    out.mkdir(parents=True, exist_ok=True)
+    with open(out / ".lock", "w") as fh:
+        fcntl.flock(fh, fcntl.LOCK_EX)
+        done = out / "boundaries.json"
+        if not done.is_file():
+            t0 = time.monotonic()
+            sps = sorted(str(p) for p in CELLS.glob(f"{X.PREFIX}*.sp"))
+            with ProcessPoolExecutor(max_workers=max(1, min(2, os.cpu_count() or 1))) as ex:
+                res = dict(ex.map(_build_one, sps, [str(out)] * len(sps)))
+            done.write_text(json.dumps(res, sort_keys=True))
+            print(f"built {len(res)} cells in {time.monotonic() - t0:.1f} s")
+        return {k: tuple(v) for k, v in json.loads(done.read_text()).items()}
+
+
+def _spread_text(entries) -> str:
+    return "; ".join(f"{k}: n {s['n']}, |ratio-1| {s['rel'] * 100:.2f} %, |diff| {s['abs']:.4g} ({s['rel_item']})"
+                     for k, s in sorted(X.spread(entries).items()))
+
+
+# ------------------------------------------------------------------------ the committed reports
+
+def test_datasheet_figures_match_the_liberty(base_ds):
+    print(_spread_text(base_ds))
+    print("swaps caught (caught, pairs):", X.swap_catches(base_ds))
+    bad = X.failures(base_ds)
+    assert not bad, f"{len(bad)} datasheet figures disagree with the Liberty:\n" + "\n".join(bad)
+
+
+def test_leakage_figures_match_the_liberty(base_leak):
+    print(_spread_text(base_leak))
+    bad = X.failures(base_leak)
+    assert not bad, f"{len(bad)} sleep-bench figures disagree with the Liberty:\n" + "\n".join(bad)
+
+
+def test_areas_match_the_lef_and_the_gds(gds):
+    entries = area(gds)
+    print(_spread_text(entries))
+    bad = X.failures(entries)
+    assert not bad, f"{len(bad)} areas disagree:\n" + "\n".join(bad)
+
+
+def test_block_report_names_every_cell():
+    line, m = X._line_of(BLOCK, r"Our cells \((\d+)\): (.*)$")
+    named = [c.strip() for c in m.group(2).split(",")]
+    want = sorted(X.library_cells(CELLS))
+    assert int(m.group(1)) == len(named), f"{BLOCK}:{line}: says {m.group(1)} cells, names {len(named)}"
+    lack = sorted(set(want) - set(named))
+    assert not lack, f"{BLOCK}:{line}: the block report lacks {', '.join(lack)} (cells/ has {len(want)})"
+
+
+# ------------------------------------------------------------------------ the Liberty reader
+
+def test_liberty_tables_interpolate_bilinearly():
+    """tiny.lib's tables are 1 + 2x + 3y + 4xy: bilinear interpolation is exact inside and outside."""
+    lib = X.read_liberty(CASES / "tiny.lib")
+    for x, y in ((0.1, 0.0), (0.2, 0.25), (0.3, 2.0), (0.05, 3.0), (0.5, -0.1)):
+        want = 1 + 2 * x + 3 * y + 4 * x * y
+        for q in ("rise", "fall"):       # cell_rise from the template's indices, cell_fall with its own
+            assert X.clk_to_q(lib, "c1", "rising", q, x, y) == pytest.approx(want, abs=1e-12)
+    # constraint tables: variable_1 the clock's slew, variable_2 the data's
+    assert X.constraint(lib, "c1", "setup", "rising", "rise", 2.0, 1.0) == pytest.approx(16.0)
+    assert X.constraint(lib, "c1", "setup", "rising", "rise", 1.0, 2.0) == pytest.approx(17.0)
+    ll = X.liberty_leakage(lib, "c1")
+    assert ll["lost"] == {"D&CLK&!Q": ("ngspice", "10 ms")} and ll["unsettled"] == {"!D&CLK&Q"}
+
+
+@pytest.mark.parametrize("text,line,problem", [
+    ('library ("x") {\n  cell ("a") {\n    area : 1.0;\n', 2, "not closed"),
+    ('library ("x") {\n  area : 1.0;\n}\n}\n', 4, "without an open group"),
+    ('library ("x") {\n  area 1.0;\n}\n', 2, "expected ':' or '('"),
+    ('library ("x") {\n  values("1, 2" ;\n}\n', 2, "unexpected ';'"),
+])
+def test_bad_liberty_one_line_naming_file_and_line(tmp_path, text, line, problem):
+    p = tmp_path / "bad.lib"
+    p.write_text(text)
+    with pytest.raises(X.CrossCheckError) as ei:
+        X.read_liberty(p)
+    msg = str(ei.value)
+    assert "\n" not in msg and msg.startswith(f"{p}:{line}: ") and problem in msg, msg
+
+
+def test_bad_report_one_line_naming_file_and_line(tmp_path):
+    md = copy(DS, tmp_path)
+    old = set_cell(md, "CLK-to-Q (ps)", ("detsff_1", "tt"), "↑CLK Q↓", "fast")
+    with pytest.raises(X.CrossCheckError) as ei:
+        datasheet(md=md)
+    t = X.md_table(md, "CLK-to-Q (ps)")
+    line = [ln for ln, c in t.rows if c[:2] == ["detsff_1", "tt"]][0]
+    msg = str(ei.value)
+    assert "\n" not in msg and msg.startswith(f"{md}:{line}: ") and "'fast' is not a number" in msg, msg
+    set_cell(md, "CLK-to-Q (ps)", ("detsff_1", "tt"), "↑CLK Q↓", old)
+    lines = md.read_text().split("\n")
+    lines[line - 1] += " 1 |"                     # one column too many
+    md.write_text("\n".join(lines))
+    with pytest.raises(X.CrossCheckError, match=rf"^{re.escape(str(md))}:{line}: 7 columns, the table's header has 6$"):
+        datasheet(md=md)
+    lk = copy(LEAK, tmp_path)
+    set_cell(lk, "Steady supply leakage", ("inv_1", "A=1"), "tt 25 C hvt", "1.5 pF c")
+    with pytest.raises(X.CrossCheckError, match=r"leakage\.md:\d+: '1\.5 pF c' is not a leakage figure"):
+        leakage(md=lk)
+    lef = tmp_path / "bad.lef"
+    lef.write_text("MACRO sky130_iw_sc_hd__inv_1\n  SIZE 1.380 2.720 ;\nEND sky130_iw_sc_hd__inv_1\n")
+    with pytest.raises(X.CrossCheckError, match=rf"^{re.escape(str(lef))}:2: SIZE line"):
+        X.read_lef_sizes(lef)
+    js = tmp_path / "area.json"
+    js.write_text('{"figures": ')
+    with pytest.raises(X.CrossCheckError, match=rf"^{re.escape(str(js))}: not a figures file"):
+        X.check_area(AREA, js, X.read_lef_sizes(LEF), {}, CELLS)
+
+
+def test_report_conditions_are_the_bench_code():
+    """The datasheet's 25 ps edges and 5 fF are detff.TR / LOAD; 25 ps full swing is a 15 ps Liberty slew."""
+    b = X.datasheet_bench(DS)
+    assert b.slew == pytest.approx(0.015) and b.load == pytest.approx(0.005) and b.tb == pytest.approx(1.25)
+    assert b.corners == {"tt": (25.0, 1.8), "ss": (100.0, 1.6), "ff": (-40.0, 1.95)}
+
+
+def test_report_conditions_other_than_the_bench_fail(tmp_path):
+    md = copy(DS, tmp_path)
+    replace_once(md, "The load on Q is 5 fF.", "The load on Q is 10 fF.")
+    with pytest.raises(X.CrossCheckError, match=r"datasheet_detff\.md:\d+: the report says 10 fF on Q, the bench"):
+        X.datasheet_bench(md)
+    md = copy(DS, tmp_path)
+    replace_once(md, "ss 100 °C 1.6 V, ff −40 °C 1.95 V", "ss 100 °C 1.6 V, ff 125 °C 1.95 V")
+    bad = new_failures(datasheet(), datasheet(md=md))
+    assert [k[1] for k in bad] == ["corner ff (°C, V)"], list(bad)
+
+
+# ------------------------------------------------------------------------ every limit: just inside, just past
+
+def _around(kind: str, ref: float) -> tuple[float, float]:
+    """A value just inside and one just past TOL[kind] above `ref`."""
+    t = X.TOL[kind]
+    if t.abs:
+        return ref + 0.98 * t.abs, ref + 1.02 * t.abs
+    return ref * (1 + 0.98 * t.rel), ref * (1 + 1.02 * t.rel)
+
+
+def _fmt(v: float) -> str:
+    return f"{v:.6g}"
+
+
+LIMIT_CASES = {
+    # kind: (report, check, item, source, how to write the value)
+    "clkq": (DS, "datasheet", "detsff_1 tt ↑CLK Q↑ CLK-to-Q ps", None,
+             lambda p, v: set_cell(p, "CLK-to-Q (ps)", ("detsff_1", "tt"), "↑CLK Q↑", _fmt(v))),
+    "setup": (DS, "datasheet", "tdetff_1 ss setup ↓CLK ps", None,
+              lambda p, v: set_cell(p, "Setup and hold (ps)", ("tdetff_1", "ss"), "setup ↓CLK", _fmt(v))),
+    "hold": (DS, "datasheet", "tdetff_1 tt hold ↑CLK ps", None,
+             lambda p, v: set_cell(p, "Setup and hold (ps)", ("tdetff_1", "tt"), "hold ↑CLK", _fmt(v))),
+    "power_cell": (DS, "datasheet", "sdetsff_1 tt 01010101 cell µW", None,
+                   lambda p, v: set_cell(p, "Power and energy at tt", ("sdetsff_1",), "01010101 µW cell / +pins",
+                                         f"{_fmt(v)} / 77.4")),
+    "power_clk": (DS, "datasheet", "tdetff_1 tt clock-pin µW", None,
+                  lambda p, v: replace_once(p, "tdetff_1 10.0,", f"tdetff_1 {_fmt(v)},")),
+    "energy_bit": (DS, "datasheet", "detsff_1 tt 01010101 fJ/bit (targets)", None,
+                   lambda p, v: replace_once(p, "| 73.6 fJ |", f"| {_fmt(v)} fJ |")),
+    "area": (AREA, "area", "inv_1 area µm²", "area.md",
+             lambda p, v: set_cell(p, "Generator benchmark", ("inv_1",), "area um2", _fmt(v))),
+    "width": (AREA, "area", "mux2i_1 width µm", "area.md",
+              lambda p, v: set_cell(p, "Generator benchmark", ("mux2i_1",), "width um", _fmt(v))),
+    "leakage": (LEAK, "leakage", "sdetsff_1 [CLK=1 D=0 Q=0 (dyn F2P)] tt sleep leakage A", "leakage.md",
+                lambda p, v: set_cell(p, "Steady supply leakage", ("sdetsff_1", "CLK=1 D=0 Q=0 (dyn F2P)"),
+                                      "tt 25 C hvt", f"{_fmt(v * 1e12)} pA c")),
+}
+
+
+@pytest.mark.parametrize("kind", sorted(LIMIT_CASES))
+def test_limit_just_inside_and_just_past(kind, tmp_path, base_ds, base_leak, request):
+    report, check, item, source, write = LIMIT_CASES[kind]
+    run = {"datasheet": lambda p: datasheet(md=p), "leakage": lambda p: leakage(md=p),
+           "area": lambda p: area(request.getfixturevalue("gds"), md=p)}[check]
+    base = {"datasheet": base_ds, "leakage": base_leak}.get(check) or run(report)
+    e0 = find(base, item, source)
+    assert e0.kind == kind and e0.ok, str(e0)
+    inside, past = _around(kind, e0.reference)
+    for value, ok in ((inside, True), (past, False)):
+        p = copy(report, tmp_path)
+        write(p, value)
+        e = find(run(p), item, source)
+        assert e.reported == pytest.approx(float(_fmt(value))) and e.ok is ok, \
+            f"{kind}: {e} (limit {X.TOL[kind]})"
+
+
+def test_block_slack_just_inside_and_just_past(tmp_path):
+    _, rep = X.block_reported_slack(BLOCK)
+    for mm in ("max", "min"):
+        for d, ok in ((0.98, True), (1.02, False)):
+            sta = dict(rep)
+            sta[mm] = rep[mm] + d * X.TOL["slack"].abs
+            got = {e.item: e.ok for e in X.check_block(BLOCK, sta)}
+            name = f"block worst slack {'setup' if mm == 'max' else 'hold'} ns"
+            assert got[name] is ok and all(v for k, v in got.items() if k != name), got
+
+
+# ------------------------------------------------------------------------ damaged copies: ONE entry wrong
+
+def _ds_cell(row, col, heading="CLK-to-Q (ps)"):
+    return lambda p: set_cell(p, heading, row, col, str(2 * float(X._num(_get(p, heading, row, col), p, 0, ""))))
+
+
+def _get(p, heading, row, col, first_col="cell"):
+    t = X.md_table(p, heading, first_col)
+    k = t.col(col)
+    return [c for _, c in t.rows if tuple(c[:len(row)]) == tuple(row)][0][k]
+
+
+def _swap(heading, row, a, b):
+    def edit(p):
+        va, vb = _get(p, heading, row, a), _get(p, heading, row, b)
+        set_cell(p, heading, row, a, vb)
+        set_cell(p, heading, row, b, va)
+    return edit
+
+
+DS_DAMAGE = {
+    # name: (edit, the items that must fail, and nothing else)
+    "clkq x2": (_ds_cell(("detsff_1", "tt"), "↑CLK Q↓"), {"detsff_1 tt ↑CLK Q↓ CLK-to-Q ps"}),
+    "clkq Q rise/fall swapped": (_swap("CLK-to-Q (ps)", ("tdetff_1", "tt"), "↑CLK Q↑", "↑CLK Q↓"),
+                                 {"tdetff_1 tt ↑CLK Q↑ CLK-to-Q ps", "tdetff_1 tt ↑CLK Q↓ CLK-to-Q ps"}),
+    "clkq clock edges swapped": (_swap("CLK-to-Q (ps)", ("tdetff_1", "tt"), "↑CLK Q↑", "↓CLK Q↑"),
+                                 {"tdetff_1 tt ↑CLK Q↑ CLK-to-Q ps", "tdetff_1 tt ↓CLK Q↑ CLK-to-Q ps"}),
+    "summary CLK-Q: the best arc for the worst": (
+        lambda p: set_cell(p, "Summary at tt", ("tdetff_1",), "CLK-Q worst ps",
+                           str(min(int(_get(p, "CLK-to-Q (ps)", ("tdetff_1", "tt"), c))
+                                   for c in ("↑CLK Q↑", "↑CLK Q↓", "↓CLK Q↑", "↓CLK Q↓")))),
+        {"tdetff_1 tt CLK-Q worst ps (summary)"}),
+    "targets CLK-Q: the ss figure at ff": (
+        lambda p: replace_once(p, "| detsff_1 | CLK-Q ≤ 1.2 × | ff | 221 ps |", "| detsff_1 | CLK-Q ≤ 1.2 × | ff | 458 ps |"),
+        {"detsff_1 ff CLK-Q worst ps (targets)"}),
+    "setup: the smaller D direction for the larger": (
+        lambda p: set_cell(p, "Setup and hold (ps)", ("tdetff_1", "tt"), "setup ↓CLK", "75"),
+        {"tdetff_1 tt setup ↓CLK ps"}),
+    "setup clock edges swapped": (_swap("Setup and hold (ps)", ("tdetff_1", "tt"), "setup ↑CLK", "setup ↓CLK"),
+                                  {"tdetff_1 tt setup ↑CLK ps", "tdetff_1 tt setup ↓CLK ps"}),
+    "hold x2": (_ds_cell(("tdetff_1", "tt"), "hold ↑CLK", "Setup and hold (ps)"), {"tdetff_1 tt hold ↑CLK ps"}),
+    "cell power x2": (lambda p: set_cell(p, "Power and energy at tt", ("detsff_1",), "01010101 µW cell / +pins",
+                                         "74.0 / 58.8"), {"detsff_1 tt 01010101 cell µW"}),
+    "cell power: two data sets swapped": (
+        lambda p: (set_cell(p, "Power and energy at tt", ("detsff_1",), "01010101 µW cell / +pins", "20.6 / 58.8"),
+                   set_cell(p, "Power and energy at tt", ("detsff_1",), "00001011 µW cell / +pins", "37.0 / 36.8")),
+        {"detsff_1 tt 01010101 cell µW", "detsff_1 tt 00001011 cell µW"}),
+    "clock-pin power x2": (lambda p: replace_once(p, "detsff_1 8.8,", "detsff_1 17.6,"),
+                           {"detsff_1 tt clock-pin µW"}),
+    "energy per bit x2": (lambda p: replace_once(p, "| 73.6 fJ |", "| 147.2 fJ |"),
+                          {"detsff_1 tt 01010101 fJ/bit (targets)"}),
+    "summary sleep leakage x2": (lambda p: replace_once(p, "| 6.98 pA [CLK=1 D=0 Q=0] / 3.09 nA",
+                                                        "| 13.96 pA [CLK=1 D=0 Q=0] / 3.09 nA"),
+                                 {"sdetsff_1 [CLK=1 D=0 Q=0] tt sleep leakage (summary) A"}),
+}
+
+
+@pytest.mark.parametrize("name", sorted(DS_DAMAGE))
+def test_damaged_datasheet_names_the_entry(name, tmp_path, base_ds):
+    edit, want = DS_DAMAGE[name]
+    md = copy(DS, tmp_path)
+    edit(md)
+    got = {k[1] for k in new_failures(base_ds, datasheet(md=md))}
+    assert got == want, f"{name}: new failures {sorted(got)}, expected {sorted(want)}"
+
+
+def test_damaged_datasheet_figures_file_names_the_entry(tmp_path, base_ds):
+    js = copy(DS_JSON, tmp_path)
+    replace_once(js, '"text": "293 ps vs 319 ps"', '"text": "586 ps vs 319 ps"')
+    got = new_failures(base_ds, datasheet(js=js))
+    assert {(k[0], k[1]) for k in got} == {("datasheet_detff.json", "detsff_1 tt CLK-Q worst ps")}, list(got)
+
+
+LEAK_DAMAGE = {
+    "steady x2": (lambda p: set_cell(p, "Steady supply leakage", ("sdetsff_1", "CLK=1 D=0 Q=0 (dyn F2P)"),
+                                     "tt 25 C hvt", "13.96 pA c"),
+                  {"sdetsff_1 [CLK=1 D=0 Q=0 (dyn F2P)] tt sleep leakage A"}),
+    "not settled written as steady": (
+        lambda p: set_cell(p, "Steady supply leakage", ("detsff_1", "CLK=0 D=0 Q=0 (dyn X2)"), "tt 25 C hvt", "244 nA n"),
+        {"detsff_1 [CLK=0 D=0 Q=0 (dyn X2)] tt sleep leakage status"}),
+    "lost at another hold": (
+        lambda p: set_cell(p, "Steady supply leakage", ("tdetff_2", "CLK=0 D=1 Q=0 (dyn X2)"), "tt 25 C hvt",
+                           "lost at 10 ms (ngspice; 1.67 uA before)"),
+        {"tdetff_2 [CLK=0 D=1 Q=0 (dyn X2)] tt sleep leakage lost at"}),
+    "worst state x2 (sleep table)": (
+        lambda p: set_cell(p, "Sleep: every cell", ("dlxtp_1", "tt 25 C"), "ours", "19.64 pA (n)"),
+        {"dlxtp_1 [GATE=0 D=1 Q=1] tt sleep leakage (worst state) A"}),
+}
+
+
+@pytest.mark.parametrize("name", sorted(LEAK_DAMAGE))
+def test_damaged_leakage_report_names_the_entry(name, tmp_path, base_leak):
+    edit, want = LEAK_DAMAGE[name]
+    md = copy(LEAK, tmp_path)
+    edit(md)
+    got = {k[1] for k in new_failures(base_leak, leakage(md=md))}
+    assert got == want, f"{name}: new failures {sorted(got)}, expected {sorted(want)}"
+
+
+def test_damaged_leakage_figures_file_names_the_entry(tmp_path, base_leak):
+    js = copy(LEAK_JSON, tmp_path)
+    lines = js.read_text().split("\n")
+    at = X._json_lines(js)[("states_lost", "tdetff_2 tt")]
+    assert lines[at].strip() == '"value": 1,', lines[at]
+    lines[at] = lines[at].replace("1,", "0,")
+    js.write_text("\n".join(lines))
+    got = new_failures(base_leak, leakage(js=js))
+    assert {(k[0], k[1]) for k in got} == {("leakage.json", "tdetff_2 tt states lost")}, list(got)
+
+
+def test_damaged_liberty_leakage_names_the_state(tmp_path, base_leak, base_ds):
+    """The tt Liberty with one state's leakage_power x2: every figure of that state fails, nothing else."""
+    lib = tmp_path / "lib"
+    shutil.copytree(LIB, lib)
+    ll = X.liberty_leakage(X.read_liberty(TT), X.PREFIX + "sdetsff_1")
+    w, nw, line, wtext = [s for s in ll["states"] if s[3] == "!D&CLK&!Q"][0]
+    lines = (lib / TT.name).read_text().split("\n")
+    assert lines[line].strip().startswith("value :"), lines[line]
+    lines[line] = re.sub(r"value : \S+;", f"value : {2 * nw:.10f};", lines[line])
+    (lib / TT.name).write_text("\n".join(lines))
+    got = {**new_failures(base_leak, leakage(tt=lib / TT.name)), **new_failures(base_ds, datasheet(lib_dir=lib))}
+    assert got and all(k[1].startswith("sdetsff_1 [CLK=1 D=0 Q=0") for k in got), sorted(k[1] for k in got)
+    assert ("leakage.md", "sdetsff_1 [CLK=1 D=0 Q=0 (dyn F2P)] tt sleep leakage A") in {(k[0], k[1]) for k in got}
+
+
+def test_damaged_liberty_swapped_clock_edges_name_the_cell(tmp_path, base_ds):
+    """sdetsff_2's rising_edge and falling_edge arcs exchanged in the tt Liberty: only sdetsff_2 tt
+    CLK-to-Q figures fail, and each of its four table entries whose two edges differ past the limit."""
+    lib = tmp_path / "lib"
+    shutil.copytree(LIB, lib)
+    text = (lib / TT.name).read_text()
+    a = text.index('cell ("sky130_iw_sc_hd__sdetsff_2")')
+    b = text.index("    cell (", a + 10)
+    cell = text[a:b].replace('"rising_edge"', '"TMP"').replace('"falling_edge"', '"rising_edge"').replace('"TMP"', '"falling_edge"')
+    (lib / TT.name).write_text(text[:a] + cell + text[b:])
+    got = {k[1] for k in new_failures(base_ds, datasheet(lib_dir=lib))}
+    assert got and all(g.startswith("sdetsff_2 tt") for g in got), sorted(got)
+    assert {"sdetsff_2 tt ↑CLK Q↑ CLK-to-Q ps", "sdetsff_2 tt ↓CLK Q↑ CLK-to-Q ps",
+            "sdetsff_2 tt ↑CLK Q↓ CLK-to-Q ps", "sdetsff_2 tt ↓CLK Q↓ CLK-to-Q ps"} <= got, sorted(got)
+
+
+AREA_DAMAGE = {
+    "area x2": (AREA, lambda p: set_cell(p, "Generator benchmark", ("inv_2",), "area um2", "12.52"),
+                {("area.md", "inv_2 area µm²")}),
+    "width of another cell": (AREA, lambda p: set_cell(p, "Generator benchmark", ("nand2_1",), "width um", "2.76"),
+                              {("area.md", "nand2_1 width µm")}),
+    "figures file area x2": (AREA_JSON, lambda p: replace_once(p, '"value": 13.763,', '"value": 27.526,'),
+                             {("area.json", "mux2i_1 area_um2 µm²")}),
+}
+
+
+@pytest.mark.parametrize("name", sorted(AREA_DAMAGE))
+def test_damaged_area_report_names_the_entry(name, tmp_path, gds):
+    src, edit, want = AREA_DAMAGE[name]
+    p = copy(src, tmp_path)
+    edit(p)
+    kw = {"md": p} if src == AREA else {"js": p}
+    got = {(k[0], k[1]) for k in new_failures(area(gds), area(gds, **kw))}
+    assert got == want, f"{name}: new failures {sorted(got)}, expected {sorted(want)}"
+
+
+def test_damaged_lef_size_names_the_macro(tmp_path, gds, base_ds):
+    """inv_4's LEF SIZE twice as wide: the LEF against the GDS fails, and so does every reported
+    inv_4 area against the LEF; nothing else."""
+    lef = copy(LEF, tmp_path)
+    text = lef.read_text()
+    i = text.index("MACRO sky130_iw_sc_hd__inv_4")
+    j = text.index("SIZE 3.680 BY 2.720 ;", i)
+    lef.write_text(text[:j] + "SIZE 7.360 BY 2.720 ;" + text[j + len("SIZE 3.680 BY 2.720 ;"):])
+    got = {(k[0], k[1]) for k in new_failures(area(gds), area(gds, lef=lef))}
+    assert ("sky130_iw_sc_hd.lef", "inv_4 LEF SIZE width µm") in got, sorted(got)
+    assert all(g[1].startswith("inv_4 ") for g in got), sorted(got)
+
+
+def test_cell_the_report_lacks_is_named(tmp_path, base_ds):
+    """tdetff_2's rows removed from the CLK-to-Q table: the check names tdetff_2 and the corners."""
+    md = copy(DS, tmp_path)
+    lines = md.read_text().split("\n")
+    t = X.md_table(md, "CLK-to-Q (ps)")
+    drop = {ln for ln, c in t.rows if c[0] == "tdetff_2"}
+    md.write_text("\n".join(l for i, l in enumerate(lines, start=1) if i not in drop))
+    got = [e for e in new_failures(base_ds, datasheet(md=md)).values()]
+    assert [e.item for e in got] == [f"tdetff_2 (cells/{X.PREFIX}tdetff_2.sp) in 'CLK-to-Q (ps)'"], [str(e) for e in got]
+    assert "at ff, ss, tt" in got[0].note
+
+
+def test_damaged_block_report_names_the_slack(tmp_path):
+    _, rep = X.block_reported_slack(BLOCK)
+    md = copy(BLOCK, tmp_path)
+    replace_once(md, f"worst slack setup {rep['max']:.3f} ns", f"worst slack setup {2 * rep['max']:.3f} ns")
+    bad = [e.item for e in X.check_block(md, rep) if not e.ok]
+    assert bad == ["block worst slack setup ns"], bad
+    md = copy(BLOCK, tmp_path)
+    replace_once(md, f"worst slack setup {rep['max']:.3f} ns, hold {rep['min']:.3f} ns",
+                 f"worst slack setup {rep['min']:.3f} ns, hold {rep['max']:.3f} ns")
+    bad = [e.item for e in X.check_block(md, rep) if not e.ok]
+    assert bad == ["block worst slack setup ns", "block worst slack hold ns"], bad
+
+
+# ------------------------------------------------------------------------ the worst-slack function
+
+def _slack_by_hand(lib) -> dict:
+    """mini.v / mini.sdc worked out from the Liberty tables: 2 ns clock (ideal, 15 ps edges), a
+    arrives 0.3 ns after the rising edge, q is needed 0.5 ns before it and drives 5 fF."""
+    s, T, din, dout, cl = 0.015, 2.0, 0.3, 0.5, 0.005
+    inv, ff, buf = (X.PREFIX + n for n in ("inv_1", "detsff_1", "buf_1"))
+    setup, hold = [], []
+    for d in ("rise", "fall"):            # a -> inv_1 -> D of the dual-edge flop
+        dl, tr = X.arc_delay(lib, inv, "Y", "A", "combinational", d, s, X.pin_cap(lib, ff, "D", d))
+        arr = din + dl
+        for edge, t_cap, t_hold in (("rising", T, 0.0), ("falling", T / 2, T / 2 - T)):
+            setup.append(t_cap - X.constraint(lib, ff, "setup", edge, d, s, tr) - arr)
+            hold.append(arr - (t_hold + X.constraint(lib, ff, "hold", edge, d, s, tr)))
+    for edge, t0 in (("rising", 0.0), ("falling", T / 2)):     # CLK -> Q -> buf_1 -> q
+        for q in ("rise", "fall"):
+            dq, tq = X.arc_delay(lib, ff, "Q", "CLK", f"{edge}_edge", q, s, X.pin_cap(lib, buf, "A", q))
+            db, _ = X.arc_delay(lib, buf, "X", "A", "combinational", q, tq, cl)
+            arr = t0 + dq + db
+            setup.append(T - dout - arr)
+            hold.append(arr - (0.0 - dout))
+    return {"max": min(setup), "min": min(hold)}
+
+
+def test_sta_worst_slack_equals_the_tables_by_hand(tmp_path):
+    require_tools("sta", kit=False)
+    sta = X.sta_worst_slack(CASES / "block" / "mini.v", CASES / "block" / "mini.sdc", [TT], "mini", work=tmp_path)
+    hand = _slack_by_hand(X.read_liberty(TT))
+    for mm in ("max", "min"):
+        assert sta[mm] == pytest.approx(hand[mm], abs=1e-4), f"{mm}: sta {sta[mm]:.5f} ns, by hand {hand[mm]:.5f} ns"
+    # and the comparison with a report fails when the report is off by more than the limit
+    md = tmp_path / "block.md"
+    md.write_text(f"| sta | PASS | worst slack setup {sta['max'] + 0.004:.3f} ns, hold {sta['min']:.3f} ns, TNS 0 |\n")
+    assert all(e.ok for e in X.check_block(md, sta))
+    md.write_text(f"| sta | PASS | worst slack setup {sta['max'] + 0.007:.3f} ns, hold {sta['min']:.3f} ns, TNS 0 |\n")
+    assert [e.item for e in X.check_block(md, sta) if not e.ok] == ["block worst slack setup ns"]
+
+
+def test_sta_worst_slack_bad_input_one_line(tmp_path):
+    with pytest.raises(X.CrossCheckError, match=r"^\S*nothing\.v: missing \(sta input\)$"):
+        X.sta_worst_slack(tmp_path / "nothing.v", CASES / "block" / "mini.sdc", [TT], "mini", work=tmp_path)
