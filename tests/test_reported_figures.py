@@ -256,6 +256,73 @@ def test_report_conditions_other_than_the_bench_fail(tmp_path):
     assert [k[1] for k in bad] == ["corner ff (°C, V)"], list(bad)
 
 
+# ------------------------------------------------------------------------ editing copies of the reports
+
+NUM = re.compile(r"-?\d+(?:\.\d+)?(?:e[-+]?\d+)?")
+
+
+def _fmt(v: float) -> str:
+    return f"{v:.6g}"
+
+
+def scaled(text: str, f: float) -> str:
+    """`text` with its first number times f (the rest as it was)."""
+    return NUM.sub(lambda m: _fmt(float(m.group()) * f), text, count=1)
+
+
+def _row(t, where: dict):
+    rows = [(ln, c) for ln, c in t.rows
+            if all((v(c[t.col(k)]) if callable(v) else c[t.col(k)] == v) for k, v in where.items())]
+    assert len(rows) == 1, f"{t.path.name}: {len(rows)} rows {where} under '{t.heading}'"
+    return rows[0]
+
+
+def get_where(path: Path, heading: str, where: dict, col: str, first_col: str = "cell") -> str:
+    t = X.md_table(path, heading, first_col)
+    return _row(t, where)[1][t.col(col)]
+
+
+def set_where(path: Path, heading: str, where: dict, col: str, new: str, first_col: str = "cell") -> str:
+    """Write `new` into one cell of a markdown table, the row where each column named in `where`
+    equals its value (or satisfies it, a callable); return the old text."""
+    t = X.md_table(path, heading, first_col)
+    ln, cells = _row(t, where)
+    k = t.col(col)
+    old, cells = cells[k], list(cells)
+    cells[k] = new
+    lines = path.read_text().split("\n")
+    lines[ln - 1] = "| " + " | ".join(cells) + " |"
+    path.write_text("\n".join(lines))
+    return old
+
+
+def json_field(path: Path, figure: str, item: str, field: str, edit) -> None:
+    """Apply edit(old text of the value) to one field of one entry of a figures file, in place."""
+    lines = path.read_text().split("\n")
+    i = X._json_lines(path)[(figure, item)] - 1
+    j = next(k for k in range(i, i + 6) if lines[k].strip().startswith(f'"{field}": '))
+    head, val = lines[j].split(": ", 1)
+    comma = "," if val.endswith(",") else ""
+    lines[j] = f"{head}: {edit(val.rstrip(','))}{comma}"
+    path.write_text("\n".join(lines))
+
+
+def sub_line(path: Path, start: str, pattern: str, edit) -> None:
+    """Apply edit(match) to the first match of `pattern` on the one line starting with `start`."""
+    lines = path.read_text().split("\n")
+    at = [i for i, ln in enumerate(lines) if ln.startswith(start)]
+    assert len(at) == 1, f"{path.name}: {len(at)} lines start with '{start}'"
+    lines[at[0]] = re.sub(pattern, edit, lines[at[0]], count=1)
+    path.write_text("\n".join(lines))
+
+
+def caught(base: list, changes: dict) -> set:
+    """The items that must fail when each entry (by item) now reports changes[item]: those whose
+    new value is past the limit around their independent figure."""
+    by = {e.item: e for e in base}
+    return {it for it, v in changes.items() if not X.TOL[by[it].kind].ok(v, by[it].reference)}
+
+
 # ------------------------------------------------------------------------ every limit: just inside, just past
 
 def _around(kind: str, ref: float) -> tuple[float, float]:
@@ -266,32 +333,35 @@ def _around(kind: str, ref: float) -> tuple[float, float]:
     return ref * (1 + 0.98 * t.rel), ref * (1 + 1.02 * t.rel)
 
 
-def _fmt(v: float) -> str:
-    return f"{v:.6g}"
+def _targets_energy(cell):
+    return lambda p, v: set_where(p, "Targets", {"cell": cell, "target": lambda x: x.startswith("energy/bit")},
+                                  "ours", f"{_fmt(v)} fJ")
 
 
 LIMIT_CASES = {
     # kind: (report, check, item, source, how to write the value)
     "clkq": (DS, "datasheet", "detsff_1 tt ↑CLK Q↑ CLK-to-Q ps", None,
-             lambda p, v: set_cell(p, "CLK-to-Q (ps)", ("detsff_1", "tt"), "↑CLK Q↑", _fmt(v))),
+             lambda p, v: set_where(p, "CLK-to-Q (ps)", {"cell": "detsff_1", "corner": "tt"}, "↑CLK Q↑", _fmt(v))),
     "setup": (DS, "datasheet", "tdetff_1 ss setup ↓CLK ps", None,
-              lambda p, v: set_cell(p, "Setup and hold (ps)", ("tdetff_1", "ss"), "setup ↓CLK", _fmt(v))),
+              lambda p, v: set_where(p, "Setup and hold (ps)", {"cell": "tdetff_1", "corner": "ss"}, "setup ↓CLK",
+                                     _fmt(v))),
     "hold": (DS, "datasheet", "tdetff_1 tt hold ↑CLK ps", None,
-             lambda p, v: set_cell(p, "Setup and hold (ps)", ("tdetff_1", "tt"), "hold ↑CLK", _fmt(v))),
+             lambda p, v: set_where(p, "Setup and hold (ps)", {"cell": "tdetff_1", "corner": "tt"}, "hold ↑CLK",
+                                    _fmt(v))),
     "power_cell": (DS, "datasheet", "sdetsff_1 tt 01010101 cell µW", None,
-                   lambda p, v: set_cell(p, "Power and energy at tt", ("sdetsff_1",), "01010101 µW cell / +pins",
-                                         f"{_fmt(v)} / 77.4")),
+                   lambda p, v: set_where(p, "Power and energy at tt", {"cell": "sdetsff_1"}, "01010101 µW cell / +pins",
+                                          _fmt(v) + " / " + get_where(p, "Power and energy at tt", {"cell": "sdetsff_1"},
+                                                                      "01010101 µW cell / +pins").split("/")[1].strip())),
     "power_clk": (DS, "datasheet", "tdetff_1 tt clock-pin µW", None,
-                  lambda p, v: replace_once(p, "tdetff_1 10.0,", f"tdetff_1 {_fmt(v)},")),
-    "energy_bit": (DS, "datasheet", "detsff_1 tt 01010101 fJ/bit (targets)", None,
-                   lambda p, v: replace_once(p, "| 73.6 fJ |", f"| {_fmt(v)} fJ |")),
+                  lambda p, v: sub_line(p, "Clock-pin power alone", r"(?<=tdetff_1 )\d+(?:\.\d+)?", lambda m: _fmt(v))),
+    "energy_bit": (DS, "datasheet", "detsff_1 tt 01010101 fJ/bit (targets)", None, _targets_energy("detsff_1")),
     "area": (AREA, "area", "inv_1 area µm²", "area.md",
-             lambda p, v: set_cell(p, "Generator benchmark", ("inv_1",), "area um2", _fmt(v))),
+             lambda p, v: set_where(p, "Generator benchmark", {"cell": "inv_1"}, "area um2", _fmt(v))),
     "width": (AREA, "area", "mux2i_1 width µm", "area.md",
-              lambda p, v: set_cell(p, "Generator benchmark", ("mux2i_1",), "width um", _fmt(v))),
+              lambda p, v: set_where(p, "Generator benchmark", {"cell": "mux2i_1"}, "width um", _fmt(v))),
     "leakage": (LEAK, "leakage", "sdetsff_1 [CLK=1 D=0 Q=0 (dyn F2P)] tt sleep leakage A", "leakage.md",
-                lambda p, v: set_cell(p, "Steady supply leakage", ("sdetsff_1", "CLK=1 D=0 Q=0 (dyn F2P)"),
-                                      "tt 25 C hvt", f"{_fmt(v * 1e12)} pA c")),
+                lambda p, v: set_where(p, "Steady supply leakage", {"cell": "sdetsff_1", "state": "CLK=1 D=0 Q=0 (dyn F2P)"},
+                                       "tt 25 C hvt", f"{_fmt(v * 1e12)} pA c")),
 }
 
 
@@ -312,7 +382,7 @@ def test_limit_just_inside_and_just_past(kind, tmp_path, base_ds, base_leak, req
             f"{kind}: {e} (limit {X.TOL[kind]})"
 
 
-def test_block_slack_just_inside_and_just_past(tmp_path):
+def test_block_slack_just_inside_and_just_past():
     _, rep = X.block_reported_slack(BLOCK)
     for mm in ("max", "min"):
         for d, ok in ((0.98, True), (1.02, False)):
@@ -324,113 +394,223 @@ def test_block_slack_just_inside_and_just_past(tmp_path):
 
 
 # ------------------------------------------------------------------------ damaged copies: ONE entry wrong
+#
+# Each damage returns the items that must now fail (and nothing else may).  Where it picks an entry,
+# it picks the one the damage moves most (a swap of two nearly equal figures is no damage).
 
-def _ds_cell(row, col, heading="CLK-to-Q (ps)"):
-    return lambda p: set_cell(p, heading, row, col, str(2 * float(X._num(_get(p, heading, row, col), p, 0, ""))))
-
-
-def _get(p, heading, row, col, first_col="cell"):
-    t = X.md_table(p, heading, first_col)
-    k = t.col(col)
-    return [c for _, c in t.rows if tuple(c[:len(row)]) == tuple(row)][0][k]
+CLKQ_COLS = ("↑CLK Q↑", "↑CLK Q↓", "↓CLK Q↑", "↓CLK Q↓")
 
 
-def _swap(heading, row, a, b):
-    def edit(p):
-        va, vb = _get(p, heading, row, a), _get(p, heading, row, b)
-        set_cell(p, heading, row, a, vb)
-        set_cell(p, heading, row, b, va)
-    return edit
+def _rows(base, pattern):
+    """{(cell, corner): {column: entry}} of the entries whose item matches `pattern` (groups: cell,
+    corner, column)."""
+    out = {}
+    for e in base:
+        m = re.fullmatch(pattern, e.item)
+        if m and isinstance(e.reported, (int, float)):
+            out.setdefault((m.group(1), m.group(2)), {})[m.group(3)] = e
+    return out
+
+
+def _swap_most(base, p, heading, pattern, pairs):
+    """Swap, in the row and column pair where the two differ most, the two figures; return the items
+    caught (both, for the pair chosen)."""
+    rows = _rows(base, pattern)
+    (cell, corner), (a, b) = max(((k, pr) for k, r in rows.items() for pr in pairs if pr[0] in r and pr[1] in r),
+                                 key=lambda kp: abs(rows[kp[0]][kp[1][0]].reported - rows[kp[0]][kp[1][1]].reported))
+    ea, eb = rows[(cell, corner)][a], rows[(cell, corner)][b]
+    va = set_where(p, heading, {"cell": cell, "corner": corner}, a, get_where(p, heading, {"cell": cell, "corner": corner}, b))
+    set_where(p, heading, {"cell": cell, "corner": corner}, b, va)
+    want = caught(base, {ea.item: eb.reported, eb.item: ea.reported})
+    assert want == {ea.item, eb.item}, f"the largest swap {cell} {corner} {a}/{b} is not past the limit: {want}"
+    return want
+
+
+def d_clkq_x2(base, p):
+    set_where(p, "CLK-to-Q (ps)", {"cell": "detsff_1", "corner": "tt"}, "↑CLK Q↓",
+              scaled(get_where(p, "CLK-to-Q (ps)", {"cell": "detsff_1", "corner": "tt"}, "↑CLK Q↓"), 2))
+    return {"detsff_1 tt ↑CLK Q↓ CLK-to-Q ps"}
+
+
+def d_clkq_q_swapped(base, p):
+    return _swap_most(base, p, "CLK-to-Q (ps)", r"(\S+) (\S+) (\S+ \S+) CLK-to-Q ps",
+                      [("↑CLK Q↑", "↑CLK Q↓"), ("↓CLK Q↑", "↓CLK Q↓")])
+
+
+def d_clkq_edges_swapped(base, p):
+    return _swap_most(base, p, "CLK-to-Q (ps)", r"(\S+) (\S+) (\S+ \S+) CLK-to-Q ps",
+                      [("↑CLK Q↑", "↓CLK Q↑"), ("↑CLK Q↓", "↓CLK Q↓")])
+
+
+def d_setup_edges_swapped(base, p):
+    return _swap_most(base, p, "Setup and hold (ps)", r"(\S+) (\S+) (setup \S+) ps", [("setup ↑CLK", "setup ↓CLK")])
+
+
+def d_summary_best_for_worst(base, p):
+    """The summary's CLK-Q worst at tt written as the best of the four arcs (the cell where they differ most)."""
+    rows = _rows(base, r"(\S+) (tt) (\S+ \S+) CLK-to-Q ps")
+    cell = max((c for c, _ in rows), key=lambda c: max(e.reported for e in rows[(c, "tt")].values())
+               - min(e.reported for e in rows[(c, "tt")].values()))
+    best = min(e.reported for e in rows[(cell, "tt")].values())
+    set_where(p, "Summary at tt", {"cell": cell}, "CLK-Q worst ps", _fmt(best))
+    return caught(base, {f"{cell} tt CLK-Q worst ps (summary)": best}) | {f"{cell} tt CLK-Q worst ps (summary)"}
+
+
+def d_targets_ss_at_ff(base, p):
+    ss = get_where(p, "Targets", {"cell": "detsff_1", "target": lambda x: x.startswith("CLK-Q"), "corner / case": "ss"}, "ours")
+    set_where(p, "Targets", {"cell": "detsff_1", "target": lambda x: x.startswith("CLK-Q"), "corner / case": "ff"}, "ours", ss)
+    return {"detsff_1 ff CLK-Q worst ps (targets)"}
+
+
+def d_setup_min_for_max(base, p):
+    """A setup entry written as the smaller of the two D directions (the Liberty's), where they differ most."""
+    lib = {c: X.read_liberty(LIB / f"sky130_iw_sc_hd__{v}.lib") for c, v in X.CORNER_LIBS.items()}
+    bench = X.datasheet_bench(DS)
+    rows = _rows(base, r"(\S+) (\S+) (setup \S+) ps")
+    best = None
+    for (cell, corner), r in rows.items():
+        for col in r:
+            pair = X.constraint_pair(lib[corner], X.PREFIX + cell, "setup", "rising" if "↑" in col else "falling", bench)
+            if best is None or abs(pair[0] - pair[1]) > best[0]:
+                best = (abs(pair[0] - pair[1]), cell, corner, col, min(pair))
+    _, cell, corner, col, low = best
+    set_where(p, "Setup and hold (ps)", {"cell": cell, "corner": corner}, col, f"{low:.0f}")
+    return {f"{cell} {corner} {col} ps"}
+
+
+def d_hold_x2(base, p):
+    rows = _rows(base, r"(\S+) (\S+) (hold \S+) ps")
+    (cell, corner), col = max(((k, c) for k, r in rows.items() for c in r), key=lambda kc: rows[kc[0]][kc[1]].reported)
+    set_where(p, "Setup and hold (ps)", {"cell": cell, "corner": corner}, col,
+              scaled(get_where(p, "Setup and hold (ps)", {"cell": cell, "corner": corner}, col), 2))
+    return {f"{cell} {corner} {col} ps"}
+
+
+POWER = "Power and energy at tt"
+
+
+def d_cell_power_x2(base, p):
+    col = "01010101 µW cell / +pins"
+    set_where(p, POWER, {"cell": "detsff_1"}, col, scaled(get_where(p, POWER, {"cell": "detsff_1"}, col), 2))
+    return {"detsff_1 tt 01010101 cell µW"}
+
+
+def d_cell_power_sets_swapped(base, p):
+    a, b = "00001011 µW cell / +pins", "01010101 µW cell / +pins"
+    ta, tb = get_where(p, POWER, {"cell": "detsff_1"}, a), get_where(p, POWER, {"cell": "detsff_1"}, b)
+    set_where(p, POWER, {"cell": "detsff_1"}, a, tb.split("/")[0].strip() + " / " + ta.split("/")[1].strip())
+    set_where(p, POWER, {"cell": "detsff_1"}, b, ta.split("/")[0].strip() + " / " + tb.split("/")[1].strip())
+    return {"detsff_1 tt 00001011 cell µW", "detsff_1 tt 01010101 cell µW"}
+
+
+def d_clock_pin_x2(base, p):
+    sub_line(p, "Clock-pin power alone", r"(?<=detsff_1 )\d+(?:\.\d+)?", lambda m: _fmt(2 * float(m.group())))
+    return {"detsff_1 tt clock-pin µW"}
+
+
+def d_energy_x2(base, p):
+    where = {"cell": "detsff_1", "target": lambda x: x.startswith("energy/bit")}
+    set_where(p, "Targets", where, "ours", scaled(get_where(p, "Targets", where, "ours"), 2))
+    return {"detsff_1 tt 01010101 fJ/bit (targets)"}
+
+
+def d_summary_sleep_x2(base, p):
+    col = [h for h in X.md_table(p, "Summary at tt").header if h.startswith("sleep leakage")][0]
+    text = get_where(p, "Summary at tt", {"cell": "sdetsff_1"}, col)
+    set_where(p, "Summary at tt", {"cell": "sdetsff_1"}, col, scaled(text, 2))
+    state = re.search(r"\[([^\]]+)\]", text).group(1)
+    return {f"sdetsff_1 [{state}] tt sleep leakage (summary) A"}
 
 
 DS_DAMAGE = {
-    # name: (edit, the items that must fail, and nothing else)
-    "clkq x2": (_ds_cell(("detsff_1", "tt"), "↑CLK Q↓"), {"detsff_1 tt ↑CLK Q↓ CLK-to-Q ps"}),
-    "clkq Q rise/fall swapped": (_swap("CLK-to-Q (ps)", ("tdetff_1", "tt"), "↑CLK Q↑", "↑CLK Q↓"),
-                                 {"tdetff_1 tt ↑CLK Q↑ CLK-to-Q ps", "tdetff_1 tt ↑CLK Q↓ CLK-to-Q ps"}),
-    "clkq clock edges swapped": (_swap("CLK-to-Q (ps)", ("tdetff_1", "tt"), "↑CLK Q↑", "↓CLK Q↑"),
-                                 {"tdetff_1 tt ↑CLK Q↑ CLK-to-Q ps", "tdetff_1 tt ↓CLK Q↑ CLK-to-Q ps"}),
-    "summary CLK-Q: the best arc for the worst": (
-        lambda p: set_cell(p, "Summary at tt", ("tdetff_1",), "CLK-Q worst ps",
-                           str(min(int(_get(p, "CLK-to-Q (ps)", ("tdetff_1", "tt"), c))
-                                   for c in ("↑CLK Q↑", "↑CLK Q↓", "↓CLK Q↑", "↓CLK Q↓")))),
-        {"tdetff_1 tt CLK-Q worst ps (summary)"}),
-    "targets CLK-Q: the ss figure at ff": (
-        lambda p: replace_once(p, "| detsff_1 | CLK-Q ≤ 1.2 × | ff | 221 ps |", "| detsff_1 | CLK-Q ≤ 1.2 × | ff | 458 ps |"),
-        {"detsff_1 ff CLK-Q worst ps (targets)"}),
-    "setup: the smaller D direction for the larger": (
-        lambda p: set_cell(p, "Setup and hold (ps)", ("tdetff_1", "tt"), "setup ↓CLK", "75"),
-        {"tdetff_1 tt setup ↓CLK ps"}),
-    "setup clock edges swapped": (_swap("Setup and hold (ps)", ("tdetff_1", "tt"), "setup ↑CLK", "setup ↓CLK"),
-                                  {"tdetff_1 tt setup ↑CLK ps", "tdetff_1 tt setup ↓CLK ps"}),
-    "hold x2": (_ds_cell(("tdetff_1", "tt"), "hold ↑CLK", "Setup and hold (ps)"), {"tdetff_1 tt hold ↑CLK ps"}),
-    "cell power x2": (lambda p: set_cell(p, "Power and energy at tt", ("detsff_1",), "01010101 µW cell / +pins",
-                                         "74.0 / 58.8"), {"detsff_1 tt 01010101 cell µW"}),
-    "cell power: two data sets swapped": (
-        lambda p: (set_cell(p, "Power and energy at tt", ("detsff_1",), "01010101 µW cell / +pins", "20.6 / 58.8"),
-                   set_cell(p, "Power and energy at tt", ("detsff_1",), "00001011 µW cell / +pins", "37.0 / 36.8")),
-        {"detsff_1 tt 01010101 cell µW", "detsff_1 tt 00001011 cell µW"}),
-    "clock-pin power x2": (lambda p: replace_once(p, "detsff_1 8.8,", "detsff_1 17.6,"),
-                           {"detsff_1 tt clock-pin µW"}),
-    "energy per bit x2": (lambda p: replace_once(p, "| 73.6 fJ |", "| 147.2 fJ |"),
-                          {"detsff_1 tt 01010101 fJ/bit (targets)"}),
-    "summary sleep leakage x2": (lambda p: replace_once(p, "| 6.98 pA [CLK=1 D=0 Q=0] / 3.09 nA",
-                                                        "| 13.96 pA [CLK=1 D=0 Q=0] / 3.09 nA"),
-                                 {"sdetsff_1 [CLK=1 D=0 Q=0] tt sleep leakage (summary) A"}),
+    "clkq x2": d_clkq_x2,
+    "clkq Q rise/fall swapped": d_clkq_q_swapped,
+    "clkq clock edges swapped": d_clkq_edges_swapped,
+    "summary CLK-Q: the best arc for the worst": d_summary_best_for_worst,
+    "targets CLK-Q: the ss figure at ff": d_targets_ss_at_ff,
+    "setup: the smaller D direction for the larger": d_setup_min_for_max,
+    "setup clock edges swapped": d_setup_edges_swapped,
+    "hold x2": d_hold_x2,
+    "cell power x2": d_cell_power_x2,
+    "cell power: two data sets swapped": d_cell_power_sets_swapped,
+    "clock-pin power x2": d_clock_pin_x2,
+    "energy per bit x2": d_energy_x2,
+    "summary sleep leakage x2": d_summary_sleep_x2,
 }
 
 
 @pytest.mark.parametrize("name", sorted(DS_DAMAGE))
 def test_damaged_datasheet_names_the_entry(name, tmp_path, base_ds):
-    edit, want = DS_DAMAGE[name]
     md = copy(DS, tmp_path)
-    edit(md)
+    want = DS_DAMAGE[name](base_ds, md)
     got = {k[1] for k in new_failures(base_ds, datasheet(md=md))}
     assert got == want, f"{name}: new failures {sorted(got)}, expected {sorted(want)}"
 
 
 def test_damaged_datasheet_figures_file_names_the_entry(tmp_path, base_ds):
     js = copy(DS_JSON, tmp_path)
-    replace_once(js, '"text": "293 ps vs 319 ps"', '"text": "586 ps vs 319 ps"')
+    json_field(js, "clkq", "detsff_1 tt", "text", lambda v: scaled(v, 2))
     got = new_failures(base_ds, datasheet(js=js))
-    assert {(k[0], k[1]) for k in got} == {("datasheet_detff.json", "detsff_1 tt CLK-Q worst ps")}, list(got)
+    assert set(got) == {("datasheet_detff.json", "detsff_1 tt CLK-Q worst ps")}, list(got)
+
+
+STEADY = "Steady supply leakage"
+
+
+def _leak_rows(p, pred):
+    t = X.md_table(p, STEADY)
+    col = t.col("tt 25 C hvt")
+    return [(c[0], c[1], c[col]) for _, c in t.rows if pred(c[col])]
+
+
+def l_steady_x2(base, p):
+    where = {"cell": "sdetsff_1", "state": "CLK=1 D=0 Q=0 (dyn F2P)"}
+    set_where(p, STEADY, where, "tt 25 C hvt", scaled(get_where(p, STEADY, where, "tt 25 C hvt"), 2))
+    return {"sdetsff_1 [CLK=1 D=0 Q=0 (dyn F2P)] tt sleep leakage A"}
+
+
+def l_unsettled_as_steady(base, p):
+    cell, state, text = _leak_rows(p, lambda v: "(not settled)" in v)[0]
+    set_where(p, STEADY, {"cell": cell, "state": state}, "tt 25 C hvt", text.replace(" (not settled)", ""))
+    return {f"{cell} [{state}] tt sleep leakage status"}
+
+
+def l_lost_elsewhere(base, p):
+    cell, state, text = _leak_rows(p, lambda v: v.startswith("lost at"))[0]
+    hold = re.match(r"lost at (\S+ \S+)", text).group(1)
+    other = "10 ms" if hold != "10 ms" else "100 ms"
+    set_where(p, STEADY, {"cell": cell, "state": state}, "tt 25 C hvt", text.replace(f"lost at {hold}", f"lost at {other}"))
+    return {f"{cell} [{state}] tt sleep leakage lost at"}
+
+
+def l_worst_state_x2(base, p):
+    where = {"cell": "dlxtp_1", "corner": "tt 25 C"}
+    set_where(p, "Sleep: every cell", where, "ours", scaled(get_where(p, "Sleep: every cell", where, "ours"), 2))
+    state = get_where(p, "Sleep: every cell", where, "worst state")
+    return {f"dlxtp_1 [{state}] tt sleep leakage (worst state) A"}
 
 
 LEAK_DAMAGE = {
-    "steady x2": (lambda p: set_cell(p, "Steady supply leakage", ("sdetsff_1", "CLK=1 D=0 Q=0 (dyn F2P)"),
-                                     "tt 25 C hvt", "13.96 pA c"),
-                  {"sdetsff_1 [CLK=1 D=0 Q=0 (dyn F2P)] tt sleep leakage A"}),
-    "not settled written as steady": (
-        lambda p: set_cell(p, "Steady supply leakage", ("detsff_1", "CLK=0 D=0 Q=0 (dyn X2)"), "tt 25 C hvt", "244 nA n"),
-        {"detsff_1 [CLK=0 D=0 Q=0 (dyn X2)] tt sleep leakage status"}),
-    "lost at another hold": (
-        lambda p: set_cell(p, "Steady supply leakage", ("tdetff_2", "CLK=0 D=1 Q=0 (dyn X2)"), "tt 25 C hvt",
-                           "lost at 10 ms (ngspice; 1.67 uA before)"),
-        {"tdetff_2 [CLK=0 D=1 Q=0 (dyn X2)] tt sleep leakage lost at"}),
-    "worst state x2 (sleep table)": (
-        lambda p: set_cell(p, "Sleep: every cell", ("dlxtp_1", "tt 25 C"), "ours", "19.64 pA (n)"),
-        {"dlxtp_1 [GATE=0 D=1 Q=1] tt sleep leakage (worst state) A"}),
+    "steady x2": l_steady_x2,
+    "not settled written as steady": l_unsettled_as_steady,
+    "lost at another hold": l_lost_elsewhere,
+    "worst state x2 (sleep table)": l_worst_state_x2,
 }
 
 
 @pytest.mark.parametrize("name", sorted(LEAK_DAMAGE))
 def test_damaged_leakage_report_names_the_entry(name, tmp_path, base_leak):
-    edit, want = LEAK_DAMAGE[name]
     md = copy(LEAK, tmp_path)
-    edit(md)
+    want = LEAK_DAMAGE[name](base_leak, md)
     got = {k[1] for k in new_failures(base_leak, leakage(md=md))}
     assert got == want, f"{name}: new failures {sorted(got)}, expected {sorted(want)}"
 
 
 def test_damaged_leakage_figures_file_names_the_entry(tmp_path, base_leak):
     js = copy(LEAK_JSON, tmp_path)
-    lines = js.read_text().split("\n")
-    at = X._json_lines(js)[("states_lost", "tdetff_2 tt")]
-    assert lines[at].strip() == '"value": 1,', lines[at]
-    lines[at] = lines[at].replace("1,", "0,")
-    js.write_text("\n".join(lines))
+    json_field(js, "states_lost", "tdetff_2 tt", "value", lambda v: str(int(v) + 1))
     got = new_failures(base_leak, leakage(js=js))
-    assert {(k[0], k[1]) for k in got} == {("leakage.json", "tdetff_2 tt states lost")}, list(got)
+    assert set(got) == {("leakage.json", "tdetff_2 tt states lost")}, list(got)
 
 
 def test_damaged_liberty_leakage_names_the_state(tmp_path, base_leak, base_ds):
@@ -438,61 +618,76 @@ def test_damaged_liberty_leakage_names_the_state(tmp_path, base_leak, base_ds):
     lib = tmp_path / "lib"
     shutil.copytree(LIB, lib)
     ll = X.liberty_leakage(X.read_liberty(TT), X.PREFIX + "sdetsff_1")
-    w, nw, line, wtext = [s for s in ll["states"] if s[3] == "!D&CLK&!Q"][0]
+    _, nw, line, _ = [s for s in ll["states"] if s[3] == "!D&CLK&!Q"][0]
     lines = (lib / TT.name).read_text().split("\n")
     assert lines[line].strip().startswith("value :"), lines[line]
     lines[line] = re.sub(r"value : \S+;", f"value : {2 * nw:.10f};", lines[line])
     (lib / TT.name).write_text("\n".join(lines))
     got = {**new_failures(base_leak, leakage(tt=lib / TT.name)), **new_failures(base_ds, datasheet(lib_dir=lib))}
     assert got and all(k[1].startswith("sdetsff_1 [CLK=1 D=0 Q=0") for k in got), sorted(k[1] for k in got)
-    assert ("leakage.md", "sdetsff_1 [CLK=1 D=0 Q=0 (dyn F2P)] tt sleep leakage A") in {(k[0], k[1]) for k in got}
+    assert ("leakage.md", "sdetsff_1 [CLK=1 D=0 Q=0 (dyn F2P)] tt sleep leakage A") in got, sorted(got)
 
 
 def test_damaged_liberty_swapped_clock_edges_name_the_cell(tmp_path, base_ds):
     """sdetsff_2's rising_edge and falling_edge arcs exchanged in the tt Liberty: only sdetsff_2 tt
-    CLK-to-Q figures fail, and each of its four table entries whose two edges differ past the limit."""
+    CLK-to-Q figures fail, and each of its table entries whose two edges differ past the limit."""
     lib = tmp_path / "lib"
     shutil.copytree(LIB, lib)
     text = (lib / TT.name).read_text()
     a = text.index('cell ("sky130_iw_sc_hd__sdetsff_2")')
     b = text.index("    cell (", a + 10)
-    cell = text[a:b].replace('"rising_edge"', '"TMP"').replace('"falling_edge"', '"rising_edge"').replace('"TMP"', '"falling_edge"')
+    cell = (text[a:b].replace('"rising_edge"', '"TMP"').replace('"falling_edge"', '"rising_edge"')
+            .replace('"TMP"', '"falling_edge"'))
     (lib / TT.name).write_text(text[:a] + cell + text[b:])
     got = {k[1] for k in new_failures(base_ds, datasheet(lib_dir=lib))}
-    assert got and all(g.startswith("sdetsff_2 tt") for g in got), sorted(got)
-    assert {"sdetsff_2 tt ↑CLK Q↑ CLK-to-Q ps", "sdetsff_2 tt ↓CLK Q↑ CLK-to-Q ps",
-            "sdetsff_2 tt ↑CLK Q↓ CLK-to-Q ps", "sdetsff_2 tt ↓CLK Q↓ CLK-to-Q ps"} <= got, sorted(got)
+    rows = _rows(base_ds, r"(sdetsff_2) (tt) (\S+ \S+) CLK-to-Q ps")[("sdetsff_2", "tt")]
+    flip = {"↑": "↓", "↓": "↑"}
+    want = caught(base_ds, {e.item: rows[flip[c[0]] + c[1:]].reference for c, e in rows.items()})
+    assert want and want <= got and all(g.startswith("sdetsff_2 tt") for g in got), (sorted(want), sorted(got))
 
 
-AREA_DAMAGE = {
-    "area x2": (AREA, lambda p: set_cell(p, "Generator benchmark", ("inv_2",), "area um2", "12.52"),
-                {("area.md", "inv_2 area µm²")}),
-    "width of another cell": (AREA, lambda p: set_cell(p, "Generator benchmark", ("nand2_1",), "width um", "2.76"),
-                              {("area.md", "nand2_1 width µm")}),
-    "figures file area x2": (AREA_JSON, lambda p: replace_once(p, '"value": 13.763,', '"value": 27.526,'),
-                             {("area.json", "mux2i_1 area_um2 µm²")}),
-}
+def a_area_x2(p):
+    set_where(p, "Generator benchmark", {"cell": "inv_2"}, "area um2",
+              scaled(get_where(p, "Generator benchmark", {"cell": "inv_2"}, "area um2"), 2))
+    return {("area.md", "inv_2 area µm²")}
+
+
+def a_width_of_another(p):
+    w2 = get_where(p, "Generator benchmark", {"cell": "nand2_1"}, "width um")
+    w3 = get_where(p, "Generator benchmark", {"cell": "nand3_1"}, "width um")
+    assert w2 != w3, (w2, w3)
+    set_where(p, "Generator benchmark", {"cell": "nand2_1"}, "width um", w3)
+    return {("area.md", "nand2_1 width µm")}
+
+
+def a_json_x2(p):
+    json_field(p, "area_um2", "mux2i_1", "value", lambda v: _fmt(2 * float(v)))
+    return {("area.json", "mux2i_1 area_um2 µm²")}
+
+
+AREA_DAMAGE = {"area x2": (AREA, a_area_x2), "width of another cell": (AREA, a_width_of_another),
+               "figures file area x2": (AREA_JSON, a_json_x2)}
 
 
 @pytest.mark.parametrize("name", sorted(AREA_DAMAGE))
 def test_damaged_area_report_names_the_entry(name, tmp_path, gds):
-    src, edit, want = AREA_DAMAGE[name]
+    src, edit = AREA_DAMAGE[name]
     p = copy(src, tmp_path)
-    edit(p)
+    want = edit(p)
     kw = {"md": p} if src == AREA else {"js": p}
-    got = {(k[0], k[1]) for k in new_failures(area(gds), area(gds, **kw))}
+    got = set(new_failures(area(gds), area(gds, **kw)))
     assert got == want, f"{name}: new failures {sorted(got)}, expected {sorted(want)}"
 
 
-def test_damaged_lef_size_names_the_macro(tmp_path, gds, base_ds):
+def test_damaged_lef_size_names_the_macro(tmp_path, gds):
     """inv_4's LEF SIZE twice as wide: the LEF against the GDS fails, and so does every reported
-    inv_4 area against the LEF; nothing else."""
+    inv_4 area and width against the LEF; nothing else."""
     lef = copy(LEF, tmp_path)
     text = lef.read_text()
-    i = text.index("MACRO sky130_iw_sc_hd__inv_4")
-    j = text.index("SIZE 3.680 BY 2.720 ;", i)
-    lef.write_text(text[:j] + "SIZE 7.360 BY 2.720 ;" + text[j + len("SIZE 3.680 BY 2.720 ;"):])
-    got = {(k[0], k[1]) for k in new_failures(area(gds), area(gds, lef=lef))}
+    i = text.index("MACRO sky130_iw_sc_hd__inv_4\n")
+    m = re.compile(r"SIZE (\d+\.\d+) BY").search(text, i)
+    lef.write_text(text[:m.start(1)] + f"{2 * float(m.group(1)):.3f}" + text[m.end(1):])
+    got = set(new_failures(area(gds), area(gds, lef=lef)))
     assert ("sky130_iw_sc_hd.lef", "inv_4 LEF SIZE width µm") in got, sorted(got)
     assert all(g[1].startswith("inv_4 ") for g in got), sorted(got)
 
@@ -503,10 +698,10 @@ def test_cell_the_report_lacks_is_named(tmp_path, base_ds):
     lines = md.read_text().split("\n")
     t = X.md_table(md, "CLK-to-Q (ps)")
     drop = {ln for ln, c in t.rows if c[0] == "tdetff_2"}
-    md.write_text("\n".join(l for i, l in enumerate(lines, start=1) if i not in drop))
-    got = [e for e in new_failures(base_ds, datasheet(md=md)).values()]
+    md.write_text("\n".join(ln for i, ln in enumerate(lines, start=1) if i not in drop))
+    got = list(new_failures(base_ds, datasheet(md=md)).values())
     assert [e.item for e in got] == [f"tdetff_2 (cells/{X.PREFIX}tdetff_2.sp) in 'CLK-to-Q (ps)'"], [str(e) for e in got]
-    assert "at ff, ss, tt" in got[0].note
+    assert "at ff, ss, tt" in got[0].note and got[0].line == t.line
 
 
 def test_damaged_block_report_names_the_slack(tmp_path):
