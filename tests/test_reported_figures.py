@@ -333,6 +333,12 @@ def _around(kind: str, ref: float) -> tuple[float, float]:
     return ref * (1 + 0.98 * t.rel), ref * (1 + 1.02 * t.rel)
 
 
+def _write_cell_power(p, cell, bits, v):
+    col = f"{bits} µW cell / +pins"
+    pins = get_where(p, "Power and energy at tt", {"cell": cell}, col).split("/")[1].strip()
+    set_where(p, "Power and energy at tt", {"cell": cell}, col, f"{_fmt(v)} / {pins}")
+
+
 def _targets_energy(cell):
     return lambda p, v: set_where(p, "Targets", {"cell": cell, "target": lambda x: x.startswith("energy/bit")},
                                   "ours", f"{_fmt(v)} fJ")
@@ -349,9 +355,7 @@ LIMIT_CASES = {
              lambda p, v: set_where(p, "Setup and hold (ps)", {"cell": "tdetff_1", "corner": "tt"}, "hold ↑CLK",
                                     _fmt(v))),
     "power_cell": (DS, "datasheet", "sdetsff_1 tt 01010101 cell µW", None,
-                   lambda p, v: set_where(p, "Power and energy at tt", {"cell": "sdetsff_1"}, "01010101 µW cell / +pins",
-                                          _fmt(v) + " / " + get_where(p, "Power and energy at tt", {"cell": "sdetsff_1"},
-                                                                      "01010101 µW cell / +pins").split("/")[1].strip())),
+                   lambda p, v: _write_cell_power(p, "sdetsff_1", "01010101", v)),
     "power_clk": (DS, "datasheet", "tdetff_1 tt clock-pin µW", None,
                   lambda p, v: sub_line(p, "Clock-pin power alone", r"(?<=tdetff_1 )\d+(?:\.\d+)?", lambda m: _fmt(v))),
     "energy_bit": (DS, "datasheet", "detsff_1 tt 01010101 fJ/bit (targets)", None, _targets_energy("detsff_1")),
@@ -360,7 +364,8 @@ LIMIT_CASES = {
     "width": (AREA, "area", "mux2i_1 width µm", "area.md",
               lambda p, v: set_where(p, "Generator benchmark", {"cell": "mux2i_1"}, "width um", _fmt(v))),
     "leakage": (LEAK, "leakage", "sdetsff_1 [CLK=1 D=0 Q=0 (dyn F2P)] tt sleep leakage A", "leakage.md",
-                lambda p, v: set_where(p, "Steady supply leakage", {"cell": "sdetsff_1", "state": "CLK=1 D=0 Q=0 (dyn F2P)"},
+                lambda p, v: set_where(p, "Steady supply leakage",
+                                       {"cell": "sdetsff_1", "state": "CLK=1 D=0 Q=0 (dyn F2P)"},
                                        "tt 25 C hvt", f"{_fmt(v * 1e12)} pA c")),
 }
 
@@ -419,8 +424,9 @@ def _swap_most(base, p, heading, pattern, pairs):
     (cell, corner), (a, b) = max(((k, pr) for k, r in rows.items() for pr in pairs if pr[0] in r and pr[1] in r),
                                  key=lambda kp: abs(rows[kp[0]][kp[1][0]].reported - rows[kp[0]][kp[1][1]].reported))
     ea, eb = rows[(cell, corner)][a], rows[(cell, corner)][b]
-    va = set_where(p, heading, {"cell": cell, "corner": corner}, a, get_where(p, heading, {"cell": cell, "corner": corner}, b))
-    set_where(p, heading, {"cell": cell, "corner": corner}, b, va)
+    where = {"cell": cell, "corner": corner}
+    va = set_where(p, heading, where, a, get_where(p, heading, where, b))
+    set_where(p, heading, where, b, va)
     want = caught(base, {ea.item: eb.reported, eb.item: ea.reported})
     assert want == {ea.item, eb.item}, f"the largest swap {cell} {corner} {a}/{b} is not past the limit: {want}"
     return want
@@ -457,8 +463,9 @@ def d_summary_best_for_worst(base, p):
 
 
 def d_targets_ss_at_ff(base, p):
-    ss = get_where(p, "Targets", {"cell": "detsff_1", "target": lambda x: x.startswith("CLK-Q"), "corner / case": "ss"}, "ours")
-    set_where(p, "Targets", {"cell": "detsff_1", "target": lambda x: x.startswith("CLK-Q"), "corner / case": "ff"}, "ours", ss)
+    clkq = {"cell": "detsff_1", "target": lambda x: x.startswith("CLK-Q")}
+    ss = get_where(p, "Targets", {**clkq, "corner / case": "ss"}, "ours")
+    set_where(p, "Targets", {**clkq, "corner / case": "ff"}, "ours", ss)
     return {"detsff_1 ff CLK-Q worst ps (targets)"}
 
 
@@ -470,7 +477,8 @@ def d_setup_min_for_max(base, p):
     best = None
     for (cell, corner), r in rows.items():
         for col in r:
-            pair = X.constraint_pair(lib[corner], X.PREFIX + cell, "setup", "rising" if "↑" in col else "falling", bench)
+            edge = "rising" if "↑" in col else "falling"
+            pair = X.constraint_pair(lib[corner], X.PREFIX + cell, "setup", edge, bench)
             if best is None or abs(pair[0] - pair[1]) > best[0]:
                 best = (abs(pair[0] - pair[1]), cell, corner, col, min(pair))
     _, cell, corner, col, low = best
@@ -579,7 +587,8 @@ def l_lost_elsewhere(base, p):
     cell, state, text = _leak_rows(p, lambda v: v.startswith("lost at"))[0]
     hold = re.match(r"lost at (\S+ \S+)", text).group(1)
     other = "10 ms" if hold != "10 ms" else "100 ms"
-    set_where(p, STEADY, {"cell": cell, "state": state}, "tt 25 C hvt", text.replace(f"lost at {hold}", f"lost at {other}"))
+    set_where(p, STEADY, {"cell": cell, "state": state}, "tt 25 C hvt",
+              text.replace(f"lost at {hold}", f"lost at {other}"))
     return {f"{cell} [{state}] tt sleep leakage lost at"}
 
 
@@ -700,7 +709,8 @@ def test_cell_the_report_lacks_is_named(tmp_path, base_ds):
     drop = {ln for ln, c in t.rows if c[0] == "tdetff_2"}
     md.write_text("\n".join(ln for i, ln in enumerate(lines, start=1) if i not in drop))
     got = list(new_failures(base_ds, datasheet(md=md)).values())
-    assert [e.item for e in got] == [f"tdetff_2 (cells/{X.PREFIX}tdetff_2.sp) in 'CLK-to-Q (ps)'"], [str(e) for e in got]
+    want = [f"tdetff_2 (cells/{X.PREFIX}tdetff_2.sp) in 'CLK-to-Q (ps)'"]
+    assert [e.item for e in got] == want, [str(e) for e in got]
     assert "at ff, ss, tt" in got[0].note and got[0].line == t.line
 
 
@@ -719,21 +729,26 @@ def test_damaged_block_report_names_the_slack(tmp_path):
 
 # ------------------------------------------------------------------------ the worst-slack function
 
-def _slack_by_hand(lib) -> dict:
+def _slack_by_hand(lib, wire: dict | None = None) -> dict:
     """mini.v / mini.sdc worked out from the Liberty tables: 2 ns clock (ideal, 15 ps edges), a
-    arrives 0.3 ns after the rising edge, q is needed 0.5 ns before it and drives 5 fF."""
+    arrives 0.3 ns after the rising edge, q is needed 0.5 ns before it and drives 5 fF.  The load
+    of n1 / n2 is the pin's capacitance, plus with `wire` (mini.spef: 2 / 3 fF, 1 ohm, whose RC of
+    5e-15 s is no delay) the net's capacitance."""
     s, T, din, dout, cl = 0.015, 2.0, 0.3, 0.5, 0.005
     inv, ff, buf = (X.PREFIX + n for n in ("inv_1", "detsff_1", "buf_1"))
+    wire = wire or {}
     setup, hold = [], []
     for d in ("rise", "fall"):            # a -> inv_1 -> D of the dual-edge flop
-        dl, tr = X.arc_delay(lib, inv, "Y", "A", "combinational", d, s, X.pin_cap(lib, ff, "D", d))
+        load = X.pin_cap(lib, ff, "D", d) + wire.get("n1", 0.0)
+        dl, tr = X.arc_delay(lib, inv, "Y", "A", "combinational", d, s, load)
         arr = din + dl
         for edge, t_cap, t_hold in (("rising", T, 0.0), ("falling", T / 2, T / 2 - T)):
             setup.append(t_cap - X.constraint(lib, ff, "setup", edge, d, s, tr) - arr)
             hold.append(arr - (t_hold + X.constraint(lib, ff, "hold", edge, d, s, tr)))
     for edge, t0 in (("rising", 0.0), ("falling", T / 2)):     # CLK -> Q -> buf_1 -> q
         for q in ("rise", "fall"):
-            dq, tq = X.arc_delay(lib, ff, "Q", "CLK", f"{edge}_edge", q, s, X.pin_cap(lib, buf, "A", q))
+            load = X.pin_cap(lib, buf, "A", q) + wire.get("n2", 0.0)
+            dq, tq = X.arc_delay(lib, ff, "Q", "CLK", f"{edge}_edge", q, s, load)
             db, _ = X.arc_delay(lib, buf, "X", "A", "combinational", q, tq, cl)
             arr = t0 + dq + db
             setup.append(T - dout - arr)
@@ -741,10 +756,12 @@ def _slack_by_hand(lib) -> dict:
     return {"max": min(setup), "min": min(hold)}
 
 
-def test_sta_worst_slack_equals_the_tables_by_hand(tmp_path):
+@pytest.mark.parametrize("spef", [None, "mini.spef"])
+def test_sta_worst_slack_equals_the_tables_by_hand(tmp_path, spef):
     require_tools("sta", kit=False)
-    sta = X.sta_worst_slack(CASES / "block" / "mini.v", CASES / "block" / "mini.sdc", [TT], "mini", work=tmp_path)
-    hand = _slack_by_hand(X.read_liberty(TT))
+    sta = X.sta_worst_slack(CASES / "block" / "mini.v", CASES / "block" / "mini.sdc", [TT], "mini",
+                            spef=CASES / "block" / spef if spef else None, work=tmp_path)
+    hand = _slack_by_hand(X.read_liberty(TT), {"n1": 0.002, "n2": 0.003} if spef else None)
     for mm in ("max", "min"):
         assert sta[mm] == pytest.approx(hand[mm], abs=1e-4), f"{mm}: sta {sta[mm]:.5f} ns, by hand {hand[mm]:.5f} ns"
     # and the comparison with a report fails when the report is off by more than the limit

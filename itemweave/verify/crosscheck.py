@@ -321,7 +321,8 @@ def _pin(lib: Liberty, cell: Group, name: str) -> Group:
 
 
 def _timing(lib: Liberty, pin: Group, related: str, ttype: str) -> Group:
-    got = [t for t in pin.sub("timing") if t.attr("related_pin") == related and t.attr("timing_type", "combinational") == ttype]
+    got = [t for t in pin.sub("timing")
+           if t.attr("related_pin") == related and t.attr("timing_type", "combinational") == ttype]
     if len(got) != 1:
         raise CrossCheckError(f"{_where(lib.path, pin.line)}: pin {pin.args[0]}: {len(got)} timing groups "
                               f"{ttype} related to {related}, expected 1")
@@ -725,7 +726,8 @@ def check_summary(md_path, libs: dict[str, Liberty], bench: Bench, lef: dict) ->
             continue
         temp, vdd = float(m.group(2).replace("−", "-")), float(m.group(3))
         corner = [c for c, lib in libs.items() if abs(float(lib.lib.attr("nom_temperature")) - temp) < 1e-6
-                  and abs(lib.vdd - vdd) < 1e-6 and lib.lib.attr("default_operating_conditions", "").startswith(m.group(1))]
+                  and abs(lib.vdd - vdd) < 1e-6
+                  and lib.lib.attr("default_operating_conditions", "").startswith(m.group(1))]
         if len(corner) != 1:
             raise CrossCheckError(f"{md_path}:{line}: '{row[0]}' is marked req. but is not the corner of one "
                                   f"Liberty ({', '.join(l.path.name for l in libs.values())})")
@@ -818,7 +820,8 @@ def energy_model(lib: Liberty, cell: str, bits: str, bench: Bench) -> dict:
 
     def pin_e(name):
         ip = _pin(lib, c, name).one("internal_power", path=lib.path)
-        return sum(lib.lookup(ip.one(k, path=lib.path), input_transition_time=s) for k in ("rise_power", "fall_power")) / 2
+        return sum(lib.lookup(ip.one(k, path=lib.path), input_transition_time=s)
+                   for k in ("rise_power", "fall_power")) / 2
 
     def cap(name):
         val = _pin(lib, c, name).attr("rise_capacitance")
@@ -912,7 +915,8 @@ def check_datasheet_json(json_path, libs: dict[str, Liberty], bench: Bench, lef:
         elif fig == "leakage" and item.endswith(" tt"):
             m = re.match(r"tt [^:]*: (\[[^\]]*\]) (.*?) vs ", text)
             if not m:
-                raise CrossCheckError(f"{json_path}:{line}: leakage text '{text}' is not 'tt ...: [STATE] FIGURE vs ...'")
+                raise CrossCheckError(f"{json_path}:{line}: leakage text '{text}' is not "
+                                      f"'tt ...: [STATE] FIGURE vs ...'")
             fig_text = re.sub(r" \((combined|ngspice)\)$", "", m.group(2))
             out.append(_sleep_text_entry(json_path, line, name, f"{fig_text} {m.group(1)}", libs["tt"], "figures"))
     return out
@@ -1279,7 +1283,8 @@ def check_leakage(md_path, json_path, lib_tt: Liberty, cells_dir, corner_col="tt
         elif f.get("figure") == "sleep_leakage_ratio":
             m = re.match(r"\[([^\]]*)\] (.*?)(?: \((?:combined|ngspice)\))? vs ", f.get("text", ""))
             if not m:
-                raise CrossCheckError(f"{json_path}:{line}: text '{f.get('text')}' is not '[STATE] FIGURE (file) vs ...'")
+                raise CrossCheckError(f"{json_path}:{line}: text '{f.get('text')}' is not "
+                                      f"'[STATE] FIGURE (file) vs ...'")
             out.append(sleep_entry(json_path, line, name, m.group(1), parse_sleep_cell(m.group(2), json_path, line),
                                    lib_tt, "sleep_leakage_ratio"))
     for name in sorted(n for n, k in cells.items() if k != "comb"):
