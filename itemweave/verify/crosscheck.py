@@ -81,14 +81,17 @@ TOL = {
     # the same slew and load.  Measured: the largest |datasheet / Liberty - 1| over 138 entries of
     # the 6 flops in the datasheet is 0.68 % (sdetsff_1 ff ↓CLK Q↓, 150 against 149.0 ps), the
     # largest difference 2.2 ps (sdetsff_2 ss ↑CLK Q↑, 339 against 336.8 ps); the datasheet is the
-    # higher in most entries (it takes the worst set).
+    # higher in 100 of the 138 (it takes the worst set), within its 0.5 ps rounding in 41 of the 72
+    # table entries.  The regenerated datasheet with stdetff_1/2
+    # (8 flops, 184 entries): the same 0.68 %.
     "clkq": Tol("clkq", rel=0.02, why="spread 0.68 % / 2.2 ps over 138 entries"),
     # setup / hold: the datasheet's worst of D rise and D fall (subdivision, 1.1 ps resolution, the
     # pass limit 1.1 x its CLK-to-Q at a 0.8 ns setup) against the larger of the Liberty's
     # rise_constraint and fall_constraint (bisection to 2 ps) at the bench's clock and data slews.
     # Measured over the 6 flops (42 entries each, summary rows included): setup up to 9.8 ps
     # (tdetff_1 ss setup ↓CLK, 479 against 488.8 ps; the datasheet is the lower in every entry),
-    # hold up to 3.3 ps (tdetff_2 ss hold ↓CLK, 3 against 6.3 ps).
+    # hold up to 3.3 ps (tdetff_2 ss hold ↓CLK, 3 against 6.3 ps); with stdetff_1/2 (56 entries
+    # each) the same.
     "setup": Tol("setup", abs=12.0, why="spread 9.8 ps over 42 entries"),
     "hold": Tol("hold", abs=5.0, why="spread 3.3 ps over 42 entries"),
     # power per data set at tt, 'cell' (VPWR + VPB, the load included) against energy_model from
@@ -101,7 +104,9 @@ TOL = {
     "power_clk": Tol("power_clk", rel=0.15, why="spread 12.8 % over 6 entries"),
     # cell + pins (P uW, fJ per bit): the D driver delivers 1.6-1.8x the charge of the Liberty's D
     # capacitance (energy_model), the datasheet is 1.17-1.24x the model: 24.4 % over 78 entries
-    # (sdetsff_1 fJ/bit range, 97 against 78.0).  A factor of 2 still falls outside (0.60x, 2.4x).
+    # (sdetsff_1 fJ/bit range, 97 against 78.0); with stdetff_1/2 25.3 % (stdetff_1, 104 against
+    # 83.0).  A factor of 2 still falls outside (0.60x, 2.4x); a set's figure written for another's
+    # does not always (the cell column, power_cell, catches that).
     "energy_bit": Tol("energy_bit", rel=0.30, why="spread 24.4 % over 78 entries"),
     # areas and sizes: the reports print 2 decimals: half a unit of the last digit (spread 0.004 um2,
     # 0 um for widths and heights; LEF SIZE against the GDS boundary: equal)
@@ -110,8 +115,9 @@ TOL = {
     # leakage of a settled state, sleep bench (I(VPWR) + I(VPB), gmin 1e-16, D written at 4 ns)
     # against the Liberty's leakage_power / VDD (VPWR and the inputs held high, gmin 1e-18 in the
     # flops' hold transients, D written at 8 ns): largest |ratio - 1| 14.6 % (nand2_1 A=0 B=0, 10.5
-    # against 9.2 fA), next 9.1 % and 4.9 %, over 136 entries; not counted: nand3_1's four states
-    # below 25 fA (ratio 0.38-0.53, a constant ~10 fA more in the Liberty: mismatches, reported).
+    # against 9.2 fA), next 9.1 % and 4.9 %, over the 132 settled-state entries of leakage.md,
+    # leakage.json and the datasheet; not counted: nand3_1's four states below 25 fA (ratio
+    # 0.38-0.53, a constant ~10 fA more in the Liberty on every nand3_1 state: mismatches).
     "leakage": Tol("leakage", rel=0.20, why="spread 14.6 % over 132 entries"),
     # the block's worst slack, 3 decimals (ns) in the report, against a separate OpenSTA run on
     # the same routed netlist, SPEF and SDC: the report's rounding and a Liberty characterized
@@ -465,20 +471,6 @@ class Entry:
     reference: object
     ok: bool
     note: str = ""
-
-    @property
-    def ratio(self) -> float | None:
-        try:
-            return self.reported / self.reference if self.reference else None
-        except TypeError:
-            return None
-
-    @property
-    def diff(self) -> float | None:
-        try:
-            return self.reported - self.reference
-        except TypeError:
-            return None
 
     def __str__(self):
         return (f"{self.source}:{self.line}: {self.item}: reported {_fmt(self.reported)}, "
