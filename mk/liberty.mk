@@ -32,3 +32,9 @@ characterize-kit: deps
 .PHONY: liberty-bench
 liberty-bench: deps
 	taskset -c 0,1 $(IW) liberty --jobs 2 --no-cache --out lib --report reports/characterization.md
+
+# The committed Liberty against the independent bench (itemweave/verify/libbench.py, Specification S8.11): every
+# cell at tt and ss, every entry type -> the "independent bench" section of reports/characterization.md
+.PHONY: libbench
+libbench: deps
+	$(PY) -m itemweave.verify.libbench -j $(JOBS)

@@ -104,6 +104,20 @@ def test_sta_arcs_and_constraints(run):
     assert r["ok"], r["summary"]
 
 
+def test_reported_slack_against_an_own_sta_run(run):
+    """Specification S8.11: the block's worst setup and hold slack as the block check reports it (its
+    sta.tcl) against a separate OpenSTA run with a script of its own (itemweave/verify/crosscheck.py) on
+    the same routed netlist, SDC, SPEF and Liberty files: within the report's 1 ps rounding."""
+    import block_check
+    from itemweave.verify import crosscheck as X
+    r = block_check.check_sta(run, WORK / "checks" / "sta", ROOT / "cells")
+    res = Path(run["results"])
+    own = X.sta_worst_slack(res / "6_final.v", res / "6_final.sdc", [block_check.KIT_LIB, run["info"]["liberty"]],
+                            block_check.TOP, spef=res / "6_final.spef", work=WORK / "checks" / "xchk_sta")
+    for mm in ("max", "min"):
+        assert X.TOL["slack"].ok(float(r["wns"][mm]), own[mm]), (mm, r["wns"][mm], own[mm])
+
+
 def test_magic_drc_zero(run):
     import block_check
     r = block_check.check_magic_drc(run, WORK / "checks" / "magic_drc")

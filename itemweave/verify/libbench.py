@@ -1805,3 +1805,44 @@ def report(rows: list[Row], measured: dict | None = None) -> str:
     bad = [r for r in rows if not r.ok]
     L += ["", f"Failing rows: {len(bad)}", ""] + [f"- {r.text()}" for r in bad]
     return "\n".join(L) + "\n"
+
+
+# ---------------------------------------------------------------------------------------------- command
+
+SECTION = ("<!-- BEGIN libbench (make libbench) -->", "<!-- END libbench -->")
+
+
+def write_section(path: Path, body: str) -> None:
+    """Put `body` between the SECTION marks of `path` (appended with its marks when they are missing)."""
+    begin, end = SECTION
+    text = Path(path).read_text() if Path(path).is_file() else ""
+    block = f"{begin}\n{body.rstrip()}\n{end}"
+    if begin in text and end in text:
+        text = text[:text.index(begin)] + block + text[text.index(end) + len(end):]
+    else:
+        text = text.rstrip() + "\n\n" + block + "\n"
+    Path(path).write_text(text)
+
+
+def main(argv=None) -> int:
+    """make libbench: measure every cell of cells/ at tt and ss, compare lib/ with it, write the section of
+    reports/characterization.md; exit 1 when a row fails."""
+    import argparse
+    ap = argparse.ArgumentParser(description="the committed Liberty against the independent bench")
+    ap.add_argument("-j", "--jobs", type=int, default=2)
+    ap.add_argument("--work", type=Path, default=ROOT / "build" / "libbench")
+    ap.add_argument("--report", type=Path, default=ROOT / "reports" / "characterization.md")
+    a = ap.parse_args(argv)
+    cells = sorted((ROOT / "cells").glob("*.sp"))
+    m = measure(cells, list(CORNERS), a.work, a.jobs)
+    rows = [r for c in CORNERS for r in compare(lib_file(ROOT / "lib", c).read_text(), c, m,
+                                                 str(lib_file(ROOT / "lib", c)))]
+    body = report(rows, m).split("\n", 1)[1].lstrip("\n")      # the section has its own heading in the report
+    write_section(a.report, "Written by `make libbench` (`python -m itemweave.verify.libbench`).\n\n" + body)
+    bad = [r for r in rows if not r.ok]
+    print(f"libbench: {len(rows)} rows, {len(bad)} failing; wrote the section of {a.report}")
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -469,6 +469,19 @@ comparison that tests the method.  At tt against the extraction:
   The dfxtp_1 extraction at ss is -13 / -14 % on CLK->Q; inv_1 and the ff corner repeat the pull-up
   difference above (inv_1 ff cell_rise +46 %).
 
+## The Liberty against an independent bench (Specification S8.11)
+
+`itemweave/verify/libbench.py` measures every cell again at tt_025C_1v80 and ss_100C_1v60 with code
+of its own (its own Liberty reader, decks, stimulus and ngspice `meas`; nothing of itemweave.charlib):
+a small and a mid-table point of every table of every arc (timing and power against the worst
+sensitizing vector), every clock edge, pin capacitance and pin power, setup / hold / min_pulse_width
+by pass-fail runs at the Liberty value +- a margin, every leakage_power state and
+cell_leakage_power.  `make test` runs it (tests/test_libbench.py), with a damaged copy of every
+kind caught; the table below is from `make libbench`.
+
+<!-- BEGIN libbench (make libbench) -->
+<!-- END libbench -->
+
 ## Arcs with side inputs
 
 <!-- BEGIN vectors (itemweave liberty) -->
