@@ -775,3 +775,15 @@ def test_sta_worst_slack_equals_the_tables_by_hand(tmp_path, spef):
 def test_sta_worst_slack_bad_input_one_line(tmp_path):
     with pytest.raises(X.CrossCheckError, match=r"^\S*nothing\.v: missing \(sta input\)$"):
         X.sta_worst_slack(tmp_path / "nothing.v", CASES / "block" / "mini.sdc", [TT], "mini", work=tmp_path)
+
+
+def test_leakage_floor_just_inside_and_just_past():
+    """Both leakage figures at or below the floor (25 fA, gmin's own current): not compared; one just past
+    it: compared by ratio, and a factor of 2 fails; the floor applies to both sides, not either."""
+    t = X.TOL["leakage"]
+    f = t.floor
+    assert t.ok(0.99 * f, 0.4 * f)                  # both inside the floor: 2.5x apart, not compared
+    assert not t.ok(1.01 * f, 0.4 * f)              # one just past it: compared, 2.5x fails
+    assert not t.ok(0.4 * f, 1.01 * f)
+    assert t.ok(1.01 * f, 1.01 * f / 1.19)          # past the floor, inside the 20 %
+    assert not t.ok(2.2 * f, 1.1 * f)               # a factor of 2 above the floor
