@@ -739,8 +739,9 @@ def report(res: dict, sleep: tuple | None = None) -> str:
          "steady state with the clock stopped, both of the kit's model files (combined and ngspice, the larger "
          "taken), at " + " and ".join(corner_text(c) for c in SLEEP_CORNERS) + ", kit cells from their layout.",
          "- **Same data rate, 800 Mb/s:** the dual-edge cells run on a 400 MHz clock and capture on both edges. "
-         "dfxtp_1 runs on an 800 MHz clock and captures on rising edges only. Clock and data edges take 25 ps "
-         "(10–90 % ramp, with times given at 50 %).",
+         "dfxtp_1 runs on an 800 MHz clock and captures on rising edges only. Clock and data edges are linear "
+         "ramps of 25 ps from rail to rail (20 ps 10–90 %, 15 ps 20–80 %: the Liberty's slew of 0.015 ns), times "
+         "given at 50 %.",
          f"- **Run:** {res['times']['total']:.0f} s in total (preparation {res['times']['prepare']:.0f} s, "
          f"benches {res['times']['benches']:.0f} s, sleep bench {res['times'].get('sleep', 0):.0f} s, "
          f"{res['jobs_n']} parallel workers). Waveforms and decks are in `build/datasheet/`.", ""]

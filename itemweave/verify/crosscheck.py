@@ -535,12 +535,12 @@ class Bench:
 def datasheet_bench(md_path) -> Bench:
     """The bench's conditions from the report text, checked against the bench's code.
 
-    The report states "Clock and data edges take 25 ps (10–90 % ramp, ...)"; detff.pwl draws a
-    linear ramp from t - TR/2 to t + TR/2, i.e. 0-100 % in TR (its 10-90 % time is 0.8 TR).  A
-    full-swing linear ramp of T has a 20-80 % time of 0.6 T, the Liberty's slew
-    (slew_derate_from_library 1, thresholds 20/80 %): 15 ps for the 25 ps ramp."""
+    The report states "Clock and data edges are linear ramps of 25 ps from rail to rail"; detff.pwl
+    draws a linear ramp from t - TR/2 to t + TR/2, i.e. 0-100 % in TR.  A full-swing linear ramp of T
+    has a 20-80 % time of 0.6 T, the Liberty's slew (slew_derate_from_library 1, thresholds 20/80 %):
+    15 ps for the 25 ps ramp."""
     from . import detff   # the bench's definition of its stimulus (not the characterizer's code)
-    ln_r, m = _line_of(md_path, r"Clock and data edges take (\d+(?:\.\d+)?) ps")
+    ln_r, m = _line_of(md_path, r"Clock and data edges are linear ramps of (\d+(?:\.\d+)?) ps from rail to rail")
     ln_l, ml = _line_of(md_path, r"load on Q is (\d+(?:\.\d+)?) fF")
     _, mb = _line_of(md_path, r"Same data rate, (\d+) Mb/s")
     ln_c, mc = _line_of(md_path, r"Corners: (.*?)(?:, and |\. )")
