@@ -623,6 +623,16 @@ grid point, weight 0.49) fails for every cell:
   slew 1.5 ns) 0.428 ns against the committed 0.416 ns, among 5 such differences.  Cause: the pass/fail
   runs' `reltol=1e-3` (see Setup / hold above: clock-to-Q not monotonic in the setup there).  Now 1e-4.
   The check still replays the searches in their order (first row), so it compares like with like.
+* **Static flops and the ss corner**: the stdetff PMOS keepers were first drawn at the paper's W 0.42 / L 0.5,
+  a pfet_01v8_hvt bin that the combined model file gets wrong at ss 100 C (off 439 nA, on 52 uA against the
+  ngspice file's 100 fA and 8.8 uA; L 0.45 and 0.6 stop its parameter check): the ss Liberty gave 1372 nW in
+  the states holding two lows.  At L 0.8 both files agree and the cells hold every state at 0.05-0.07 nW at
+  ss.  tdetff_1/_2 keep the paper's L 0.5 (their ss figures above carry the same bin).
+* **Data-pin capacitance of the transmission-gate flops**: the pin capacitance is the charge during the
+  input ramp; behind an open transmission gate the storage node keeps charging after the ramp ends.  The
+  datasheet's bench measured the D driver delivering the charge of 10-16 fF per rising edge against the
+  Liberty's D rise_capacitance of 3.8-6.3 fF (the clock pin 11 % above its Liberty capacitance).  The
+  Liberty follows the kit's definition; a driver sized from it sees a slower edge than STA assumes.
 
 ## Tests (`tests/test_liberty.py`, 42 tests)
 
