@@ -138,6 +138,19 @@ table. A project part that differs fails the check (run `make lib`); if only the
 and compares every number instead of the sample, which takes about 30 min more on 2 cores. `make liberty-regen`
 re-characterizes everything and compares every number the same way.
 
+Checked against code that did not write them (Specification S8.11): `itemweave/verify/libbench.py` measures
+every cell again at tt and ss with its own Liberty reader, decks, stimulus and `meas` (nothing of
+`itemweave.charlib`): a small and a mid-table point of every table, every arc at its worst sensitizing
+vector, both clock edges, setup / hold / pulse width by pass-fail runs at the Liberty value +- a margin,
+every leakage state; `make test` runs it and catches a damaged copy of every kind (`make libbench` writes
+its table into reports/characterization.md). `itemweave/verify/crosscheck.py` compares every figure of the
+committed reports with a second measurement already committed: the datasheet's CLK-to-Q, setup, hold and
+power with the Liberty at the bench's slew and load, the leakage report's states with the Liberty's, areas
+with the LEF SIZE and the GDS boundary, the block's slack with a separate OpenSTA run.
+Arcs with side inputs are written at their worst sensitizing vector; a dual-edge flop is two `ff` groups
+(one per clock edge) with Q = (CLK&IQ1)|(!CLK&IQ2), which yosys's `dfflibmap` never takes for a one-edge
+flop (reports/characterization.md, "Dual-edge flip-flops in Liberty").
+
 ## Layout of the repository
 
 | where | what |
@@ -150,7 +163,7 @@ re-characterizes everything and compares every number the same way.
 | `itemweave/writers/` | GDSII and `.mag` writers |
 | `itemweave/views/` | function headers, LEF and Verilog writers |
 | `itemweave/charlib/` | characterization with ngspice and the Liberty writer |
-| `itemweave/verify/` | checks: contexts beside kit cells, Magic and KLayout DRC, extraction and LVS, post-layout simulation against the Verilog model, kit XOR, damaged copies, leakage |
+| `itemweave/verify/` | checks: contexts beside kit cells, Magic and KLayout DRC, extraction and LVS, post-layout simulation against the Verilog model, kit XOR, damaged copies, leakage, the independent Liberty bench (`libbench.py`), the cross-check of the reported figures (`crosscheck.py`) |
 | `cells/` | hand-written netlists, the LVS schematics |
 | `lib/` | committed views: LEF, Verilog, Liberty at three corners, the characterization's input keys |
 | `flow/block/` | a block of every cell through OpenROAD-flow-scripts (sky130hd) |
@@ -178,6 +191,7 @@ Build output goes to `build/` and is never committed.
 .venv/bin/itemweave rules li.3 m1.2                     # look up rules
 make liberty      # characterization -> lib/*.lib, lib/*.charkeys, the benchmark in reports/characterization.md
 make liberty-check      # is lib/ current? provenance keys + sampled re-simulation (a make test stage)
+make libbench     # the committed Liberty against the independent bench -> reports/characterization.md
 make liberty-regen      # full re-characterization into build/, every number compared with lib/
 make characterize-kit   # the same code on the kit's inv_1 / dfxtp_1, against the kit's Liberty
 make leakage      # sleep leakage, both model files -> reports/leakage.md, reports/figures/leakage.json
