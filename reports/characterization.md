@@ -485,6 +485,37 @@ kind caught; the table below is from `make libbench`.
 ## Arcs with side inputs
 
 <!-- BEGIN vectors (itemweave liberty) -->
+Written by `itemweave liberty` from the job results (measure.comb_arcs).  Arcs whose output depends on a side input: every sensitizing vector was simulated; the Liberty's arc is the largest over them, entry by entry.  Mid-table (slew and load index 3) cell_rise / cell_fall in ns; * = the largest at that entry.
+
+| cell | corner | arc | vector | sense | cell_rise | cell_fall |
+|---|---|---|---|---|---|---|
+| aoi21_1 | tt_025C_1v80 | B1->Y | !A1&!A2 | negative | 0.1666 | 0.0792 |
+| aoi21_1 | tt_025C_1v80 | B1->Y | !A1&A2 | negative | 0.1976 | 0.0795 |
+| aoi21_1 | tt_025C_1v80 | B1->Y | A1&!A2 | negative | 0.2336 * | 0.0799 * |
+| aoi21_1 | ss_100C_1v60 | B1->Y | !A1&!A2 | negative | 0.2212 | 0.1058 |
+| aoi21_1 | ss_100C_1v60 | B1->Y | !A1&A2 | negative | 0.2701 | 0.1061 |
+| aoi21_1 | ss_100C_1v60 | B1->Y | A1&!A2 | negative | 0.3201 * | 0.1065 * |
+| aoi21_1 | ff_n40C_1v95 | B1->Y | !A1&!A2 | negative | 0.1409 | 0.0571 |
+| aoi21_1 | ff_n40C_1v95 | B1->Y | !A1&A2 | negative | 0.1638 | 0.0574 |
+| aoi21_1 | ff_n40C_1v95 | B1->Y | A1&!A2 | negative | 0.1926 * | 0.0581 * |
+| mux2i_1 | tt_025C_1v80 | A0->Y | !A1&!S | negative | 0.1957 | 0.1090 * |
+| mux2i_1 | tt_025C_1v80 | A0->Y | A1&!S | negative | 0.2329 * | 0.0991 |
+| mux2i_1 | tt_025C_1v80 | A1->Y | !A0&S | negative | 0.1964 | 0.1120 * |
+| mux2i_1 | tt_025C_1v80 | A1->Y | A0&S | negative | 0.2223 * | 0.0997 |
+| mux2i_1 | tt_025C_1v80 | S->Y | !A0&A1 | negative | 0.2556 | 0.1163 |
+| mux2i_1 | tt_025C_1v80 | S->Y | A0&!A1 | positive | 0.2759 * | 0.2143 * |
+| mux2i_1 | ss_100C_1v60 | A0->Y | !A1&!S | negative | 0.2676 | 0.1556 * |
+| mux2i_1 | ss_100C_1v60 | A0->Y | A1&!S | negative | 0.3233 * | 0.1390 |
+| mux2i_1 | ss_100C_1v60 | A1->Y | !A0&S | negative | 0.2689 | 0.1601 * |
+| mux2i_1 | ss_100C_1v60 | A1->Y | A0&S | negative | 0.3072 * | 0.1395 |
+| mux2i_1 | ss_100C_1v60 | S->Y | !A0&A1 | negative | 0.3573 | 0.1739 |
+| mux2i_1 | ss_100C_1v60 | S->Y | A0&!A1 | positive | 0.4052 * | 0.3077 * |
+| mux2i_1 | ff_n40C_1v95 | A0->Y | !A1&!S | negative | 0.1620 | 0.0805 * |
+| mux2i_1 | ff_n40C_1v95 | A0->Y | A1&!S | negative | 0.1904 * | 0.0723 |
+| mux2i_1 | ff_n40C_1v95 | A1->Y | !A0&S | negative | 0.1625 | 0.0833 * |
+| mux2i_1 | ff_n40C_1v95 | A1->Y | A0&S | negative | 0.1825 * | 0.0733 |
+| mux2i_1 | ff_n40C_1v95 | S->Y | !A0&A1 | negative | 0.2085 | 0.0833 |
+| mux2i_1 | ff_n40C_1v95 | S->Y | A0&!A1 | positive | 0.2108 * | 0.1639 * |
 <!-- END vectors -->
 
 ## Leakage after sleep holds (Specification S11.2)
@@ -530,7 +561,7 @@ Combinational cells (DC operating point): states in which each model file gave t
 | ss_100C_1v60 | 40 | 0 | 2.72 (inv_2, !A: 0.01179 / 0.004334) |
 | ff_n40C_1v95 | 22 | 18 | 13.4 (inv_4, !A: -4.886e-06 / 0.0001337) |
 
-Leakage benches: 522 s of job time in all (both model files; every job's `leakage_seconds`).
+Leakage benches: 289 s of job time in all (both model files; every job's `leakage_seconds`).
 <!-- END leakage -->
 
 Before (pinned DC operating point right after the write, combined file only) and after (sleep holds, both
