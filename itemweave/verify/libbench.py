@@ -1231,13 +1231,16 @@ TOL = {
     "pin fall_power": Tol(0.015, 0.0001, "pJ", "largest spread 0.07 % (tdetff_2 D ss)"),
     "rise_capacitance": Tol(0.005, 0.000002, "pF", "largest spread 0.12 % (dlxtp_1 D tt)"),
     "fall_capacitance": Tol(0.005, 0.000002, "pF", "largest spread 0.24 % (dlxtp_1 D ss)"),
-    "leakage_power": Tol(0.01, 0.0001, "nW", "largest spread 0.48 % (inv_4 tt A); under the floor at most "
-                                            "0.076 pW (inv_4 tt !A).  The floor: sub-pW DC readings move with the "
-                                            "netlist's numbers, inv_4 tt !A by 0.051 pW (6 %) when the extracted "
-                                            "values are rounded to four digits, A by 0.046 pW with Magic's element "
-                                            "order"),
-    "cell_leakage_power": Tol(0.01, 0.0001, "nW", "largest spread 0.31 % (inv_4 ss); under the floor 0.064 pW "
-                                                 "(inv_4 tt)"),
+    "leakage_power": Tol(0.03, 0.0001, "nW", "largest spread 1.7 % (sdetsff_2 tt D&!CLK&Q: a static flop "
+                                            "whose node between two off devices settles by leakage reads 1.7 % "
+                                            "apart at 100 ms with the extraction's values to three and to four "
+                                            "digits, 0.4 % with both at three); the other cells 0.48 % (inv_4 tt "
+                                            "A); under the floor at most 0.076 pW (inv_4 tt !A).  The floor: sub-pW "
+                                            "DC readings move with the netlist's numbers, inv_4 tt !A by 0.051 pW "
+                                            "(6 %) when the extracted values are rounded to four digits, A by "
+                                            "0.046 pW with Magic's element order"),
+    "cell_leakage_power": Tol(0.03, 0.0001, "nW", "largest spread 1.3 % (sdetsff_2 tt, its states above); the "
+                                                 "other cells 0.31 % (inv_4 ss); under the floor 0.064 pW (inv_4 tt)"),
 }
 TIMING = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 

@@ -480,6 +480,72 @@ cell_leakage_power.  `make test` runs it (tests/test_libbench.py), with a damage
 kind caught; the table below is from `make libbench`.
 
 <!-- BEGIN libbench (make libbench) -->
+Written by `make libbench` (`python -m itemweave.verify.libbench`).
+
+Bench run: 18 cells x 2 corners, 92 jobs on 3 workers: 187 s wall, 557 s CPU (ngspice 497 s).
+
+| entry type | rows | failing | tolerance | passing rows: most of the tolerance used | largest relative difference | largest difference under the floor | why this tolerance |
+|---|---|---|---|---|---|---|---|
+| cell_fall | 140 | 0 | 1.0% or 0.0003 ns | 0.22 (inv_4 ss A->Y [3][3]) | 0.22% (inv_4 ss A->Y [3][3]) | 1e-05 (inv_2 ss A->Y [1][1]) | largest spread 0.23 % (inv_4 A->Y ss [3][3]); below 30 ps at most 0.015 ps |
+| cell_leakage_power | 36 | 0 | 3.0% or 0.0001 nW | 0.42 (sdetsff_2 tt - -) | 1.26% (sdetsff_2 tt - -) | 1.6e-05 (nand3_1 tt - -) | largest spread 1.3 % (sdetsff_2 tt, its states above); the other cells 0.31 % (inv_4 ss); under the floor 0.064 pW (inv_4 tt) |
+| cell_rise | 140 | 0 | 1.0% or 0.0003 ns | 0.53 (aoi21_1 ss A1->Y [1][1]) | 0.53% (aoi21_1 ss A1->Y [1][1]) | - | largest spread 0.52 % (aoi21_1 A1->Y ss [1][1]) |
+| fall_capacitance | 70 | 0 | 0.5% or 2e-06 pF | 0.50 (dlxtp_1 ss D (slew) | 0.25% (dlxtp_1 ss D (slew) | - | largest spread 0.24 % (dlxtp_1 D ss) |
+| fall_power | 108 | 0 | 3.0% or 0.0001 pJ | 0.51 (aoi21_1 ss A1->Y [1][1]) | 1.36% (tdetff_2 ss CLK->Q [1][1]) | 5.1e-05 (aoi21_1 ss A1->Y [1][1]) | largest spread 1.8 % (tdetff_2 CLK->Q ss: a dynamic flop's clock-edge energy depends on the time since the previous edge, +3.8 % with 1.5 ns, -1.8 % with the bench's 3.5 ns; the Liberty does not state it); under the floor at most 0.051 fJ (aoi21_1 A1->Y ss [1][1]; values cross zero) |
+| fall_transition | 140 | 0 | 2.0% or 0.0003 ns | 0.50 (inv_1 ss A->Y [3][3]) | 1.01% (inv_1 ss A->Y [3][3]) | 0.0001 (inv_1 tt A->Y [1][1]) | largest spread 1.00 % (inv_1 A->Y ss [3][3]); below 15 ps at most 0.1 ps |
+| hold fall_constraint | 68 | 0 | pass at v+5 ps, fail at v-5 ps | - | - | - | a 1 ps ladder of runs around all 234 setup / hold entries put the bench's boundary in (v - 3 ps, v + 2 ps] |
+| hold rise_constraint | 68 | 0 | pass at v+5 ps, fail at v-5 ps | - | - | - | a 1 ps ladder of runs around all 234 setup / hold entries put the bench's boundary in (v - 3 ps, v + 2 ps] |
+| leakage_power | 220 | 0 | 3.0% or 0.0001 nW | 0.63 (inv_4 tt !A -) | 1.74% (sdetsff_2 tt D&!CLK&Q -) | 6.3e-05 (inv_4 tt !A -) | largest spread 1.7 % (sdetsff_2 tt D&!CLK&Q: a static flop whose node between two off devices settles by leakage reads 1.7 % apart at 100 ms with the extraction's values to three and to four digits, 0.4 % with both at three); the other cells 0.48 % (inv_4 tt A); under the floor at most 0.076 pW (inv_4 tt !A).  The floor: sub-pW DC readings move with the netlist's numbers, inv_4 tt !A by 0.051 pW (6 %) when the extracted values are rounded to four digits, A by 0.046 pW with Magic's element order |
+| min_pulse_width high | 36 | 0 | pass at v+8 ps, fail at v-8 ps (a full-swing pulse: v >= slew/0.6) | - | - | - | a 1 ps ladder around all 26 non-floor pulse widths put the boundary in (v - 4 ps, v + 4 ps]; floors (slew / 0.6) pass at every offset |
+| min_pulse_width low | 32 | 0 | pass at v+8 ps, fail at v-8 ps (a full-swing pulse: v >= slew/0.6) | - | - | - | a 1 ps ladder around all 26 non-floor pulse widths put the boundary in (v - 4 ps, v + 4 ps]; floors (slew / 0.6) pass at every offset |
+| pin fall_power | 72 | 0 | 1.5% or 0.0001 pJ | 0.07 (dlxtp_1 tt D [3]) | 0.10% (tdetff_1 tt CLK [1]) | 7.3e-06 (dlxtp_1 tt D [3]) | largest spread 0.07 % (tdetff_2 D ss) |
+| pin rise_power | 72 | 0 | 1.5% or 0.0001 pJ | 0.33 (tdetff_1 ss D [1]) | 0.01% (dlxtp_1 ss GATE [1]) | 3.3e-05 (tdetff_1 ss D [1]) | largest spread 0.02 %; under the floor at most 0.032 fJ (tdetff_1 D ss) |
+| rise_capacitance | 70 | 0 | 0.5% or 2e-06 pF | 0.29 (tdetff_2 ss CLK (slew) | 0.14% (tdetff_2 ss CLK (slew) | - | largest spread 0.12 % (dlxtp_1 D tt) |
+| rise_power | 108 | 0 | 3.0% or 0.0001 pJ | 0.19 (nand3_1 ss C->Y [1][1]) | 0.58% (nand3_1 ss C->Y [1][1]) | - | largest spread 0.59 % (nand3_1 C->Y ss [1][1]); the fall_power's 1.8 % holds for both |
+| rise_transition | 140 | 0 | 2.0% or 0.0003 ns | 0.56 (inv_1 tt A->Y [3][3]) | 1.11% (inv_1 tt A->Y [3][3]) | - | largest spread 1.12 % (inv_1 A->Y tt [3][3]; meas interpolates linearly between time points) |
+| setup fall_constraint | 68 | 0 | pass at v+5 ps, fail at v-5 ps | - | - | - | a 1 ps ladder of runs around all 234 setup / hold entries put the bench's boundary in (v - 3 ps, v + 2 ps] |
+| setup rise_constraint | 68 | 0 | pass at v+5 ps, fail at v-5 ps | - | - | - | a 1 ps ladder of runs around all 234 setup / hold entries put the bench's boundary in (v - 3 ps, v + 2 ps] |
+| timing_sense | 70 | 0 | exact | - | - | - |  |
+
+| cell | corner | rows | failing |
+|---|---|---|---|
+| aoi21_1 | ss_100C_1v60 | 54 | 0 |
+| aoi21_1 | tt_025C_1v80 | 54 | 0 |
+| buf_1 | ss_100C_1v60 | 18 | 0 |
+| buf_1 | tt_025C_1v80 | 18 | 0 |
+| detsff_1 | ss_100C_1v60 | 63 | 0 |
+| detsff_1 | tt_025C_1v80 | 63 | 0 |
+| detsff_2 | ss_100C_1v60 | 63 | 0 |
+| detsff_2 | tt_025C_1v80 | 63 | 0 |
+| dlxtp_1 | ss_100C_1v60 | 55 | 0 |
+| dlxtp_1 | tt_025C_1v80 | 55 | 0 |
+| inv_1 | ss_100C_1v60 | 18 | 0 |
+| inv_1 | tt_025C_1v80 | 18 | 0 |
+| inv_2 | ss_100C_1v60 | 18 | 0 |
+| inv_2 | tt_025C_1v80 | 18 | 0 |
+| inv_4 | ss_100C_1v60 | 18 | 0 |
+| inv_4 | tt_025C_1v80 | 18 | 0 |
+| mux2i_1 | ss_100C_1v60 | 54 | 0 |
+| mux2i_1 | tt_025C_1v80 | 54 | 0 |
+| nand2_1 | ss_100C_1v60 | 35 | 0 |
+| nand2_1 | tt_025C_1v80 | 35 | 0 |
+| nand3_1 | ss_100C_1v60 | 54 | 0 |
+| nand3_1 | tt_025C_1v80 | 54 | 0 |
+| nor2_1 | ss_100C_1v60 | 35 | 0 |
+| nor2_1 | tt_025C_1v80 | 35 | 0 |
+| sdetsff_1 | ss_100C_1v60 | 63 | 0 |
+| sdetsff_1 | tt_025C_1v80 | 63 | 0 |
+| sdetsff_2 | ss_100C_1v60 | 63 | 0 |
+| sdetsff_2 | tt_025C_1v80 | 63 | 0 |
+| stdetff_1 | ss_100C_1v60 | 63 | 0 |
+| stdetff_1 | tt_025C_1v80 | 63 | 0 |
+| stdetff_2 | ss_100C_1v60 | 63 | 0 |
+| stdetff_2 | tt_025C_1v80 | 63 | 0 |
+| tdetff_1 | ss_100C_1v60 | 63 | 0 |
+| tdetff_1 | tt_025C_1v80 | 63 | 0 |
+| tdetff_2 | ss_100C_1v60 | 63 | 0 |
+| tdetff_2 | tt_025C_1v80 | 63 | 0 |
+
+Failing rows: 0
 <!-- END libbench -->
 
 ## Arcs with side inputs
