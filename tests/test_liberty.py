@@ -151,7 +151,7 @@ def test_dfflibmap_never_picks_a_dual_edge_cell(work, form):
     v.write_text("module top(input clk, input d, output reg qp, output reg qn);\n"
                  "  always @(posedge clk) qp <= d;\n  always @(negedge clk) qn <= d;\nendmodule\n")
     out = work / "mapped.v"
-    p = subprocess.run(["yosys", "-q", "-p", f"read_verilog {v}; proc; opt; dfflibmap -liberty {lib}; "
+    p = subprocess.run(["yosys", "-q", "-p", f"read_verilog {v}; proc; opt; techmap; opt; dfflibmap -liberty {lib}; "
                         f"write_verilog -noattr {out}"], capture_output=True, text=True, timeout=300,
                        env={**os.environ, "TMPDIR": "/tmp"})   # timeout: hang guard only
     if form == "library":

@@ -598,6 +598,18 @@ def constraint_pair(lib: Liberty, cell: str, kind: str, edge: str, bench: Bench)
     return tuple(constraint(lib, cell, kind, edge, d, bench.slew, bench.slew) * 1e3 for d in ("rise", "fall"))
 
 
+def _cell_rows(t, libs: dict, md_path):
+    """(line, row, library cell, Liberty of the row's corner) of a table whose rows are 'cell | corner | ...';
+    the kit's rows are left out, a cell the Liberty lacks is an error naming the line."""
+    for line, row in t.rows:
+        cell = _cell_of(row[0])
+        if cell is None:
+            continue
+        lib = _lib_for(libs, row[1], md_path, line)
+        _need_cell(lib, cell, md_path, line, row[0])
+        yield line, row, cell, lib
+
+
 def check_clkq(md_path, libs: dict[str, Liberty], bench: Bench) -> list[Entry]:
     t = md_table(md_path, "CLK-to-Q (ps)")
     cols = []
@@ -607,12 +619,7 @@ def check_clkq(md_path, libs: dict[str, Liberty], bench: Bench) -> list[Entry]:
             raise CrossCheckError(f"{md_path}: CLK-to-Q table: column '{h}' is not '↑CLK Q↓'-like")
         cols.append((k, "rising" if m.group(1) == "↑" else "falling", ARROW[m.group(2)], h))
     out = []
-    for line, row in t.rows:
-        cell = _cell_of(row[0])
-        if cell is None:
-            continue
-        lib = _lib_for(libs, row[1], md_path, line)
-        _need_cell(lib, cell, md_path, line, row[0])
+    for line, row, cell, lib in _cell_rows(t, libs, md_path):
         for k, ce, qd, h in cols:
             item = f"{row[0]} {row[1]} {h} CLK-to-Q ps"
             v = _num(row[k], md_path, line, item)
@@ -634,12 +641,7 @@ def check_setup_hold(md_path, libs: dict[str, Liberty], bench: Bench) -> list[En
             raise CrossCheckError(f"{md_path}: setup/hold table: column '{h}' is not 'setup ↑CLK'-like")
         cols.append((k, m.group(1), "rising" if m.group(2) == "↑" else "falling", h))
     out = []
-    for line, row in t.rows:
-        cell = _cell_of(row[0])
-        if cell is None:
-            continue
-        lib = _lib_for(libs, row[1], md_path, line)
-        _need_cell(lib, cell, md_path, line, row[0])
+    for line, row, cell, lib in _cell_rows(t, libs, md_path):
         for k, kind, edge, h in cols:
             item = f"{row[0]} {row[1]} {h} ps"
             v = _num(row[k], md_path, line, item)
