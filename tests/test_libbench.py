@@ -158,12 +158,11 @@ def test_planted_damage_is_caught(kind, measured, libs, baseline):
 
 # damage kind -> {cell: corners} where applied to the whole library it cannot be seen (the damaged copy
 # agrees with the bench within the tolerance):
-#   fastest_vector: aoi21_1 B1->Y is written at its first vector A1=0 A2=0, which is its fastest: the copy
-#       is the committed table (0.0642074 vs 0.064205 ns at tt [1][1]); its rows fail already (KNOWN)
-#   leak_min: buf_1 tt, states 0.0027643 and 0.0027887 nW: the smallest is 0.44 % below the mean (tol. 1 %)
+#   leak_min: buf_1 tt, states 0.0027643 and 0.0027887 nW: the smallest is 0.44 % below the mean (tol. 3 %)
+# (fastest_vector is caught everywhere now that the characterizer writes every arc at its worst vector)
 # On single pins (test output names them): the rise / fall capacitance swap of aoi21_1 A1 ss (0.13 % apart),
 # nand2_1 A ss (0.23 %), sdetsff_2 D tt (0.43 %), all inside 0.5 %; caught on every cell through its other pins.
-UNCATCHABLE = {"fastest_vector": {"aoi21_1": CORNERS}, "leak_min": {"buf_1": ("tt_025C_1v80",)}}
+UNCATCHABLE = {"leak_min": {"buf_1": ("tt_025C_1v80",)}}
 
 
 def _changed_cells(before: str, after: str) -> set[str]:

@@ -325,12 +325,16 @@ def caught(base: list, changes: dict) -> set:
 
 # ------------------------------------------------------------------------ every limit: just inside, just past
 
-def _around(kind: str, ref: float) -> tuple[float, float]:
-    """A value just inside and one just past TOL[kind] above `ref`."""
+def _around(kind: str, ref: float) -> list[tuple[float, bool]]:
+    """(value, within the limit): just inside and just past TOL[kind] above `ref`; a band's two ends,
+    each from both sides."""
     t = X.TOL[kind]
+    if t.band:
+        lo, hi = t.band
+        return [(ref * lo * 1.02, True), (ref * lo * 0.98, False), (ref * hi * 0.98, True), (ref * hi * 1.02, False)]
     if t.abs:
-        return ref + 0.98 * t.abs, ref + 1.02 * t.abs
-    return ref * (1 + 0.98 * t.rel), ref * (1 + 1.02 * t.rel)
+        return [(ref + 0.98 * t.abs, True), (ref + 1.02 * t.abs, False)]
+    return [(ref * (1 + 0.98 * t.rel), True), (ref * (1 + 1.02 * t.rel), False)]
 
 
 def _write_cell_power(p, cell, bits, v):
@@ -378,8 +382,7 @@ def test_limit_just_inside_and_just_past(kind, tmp_path, base_ds, base_leak, req
     base = {"datasheet": base_ds, "leakage": base_leak}.get(check) or run(report)
     e0 = find(base, item, source)
     assert e0.kind == kind and e0.ok, str(e0)
-    inside, past = _around(kind, e0.reference)
-    for value, ok in ((inside, True), (past, False)):
+    for value, ok in _around(kind, e0.reference):
         p = copy(report, tmp_path)
         write(p, value)
         e = find(run(p), item, source)

@@ -65,10 +65,13 @@ class Tol:
     abs: float = 0.0        # |reported - reference| allowed, in the unit of the figure (0: not used)
     why: str = ""
     floor: float = 0.0      # both at or below this (unit of the figure): numerical noise, not compared
+    band: tuple = ()        # (lo, hi): reported / reference within [lo, hi] (a reference that is a bound)
 
     def ok(self, reported: float, reference: float) -> bool:
         """Within the limit: |diff| <= abs, or |ratio - 1| <= rel (either one when both are set), or both
-        at or below the floor."""
+        at or below the floor; with a band, lo <= reported / reference <= hi instead."""
+        if self.band:
+            return reference > 0 and self.band[0] * (1 - 1e-12) <= reported / reference <= self.band[1] * (1 + 1e-12)
         if self.floor and abs(reported) <= self.floor and abs(reference) <= self.floor:
             return True
         d = abs(reported - reference)
@@ -101,7 +104,13 @@ TOL = {
     # power per data set at tt, 'cell' (VPWR + VPB, the load included) against energy_model from
     # the Liberty's internal power: largest |ratio - 1| 4.3 % over 30 entries (detsff_1 01010101,
     # 37.0 against 35.5 uW).
-    "power_cell": Tol("power_cell", rel=0.06, why="spread 4.3 % over 30 entries"),
+    # ... with the Liberty's CLK->Q power the larger of a dual-edge flop's two edges (the characterizer's
+    # choice: Liberty has no group per clock edge), the model is an upper bound: measured 0.83-0.88 of it
+    # over the 40 entries of the 8 flops (the mean of the two edges against the larger); band 0.70-1.06:
+    # the 6 % above (the spread with the edges' mean, 4.3 %), and below the edges' mean / max (at least
+    # 0.75 with edges up to 2x apart) less that spread.  A factor of 2 either way and a 4-toggle set's
+    # figure written for an 8-toggle set's (0.48 x, 1.5 x) fall outside.
+    "power_cell": Tol("power_cell", band=(0.70, 1.06), why="reported / upper bound 0.83-0.88 over 40 entries"),
     # the clock pin alone (mean over the sets) against n/2 C_CLK V^2 per repetition: 12.8 % over
     # 6 flops (detsff_2, 9.0 against 8.0 uW; the bench counts the pin's charge over the whole
     # period, the Liberty's capacitance over the ramp).
@@ -796,8 +805,8 @@ def energy_model(lib: Liberty, cell: str, bits: str, bench: Bench) -> dict:
           k (E_Q + C_L V^2 / 2)   CLK->Q internal_power (the characterizer's convention: energy from
                                   VPWR over the event's window, the clock edge included, less
                                   C_L V^2/2), mean of rise_power and fall_power (the Liberty's one
-                                  group is already the mean of the two clock edges); plus what
-                                  the load takes from the supply per toggle
+                                  group is the larger of the two clock edges: an upper bound of
+                                  the cell's mean); plus what the load takes from the supply per toggle
         + (n - k) E_CLK           CLK internal_power: a clock edge that leaves Q (mean rise / fall)
         + k E_D                   D internal_power: a D edge that leaves Q (mean rise / fall)
       pins (the drivers, the datasheet's '+pins' less 'cell'):

@@ -2,7 +2,7 @@
 
 Written by `itemweave unmet --write` (`make unmet`) from `targets.toml` (every item of the specification, docs/references/SPECIFICATION.md, named by a target) and `reports/figures/*.json` (what the measuring commands measured). Do not edit by hand: a row leaves this list only when its item is built and its command measures it inside its limit. `make test` prints this list at its end; `make release` refuses while it holds a row.
 
-UNMET: 169 of 512 items
+UNMET: 166 of 516 items
 
 | target | item | measured | limit | what | spec | command | report |
 |---|---|---|---|---|---|---|---|
@@ -67,7 +67,6 @@ UNMET: 169 of 512 items
 | hvt-below-svt | detsff_2 tt | 2 states ([CLK=0 D=0 Q=0] hvt 241 nA is not below svt 63.8 nA; [CLK=1 D=0 Q=0] hvt 247 nA is not below svt 66.8 nA (not settled)) | <= 0 states | states where the library's (hvt) figure is not below its svt version's, settled or still drifting (tt 25 C, ff 125 C) | S6.2 | `make leakage` | reports/leakage.md |
 | hvt-below-svt | tdetff_2 tt | 2 states ([CLK=0 D=0 Q=0] hvt 356 nA is not below svt 125 nA; [CLK=1 D=0 Q=0] hvt 330 nA is not below svt 111 nA (not settled)) | <= 0 states | states where the library's (hvt) figure is not below its svt version's, settled or still drifting (tt 25 C, ff 125 C) | S6.2 | `make leakage` | reports/leakage.md |
 | lef-antenna | tests/test_views.py::test_lef_antenna_within_1pct_of_independent | not built: no test tests/test_views.py::test_lef_antenna_within_1pct_of_independent | present, passing in make test | LEF with ANTENNAGATEAREA / ANTENNADIFFAREA per pin, within 1 % of an independent computation | S7.1 | `make test` | tests/ |
-| edges-modelled | tests/test_liberty.py::test_dfflibmap_never_picks_a_dual_edge_cell | not built: no test tests/test_liberty.py::test_dfflibmap_never_picks_a_dual_edge_cell | present, passing in make test | dual-edge, tri-state and latch cells: timing sees every edge (STA run), synthesis never maps an ordinary flop onto a dual-edge cell (dfflibmap run) | S7.4 | `make test` | tests/ |
 | sleep-corners | lib/sky130_iw_sc_hd__tt_100C_1v80.lib | not built: lib/sky130_iw_sc_hd__tt_100C_1v80.lib missing | present, passing in make test | Liberty at the sleep and low-voltage corners tt_100C_1v80, ff_100C_1v95, ss_n40C_1v60 | S7.5 | `make lib` | lib/ |
 | sleep-corners | lib/sky130_iw_sc_hd__ff_100C_1v95.lib | not built: lib/sky130_iw_sc_hd__ff_100C_1v95.lib missing | present, passing in make test | Liberty at the sleep and low-voltage corners tt_100C_1v80, ff_100C_1v95, ss_n40C_1v60 | S7.5 | `make lib` | lib/ |
 | sleep-corners | lib/sky130_iw_sc_hd__ss_n40C_1v60.lib | not built: lib/sky130_iw_sc_hd__ss_n40C_1v60.lib missing | present, passing in make test | Liberty at the sleep and low-voltage corners tt_100C_1v80, ff_100C_1v95, ss_n40C_1v60 | S7.5 | `make lib` | lib/ |
@@ -75,8 +74,6 @@ UNMET: 169 of 512 items
 | cell-pictures | tests/test_views.py::test_every_cell_has_a_picture | not built: no test tests/test_views.py::test_every_cell_has_a_picture | present, passing in make test | a picture of every cell's layout, from one make target | S7.7 | `make test` | tests/ |
 | ci-time-60min | - | not built: no `make ci-cost` yet | <= 3600 s | make test on 2 CPUs (taskset, fresh clone, empty HOME), wall time | S8.9 | `make ci-cost` | reports/ci_cost.md |
 | gates-both-sides | tests/test_gates.py::test_every_gate_has_both_sides | not built: no test tests/test_gates.py::test_every_gate_has_both_sides | present, passing in make test | a list of every gate with its cases just inside and just past its limit, and one failing item among passing ones | S8.10 | `make test` | tests/ |
-| independent-bench | tests/test_independent.py::test_every_liberty_entry_type | not built: no test tests/test_independent.py::test_every_liberty_entry_type | present, passing in make test | every reported figure and every Liberty entry type compared with an independent simulation | S8.11 | `make test` | tests/ |
-| independent-bench | tests/test_independent.py::test_every_reported_figure | not built: no test tests/test_independent.py::test_every_reported_figure | present, passing in make test | every reported figure and every Liberty entry type compared with an independent simulation | S8.11 | `make test` | tests/ |
 | block-clock-uncertainty | tests/test_block.py::test_block_timing_spec | not built: no test tests/test_block.py::test_block_timing_spec | present, passing in make test | each block's SDC: clock uncertainty setup 0.20 ns, hold 0.05 ns | S9.1 | `make test` | tests/ |
 | block-io-delay | tests/test_block.py::test_block_timing_spec | not built: no test tests/test_block.py::test_block_timing_spec | present, passing in make test | each block's SDC: input and output delay 20 % of the clock period | S9.2 | `make test` | tests/ |
 | block-transition-load | tests/test_block.py::test_block_timing_spec | not built: no test tests/test_block.py::test_block_timing_spec | present, passing in make test | each block's SDC: input transition 0.10 ns, output load 0.010 pF | S9.3 | `make test` | tests/ |
