@@ -148,6 +148,7 @@ def _negotiate(order, terms, blocked, novia, npos, nlev, pins, access, iters: in
     m1_use: dict[tuple[int, int], set] = {}
     via_use: dict[tuple[int, int], set] = {}
     fixed_li = {(p, k): net for net, groups in terms.items() for s in groups for (_, p, k) in s}
+    near = {net: _pin_neighbours(pins, net) for net in order}   # the pins do not move: once per net
 
     def usage(nr: NetRoute, net: str, add: bool):
         for layer, p, k in nr.nodes:
@@ -164,7 +165,7 @@ def _negotiate(order, terms, blocked, novia, npos, nlev, pins, access, iters: in
             if net in routes:
                 usage(routes[net], net, False)
             nr = _negotiated_net(net, terms[net], blocked, novia, fixed_li, li_use, m1_use, via_use,
-                                 hist, pres, npos, nlev, pins)
+                                 hist, pres, npos, nlev, near[net])
             if nr is None:
                 return None, net
             routes[net] = nr
@@ -218,7 +219,7 @@ def _conflicts(li_use, m1_use, via_use) -> set:
     return out
 
 
-def _negotiated_net(net, groups, blocked, novia, fixed_li, li_use, m1_use, via_use, hist, pres, npos, nlev, pins):
+def _negotiated_net(net, groups, blocked, novia, fixed_li, li_use, m1_use, via_use, hist, pres, npos, nlev, near):
     """Steiner tree of one net at negotiated prices; hard limits: fixed shapes of other
     nets, cuts under vias, and the net's own vias touching each other."""
     nr = NetRoute()
@@ -229,7 +230,6 @@ def _negotiated_net(net, groups, blocked, novia, fixed_li, li_use, m1_use, via_u
 
     # the prices do not change while one net is routed (only its own vias do): each node's and
     # via spot's price is worked out once per net, the same sum in the same order
-    near = _pin_neighbours(pins, net)
     node_memo: dict = {}
     via_memo: dict = {}
     own_near: set = set()          # spots beside a via of this net (not the via itself)
