@@ -1233,9 +1233,8 @@ def sleep_entry(src, line, name: str, state_text: str, fig: SleepFigure, lib: Li
         # the sleep bench's reading moved 5.06 % over the last hold, the Liberty's less): a report more
         # cautious than the Liberty, whose value must still agree; the difference is named.  The other
         # way (the report calls steady what the Liberty finds moving) fails on the status
-        e = _cmp("leakage", src, line, item + " A", fig.amps, nw * 1e-9 / lib.vdd,
-                 f"{at}: {nw:.4g} nW / {lib.vdd:g} V; {rep} in the report, {ref} in the Liberty")
-        return e
+        return _cmp("leakage", src, line, item + " A", fig.amps, nw * 1e-9 / lib.vdd,
+                    f"{at}: {nw:.4g} nW / {lib.vdd:g} V; {rep} in the report, {ref} in the Liberty")
     if rep != ref:
         return Entry(str(src), line, "state", item + " status", rep, ref, False,
                      at + (f" (lost at {ll['lost'][wtext][1]}, {ll['lost'][wtext][0]})" if lib_lost else

@@ -33,6 +33,8 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .tools import spice_folder
+
 # corner name -> (model section, temperature C, VDD)
 CORNERS = {
     "tt": ("tt", 25.0, 1.8),
@@ -195,10 +197,7 @@ def deck(title: str, corner: str, duts: list[Dut], body: list[str], analyses: li
 
 def run_deck(text: str, work: Path, timeout: int = 3600) -> list[dict[str, list[float]]]:   # timeout: hang guard only
     """Run a deck in `work`; return one {vector: values} per analysis (key 'time' too)."""
-    work.mkdir(parents=True, exist_ok=True)
-    # num_threads=1: ngspice's default second OpenMP thread spins at 100 % for a ~10 %
-    # speed-up of one small deck; with parallel decks one thread each is ~1.6x the throughput
-    (work / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    spice_folder(work)
     (work / "tb.sp").write_text(text)
     for f in work.glob("out*.txt"):
         f.unlink()

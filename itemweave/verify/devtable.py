@@ -24,7 +24,7 @@ from pathlib import Path
 from typing import NamedTuple
 
 from ..models import MODEL_SETS, SLEEP_CORNERS, lib_path, model_include, reduced_text
-from .tools import need
+from .tools import need, spice_folder
 
 __all__ = ["Geom", "Corner", "Row", "DevtableError", "DISAGREE", "GMIN", "ABSTOL", "geometries", "corners",
            "has_bin", "measure", "ratio", "disagrees", "fmt", "section", "main"]
@@ -251,7 +251,6 @@ def has_bin(models: str, section: str, g: Geom) -> bool:
 
 # ---------------------------------------------------------------- simulation
 
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 
 def _deck(models: str, c: Corner, geoms: list[tuple[int, Geom]], folder: Path, reduced: bool) -> str:
@@ -282,8 +281,7 @@ _ERR = re.compile(r"error|could not|not found|interrupted|singular|failed|no sim
 def _run_one(models: str, c: Corner, geoms: list[tuple[int, Geom]], folder: Path, reduced: bool,
              ngspice: str) -> dict[str, float]:
     """One ngspice process: every geometry of `geoms` in one netlist.  {'f3': A, 'n3': A, ...}."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    spice_folder(folder)
     (folder / "deck.sp").write_text(_deck(models, c, geoms, folder, reduced))
     where = f"ngspice ({models} models, {c.name}, {folder / 'ngspice.log'})"
     try:

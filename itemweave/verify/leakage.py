@@ -55,7 +55,7 @@ from ..models import (FINE, MODEL_SETS, PER_DECADE, SETTLE_TOL, SLEEP_CORNERS, S
                       model_include)
 from .kit import KIT_SEQ_KIND, kit_counterpart, write_kit_gds
 from .lvs import extract_pex, lvs, subckt_ports
-from .tools import ToolError, need, run
+from .tools import ToolError, need, run, spice_folder
 
 # version -> keyword arguments of itemweave.build.build
 NMOS_L = 180          # nm, long-L pull-downs (why not 250: reports/leakage.md, Method)
@@ -479,9 +479,7 @@ def netlist(insts: list[Inst], sim: Sim, work: Path) -> str:
 
 def deck(insts: list[Inst], sim: Sim, work: Path) -> Path:
     """The netlist and its driver for one run, in `work` (the run's own folder)."""
-    work.mkdir(parents=True, exist_ok=True)
-    # one thread: ngspice's second OpenMP thread spins and takes a core from the other runs
-    (work / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    spice_folder(work)
     (work / "leak.cir").write_text(netlist(insts, sim, work))
     hold = max(CORNERS[sim.corner].holds)
     tmax = hold / (STEP_DIV * (FINE if sim.fine else 1))

@@ -56,7 +56,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .lvs import extract_pex, subckt_ports
-from .tools import ToolError, need, run
+from .tools import ToolError, ngspice_batch, spice_values
 
 ROOT = Path(__file__).resolve().parents[2]
 LIBRARY = "sky130_iw_sc_hd"
@@ -101,7 +101,6 @@ DECK_SIZE = 6                    # instances per deck: ngspice's time per instan
 CHECK_DECK_SIZE = 3              # ... and every run of a check has its own D edge (detsff_1 tt checks: 11.2 s of
                                  # CPU with 2 per deck, 11.8 s with 3, 14.0 s with 6, 13.0 s with 1)
 LEAK_DECK_SIZE = 8               # the hold transient: every state writes at the same times, one deck per file
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 
 class LibertyError(ValueError):
@@ -470,19 +469,13 @@ class Deck:
 
     def run(self, analysis: str, options: str = TRAN_OPTIONS) -> dict[str, float]:
         """Run the deck in its own folder (one ngspice thread); every meas / print result by name."""
-        self.work.mkdir(parents=True, exist_ok=True)
-        (self.work / ".spiceinit").write_text(SPICEINIT)
-        (self.work / "deck.sp").write_text(self.text(analysis, options))
         try:
-            out = run([need("ngspice"), "-b", "deck.sp"], self.work, timeout=None)   # no limit by seconds
+            out = ngspice_batch(self.text(analysis, options), self.work, "deck.sp", timeout=None)   # no limit by seconds
         except ToolError as exc:
             raise BenchError(f"{self.d.name} {self.corner}: ngspice failed in {self.work}: {exc}") from None
         if "LIBBENCH_DONE" not in out:
             raise BenchError(f"{self.d.name} {self.corner}: ngspice did not finish {self.work}/deck.sp")
-        vals = {}
-        for m in re.finditer(r"^(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)", out, re.M):
-            vals[m.group(1).lower()] = float(m.group(2))
-        return vals
+        return spice_values(out)
 
 
 def tran(tstop: float) -> str:

@@ -32,7 +32,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .lvs import extract_pex, subckt_ports
-from .tools import ToolError, need, pdk_root, run
+from .tools import ToolError, need, ngspice_batch, pdk_root, run, spice_values
 
 # name -> (model section, VDD, temperature C)
 CORNERS = {"tt": ("tt", 1.8, 25.0), "ss": ("ss", 1.6, 100.0)}
@@ -286,18 +286,10 @@ def spice_deck(pex: Path, top: str, cf, steps, step: float, corner: str) -> tupl
 
 
 def run_ngspice(deck: str, workdir: Path) -> dict[str, float]:
-    workdir.mkdir(parents=True, exist_ok=True)
-    # num_threads=1: ngspice's default second OpenMP thread spins; with as many test workers as
-    # cores it starves the others (a 2.5 s check took 63 s in a 2-core run)
-    (workdir / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    (workdir / "tb.spice").write_text(deck)
-    out = run([need("ngspice"), "-b", "tb.spice"], workdir, timeout=1200)   # hang guard only: a run takes seconds
+    out = ngspice_batch(deck, workdir, "tb.spice", timeout=1200)   # hang guard only: a run takes seconds
     if "POSTSIM_DONE" not in out:
         raise ToolError(f"ngspice did not finish the deck in {workdir} (see ngspice.log)")
-    vals = {}
-    for m in re.finditer(r"^(s\d+_\w+)\s*=\s*([-+0-9.eE]+)", out, re.M):
-        vals[m.group(1).lower()] = float(m.group(2))
-    return vals
+    return spice_values(out, r"s\d+_\w+")
 
 
 # --------------------------------------------------------------------------
