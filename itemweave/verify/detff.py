@@ -33,7 +33,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .tools import spice_folder
+from .ngspice import spice_folder
 
 # corner name -> (model section, temperature C, VDD)
 CORNERS = {

@@ -24,7 +24,8 @@ from pathlib import Path
 from typing import NamedTuple
 
 from ..models import MODEL_SETS, SLEEP_CORNERS, lib_path, model_include, reduced_text
-from .tools import need, spice_folder
+from .ngspice import spice_folder
+from .tools import need
 
 __all__ = ["Geom", "Corner", "Row", "DevtableError", "DISAGREE", "GMIN", "ABSTOL", "geometries", "corners",
            "has_bin", "measure", "ratio", "disagrees", "fmt", "section", "main"]

@@ -55,7 +55,8 @@ from ..models import (FINE, MODEL_SETS, PER_DECADE, SETTLE_TOL, SLEEP_CORNERS, S
                       model_include)
 from .kit import KIT_SEQ_KIND, kit_counterpart, write_kit_gds
 from .lvs import extract_pex, lvs, subckt_ports
-from .tools import ToolError, need, run, spice_folder
+from .ngspice import spice_folder
+from .tools import ToolError, need, run
 
 # version -> keyword arguments of itemweave.build.build
 NMOS_L = 180          # nm, long-L pull-downs (why not 250: reports/leakage.md, Method)

@@ -56,7 +56,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .lvs import extract_pex, subckt_ports
-from .tools import ToolError, ngspice_batch, spice_values
+from .ngspice import ngspice_batch, spice_values
+from .tools import ToolError
 
 ROOT = Path(__file__).resolve().parents[2]
 LIBRARY = "sky130_iw_sc_hd"

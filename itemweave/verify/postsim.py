@@ -32,7 +32,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .lvs import extract_pex, subckt_ports
-from .tools import ToolError, need, ngspice_batch, pdk_root, run, spice_values
+from .ngspice import ngspice_batch, spice_values
+from .tools import ToolError, need, pdk_root, run
 
 # name -> (model section, VDD, temperature C)
 CORNERS = {"tt": ("tt", 1.8, 25.0), "ss": ("ss", 1.6, 100.0)}
